@@ -1,0 +1,44 @@
+CORNER ?= tt
+BLOCK ?= ring
+PYTHON ?= python3
+CONFIG = signoff/arlet.toml
+
+.PHONY: loop bench test unit signoff plots clean
+
+# MAIN JOB
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
+
+# ONE BLOCK AT ONE CORNER
+# The ring has a bench of its own in the sign-off configuration; every other block
+# has a short deck under benches/.
+bench:
+ifeq ($(BLOCK),ring)
+	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/ring-$(CORNER)
+else
+	scripts/deck.sh $(BLOCK) $(CORNER)
+endif
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG) -j $$(nproc)
+
+# PLOTS
+# Drawn from the typical-corner runs of the last `make test`.
+RING_RUN ?= build/signoff/arlet/spec/ring/tt
+LOOP_RUN ?= build/signoff/arlet/spec/loop/tt
+
+plots:
+	mkdir -p doc/plots
+	$(PYTHON) scripts/plot_ring.py $(RING_RUN) doc/plots/ring_tuning_tt.png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+
+clean:
+	rm -rf build runs
