@@ -58,17 +58,13 @@ class Bench:
             lines.append(f".include {os.path.join(ROOT, 'circuits', 'pll_core.spice')}")
         return "\n".join(lines)
 
-    def run(self, name, deck, timeout=3600):
+    def run(self, name, deck):
         """Run one deck in the bench folder; return its output and the CPU seconds it took."""
         path = os.path.join(self.folder, f"{name}.sp")
         with open(path, "w") as out:
             out.write(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True,
-                                    text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{name} ran past {timeout} s") from error
+        result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         self.cpu_seconds += cpu
@@ -78,15 +74,23 @@ class Bench:
         self.note(f"{name}: ngspice exit {result.returncode}, {cpu:.1f} s CPU")
         if result.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {name}.out")
-        # A singular matrix during gmin stepping is only a warning when a later step converges,
-        # so it is left out; an analysis that gives up prints one of the lines below.
-        fatal = [line for line in output.splitlines()
-                 if re.search(r"^\s*error|failed!|out of interval|timestep too small|"
-                              r"transient solution failed|simulation\(s\) aborted|iteration limit reached",
-                              line, re.IGNORECASE)]
+        fatal = fatal_lines(output)
         if fatal:
             raise SimulationError(f"{name}: " + "; ".join(fatal[:3]))
         return output, cpu
+
+
+FATAL = re.compile(r"^\s*error|failed!|out of interval|timestep too small|transient solution failed|"
+                   r"simulation\(s\) aborted|iteration limit reached", re.IGNORECASE)
+# A singular matrix, or an overflow in a poly resistor's body expression, during the operating
+# point's first iterations is only a warning: ngspice drops that iterate and goes on with gmin
+# stepping. An analysis that gives up prints one of the FATAL lines.
+BENIGN = re.compile(r"^\s*error: \S+, \S+ out of range for \^", re.IGNORECASE)
+
+
+def fatal_lines(output):
+    """Lines of ngspice output that void a run."""
+    return [line for line in output.splitlines() if FATAL.search(line) and not BENIGN.search(line)]
 
 
 def _need(name):

@@ -15,10 +15,10 @@ The first-cut ring, run in the ring bench at tt with its LDO and six level buffe
 
 ## Ring bench stopped at its slowest points
 
-At 0.80 V the ring gave fewer than eleven rising edges in the 40 ns window of the first ring bench, so an ngspice `meas` failed and the whole bench stopped without a figure.
+At 0.80 V the ring gave fewer than eleven rising edges in the 40 ns window of the first ring bench, so an ngspice `meas` failed and the whole bench stopped without a figure. The same bench also counted edges from 30 ns, while the LDO was still recovering from the ring's start, and so read the ring about 3% fast. The loop bench then started the ring 20 MHz away from 700 MHz, and its open-loop pass found no divided period within 1% of the reference's.
 
-- Cause: a fixed number of cycles counted by `meas` in a fixed window.
-- Fix: the bench writes each point's output clock and counts its edges in Python (`clock_frequency` in scripts/measure.py, at least four edges), and points below 0.9 V run for 330 ns instead of 130 ns. Counting starts at 90 ns, after the LDO has recovered from the ring's start. A point that still gives too few edges fails the bench.
+- Cause: a fixed number of cycles counted by `meas` in a fixed window, started too early.
+- Fix: the bench writes each point's output clock and counts its edges in Python (`clock_frequency` in scripts/measure.py, at least four edges) from 90 ns. Points run for 130 ns, and those below 0.9 V for 330 ns. A point that still gives too few edges fails the bench. The loop bench also measures the divided period in its open-loop pass, and where it is more than 0.3% off it moves the start voltage by the measured gain and repeats a ten-cycle pass.
 
 ## Preset taps low by up to 23 mV
 
