@@ -86,7 +86,11 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - serious
      - The loop bench times a 20-cycle transistor run first and logs the CPU time
        per VCO cycle. The fallback starts from the model's locked state.
-     - Loop bench log (``loop.log``) and its ``cpu_ms_per_vco_cycle`` figure.
+     - Loop bench log (``loop.log``) and its ``cpu_ms_per_vco_cycle`` figure. The
+       whole deck (791 transistors) took 2.3 s of CPU a VCO cycle at tt and 2.0 s at
+       ss in the CI run, so the closed run alone takes 50 to 60 minutes a corner,
+       past the 30-minute mark. It runs in full all the same, and the log says so.
+       The fallback of the specification is not built yet.
    * - R9
      - A step from N = 13 to 14 changes s from 011 to 100 while the counters
        reload, so one cycle can load 000 or 111.

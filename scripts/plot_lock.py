@@ -29,7 +29,8 @@ def main(run, out):
     top.plot((errors[:, 0] - start) * 1e6, errors[:, 1] * 1e12, marker=".")
     top.axhspan(errors[-1, 1] * 1e12 - 14.3, errors[-1, 1] * 1e12 + 14.3, color="0.85")
     top.set_ylabel("PFD error (ps)")
-    top.set_title(f"Lock after a 0.5 ns reference step, schematic ({os.path.basename(os.path.normpath(run))})")
+    top.set_title(f"Closed loop on transistors after the pumps are released, schematic "
+                  f"({os.path.basename(os.path.normpath(run))})", fontsize=10)
     keep = time >= start
     stride = max(1, keep.sum() // 20000)
     for name, label in (("v(xcore.a)", "A"), ("v(xcore.b)", "B"), ("v(xcore.vreg)", "VREG")):

@@ -39,3 +39,17 @@ The delay-network deck, with both pumps running and no net pulse, leaves a fixed
 The first delay-network deck gave α = 0.786 against 13/16, because the fixed switch charge of each pump was counted as pump current.
 
 - Fix: the deck repeats the held runs with no net pulse and takes α from the difference, which gives 0.820, 0.814 and 0.829 at tt, ss and ff. The device ratio was left as drawn.
+
+## Transistor loop too slow for CI at ff
+
+The whole loop deck holds 791 transistors. In the CI run it took 2.3 s of CPU a VCO cycle at tt, 2.0 s at ss and 5.5 s at ff, where it needs about 30% more time points and more Newton iterations a point. The closed run of about 2 µs then needs about 57, 50 and 138 minutes, and at ff the bench passes its 150-minute limit before it ends.
+
+- Cause: the number of devices and the cost of each model evaluation. The KLU solver saved 8% on a 30 ns run at ss. Looser voltage and current tolerances saved nothing there.
+- Fix: none yet. The specification's two-run route is the way out: the settling run on a behavioural ring and dividers fitted at the corner, and ten reference cycles on transistors started in lock. It needs the model, so lock on transistors at ff stays open in `signoff/pending`.
+
+## Reference step smaller than intended
+
+The loop bench delays the reference so that its edge leads a divider edge of the open-loop pass by 0.5 ns, and releases the pumps 3 ns after the divider edge before it. In the CI run the first PFD error of the closed run was 75 ps at tt and 297 ps at ss, so the lock times of that run (0.20 and 0.82 µs) are for those smaller errors.
+
+- Cause: not yet found. The reference's half-height crossing lies 100 ps after its pulse delay, which explains only a part. The closed run differs from the open-loop pass before the release only in the reference's timing, which moves the pumps' switch charge on A and B and so the ring's phase.
+- Fix: none yet. The bench should release the pumps near lock and then step the reference by 0.5 ns within the closed run, so that the step does not depend on a second run's divider phase.
