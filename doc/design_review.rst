@@ -29,7 +29,9 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - The bands cover process, supply and temperature at the search tap: band 0
        reaches 735 MHz at ss, band 7 stays under 475 MHz at ff, adjacent bands
        differ by at most 15 % there.
-     - Ring bench prints every band at the search tap at each corner. The
+     - Ring bench prints every band at the search tap at each corner. In the CI
+       run band 0 at ss gives 753 MHz, but band 7 at ff gives 609 MHz, so the fix
+       is not met yet (doc/failures.md, ``ring_gain`` in ``signoff/pending``). The
        calibration case on the model is not built yet.
    * - R2
      - A trim that counts the divided clock scales the pump current as N²/Kvco, so
@@ -87,10 +89,11 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - The loop bench times a 20-cycle transistor run first and logs the CPU time
        per VCO cycle. The fallback starts from the model's locked state.
      - Loop bench log (``loop.log``) and its ``cpu_ms_per_vco_cycle`` figure. The
-       whole deck (791 transistors) took 2.3 s of CPU a VCO cycle at tt and 2.0 s at
-       ss in the CI run, so the closed run alone takes 50 to 60 minutes a corner,
-       past the 30-minute mark. It runs in full all the same, and the log says so.
-       The fallback of the specification is not built yet.
+       whole deck (791 transistors) took 2.3, 2.0 and 5.5 s of CPU a VCO cycle at
+       tt, ss and ff in the CI run, so the closed run alone takes about 57, 50 and
+       138 minutes, past the 30-minute mark. It runs in full all the same, and the
+       log says so. At ff it passes the bench's limit. The fallback of the
+       specification is not built yet.
    * - R9
      - A step from N = 13 to 14 changes s from 011 to 100 while the counters
        reload, so one cycle can load 000 or 111.
@@ -130,7 +133,8 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - The preset ladder has four taps: 0.53 and 0.67 of VDD for the bracket test,
        0.56 for the gain trim's low tap and 0.597 for the search. The bracket test
        of the logic must use 0.53 and 0.67.
-     - Preset deck prints the four taps. The logic case is not built yet and is
+     - Preset deck prints the four taps: 0.530, 0.560, 0.597 and 0.670 of VDD at
+       tt, within 0.001 at ss and ff. The logic case is not built yet and is
        listed in ``signoff/pending``.
    * - C2
      - In lock the divided-clock and reference edges coincide, so a synchroniser

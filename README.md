@@ -30,7 +30,7 @@ All figures come from one `make test` run (`signoff run`) of commit df29611 on a
 | Power at 700 MHz (mW) | 6.88 | 6.15 | | ≤ 14 at tt | loop |
 | CPU time a VCO cycle, whole deck (s) | 2.30 | 2.00 | 5.55 | | loop |
 
-The loop locks on transistors at tt and ss. Two results fall short of the plan. First, the ring's gain is three to four times the loop's design value, and band 7 at ff runs above 475 MHz at the search tap (doc/failures.md). Second, the loop bench placed its reference 0.5 ns ahead of a divider edge of its open-loop pass, but in the closed run that divider edge came earlier, so the initial errors were 75 ps at tt and 297 ps at ss rather than 0.5 ns. The cause is not yet found, and the bench will step the reference inside the closed run instead.
+The loop locks on transistors at tt and ss. Two results fall short of the plan. First, the ring's gain is three to four times the loop's design value, and band 7 at ff runs above 475 MHz at the search tap (doc/failures.md). Second, the loop bench placed its reference 0.5 ns ahead of a divider edge of its open-loop pass, but in the closed run that divider edge came earlier, so the initial errors were 75 ps at tt and 297 ps at ss rather than 0.5 ns. The cause is that the reference's timing differs between the two runs during the regulator's start (doc/failures.md).
 
 Every figure above is from schematic simulation (ngspice 45, the kit's models, junction areas and estimated wire loads) and names the bench run that made it. Random jitter, the model rows, the logic and the layout are not built yet. Every row that is not met, and every part not built, stands in `signoff/pending`, which `make test` prints.
 

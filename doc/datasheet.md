@@ -51,4 +51,4 @@ The logic will preset A and B, search the bands, trim the loop gain and watch lo
 - The band check brackets the target with the 0.53 and 0.67 taps, not with the 0.56 tap, which serves the gain trim only.
 - The lock detector captures the divider's Gray count on the falling edge of the reference, half a period from the locked divider edge.
 - When the reference stops, DN is timed out by a local delay of about 30 ns (not by div_clk, which can stop with the ring), ref_lost and lol are set asynchronously, and B is held at the search tap until the reference returns.
-- The start-up wait must cover the preset's settling from 0 V: 1.65 µs to 1% at tt in the preset deck, so 128 reference cycles rather than 64.
+- The start-up wait must cover the preset's settling from 0 V to 1%: 1.65, 1.79 and 1.38 µs at tt, ss and ff in the preset deck, so 128 reference cycles rather than 64.

@@ -51,5 +51,5 @@ The whole loop deck holds 791 transistors. In the CI run it took 2.3 s of CPU a 
 
 The loop bench delays the reference so that its edge leads a divider edge of the open-loop pass by 0.5 ns, and releases the pumps 3 ns after the divider edge before it. In the CI run the first PFD error of the closed run was 75 ps at tt and 297 ps at ss, so the lock times of that run (0.20 and 0.82 µs) are for those smaller errors.
 
-- Cause: not yet found. The reference's half-height crossing lies 100 ps after its pulse delay, which explains only a part. The closed run differs from the open-loop pass before the release only in the reference's timing, which moves the pumps' switch charge on A and B and so the ring's phase.
-- Fix: none yet. The bench should release the pumps near lock and then step the reference by 0.5 ns within the closed run, so that the step does not depend on a second run's divider phase.
+- Cause: the two runs differ before the release in the reference's timing alone, and that is enough. During the regulator's start, A and B move apart by up to 1.3 mV in different ways in the two runs, most likely through the sample-and-hold swaps and the pumps' switch charge, which follow the reference. So the ring's phase drifts differently. At tt the closed run's divider edges came 0.02, 0.14, 0.23, 0.28 and 0.33 ns earlier than the open-loop pass's at 19, 37, 56, 76 and 136 ns, read from the two waveforms of the CI run. With the 100 ps between the reference's pulse delay and its half-height crossing, this leaves the 75 ps that was seen.
+- Fix: none yet. Either the open-loop pass runs with the reference at the delay that the closed run will use, or the bench releases the pumps near lock and steps the reference by 0.5 ns within the closed run, so that the step does not depend on another run's divider phase.
