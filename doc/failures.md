@@ -42,7 +42,7 @@ The first delay-network deck gave α = 0.786 against 13/16, because the fixed sw
 
 ## Transistor loop too slow for CI at ff
 
-The whole loop deck holds 791 transistors. In the CI run it took 2.3 s of CPU a VCO cycle at tt, 2.0 s at ss and 5.5 s at ff, where it needs about 30% more time points and more Newton iterations a point. The closed run of about 2 µs then needs about 57, 50 and 138 minutes, and at ff the bench passes its 150-minute limit before it ends.
+The whole loop deck holds 791 transistors. In the CI run it took 2.3 s of CPU a VCO cycle at tt, 2.0 s at ss and 5.5 s at ff, where it needs about 30% more time points and more Newton iterations a point. The closed run of about 2 µs then needs about 57, 50 and 138 minutes, and at ff the bench passes its 85-minute limit before it ends.
 
 - Cause: the number of devices and the cost of each model evaluation. The KLU solver saved 8% on a 30 ns run at ss. Looser voltage and current tolerances saved nothing there.
 - Fix: none yet. The specification's two-run route is the way out: the settling run on a behavioural ring and dividers fitted at the corner, and ten reference cycles on transistors started in lock. It needs the model, so lock on transistors at ff stays open in `signoff/pending`.
