@@ -45,7 +45,7 @@ make test                # unit tests, then signoff run on every row at every co
 
 `make bench BLOCK=ring CORNER=tt` gives the ring's band curves, gain and supply sensitivity, and `make bench BLOCK=NAME CORNER=…` runs the short deck of another block (benches/NAME.sp, with the counters in divider.sp) in runs/NAME-CORNER/. `make plots` redraws doc/plots/ from the typical-corner runs of the last `make test`.
 
-The loop bench first times a 20-cycle open-loop run on transistors and logs the CPU time per VCO cycle. The whole deck holds 791 transistors and runs at 2.0 to 5.5 s of CPU a VCO cycle, so the closed run of about 2 µs takes about 50 minutes at tt and ss and about 140 minutes at ff. At ff it passes the bench's 85-minute limit, so lock on transistors at ff stays open in `signoff/pending` until the two-run route of the specification is built. `make test` takes about 100 minutes on 8 cores.
+The loop bench first times a 20-cycle open-loop run on transistors and logs the CPU time per VCO cycle. The whole deck holds 791 transistors and runs at 2.0 to 5.5 s of CPU a VCO cycle, so the closed run of about 2 µs takes about 50 minutes at tt and ss and about 140 minutes at ff. At ff it passes the bench's 85-minute limit, so lock on transistors at ff stays open in `signoff/pending` until the two-run route of the specification is built. `make test` takes about 85 minutes on 8 cores, bounded by the time-out of the loop bench at ff.
 
 ## Tools
 
