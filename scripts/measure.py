@@ -1,5 +1,6 @@
 """Waveform measurements shared by the bench scripts."""
 import math
+import operator
 
 import numpy as np
 
@@ -31,9 +32,12 @@ def read_wrdata(path, names):
         if len(fields) != len(header):
             raise MeasureError(f"{path}:{number} has {len(fields)} fields, not {len(header)}")
         try:
-            rows.append([float(field) for field in fields])
+            row = [float(field) for field in fields]
         except ValueError as error:
             raise MeasureError(f"{path}:{number} is not numeric: {line!r}") from error
+        if not all(math.isfinite(field) for field in row):
+            raise MeasureError(f"{path}:{number} holds nan or inf: {line!r}")
+        rows.append(row)
     if len(rows) < 2:
         raise MeasureError(f"{path} holds fewer than two points")
     data = np.array(rows)
@@ -95,6 +99,33 @@ def pair_errors(reference_edges, divider_edges, period):
     return np.array(errors)
 
 
+def between(edges, start, stop):
+    """Edges at or after start and before stop."""
+    edges = np.asarray(edges, dtype=float)
+    if not stop > start:
+        raise MeasureError("the window must have stop after start")
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def mean_period(edges, after, least=4):
+    """Mean period of the edges after a start-up transient; fewer than least edges fail."""
+    settled = np.asarray(edges, dtype=float)
+    settled = settled[settled > after]
+    if settled.size < max(least, 2):
+        raise MeasureError(f"only {settled.size} edges after {after:.4e} s, fewer than {max(least, 2)}")
+    return (settled[-1] - settled[0]) / (settled.size - 1)
+
+
+def final_window(edges, cycles, period):
+    """Window of exactly cycles periods that ends at the last edge."""
+    edges = np.asarray(edges, dtype=float)
+    if cycles < 1 or not period > 0:
+        raise MeasureError("the window needs one cycle or more and a positive period")
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} edges cannot hold a window of {cycles} cycles")
+    return edges[-1] - cycles * period, edges[-1]
+
+
 # LOCK
 
 def lock_time(times, errors, tolerance, hold):
@@ -115,6 +146,16 @@ def lock_time(times, errors, tolerance, hold):
     if errors.size - first < hold:
         return None
     return times[first]
+
+
+def static_phase_ps(errors, hold):
+    """Signed mean of the last hold PFD errors in ps, positive when the divider lags."""
+    errors = np.asarray(errors, dtype=float)
+    if hold < 1 or errors.size < hold:
+        raise MeasureError(f"{errors.size} errors, fewer than the {hold} to average")
+    if not np.all(np.isfinite(errors[-hold:])):
+        raise MeasureError("the errors hold nan or inf")
+    return float(np.mean(errors[-hold:])) * 1e12
 
 
 # SPECTRUM AND AVERAGES
@@ -153,6 +194,31 @@ def average(time, value, start, stop):
     return np.trapezoid(samples, grid) / (stop - start)
 
 
+def power_mw(time, current, vdd, start, stop):
+    """Supply power in mW from the current of the supply's voltage source."""
+    if not vdd > 0:
+        raise MeasureError(f"supply of {vdd} V")
+    mean = average(time, current, start, stop)
+    # An ngspice voltage source that delivers power reads a negative current.
+    if not mean < 0:
+        raise MeasureError(f"the supply source carries {mean:.4e} A on average, so it delivers no power; "
+                           f"a delivering source reads negative")
+    return -mean * vdd * 1e3
+
+
+def spur_dbc(ripple_v, gain_hz_per_v, f_ref):
+    """Sideband of a control ripple at f_ref through the oscillator gain, in dBc."""
+    if not (ripple_v > 0 and gain_hz_per_v > 0 and f_ref > 0):
+        raise MeasureError(f"ripple {ripple_v} V, gain {gain_hz_per_v} Hz/V and f_ref {f_ref} Hz "
+                           f"must all be positive")
+    return 20 * math.log10(ripple_v * gain_hz_per_v / (2 * f_ref))
+
+
+def spur50_dbc(time, vreg, gain_hz_per_v, f_ref, start, stop):
+    """Reference spur from the component of vreg at f_ref over a window of whole periods."""
+    return spur_dbc(fourier_amplitude(time, vreg, f_ref, start, stop), gain_hz_per_v, f_ref)
+
+
 # WORST CASES
 
 def least_overlap_pct(bands):
@@ -171,3 +237,58 @@ def least_overlap_pct(bands):
     for (low_a, high_a), (low_b, high_b) in zip(ordered, ordered[1:]):
         overlaps.append(100.0 * (high_a - low_b) / low_b)
     return min(overlaps)
+
+
+def worst_step_pct(frequencies):
+    """Largest step between adjacent bands in percent, band 0 the fastest."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size < 2:
+        raise MeasureError("a step needs two bands or more")
+    if not np.all(np.isfinite(frequencies)) or not np.all(frequencies > 0):
+        raise MeasureError(f"band frequencies {frequencies.tolist()} are not all positive")
+    if not np.all(frequencies[:-1] > frequencies[1:]):
+        raise MeasureError(f"band frequencies {frequencies.tolist()} do not fall from band 0")
+    return float(np.max(frequencies[:-1] / frequencies[1:] - 1)) * 100
+
+
+def nearest_band(frequencies, target):
+    """Index of the band whose frequency is nearest target."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError(f"no usable band frequencies: {frequencies.tolist()}")
+    return int(np.argmin(np.abs(frequencies - target)))
+
+
+# SEARCHES AND CODES
+
+def slope(x0, y0, x1, y1):
+    """Secant slope through two points, such as a gain or a supply sensitivity."""
+    if x1 == x0:
+        raise MeasureError(f"a slope needs two different x, both are {x0}")
+    result = (y1 - y0) / (x1 - x0)
+    if not math.isfinite(result):
+        raise MeasureError(f"slope through ({x0}, {y0}) and ({x1}, {y1}) is not finite")
+    return result
+
+
+def secant_step(v0, f0, v1, f1, target, low, high):
+    """Next voltage of a secant search for f = target, held within low to high."""
+    if f1 == f0 or v1 == v0:
+        raise MeasureError(f"points ({v0}, {f0}) and ({v1}, {f1}) give no secant")
+    if not low < high:
+        raise MeasureError(f"the range {low} to {high} is empty")
+    step = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    if not math.isfinite(step):
+        raise MeasureError(f"secant step to {target} from ({v0}, {f0}) and ({v1}, {f1}) is not finite")
+    return min(max(step, low), high)
+
+
+def code_bits(code, width):
+    """Bits of a code, least significant first, as a deck's pins take them."""
+    try:
+        code = operator.index(code)
+    except TypeError as error:
+        raise MeasureError(f"code {code!r} is not an integer") from error
+    if width < 1 or not 0 <= code < 1 << width:
+        raise MeasureError(f"code {code} does not fit in {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]

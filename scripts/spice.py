@@ -1,5 +1,6 @@
 """Running ngspice for the bench scripts, under signoff or on its own."""
 import glob
+import math
 import os
 import re
 import resource
@@ -7,6 +8,7 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+RUNS = os.path.join(ROOT, "runs")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import corner as corner_header  # noqa: E402
@@ -19,9 +21,11 @@ class SimulationError(Exception):
 class Bench:
     """Models, cells, corner and run folder of one bench run."""
 
-    def __init__(self, name):
-        self.corner = os.environ.get("SIGNOFF_CORNER")
-        if self.corner:
+    def __init__(self, name, corner=None):
+        if corner is not None:
+            self._own_corner(name, corner)
+        elif os.environ.get("SIGNOFF_CORNER"):
+            self.corner = os.environ["SIGNOFF_CORNER"]
             self.header = _need("SIGNOFF_HEADER")
             self.netlist = _need("SIGNOFF_NETLIST")
             self.folder = _need("SIGNOFF_DIR")
@@ -29,7 +33,7 @@ class Bench:
             self.temp = float(_need("SIGNOFF_TEMP"))
         else:
             self.corner = os.environ.get("CORNER", "tt")
-            self.folder = os.path.join(ROOT, "runs", f"{name}-{self.corner}")
+            self.folder = os.path.join(RUNS, f"{name}-{self.corner}")
             os.makedirs(self.folder, exist_ok=True)
             process, _, _, vdd, temp = corner_header.CORNERS[self.corner]
             self.vdd = float(os.environ.get("VDD", vdd))
@@ -37,16 +41,28 @@ class Bench:
             self.header = os.path.join(self.folder, "corner.spice")
             with open(self.header, "w") as out:
                 out.write(corner_header.header(self.corner, self.vdd, self.temp))
-            self.netlist = os.path.join(self.folder, "cells.spice")
-            with open(self.netlist, "w") as out:
-                for path in sorted(glob.glob(os.path.join(ROOT, "circuits", "*.spice"))):
-                    if os.path.basename(path) != "pll_core.spice":
-                        out.write(open(path).read() + "\n")
+            self.netlist = _write_cells(self.folder)
         for path in (self.header, self.netlist):
             if not os.path.isfile(path):
                 raise SimulationError(f"missing {path}")
         self.log = open(os.path.join(self.folder, f"{name}.log"), "a")
         self.cpu_seconds = 0.0
+
+    def _own_corner(self, name, corner):
+        """Models, supply and temperature of a named corner, whatever corner signoff runs."""
+        if corner not in corner_header.CORNERS:
+            raise SimulationError(f"unknown corner {corner!r}; known: {', '.join(corner_header.CORNERS)}")
+        _, _, _, vdd, temp = corner_header.CORNERS[corner]
+        self.corner = corner
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        base = os.environ.get("SIGNOFF_DIR") or RUNS
+        self.folder = os.path.join(base, f"{name}-{corner}")
+        os.makedirs(self.folder, exist_ok=True)
+        self.header = os.path.join(self.folder, "corner.spice")
+        with open(self.header, "w") as out:
+            out.write(corner_header.header(corner, self.vdd, self.temp))
+        self.netlist = os.environ.get("SIGNOFF_NETLIST") or _write_cells(self.folder)
 
     def note(self, text):
         self.log.write(text + "\n")
@@ -80,8 +96,9 @@ class Bench:
         return output, cpu
 
 
-FATAL = re.compile(r"^\s*error|failed!|out of interval|timestep too small|transient solution failed|"
-                   r"simulation\(s\) aborted|iteration limit reached", re.IGNORECASE)
+FATAL_PATTERNS = (r"^\s*error", r"failed!", r"out of interval", r"timestep too small",
+                  r"transient solution failed", r"simulation\(s\) aborted", r"iteration limit reached")
+FATAL = re.compile("|".join(FATAL_PATTERNS), re.IGNORECASE)
 # A singular matrix, or an overflow in a poly resistor's body expression, during the operating
 # point's first iterations is only a warning: ngspice drops that iterate and goes on with gmin
 # stepping. An analysis that gives up prints one of the FATAL lines.
@@ -105,9 +122,28 @@ def values(output, prefix):
     found = {}
     for line in output.splitlines():
         fields = line.split()
-        if len(fields) >= 3 and fields[0] == prefix:
-            try:
-                found[fields[1]] = [float(field) for field in fields[2:]]
-            except ValueError as error:
-                raise SimulationError(f"unparsed line: {line!r}") from error
+        if not fields or fields[0] != prefix:
+            continue
+        try:
+            if len(fields) < 3:
+                raise ValueError("no value")
+            numbers = [float(field) for field in fields[2:]]
+        except ValueError as error:
+            raise SimulationError(f"unparsed line: {line!r}") from error
+        if not all(math.isfinite(number) for number in numbers):
+            raise SimulationError(f"nan or inf in line: {line!r}")
+        if fields[1] in found:
+            raise SimulationError(f"{prefix} {fields[1]} is echoed twice")
+        found[fields[1]] = numbers
     return found
+
+
+def _write_cells(folder):
+    """Every leaf block of circuits/ in one file, as signoff's netlist holds them."""
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as out:
+        for cell in sorted(glob.glob(os.path.join(ROOT, "circuits", "*.spice"))):
+            if os.path.basename(cell) != "pll_core.spice":
+                with open(cell) as source:
+                    out.write(source.read() + "\n")
+    return path

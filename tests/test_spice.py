@@ -1,18 +1,131 @@
 import os
+import re
 import sys
+
+import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
-from spice import fatal_lines  # noqa: E402
+import spice  # noqa: E402
+from spice import SimulationError, fatal_lines  # noqa: E402
+
+# FATAL LINES
+# Each message below was printed by ngspice 45 on this machine, except the two marked,
+# which no small deck made it print; their text is taken from the ngspice 45 binary.
+MESSAGES = {
+    r"^\s*error": 'Error: RHS "v(nosuch2)" invalid',
+    r"failed!": " meas tran tr when v(b)=2 rise=1 failed!",
+    r"out of interval": "Error: measure  tr  when(WHEN) : out of interval",
+    r"timestep too small": 'doAnalyses: TRAN:  Timestep too small; time = 7.628e-10, timestep = 1.25e-23: '
+                           'trouble with node "y"',
+    r"transient solution failed": "Transient solution failed -",  # from the binary
+    r"simulation\(s\) aborted": "tran simulation(s) aborted",
+    r"iteration limit reached": "iteration limit reached",  # from the binary
+}
+QUIET = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+         "Note: Transient op finished successfully\nNo. of Data Rows : 2032\n")
+
+
+def test_every_fatal_pattern_has_a_message():
+    assert set(MESSAGES) == set(spice.FATAL_PATTERNS)
+
+
+@pytest.mark.parametrize("pattern", sorted(MESSAGES))
+def test_each_fatal_message_voids_a_run(pattern):
+    message = MESSAGES[pattern]
+    assert re.search(pattern, message, re.IGNORECASE)
+    assert fatal_lines(QUIET + message + "\n" + QUIET) == [message]
+
+
+def test_recovered_warnings_are_not_fatal():
+    assert fatal_lines(QUIET) == []
 
 
 def test_an_overflow_recovered_by_gmin_stepping_is_not_fatal():
     output = "Error: 9.05657e+251, 2 out of range for ^\n    in line b.xldo.xrff.brbody\n" \
              "Warning: singular matrix:  check node xldo.ffm\nNote: Dynamic gmin stepping completed\n"
     assert fatal_lines(output) == []
+    assert fatal_lines("Error: 10, 309.12 out of range for ^\n    in line b1\n") == []
+
+
+def test_a_benign_overflow_does_not_hide_the_abort_after_it():
+    output = "Error: 10, 309.12 out of range for ^\n    in line b1\n" + MESSAGES[r"simulation\(s\) aborted"]
+    assert fatal_lines(output) == [MESSAGES[r"simulation\(s\) aborted"]]
 
 
 def test_errors_and_failed_measures_are_fatal():
     output = "point 0 1.0\nError: no such vector v(x)\n meas tran t when v(a)=0.9 rise=3 failed!\n" \
              "doAnalyses: TRAN:  Timestep too small; time = 1e-09\nrun simulation(s) aborted\n"
     assert len(fatal_lines(output)) == 4
+
+
+# ECHOED VALUES
+
+def test_values_reads_the_lines_of_its_prefix():
+    output = "Note: no compatibility mode\npoint 0 -1.25e-3\npoint 1 2 3.5\npointer 2 7\nvalue 3 9\n"
+    assert spice.values(output, "point") == {"0": [-1.25e-3], "1": [2.0, 3.5]}
+    assert spice.values(output, "absent") == {}
+
+
+@pytest.mark.parametrize("line", ["point 2 1.2.3", "point 2 $&supply", "point 2", "point 2 nan", "point 2 inf"])
+def test_values_fails_on_a_garbled_line(line):
+    with pytest.raises(SimulationError):
+        spice.values(f"point 0 1.0\n{line}\n", "point")
+
+
+def test_values_fails_on_a_key_echoed_twice():
+    with pytest.raises(SimulationError):
+        spice.values("point 0 1.0\npoint 0 2.0\n", "point")
+
+
+# BENCH AT A NAMED CORNER
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_HEADER", str(header)),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def test_a_bench_under_signoff_takes_its_corner(signoff_run):
+    bench = spice.Bench("probe")
+    assert (bench.corner, bench.vdd, bench.temp) == ("tt", 1.8, 27.0)
+    assert bench.header == str(signoff_run / "header.spice")
+    assert bench.netlist == str(signoff_run / "cells.spice")
+    assert bench.folder == str(signoff_run)
+
+
+def test_a_bench_at_ss_under_signoff(signoff_run):
+    bench = spice.Bench("probe", corner="ss")
+    assert (bench.corner, bench.vdd, bench.temp) == ("ss", 1.71, 105.0)
+    assert os.path.dirname(bench.folder) == str(signoff_run)
+    assert bench.netlist == str(signoff_run / "cells.spice")
+    header = open(bench.header).read()
+    for text in ("parameters_fet_ss.spice", "corners/ss.spice", "res_high__cap_high.spice",
+                 ".param vdd=1.71", ".temp 105"):
+        assert text in header
+    assert "_tt" not in header and "corners/tt" not in header
+    assert bench.header != str(signoff_run / "header.spice")
+
+
+def test_a_bench_at_ff_on_its_own(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(spice, "RUNS", str(tmp_path))
+    bench = spice.Bench("probe", corner="ff")
+    assert (bench.vdd, bench.temp) == (1.89, -40.0)
+    assert bench.folder == str(tmp_path / "probe-ff")
+    assert ".subckt ring " in open(bench.netlist).read()
+    assert "corners/ff.spice" in open(bench.header).read()
+
+
+def test_an_unknown_corner_fails(signoff_run):
+    with pytest.raises(SimulationError):
+        spice.Bench("probe", corner="sf")
+    assert not os.path.exists(signoff_run / "probe-sf")
