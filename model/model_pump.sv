@@ -1,0 +1,31 @@
+// Both charge pumps as fitted currents into the filter nodes.
+`timescale 1ns/1fs
+
+module model_pump;
+  real ip1;                                   // CP1 current at the present code, A
+  real ip2;                                   // CP2 current, A
+  real into_a;                                // present currents, A
+  real into_b;
+
+  // CP1 sources into B on up and sinks on dn. CP2 has the opposite sign on A and mirrors
+  // alpha/16 of CP1. During the reset overlap both switches of a pump are on, so only the
+  // up/down mismatch flows; the charge that a pump leaves at zero phase error is added
+  // at the end of each comparison as its fixed charge.
+  task automatic update(input logic up, input logic dn, input logic enabled, input int ip_code,
+                        input int alpha_code, input real va, input real vb);
+    real m1, m2;
+    ip1 = (ip_code * pll_model.params.ip1_step_a + pll_model.params.ip1_offset_a) * pll_model.params.ip_scale;
+    if (ip1 < 0) ip1 = 0;
+    ip2 = alpha_code / 16.0 * ip1 * (1.0 + pll_model.params.alpha_error);
+    m1 = pll_model.params.mismatch_at(vb);
+    m2 = pll_model.params.mismatch_at(va);
+    into_b = 0;
+    into_a = 0;
+    if (enabled) begin
+      if (up) into_b += ip1 * (1.0 + m1 / 2);
+      if (dn) into_b -= ip1 * (1.0 - m1 / 2);
+      if (up) into_a -= ip2 * (1.0 + m2 / 2);
+      if (dn) into_a += ip2 * (1.0 - m2 / 2);
+    end
+  endtask
+endmodule

@@ -1,0 +1,782 @@
+#!/usr/bin/env python3
+"""Fit of the real-number model to block simulations at one corner."""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import blocks  # noqa: E402
+import measure  # noqa: E402
+from spice import Bench, SimulationError, values  # noqa: E402
+
+BANDS = 8
+# V(B) of the tuning table, as fractions of VDD: the preset taps, and one point above them.
+TABLE_FRACTIONS = (0.53, 0.56, 0.597, 0.635, 0.67, 0.72)
+SEARCH_FRACTION = 0.597
+# Bands measured over the whole table; the others are measured at the search tap and take the
+# curve of their neighbours scaled to it (the band capacitors scale the ring's delay).
+SHAPE_BANDS = (0, 4, 7)
+RING_STOP_NS = 16
+RING_FROM_NS = 5
+# A slow ring (below about 400 MHz) runs longer, so that it gives its four edges.
+SLOW_BELOW_V = 1.0
+SLOW_STOP_NS = 40
+SUPPLY_STEP = 0.05
+LDO_LOW, LDO_STEP = 0.40, 0.02
+PSRR_FREQUENCIES = (1e6, 5e6, 20e6)
+IP_CODES = (12, 24, 63)
+IP_NOMINAL = 24
+ALPHA_NOMINAL = 13
+ALPHA_RATIO = ALPHA_NOMINAL / 16
+BIAS_STAND_IN = 10e-6
+DIVIDER_DELAY_S = 0.4e-9
+CAP_HZ = 1e6
+
+CODES = """vip0 ip0 0 {ip0}
+vip1 ip1 0 {ip1}
+vip2 ip2 0 {ip2}
+vip3 ip3 0 {ip3}
+vip4 ip4 0 {ip4}
+vip5 ip5 0 {ip5}
+valpha0 alpha0 0 {a0}
+valpha1 alpha1 0 {a1}
+valpha2 alpha2 0 {a2}
+valpha3 alpha3 0 {a3}
+"""
+
+
+def code_levels(vdd, ip=IP_NOMINAL, alpha=ALPHA_NOMINAL):
+    levels = {f"ip{bit}": vdd * ((ip >> bit) & 1) for bit in range(6)}
+    levels.update({f"a{bit}": vdd * ((alpha >> bit) & 1) for bit in range(4)})
+    return levels
+
+
+# RING
+# The ring and its six level buffers with their loads, as in the ring bench, on a VREG held
+# by the bench. The regulator's map from V(B) to VREG comes from its own deck, so each point
+# needs no regulator start-up and runs for 16 ns.
+RING_DECK = """ring on its regulated supply at {corner}
+{includes}
+vsupply vdd 0 {vdd}
+vreg_source vreg 0 1.2
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xring vreg band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
+xbuf0 p0 p4 clk0 ib_buf vdd 0 level_buffer
+xbuf180 p4 p0 clk180 ib_buf vdd 0 level_buffer
+xbuf90 p2 p6 clk90 ib_buf vdd 0 level_buffer
+xbuf270 p6 p2 clk270 ib_buf vdd 0 level_buffer
+xbufdiv p1 p5 ring_clk ib_buf vdd 0 level_buffer
+xbufdummy p3 p7 dummy ib_buf vdd 0 level_buffer
+cspine0 clk0 0 150f
+cspine180 clk180 0 150f
+cspine90 clk90 0 150f
+cspine270 clk270 0 150f
+cprescaler ring_clk 0 12f
+cdummy dummy 0 10f
+* the ring sits at its balanced point after the operating point, so one node is held low
+.ic v(p0)=0
+.options method=trap klu
+.control
+set num_threads=1
+save v(clk0) i(vreg_source)
+set wr_singlescale
+set wr_vecnames
+{points}
+.endc
+.end
+"""
+
+RING_POINT = """alter vreg_source dc={vreg:.5f}
+alter vsupply dc={vdd:.4f}
+alter vband0 dc={b0}
+alter vband1 dc={b1}
+alter vband2 dc={b2}
+tran 20p {stop}n 0 20p
+let ring_current = 0
+meas tran ring_current avg i(vreg_source) from={start}n to={stop}n
+echo point {index} $&ring_current
+wrdata ring{index}.txt v(clk0)
+destroy all
+"""
+
+
+def ring_points(bench, points, name="fit_ring", slow=()):
+    """Frequency (Hz) and VREG current (A) of the ring at (band, vreg, vdd) points. A point
+    that gives too few edges in the short run is run again for longer, once."""
+    text = []
+    for index, (band, vreg, vdd) in enumerate(points):
+        long_run = vreg < SLOW_BELOW_V or index in slow
+        text.append(RING_POINT.format(vreg=vreg, vdd=vdd, b0=vdd * (band & 1), b1=vdd * ((band >> 1) & 1),
+                                      b2=vdd * ((band >> 2) & 1), start=RING_FROM_NS,
+                                      stop=SLOW_STOP_NS if long_run else RING_STOP_NS, index=index))
+    deck = RING_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd, points="".join(text))
+    output, _ = bench.run(name, deck)
+    found = values(output, "point")
+    results, short = [], []
+    for index, point in enumerate(points):
+        if len(found.get(str(index), [])) != 1:
+            raise SimulationError(f"{name}: no result for point {index} {point}")
+        time, columns = measure.read_wrdata(os.path.join(bench.folder, f"ring{index}.txt"), ["v(clk0)"])
+        try:
+            frequency = measure.clock_frequency(time, columns["v(clk0)"], point[2] / 2, RING_FROM_NS * 1e-9, 4)
+        except measure.MeasureError as error:
+            if slow or point[1] < SLOW_BELOW_V:
+                raise SimulationError(f"{name}: the ring gave no clock at {point}: {error}") from error
+            short.append(index)
+            results.append(None)
+            continue
+        results.append((frequency, -found[str(index)][0]))
+        bench.note(f"{name}: band {point[0]} vreg {point[1]:.4f} V vdd {point[2]:.3f} V: "
+                   f"{frequency / 1e6:.2f} MHz, {-found[str(index)][0] * 1e3:.3f} mA")
+    if short:
+        again = ring_points(bench, [points[index] for index in short], f"{name}_long",
+                            slow=range(len(short)))
+        for index, result in zip(short, again):
+            results[index] = result
+    return results
+
+
+def shape_weights(tap_hz, shape_bands):
+    """Weights of the measured curves for each band, linear in log frequency at the tap."""
+    weights = []
+    for band in range(len(tap_hz)):
+        if band in shape_bands:
+            weights.append({band: 1.0})
+            continue
+        below = max((b for b in shape_bands if b < band), default=None)
+        above = min((b for b in shape_bands if b > band), default=None)
+        if below is None or above is None:
+            nearest = below if above is None else above
+            weights.append({nearest: 1.0})
+            continue
+        x = math.log(tap_hz[band])
+        x0, x1 = math.log(tap_hz[below]), math.log(tap_hz[above])
+        share = (x - x0) / (x1 - x0) if x1 != x0 else 0.5
+        weights.append({below: 1 - share, above: share})
+    return weights
+
+
+def tuning_table(tap_hz, curves, tap_index):
+    """Every band's frequency over the grid: its tap figure times the normalised curve of its
+    measured neighbours. curves maps a measured band to its frequencies over the grid."""
+    table = []
+    for band, weight in enumerate(shape_weights(tap_hz, sorted(curves))):
+        shape = np.zeros(len(next(iter(curves.values()))))
+        for measured, share in weight.items():
+            curve = np.asarray(curves[measured], dtype=float)
+            shape += share * curve / curve[tap_index]
+        table.append(list(tap_hz[band] * shape))
+    return table
+
+
+# REGULATOR
+LDO_DECK = """regulator fit at {corner}
+{includes}
+* B held by the bench: static map, dropout, pole and line regulation
+vsupply vdd 0 {vdd}
+vref ref 0 {vtap:.5f}
+xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xldo ref vreg ib_ldo 0 vdd 0 ldo
+rload vreg 0 {rload:.3f}
+
+* B floating on its filter capacitance (C1 and one sampling capacitor): supply rejection
+vsupply_b vdd_b 0 {vdd} ac 1
+xbias_b 0 ib_cp_b ib_dn_b ib_ldo_b ib_buf_b vdd_b 0 bias
+xldo_b b vreg_b ib_ldo_b 0 vdd_b 0 ldo
+rload_b vreg_b 0 {rload:.3f}
+xcaps a_b b 0 filter_caps
+xcs_0 b 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcs_1 b 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+rhold b hold 10meg
+vhold hold 0 {vtap:.5f}
+rhold_a a_b hold 10meg
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vref {low} {vdd} {step}
+wrdata ldo_map.txt v(vreg)
+destroy all
+alter vref dc={vtap:.5f}
+op
+let level = v(vreg)
+echo fit vreg_tap $&level
+alter vsupply dc={vdd_up:.4f}
+op
+let level = v(vreg)
+echo fit vreg_supply_up $&level
+alter vsupply dc={vdd}
+alter @vref[acmag]=1
+ac dec 20 100k 500meg
+wrdata ldo_pole.txt vm(vreg)
+destroy all
+alter @vref[acmag]=0
+ac lin 1 {f1} {f1}
+let gain = vm(vreg_b)
+let phase = vp(vreg_b)
+echo fit psrr1 $&gain $&phase
+destroy all
+ac lin 1 {f2} {f2}
+let gain = vm(vreg_b)
+let phase = vp(vreg_b)
+echo fit psrr2 $&gain $&phase
+destroy all
+ac lin 1 {f3} {f3}
+let gain = vm(vreg_b)
+let phase = vp(vreg_b)
+echo fit psrr3 $&gain $&phase
+.endc
+.end
+"""
+
+
+def pole_frequency(frequencies, magnitudes):
+    """-3 dB frequency of a follower's response against its low-frequency gain."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitudes = np.asarray(magnitudes, dtype=float)
+    if frequencies.size < 3 or magnitudes.shape != frequencies.shape:
+        raise SimulationError("the regulator's response has too few points")
+    reference = magnitudes[0]
+    if not reference > 0:
+        raise SimulationError("the regulator does not follow its reference")
+    below = np.nonzero(magnitudes < reference / math.sqrt(2))[0]
+    if below.size == 0:
+        raise SimulationError("the regulator's response does not fall 3 dB in the swept range")
+    k = below[0]
+    x0, x1 = math.log(frequencies[k - 1]), math.log(frequencies[k])
+    y0, y1 = math.log(magnitudes[k - 1]), math.log(magnitudes[k])
+    target = math.log(reference / math.sqrt(2))
+    return math.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+
+
+def ldo_map(references, outputs, points=16):
+    """A short table of the static map, denser where it bends (at dropout)."""
+    references = np.asarray(references, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if references.size < 4 or np.any(np.diff(references) <= 0):
+        raise SimulationError("the regulator's static map needs rising reference points")
+    chosen = np.unique(np.round(np.linspace(0, references.size - 1, points)).astype(int))
+    return list(references[chosen]), list(outputs[chosen])
+
+
+def fit_ldo(bench, load_current):
+    vdd = bench.vdd
+    vtap = SEARCH_FRACTION * vdd
+    deck = LDO_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=vdd, vtap=vtap,
+                           rload=max(vtap + 0.3, 0.5) / load_current, low=LDO_LOW, step=LDO_STEP,
+                           vdd_up=vdd + SUPPLY_STEP, f1=PSRR_FREQUENCIES[0], f2=PSRR_FREQUENCIES[1],
+                           f3=PSRR_FREQUENCIES[2])
+    output, _ = bench.run("fit_ldo", deck)
+    found = values(output, "fit")
+    for key in ("vreg_tap", "vreg_supply_up", "psrr1", "psrr2", "psrr3"):
+        if key not in found:
+            raise SimulationError(f"fit_ldo printed no {key}")
+    sweep, columns = measure.read_wrdata(os.path.join(bench.folder, "ldo_map.txt"), ["v(vreg)"])
+    references, outputs = ldo_map(sweep, columns["v(vreg)"])
+    frequency, magnitude = measure.read_wrdata(os.path.join(bench.folder, "ldo_pole.txt"), ["vm(vreg)"])
+    psrr_db, psrr_deg = [], []
+    for key in ("psrr1", "psrr2", "psrr3"):
+        magnitude_b, phase = found[key][:2]
+        if not magnitude_b > 0:
+            raise SimulationError(f"fit_ldo: no supply ripple reaches VREG at {key}")
+        psrr_db.append(-20 * math.log10(magnitude_b))
+        psrr_deg.append(math.degrees(phase))
+    return {
+        "ldo_ref_grid_v": references,
+        "ldo_out_grid_v": outputs,
+        "ldo_pole_hz": pole_frequency(frequency, magnitude["vm(vreg)"]),
+        "ldo_dropout_v": vdd - max(outputs),
+        "ldo_psrr_hz": list(PSRR_FREQUENCIES),
+        "ldo_psrr_db": psrr_db,
+        "ldo_psrr_deg": psrr_deg,
+        "line_regulation": (found["vreg_supply_up"][0] - found["vreg_tap"][0]) / SUPPLY_STEP,
+    }
+
+
+def interpolate(grid, values_, x):
+    grid = list(grid)
+    k = 0
+    while k < len(grid) - 2 and x > grid[k + 1]:
+        k += 1
+    return values_[k] + (values_[k + 1] - values_[k]) * (x - grid[k]) / (grid[k + 1] - grid[k])
+
+
+# PUMPS
+# Steady currents with the steering pins held, the bias block at the corner feeding both
+# pumps; the output is held by the bench at each voltage.
+PUMP_DECK = """pump currents at {corner}
+{includes}
+vsupply vdd 0 {vdd}
+xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vref ref 0 0
+ven en 0 {vdd}
+{codes}
+vout out 0 1.0
+va a 0 1.0
+vb b 0 1.0
+xcp up upb dn dnb out ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
+xdelay up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
+.options method=trap
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
+
+def pump_steps(vdd, voltages):
+    """Operating points: CP1 up and down at each voltage and code, CP2 up and down at code 24."""
+    lines = []
+    for code in IP_CODES:
+        levels = code_levels(vdd, code)
+        lines += [f"alter vip{bit} dc={levels[f'ip{bit}']}" for bit in range(6)]
+        for index, volts in enumerate(voltages if code == IP_NOMINAL else voltages[1:2]):
+            for name, pins in (("up", (vdd, 0, 0, vdd)), ("dn", (0, vdd, vdd, 0))):
+                lines += [f"alter vout dc={volts:.4f}", f"alter va dc={volts:.4f}",
+                          f"alter vup dc={pins[0]}", f"alter vupb dc={pins[1]}",
+                          f"alter vdn dc={pins[2]}", f"alter vdnb dc={pins[3]}", "op",
+                          "let held = i(vout)", "let other = i(va)",
+                          f"echo pump {name}_{code}_{index if code == IP_NOMINAL else 1} $&held $&other"]
+    return "\n".join(lines)
+
+
+def fit_pumps(bench, voltages):
+    """Ip1 a code step and offset, mismatch over the window, and alpha's ratio error."""
+    vdd = bench.vdd
+    deck = PUMP_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=vdd,
+                            codes=CODES.format(**code_levels(vdd)), steps=pump_steps(vdd, voltages))
+    output, _ = bench.run("fit_pumps", deck)
+    found = values(output, "pump")
+    return pump_figures(found, voltages)
+
+
+def pump_figures(found, voltages):
+    """Pump parameters from the held-output currents.
+
+    A pump's current into a held node flows on into the bench's source, so i(vout) is what CP1
+    pushes into B and i(va) what CP2 pushes into A (sinking on up, sourcing on dn).
+    """
+    def current(name):
+        if name not in found or len(found[name]) != 2:
+            raise SimulationError(f"fit_pumps printed no {name}")
+        return found[name]
+
+    mismatch = []
+    for index in range(len(voltages)):
+        up = current(f"up_{IP_NOMINAL}_{index}")[0]
+        down = -current(f"dn_{IP_NOMINAL}_{index}")[0]
+        if not (up > 0 and down > 0):
+            raise SimulationError(f"CP1 gives {up:.3e} A up and {down:.3e} A down at {voltages[index]:.3f} V")
+        mismatch.append(2 * (up - down) / (up + down))
+    codes, currents = [], []
+    for code in IP_CODES:
+        up = current(f"up_{code}_1")[0]
+        down = -current(f"dn_{code}_1")[0]
+        codes.append(code)
+        currents.append((up + down) / 2)
+    step, offset = np.polyfit(codes, currents, 1)
+    up2 = -current(f"up_{IP_NOMINAL}_1")[1]
+    down2 = current(f"dn_{IP_NOMINAL}_1")[1]
+    if not (up2 > 0 and down2 > 0):
+        raise SimulationError(f"CP2 gives {up2:.3e} A up and {down2:.3e} A down")
+    ip1 = currents[IP_CODES.index(IP_NOMINAL)]
+    return {
+        "ip1_step_a": float(step),
+        "ip1_offset_a": float(offset),
+        "pump_grid_v": list(voltages),
+        "pump_mismatch": mismatch,
+        "alpha_error": ((up2 + down2) / 2 / ip1) / ALPHA_RATIO - 1,
+    }
+
+
+# FILTER CAPACITANCE
+# Each node driven by the bench with the sampling switches still (reference held): with the
+# filter capacitors and without, so that C1 and C2 come apart from the sampling capacitor
+# and the pumps' and switches' own capacitance on each node.
+CAP_DECK = """filter capacitance at {corner}
+{includes}
+vsupply vdd 0 {vdd}
+xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vref ref 0 0
+ven en 0 0
+{codes}
+va a 0 1.0 ac 0
+vb b 0 1.0 ac 0
+xcp up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
+xdelay up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
+xcaps a b 0 filter_caps
+va_bare a_bare 0 1.0 ac 0
+vb_bare b_bare 0 1.0 ac 0
+xcp_bare up upb dn dnb b_bare ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
+xdelay_bare up upb dn dnb ref a_bare b_bare ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
+.options method=trap
+.control
+set num_threads=1
+alter @va[acmag]=1
+alter @va_bare[acmag]=1
+ac lin 1 {hz} {hz}
+let full = imag(i(va))
+let bare = imag(i(va_bare))
+echo cap a $&full $&bare
+destroy all
+alter @va[acmag]=0
+alter @va_bare[acmag]=0
+alter @vb[acmag]=1
+alter @vb_bare[acmag]=1
+ac lin 1 {hz} {hz}
+let full = imag(i(vb))
+let bare = imag(i(vb_bare))
+echo cap b $&full $&bare
+.endc
+.end
+"""
+
+
+def fit_caps(bench):
+    deck = CAP_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
+                           codes=CODES.format(**code_levels(bench.vdd)), hz=CAP_HZ)
+    output, _ = bench.run("fit_caps", deck)
+    return cap_figures(values(output, "cap"))
+
+
+def cap_figures(found):
+    """C1, C2 and the sampling capacitance on each node from the AC current of a 1 V source.
+
+    ngspice's source current flows into the source from the node, so a capacitor gives a
+    negative imaginary part."""
+    caps = {}
+    for node in ("a", "b"):
+        if len(found.get(node, [])) != 2:
+            raise SimulationError(f"fit_caps printed no currents for {node}")
+        full, bare = (-value / (2 * math.pi * CAP_HZ) for value in found[node])
+        if not (full > bare > 0):
+            raise SimulationError(f"node {node}: {full:.3e} F with the filter capacitor, {bare:.3e} F without")
+        caps[node] = (full - bare, bare)
+    return {"c2_f": caps["a"][0], "cs1_f": caps["a"][1], "c1_f": caps["b"][0], "cs2_f": caps["b"][1]}
+
+
+# DETECTOR, FIXED CHARGE AND SWAP
+# The PFD netlist drives both pumps from a reference and a divided clock that arrive
+# together, so each comparison is a bare reset pulse. A and B are held equal, so the charge
+# into each holder is the pumps' fixed charge after each comparison and the switches'
+# charge after each swap. A second PFD sees divided edges alone, which holds DN for the
+# time-out.
+CHARGE_DECK = """fixed charge at {corner}
+{includes}
+vsupply vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+vref_source ref_source 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
+rref ref_source ref 50
+vdiv_source div_source 0 pulse({vdd} 0 {div_at}n 100p 100p 9.9n 20n)
+xdiv_n div div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdiv_p div div_source vdrive vdrive sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+cdiv div 0 5f
+ven en 0 {vdd}
+{codes}
+xpfd ref div 0 up upb dn dnb dn_late vdd 0 pfd
+xcp up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
+xdelay up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
+cw_up up 0 12f
+cw_upb upb 0 12f
+cw_dn dn 0 12f
+cw_dnb dnb 0 12f
+xcaps a b 0 filter_caps
+va a 0 {vhold:.4f}
+vb b 0 {vhold:.4f}
+vstill still 0 0
+xtimeout still div 0 up_t upb_t dn_t dnb_t late_t vdd 0 pfd
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop}n 0 20p
+wrdata charge.txt v(ref) v(div) v(up) v(dn) i(va) i(vb) v(late_t) v(dn_t)
+.endc
+.end
+"""
+# The detector settles into its reset state during the first period, so the third and
+# fourth are measured.
+CHARGE_CYCLES = 5
+FIRST_CYCLE = 2
+DIV_AT_NS = 0.95
+
+
+def fit_charge(bench, vhold, ip1, ip2):
+    deck = CHARGE_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
+                              codes=CODES.format(**code_levels(bench.vdd)), vhold=vhold,
+                              div_at=DIV_AT_NS, stop=20 * CHARGE_CYCLES + 2)
+    bench.run("fit_charge", deck)
+    names = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(va)", "i(vb)", "v(late_t)", "v(dn_t)"]
+    time, columns = measure.read_wrdata(os.path.join(bench.folder, "charge.txt"), names)
+    return charge_figures(time, columns, bench.vdd, ip1, ip2)
+
+
+def pulse_after(rises, falls, start, stop):
+    """Width of the first pulse that rises between start and stop."""
+    inside = rises[(rises > start) & (rises < stop)]
+    if inside.size == 0:
+        raise SimulationError(f"no pulse between {start:.4e} and {stop:.4e} s")
+    after = falls[falls > inside[0]]
+    if after.size == 0:
+        raise SimulationError(f"the pulse at {inside[0]:.4e} s never falls")
+    return after[0] - inside[0]
+
+
+def charge_figures(time, columns, vdd, ip1, ip2):
+    """Reset width, time-out, fixed charges, switch charges and swap delay from the held run.
+
+    Each reference period from the third on is cut at the middle of its high half (before
+    the swap) and one nanosecond before its end: the first part holds the comparison, the
+    second the swap. A pump's charge into a held node flows on into the holder, so it is the
+    integral of the holder's current. The reference and divided edges arrive within tens of
+    picoseconds of each other, so the charge of the net pulse (up width less down width) is
+    taken off each pump's share.
+    """
+    half = vdd / 2
+    rises = measure.crossings(time, columns["v(ref)"], half, "rise")
+    falls = measure.crossings(time, columns["v(ref)"], half, "fall")
+    if rises.size < CHARGE_CYCLES:
+        raise SimulationError(f"fit_charge: {rises.size} reference edges, {CHARGE_CYCLES} needed")
+    edges = {name: (measure.crossings(time, columns[name], half, "rise"),
+                    measure.crossings(time, columns[name], half, "fall")) for name in ("v(up)", "v(dn)")}
+    late = measure.crossings(time, columns["v(late_t)"], half, "rise")
+    held = measure.crossings(time, columns["v(dn_t)"], half, "rise")
+    if late.size == 0 or held.size == 0:
+        raise SimulationError("fit_charge: DN was held but dn_late never rose")
+    widths, pump_a, pump_b, swap_a, swap_b, swap_delay = [], [], [], [], [], []
+    for k in range(FIRST_CYCLE, CHARGE_CYCLES - 1):
+        fall = falls[falls > rises[k]][0]
+        start, middle, stop = rises[k] - 1e-9, (rises[k] + fall) / 2, rises[k + 1] - 1e-9
+        up = pulse_after(*edges["v(up)"], start, middle)
+        down = pulse_after(*edges["v(dn)"], start, middle)
+        widths += [up, down]
+        pump_a.append(measure_charge(time, columns["i(va)"], start, middle) + ip2 * (up - down))
+        pump_b.append(measure_charge(time, columns["i(vb)"], start, middle) - ip1 * (up - down))
+        swap_a.append(measure_charge(time, columns["i(va)"], middle, stop))
+        swap_b.append(measure_charge(time, columns["i(vb)"], middle, stop))
+        window = (time > fall) & (time < stop)
+        peak = np.argmax(np.abs(columns["i(vb)"][window]))
+        swap_delay.append(time[window][peak] - fall)
+    return {
+        "pfd_reset_s": float(np.mean(widths)),
+        "pfd_dn_timeout_s": float(late[0] - held[0]),
+        "cp1_fixed_c": float(np.mean(pump_b)),
+        "cp2_fixed_c": float(np.mean(pump_a)),
+        "switch_a_c": float(np.mean(swap_a)),
+        "switch_b_c": float(np.mean(swap_b)),
+        "switch_branch_c": float((swap_b[0] - swap_b[1]) / 2),
+        "swap_delay_s": float(np.mean(swap_delay)),
+    }
+
+
+def measure_charge(time, current, start, stop):
+    return measure.average(time, current, start, stop) * (stop - start)
+
+
+# LEVEL BUFFER
+BUFFER_DECK = """level buffer delay at {corner}
+{includes}
+vsupply vdd 0 {vdd}
+xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+* ring phases at 700 MHz, 0 to VREG with 100 ps edges, through a ring stage's output resistance
+vphase_p src_p 0 pulse(0 {vreg:.4f} 0 100p 100p 614p 1.4286n)
+vphase_n src_n 0 pulse({vreg:.4f} 0 0 100p 100p 614p 1.4286n)
+rsource_p src_p inp 400
+rsource_n src_n inn 400
+xbuffer inp inn out ib_buf vdd 0 level_buffer
+cspine out 0 150f
+.options method=trap
+.control
+set num_threads=1
+{points}
+.endc
+.end
+"""
+
+BUFFER_POINT = """alter vsupply dc={vdd:.4f}
+alter @vphase_p[pulse] = [ 0 {vreg:.4f} 0 100p 100p 614p 1.4286n ]
+alter @vphase_n[pulse] = [ {vreg:.4f} 0 0 100p 100p 614p 1.4286n ]
+tran 5p 12n 0 5p
+meas tran t_in when v(inp)={in_half:.4f} rise=7
+meas tran t_out when v(out)={out_half:.4f} rise=1 from=t_in
+echo buffer {index} $&t_in $&t_out
+destroy all
+"""
+
+
+def fit_buffer(bench, vreg):
+    vdd = bench.vdd
+    cases = [(vdd, vreg), (vdd + SUPPLY_STEP, vreg), (vdd - SUPPLY_STEP, vreg), (vdd, vreg + SUPPLY_STEP),
+             (vdd, vreg - SUPPLY_STEP)]
+    text = [BUFFER_POINT.format(vdd=supply, vreg=level, in_half=level / 2, out_half=supply / 2, index=index)
+            for index, (supply, level) in enumerate(cases)]
+    deck = BUFFER_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=vdd, vreg=vreg,
+                              points="".join(text))
+    output, _ = bench.run("fit_buffer", deck)
+    found = values(output, "buffer")
+    delays = []
+    for index in range(len(cases)):
+        if len(found.get(str(index), [])) != 2:
+            raise SimulationError(f"fit_buffer: no delay for case {index}")
+        delays.append(found[str(index)][1] - found[str(index)][0])
+    return {
+        "buffer_delay_s": delays[0],
+        "buffer_vdd_s_per_v": (delays[1] - delays[2]) / (2 * SUPPLY_STEP),
+        "buffer_vreg_s_per_v": (delays[3] - delays[4]) / (2 * SUPPLY_STEP),
+    }
+
+
+# PRESET
+def preset_settle(tap_v, source_ohm, gate_ohm, cap_a, cap_b, fraction=0.99, step=1e-9, limit=100000):
+    """Time for B to reach fraction of its final value from 0 V, both nodes driven from the tap
+    through the ladder's source resistance and each node's gate resistance."""
+    va = vb = 0.0
+    for k in range(1, limit + 1):
+        tap = (tap_v / source_ohm + (va + vb) / gate_ohm) / (1 / source_ohm + 2 / gate_ohm)
+        va += (tap - va) / gate_ohm / cap_a * step
+        vb += (tap - vb) / gate_ohm / cap_b * step
+        if vb >= fraction * tap_v:
+            return k * step
+    raise SimulationError("the preset does not settle within the search's time limit")
+
+
+def fit_gate_ohm(settle_s, tap_v, source_ohm, cap_a, cap_b):
+    """Gate resistance that gives the measured settling time, by bisection in log resistance."""
+    low, high = math.log(1.0), math.log(1e6)
+    if preset_settle(tap_v, source_ohm, math.exp(low), cap_a, cap_b) > settle_s:
+        raise SimulationError("the preset settles more slowly than its ladder alone allows")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if preset_settle(tap_v, source_ohm, math.exp(middle), cap_a, cap_b) < settle_s:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def fit_preset(bench, c1, c2):
+    found = blocks.run_block(bench, "preset", ["tap00_frac", "tap01_frac", "tap10_frac", "tap11_frac",
+                                               "power_uw", "settle_ns"])
+    taps = [found[name] for name in ("tap00_frac", "tap01_frac", "tap10_frac", "tap11_frac")]
+    ladder = bench.vdd ** 2 / (found["power_uw"] * 1e-6)
+    source = ladder * taps[2] * (1 - taps[2])
+    # the preset deck loads B with C1 and 0.5 pF of regulator input, and A with C2 alone
+    gate = fit_gate_ohm(found["settle_ns"] * 1e-9, taps[2] * bench.vdd, source, c2, c1 + 0.5e-12)
+    return {"preset_tap_frac": taps, "preset_source_ohm": source, "preset_gate_ohm": gate}
+
+
+# WHOLE FIT
+def fit_corner(bench):
+    """Every model parameter at the bench's corner, from fresh block simulations."""
+    vdd = bench.vdd
+    params = {"vdd_v": vdd}
+    bench.note(f"model fit at {bench.corner}, {vdd} V, {bench.temp} C")
+
+    # Regulator first, with a nominal ring load; its map sets the ring's grid.
+    ldo = fit_ldo(bench, 3e-3)
+    table_vb = [fraction * vdd for fraction in TABLE_FRACTIONS]
+    grid = [interpolate(ldo["ldo_ref_grid_v"], ldo["ldo_out_grid_v"], vb) for vb in table_vb]
+    grid = sorted(set(round(v, 5) for v in grid))
+    if len(grid) < 4:
+        raise SimulationError(f"the regulator's map leaves only {len(grid)} distinct VREG points in the window")
+    tap_vreg = round(interpolate(ldo["ldo_ref_grid_v"], ldo["ldo_out_grid_v"], SEARCH_FRACTION * vdd), 5)
+    if tap_vreg not in grid:
+        raise SimulationError("the search tap's VREG is not on the ring's grid")
+    tap_index = grid.index(tap_vreg)
+
+    # Ring: every band at the tap, the shape bands over the grid, one band against the supply.
+    points = [(band, tap_vreg, vdd) for band in range(BANDS) if band not in SHAPE_BANDS]
+    points += [(band, v, vdd) for band in SHAPE_BANDS for v in grid]
+    middle = SHAPE_BANDS[len(SHAPE_BANDS) // 2]
+    points += [(middle, tap_vreg, vdd + SUPPLY_STEP), (middle, tap_vreg, vdd - SUPPLY_STEP)]
+    results = dict(zip(points, ring_points(bench, points)))
+    curves = {band: [results[(band, v, vdd)][0] for v in grid] for band in SHAPE_BANDS}
+    currents = {band: [results[(band, v, vdd)][1] for v in grid] for band in SHAPE_BANDS}
+    tap_hz = [results[(band, tap_vreg, vdd)][0] for band in range(BANDS)]
+    table = tuning_table(tap_hz, curves, tap_index)
+    current_table = tuning_table([results[(band, tap_vreg, vdd)][1] for band in range(BANDS)], currents, tap_index)
+    params["vreg_grid_v"] = grid
+    for band in range(BANDS):
+        params[f"ring_band{band}_hz"] = table[band]
+        params[f"ring_current_band{band}_a"] = current_table[band]
+    params["ring_vdd_hz_per_v"] = (results[(middle, tap_vreg, vdd + SUPPLY_STEP)][0]
+                                   - results[(middle, tap_vreg, vdd - SUPPLY_STEP)][0]) / (2 * SUPPLY_STEP)
+    params.update({key: value for key, value in ldo.items() if key != "line_regulation"})
+    bench.note(f"regulator line regulation {ldo['line_regulation']:.4f} V/V with B held")
+
+    params.update(fit_buffer(bench, tap_vreg))
+    params["divider_delay_s"] = DIVIDER_DELAY_S
+
+    window = [0.53 * vdd, SEARCH_FRACTION * vdd, 0.67 * vdd]
+    params.update(fit_pumps(bench, window))
+    params.update(fit_caps(bench))
+    ip1 = params["ip1_step_a"] * IP_NOMINAL + params["ip1_offset_a"]
+    ip2 = ALPHA_RATIO * (1 + params["alpha_error"]) * ip1
+    params.update(fit_charge(bench, SEARCH_FRACTION * vdd, ip1, ip2))
+    params.update(fit_preset(bench, params["c1_f"], params["c2_f"]))
+    bench.note(f"model fit done, {bench.cpu_seconds:.1f} s of ngspice CPU so far")
+    return params
+
+
+# PARAMETER FILE
+ORDER = ["vdd_v", "vreg_grid_v"] + [f"ring_band{band}_hz" for band in range(BANDS)] + \
+    [f"ring_current_band{band}_a" for band in range(BANDS)] + \
+    ["ring_vdd_hz_per_v", "ldo_ref_grid_v", "ldo_out_grid_v", "ldo_pole_hz", "ldo_dropout_v", "ldo_psrr_hz",
+     "ldo_psrr_db", "ldo_psrr_deg", "buffer_delay_s", "buffer_vdd_s_per_v", "buffer_vreg_s_per_v",
+     "divider_delay_s", "pfd_reset_s", "pfd_dn_timeout_s", "ip1_step_a", "ip1_offset_a", "pump_grid_v",
+     "pump_mismatch", "alpha_error", "cp1_fixed_c", "cp2_fixed_c", "c1_f", "c2_f", "cs1_f", "cs2_f",
+     "switch_a_c", "switch_b_c", "switch_branch_c", "swap_delay_s", "preset_tap_frac", "preset_source_ohm",
+     "preset_gate_ohm"]
+
+
+def write_params(params, path, header=""):
+    """Write a parameter file that the model reads; every name of the model must be present."""
+    missing = [name for name in ORDER if name not in params]
+    if missing:
+        raise ValueError(f"parameters missing: {', '.join(missing)}")
+    with open(path, "w") as out:
+        for line in header.splitlines():
+            out.write(f"# {line}\n")
+        for name in ORDER:
+            value = params[name]
+            items = value if isinstance(value, (list, tuple)) else [value]
+            for item in items:
+                if not math.isfinite(float(item)):
+                    raise ValueError(f"{name} is not finite: {item}")
+            out.write(name + " " + " ".join(f"{float(item):.9g}" for item in items) + "\n")
+
+
+def main():
+    bench = Bench("model_fit")
+    params = fit_corner(bench)
+    path = os.path.join(bench.folder, f"model_params_{bench.corner}.txt")
+    write_params(params, path, f"model parameters fitted at {bench.corner}")
+    print(f"params = {path}")
+    print(f"cpu_s = {bench.cpu_seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"model fit failed: {error}", file=sys.stderr)
+        sys.exit(1)

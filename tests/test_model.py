@@ -1,0 +1,272 @@
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import model_run  # noqa: E402
+from model_run import ModelError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+NOMINAL = os.path.join(CASES, "model_params_nominal.txt")
+IP1 = 24 * 1.5e-6
+TOTAL_C = 4e-12 + 20e-12 + 3e-12 + 3e-12
+
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed, so the model cannot be tested")
+    return model_run.Model(str(tmp_path_factory.mktemp("model")))
+
+
+def final_voltages(output):
+    for line in output.splitlines():
+        if line.startswith("model_tb: stop"):
+            fields = line.replace(",", "").split()
+            return float(fields[fields.index("va") + 1]), float(fields[fields.index("vb") + 1])
+    raise AssertionError("the testbench printed no final voltages")
+
+
+def pumped(model, name, alpha, force_at_us, force_ns):
+    output = model.run("model_tb", name, NOMINAL,
+                       [f"alpha={alpha}", "va0=1.0", "vb0=1.0", f"force_at_us={force_at_us}",
+                        f"force_ns={force_ns}", "stop_us=3", "ref_delay_ns=5"])
+    return final_voltages(output)
+
+
+# FILTER
+
+def test_with_alpha_zero_the_filter_integrates_over_all_four_capacitors(model):
+    va, vb = pumped(model, "integrate_alpha0", 0, 0.1, 80)
+    expected = 1.0 + IP1 * 80e-9 / TOTAL_C
+    assert va == pytest.approx(expected, abs=20e-6)
+    assert vb == pytest.approx(expected, abs=20e-6)
+
+
+def test_cp2_takes_alpha_of_the_charge_back(model):
+    va, vb = pumped(model, "integrate_alpha13", 13, 0.1, 80)
+    expected = 1.0 + (1 - 13 / 16) * IP1 * 80e-9 / TOTAL_C
+    assert va == pytest.approx(expected, abs=20e-6)
+    assert vb == pytest.approx(expected, abs=20e-6)
+
+
+def test_a_pulse_across_the_swap_keeps_its_charge(model):
+    # The reference falls at 15 ns and the sampling capacitors swap 0.3 ns later, inside the pulse.
+    inside = pumped(model, "split_pulse", 0, 0.011, 8)
+    apart = pumped(model, "whole_pulse", 0, 0.020, 8)
+    expected = 1.0 + IP1 * 8e-9 / TOTAL_C
+    for volts in inside + apart:
+        assert volts == pytest.approx(expected, abs=5e-6)
+
+
+# LOOP
+
+def test_lock_from_a_near_start_settles_at_the_static_offset(model):
+    times, errors = model_run.phase_step(NOMINAL, 4, 24, 12, 0.5e-9, 300, model=model, name="phase_step")
+    # 0.5 ns later reference edges give a divided edge 0.5 ns early before the loop acts
+    assert errors[0] == pytest.approx(-0.5e-9 + errors[-1], abs=5e-12)
+    # fixed charge of -0.4 fC a cycle on (1 - alpha) Ip1 leaves the divided edge late
+    assert errors[-1] == pytest.approx(0.4e-15 / ((1 - 13 / 16) * IP1), rel=0.05)
+    assert model_run.lock_time(times, errors, model_run.PERIOD / 12) < 3e-6
+
+
+def bandwidth_of(model, name, band, ip, n, arguments=()):
+    response = step(model, name, band, ip, n, arguments)
+    return model_run.bandwidth(response)[0]
+
+
+def step(model, name, band, ip, n, arguments):
+    params = model_run.read_params(NOMINAL)
+    at = model_run.step_time(params, n)
+    runs = []
+    for tag, extra in (("still", []), ("step", [f"step_at_us={(at - 5e-9) * 1e6:.6f}", "step_ps=20"])):
+        runs.append(model_run.locked_run(model, NOMINAL, band, ip, n, f"{name}_{tag}", 600,
+                                         list(arguments) + extra))
+    reference, _ = model_run.errors_from(runs[0], at, 600)
+    response = []
+    for edge in reference:
+        before = runs[0]["d"][np.argmin(np.abs(runs[0]["d"] - edge))]
+        after = runs[1]["d"][np.argmin(np.abs(runs[1]["d"] - edge))]
+        response.append((after - before) / 20e-12)
+    return np.array(response)
+
+
+@pytest.fixture(scope="module")
+def base_bandwidth(model):
+    return bandwidth_of(model, "bw_base", 4, 24, 12)
+
+
+def test_bandwidth_of_the_plan_loop(base_bandwidth):
+    # per-cycle equations of the plan: 2.09 MHz at Ip1 = 35 uA, 0.8 GHz/V, N = 12
+    assert 1.8e6 < base_bandwidth < 2.3e6
+
+
+def test_doubling_ip1_about_doubles_the_bandwidth(model, base_bandwidth):
+    # the plan's per-cycle figures move the bandwidth nearly in proportion to the loop gain
+    ratio = bandwidth_of(model, "bw_double", 4, 48, 12) / base_bandwidth
+    assert 1.75 < ratio < 2.35
+
+
+def test_bandwidth_follows_the_product_of_ip1_and_kvco(model, base_bandwidth):
+    swapped = bandwidth_of(model, "bw_product", 4, 24, 12, ["ip_scale=0.5", "kvco_scale=2"])
+    assert swapped == pytest.approx(base_bandwidth, rel=0.02)
+
+
+def test_bandwidth_follows_ip1_over_n(model, base_bandwidth):
+    # band 4 has the same gain at 500 and 600 MHz in the nominal table, so ip 20 at N = 10
+    # gives the loop gain of ip 24 at N = 12
+    assert bandwidth_of(model, "bw_n10", 4, 20, 10) == pytest.approx(base_bandwidth, rel=0.03)
+    assert bandwidth_of(model, "bw_n10_same_ip", 4, 24, 10) > 1.1 * base_bandwidth
+
+
+# PARAMETER FILES
+
+def edited(tmp_path, name, change):
+    lines = open(NOMINAL).read().splitlines()
+    path = tmp_path / name
+    path.write_text("\n".join(change(lines)) + "\n")
+    return str(path)
+
+
+def run_with(model, path):
+    return model.run("model_tb", "params_check", path, ["band=4", "stop_us=0.1"])
+
+
+def test_the_nominal_file_runs(model):
+    run_with(model, NOMINAL)
+
+
+def test_a_missing_file_fails(model, tmp_path):
+    with pytest.raises(ModelError, match="cannot open"):
+        run_with(model, str(tmp_path / "absent.txt"))
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("garbled.txt", lambda lines: [line.replace("c1_f 4e-12", "c1_f 4e-12x") for line in lines], "not a number"),
+    ("incomplete.txt", lambda lines: [line for line in lines if not line.startswith("c2_f")], "c2_f is missing"),
+    ("unknown.txt", lambda lines: lines + ["c3_f 1e-12"], "unknown parameter c3_f"),
+    ("twice.txt", lambda lines: lines + ["c1_f 4e-12"], "given twice"),
+    ("short_row.txt", lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("ring_band3_hz") else line
+                                     for line in lines], "ring_band3_hz needs"),
+    ("negative.txt", lambda lines: [line.replace("cs1_f 3e-12", "cs1_f -3e-12") for line in lines], "positive"),
+    ("empty_value.txt", lambda lines: [line.replace("ldo_pole_hz 30e6", "ldo_pole_hz") for line in lines],
+     "needs 1 values"),
+])
+def test_a_bad_file_fails(model, tmp_path, name, change, message):
+    with pytest.raises(ModelError, match=message):
+        run_with(model, edited(tmp_path, name, change))
+
+
+def test_read_params_refuses_a_garbled_line(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("c1_f 4e-12\nc2_f twenty\n")
+    with pytest.raises(ModelError):
+        model_run.read_params(str(path))
+
+
+# MEASUREMENTS
+
+def first_order_response(pole, cycles=400):
+    return np.array([1 - pole ** m for m in range(cycles)])
+
+
+def test_bandwidth_of_a_first_order_loop():
+    pole = 0.7
+    cosine = (1 + pole ** 2 - 2 * (1 - pole) ** 2) / (2 * pole)
+    expected = math.acos(cosine) / (2 * math.pi * model_run.PERIOD)
+    width, peak = model_run.bandwidth(first_order_response(pole))
+    assert width == pytest.approx(expected, rel=0.005)
+    assert peak == pytest.approx(0.0, abs=0.01)
+
+
+def test_peaking_of_a_second_order_loop():
+    # y[k] = 2 r cos(w) y[k-1] - r^2 y[k-2] + g x[k-1], unit gain at DC
+    r, w = 0.9, 0.3
+    a1, a2 = 2 * r * math.cos(w), -r * r
+    g = 1 - a1 - a2
+    y = [0.0, 0.0]
+    for _ in range(600):
+        y.append(a1 * y[-1] + a2 * y[-2] + g)
+    frequencies = np.logspace(4, math.log10(25e6), 20000)
+    z = np.exp(2j * math.pi * frequencies * model_run.PERIOD)
+    exact = 20 * np.log10(np.abs(g / (z - a1 - a2 / z)))
+    width, peak = model_run.bandwidth(np.array(y[2:]))
+    assert peak == pytest.approx(exact.max(), abs=0.02)
+    assert width == pytest.approx(frequencies[np.nonzero(exact < -3)[0][0]], rel=0.01)
+
+
+def test_an_unsettled_response_fails():
+    with pytest.raises(ModelError, match="settled"):
+        model_run.bandwidth(first_order_response(0.995))
+
+
+def test_time_interval_error_of_a_modulated_clock():
+    period = 1 / 700e6
+    count = np.arange(7000)
+    edges = count * period + 20e-12 * np.sin(2 * math.pi * 1e6 * count * period)
+    assert model_run.time_interval_error(edges, period) == pytest.approx(40e-12, rel=0.001)
+
+
+def test_time_interval_error_fails_on_a_missing_edge():
+    period = 1 / 700e6
+    edges = np.delete(np.arange(100) * period, 50)
+    with pytest.raises(ModelError):
+        model_run.time_interval_error(edges, period)
+
+
+# AGREEMENT
+
+PARAMS = {"c1_f": 4e-12, "c2_f": 20e-12, "cs1_f": 3e-12, "cs2_f": 3e-12}
+GAIN = 36e-6 * 0.8e9
+
+
+def response(gain, cycles=300, n_from=12, n_to=12, initial=-0.5e-9):
+    errors = model_run.per_cycle_response(PARAMS, gain, initial, cycles, n_from, n_to, 13 / 16)
+    return np.arange(cycles) * model_run.PERIOD, errors
+
+
+def agree(model_gain, transistor_gain, **kind):
+    times, model_errors = response(model_gain, **kind)
+    _, transistor_errors = response(transistor_gain, **kind)
+    n_from, n_to = kind.get("n_from", 12), kind.get("n_to", 12)
+    return model_run.agreement(PARAMS, times, model_errors, times, transistor_errors, n_from, n_to,
+                               13 / 16, GAIN)
+
+
+def test_per_cycle_response_settles_from_a_phase_step():
+    _, errors = response(GAIN)
+    assert abs(errors[-1]) < 1e-14
+    assert abs(errors[0]) == pytest.approx(0.5e-9)
+
+
+def test_equal_responses_agree():
+    parts = agree(GAIN, GAIN)
+    assert parts["agree_pct"] < 0.5
+
+
+def test_a_gain_30_pct_off_fails_the_20_pct_limit_in_both_orders():
+    assert agree(1.3 * GAIN, GAIN)["gain_pct"] == pytest.approx(30, abs=1)
+    assert agree(1.3 * GAIN, GAIN)["agree_pct"] > 20
+    assert agree(GAIN, 1.3 * GAIN)["agree_pct"] > 20
+
+
+def test_a_gain_10_pct_off_reads_10_pct():
+    assert agree(1.1 * GAIN, GAIN)["gain_pct"] == pytest.approx(10, abs=1)
+
+
+def test_a_frequency_step_gain_error_is_found():
+    parts = agree(0.7 * GAIN, GAIN, n_to=13, initial=0.0)
+    assert parts["gain_pct"] == pytest.approx(30, abs=1.5)
+    assert parts["agree_pct"] > 20
+
+
+def test_agreement_needs_enough_cycles():
+    times, errors = response(GAIN, cycles=20)
+    with pytest.raises(ModelError):
+        model_run.agreement(PARAMS, times, errors, times, errors, 12, 12, 13 / 16, GAIN)

@@ -1,0 +1,216 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import blocks  # noqa: E402
+import model_fit  # noqa: E402
+import model_run  # noqa: E402
+from spice import SimulationError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# REGULATOR
+
+def test_pole_of_a_single_pole_follower():
+    frequencies = np.logspace(5, 9, 81)
+    magnitudes = 0.98 / np.sqrt(1 + (frequencies / 40e6) ** 2)
+    assert model_fit.pole_frequency(frequencies, magnitudes) == pytest.approx(40e6, rel=0.01)
+
+
+def test_a_follower_that_never_falls_fails():
+    frequencies = np.logspace(5, 7, 21)
+    with pytest.raises(SimulationError):
+        model_fit.pole_frequency(frequencies, np.ones(21))
+
+
+def test_the_static_map_keeps_its_ends_and_needs_rising_points():
+    references = np.linspace(0.4, 1.8, 71)
+    outputs = np.minimum(references + 0.35, 1.55)
+    grid, values = model_fit.ldo_map(references, outputs, 16)
+    assert grid[0] == pytest.approx(0.4) and grid[-1] == pytest.approx(1.8)
+    assert values == pytest.approx(list(np.minimum(np.array(grid) + 0.35, 1.55)))
+    with pytest.raises(SimulationError):
+        model_fit.ldo_map(references[::-1], outputs[::-1])
+
+
+# RING TABLE
+
+def test_a_band_between_two_measured_bands_takes_their_mean_shape():
+    tap = [800e6, 700e6, 600e6]
+    curves = {0: [400e6, 800e6, 1000e6], 2: [200e6, 600e6, 900e6]}
+    table = model_fit.tuning_table(tap, curves, 1)
+    assert table[0] == pytest.approx(curves[0])
+    assert table[2] == pytest.approx(curves[2])
+    share = math.log(700 / 800) / math.log(600 / 800)
+    shape = (1 - share) * np.array([0.5, 1, 1.25]) + share * np.array([1 / 3, 1, 1.5])
+    assert table[1] == pytest.approx(list(700e6 * shape))
+    assert table[1][1] == pytest.approx(700e6)
+
+
+# PUMPS
+
+def pump_lines(up, down, step, offset, up2, down2, voltages=3):
+    """Currents as the pump deck prints them: i(vout) for CP1 and i(va) for CP2."""
+    found = {}
+    for code in model_fit.IP_CODES:
+        ip = code * step + offset
+        for index in range(voltages if code == model_fit.IP_NOMINAL else 1):
+            index = index if code == model_fit.IP_NOMINAL else 1
+            scale = 1 + 0.01 * (index - 1)
+            found[f"up_{code}_{index}"] = [ip * up * scale, -up2]
+            found[f"dn_{code}_{index}"] = [-ip * down * scale, down2]
+    return found
+
+
+def test_pump_currents_give_the_step_offset_mismatch_and_alpha():
+    step, offset = 1.5e-6, 0.4e-6
+    ip = 24 * step + offset
+    found = pump_lines(1.01, 0.99, step, offset, 13 / 16 * ip * 1.03, 13 / 16 * ip * 1.01)
+    figures = model_fit.pump_figures(found, [0.9, 1.07, 1.2])
+    assert figures["ip1_step_a"] == pytest.approx(step, rel=1e-6)
+    assert figures["ip1_offset_a"] == pytest.approx(offset, rel=1e-6)
+    assert figures["pump_mismatch"] == pytest.approx([0.02] * 3, rel=1e-6)
+    assert figures["alpha_error"] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_swapped_up_and_down_flip_the_mismatch():
+    found = pump_lines(0.99, 1.01, 1.5e-6, 0.0, 29e-6, 29e-6)
+    assert model_fit.pump_figures(found, [0.9, 1.07, 1.2])["pump_mismatch"][1] == pytest.approx(-0.02)
+
+
+def test_a_pump_that_gives_no_current_fails():
+    found = pump_lines(1.0, 1.0, 1.5e-6, 0.0, 29e-6, 29e-6)
+    found["up_24_0"] = [-1e-6, 0.0]
+    with pytest.raises(SimulationError):
+        model_fit.pump_figures(found, [0.9, 1.07, 1.2])
+    del found["up_24_0"]
+    with pytest.raises(SimulationError):
+        model_fit.pump_figures(found, [0.9, 1.07, 1.2])
+
+
+# CAPACITANCE
+
+def test_capacitance_from_the_source_currents():
+    omega = 2 * math.pi * model_fit.CAP_HZ
+    found = {"a": [-omega * 23.1e-12, -omega * 3.1e-12], "b": [-omega * 7.2e-12, -omega * 3.2e-12]}
+    caps = model_fit.cap_figures(found)
+    assert caps["c2_f"] == pytest.approx(20e-12)
+    assert caps["cs1_f"] == pytest.approx(3.1e-12)
+    assert caps["c1_f"] == pytest.approx(4e-12)
+    assert caps["cs2_f"] == pytest.approx(3.2e-12)
+
+
+def test_capacitance_with_the_cases_swapped_fails():
+    omega = 2 * math.pi * model_fit.CAP_HZ
+    with pytest.raises(SimulationError):
+        model_fit.cap_figures({"a": [-omega * 3e-12, -omega * 23e-12], "b": [-omega * 7e-12, -omega * 3e-12]})
+
+
+# FIXED CHARGE
+
+def held_run(vdd=1.8, up_width=260e-12, down_width=250e-12, pump_a=0.2e-15, pump_b=-0.4e-15,
+             swap_a=[0.05e-15, 0.03e-15], swap_b=[-0.02e-15, -0.06e-15], swap_delay=0.4e-9):
+    """Waveforms of the held-node run: square reference, reset pulses, charge pulses in the holders."""
+    time = np.arange(0, 102e-9, 1e-12)
+    ref, up, down = (np.zeros_like(time) for _ in range(3))
+    current_a = np.zeros_like(time)
+    current_b = np.zeros_like(time)
+    width = 100e-12
+    for cycle in range(5):
+        start = 1.1e-9 + cycle * 20e-9
+        ref[(time > start) & (time < start + 10e-9)] = vdd
+        up[(time > start + 0.3e-9) & (time < start + 0.3e-9 + up_width)] = vdd
+        down[(time > start + 0.3e-9) & (time < start + 0.3e-9 + down_width)] = vdd
+        pulse = (time >= start + 0.5e-9) & (time < start + 0.5e-9 + width)
+        current_a[pulse] += pump_a / width
+        current_b[pulse] += pump_b / width
+        swap = (time >= start + 10e-9 + swap_delay) & (time < start + 10e-9 + swap_delay + width)
+        current_a[swap] += swap_a[cycle % 2] / width
+        current_b[swap] += swap_b[cycle % 2] / width
+    held = np.where(time > 3e-9, vdd, 0.0)
+    late = np.where(time > 36e-9, vdd, 0.0)
+    columns = {"v(ref)": ref, "v(div)": ref, "v(up)": up, "v(dn)": down, "i(va)": current_a, "i(vb)": current_b,
+               "v(late_t)": late, "v(dn_t)": held}
+    return time, columns
+
+
+def test_charges_widths_and_delays_of_the_held_run():
+    ip1, ip2 = 36e-6, 29e-6
+    time, columns = held_run()
+    figures = model_fit.charge_figures(time, columns, 1.8, ip1, ip2)
+    net = 10e-12
+    assert figures["pfd_reset_s"] == pytest.approx(255e-12, abs=6e-12)
+    assert figures["pfd_dn_timeout_s"] == pytest.approx(33e-9, abs=0.1e-9)
+    assert figures["cp1_fixed_c"] == pytest.approx(-0.4e-15 - ip1 * net, abs=0.05e-15)
+    assert figures["cp2_fixed_c"] == pytest.approx(0.2e-15 + ip2 * net, abs=0.05e-15)
+    assert figures["switch_a_c"] == pytest.approx(0.04e-15, abs=0.005e-15)
+    assert figures["switch_b_c"] == pytest.approx(-0.04e-15, abs=0.005e-15)
+    assert abs(figures["switch_branch_c"]) == pytest.approx(0.02e-15, abs=0.005e-15)
+    assert figures["swap_delay_s"] == pytest.approx(0.4e-9, abs=0.02e-9)
+
+
+def test_a_held_run_without_the_time_out_fails():
+    time, columns = held_run()
+    columns["v(late_t)"] = np.zeros_like(time)
+    with pytest.raises(SimulationError):
+        model_fit.charge_figures(time, columns, 1.8, 36e-6, 29e-6)
+
+
+# PRESET
+
+def test_gate_resistance_round_trip():
+    settle = model_fit.preset_settle(1.075, 8000, 12000, 20e-12, 4.5e-12)
+    assert model_fit.fit_gate_ohm(settle, 1.075, 8000, 20e-12, 4.5e-12) == pytest.approx(12000, rel=0.01)
+
+
+def test_a_preset_faster_than_its_ladder_fails():
+    with pytest.raises(SimulationError):
+        model_fit.fit_gate_ohm(1e-9, 1.075, 8000, 20e-12, 4.5e-12)
+
+
+# PARAMETER FILE
+
+def test_written_parameters_read_back(tmp_path):
+    params = model_run.read_params(os.path.join(CASES, "model_params_nominal.txt"))
+    path = tmp_path / "params.txt"
+    model_fit.write_params(params, str(path), "round trip")
+    again = model_run.read_params(str(path))
+    assert again.keys() == params.keys()
+    for name, value in params.items():
+        assert again[name] == pytest.approx(value, rel=1e-8)
+
+
+def test_write_params_refuses_a_missing_or_nan_value(tmp_path):
+    params = model_run.read_params(os.path.join(CASES, "model_params_nominal.txt"))
+    with pytest.raises(ValueError):
+        model_fit.write_params({k: v for k, v in params.items() if k != "c1_f"}, str(tmp_path / "a.txt"))
+    params["c1_f"] = float("nan")
+    with pytest.raises(ValueError):
+        model_fit.write_params(params, str(tmp_path / "b.txt"))
+
+
+# BLOCK DECKS
+
+def test_block_figures_take_the_last_value_and_refuse_garble():
+    output = "ib_cp_ua = 1.0e-05\nib_cp_ua = 10.0\nnoise line\nlate = 3.5e-08 at= 1\n"
+    assert blocks.figures(output) == {"ib_cp_ua": 10.0}
+    with pytest.raises(SimulationError):
+        blocks.figures("power_uw = 1.2.3\n")
+
+
+class FakeBench:
+    header = "/runs/x/header.spice"
+    netlist = "/runs/x/cells.spice"
+
+
+def test_block_deck_points_its_includes_at_the_bench():
+    text = blocks.deck_text(FakeBench(), "preset")
+    assert ".include /runs/x/header.spice" in text
+    assert text.count(".include /runs/x/cells.spice") == 1
+    assert "../../circuits" not in text and "corner.spice" not in text.replace("header", "")
