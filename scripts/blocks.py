@@ -14,25 +14,28 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 def deck_text(bench, block):
     """The deck of a block with its corner and cell includes pointed at the bench's files.
 
-    The decks include corner.spice and ../../circuits/NAME.spice relative to a run folder;
-    under signoff the cells come from one netlist, so every circuit include is replaced by it.
+    The decks include ../../circuits/NAME.spice relative to a run folder and carry no models;
+    here the corner's header goes in after the title line, and the cells come from one netlist,
+    so every circuit include is replaced by it.
     """
     path = os.path.join(ROOT, "benches", f"{block}.sp")
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
         raise SimulationError(f"cannot read {path}: {error}") from error
-    text = []
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    text = [lines[0], f".include {bench.header}"]
     netlist_done = False
-    for line in lines:
+    for line in lines[1:]:
         match = INCLUDE.match(line)
         if not match:
             text.append(line)
             continue
         target = match.group(1)
         if os.path.basename(target) == "corner.spice":
-            text.append(f".include {bench.header}")
-        elif "circuits/" in target:
+            continue
+        if "circuits/" in target:
             if not netlist_done:
                 text.append(f".include {bench.netlist}")
                 netlist_done = True

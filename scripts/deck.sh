@@ -11,8 +11,12 @@ name=$block-$corner${3:+-$3v}${4:+-${4}c}
 dir=$root/runs/$name
 mkdir -p "$dir"
 python3 "$root/scripts/corner.py" "$corner" "$dir/corner.spice" $3 $4
+
+# The decks carry no models, as signoff supplies its own, so the corner's header goes in
+# after the title line.
+{ head -n 1 "$deck"; echo ".include corner.spice"; tail -n +2 "$deck" | grep -v '^\.include corner\.spice'; } > "$dir/$block.sp"
 cd "$dir"
-ngspice -b "$deck" > run.log 2>&1 || { tail -20 run.log >&2; echo "ngspice failed on $block at $corner" >&2; exit 1; }
+ngspice -b "$block.sp" > run.log 2>&1 || { tail -20 run.log >&2; echo "ngspice failed on $block at $corner" >&2; exit 1; }
 if grep -q -i "^error\|failed!\|out of interval" run.log; then
   grep -i "^error\|failed!\|out of interval" run.log >&2
   echo "a measure or a line of $block failed at $corner" >&2
