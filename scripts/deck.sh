@@ -15,6 +15,8 @@ python3 "$root/scripts/corner.py" "$corner" "$dir/corner.spice" $3 $4
 # The decks carry no models, as signoff supplies its own, so the corner's header goes in
 # after the title line.
 { head -n 1 "$deck"; echo ".include corner.spice"; tail -n +2 "$deck" | grep -v '^\.include corner\.spice'; } > "$dir/$block.sp"
+# The kit's models need the HSPICE mode that signoff's start-up file sets.
+export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/scripts/ngspice}
 cd "$dir"
 ngspice -b "$block.sp" > run.log 2>&1 || { tail -20 run.log >&2; echo "ngspice failed on $block at $corner" >&2; exit 1; }
 if grep -q -i "^error\|failed!\|out of interval" run.log; then

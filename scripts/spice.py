@@ -80,7 +80,8 @@ class Bench:
         with open(path, "w") as out:
             out.write(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True, text=True,
+                                env=ngspice_environment())
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         self.cpu_seconds += cpu
@@ -108,6 +109,16 @@ BENIGN = re.compile(r"^\s*error: \S+, \S+ out of range for \^", re.IGNORECASE)
 def fatal_lines(output):
     """Lines of ngspice output that void a run."""
     return [line for line in output.splitlines() if FATAL.search(line) and not BENIGN.search(line)]
+
+
+def ngspice_environment():
+    """The environment for ngspice: signoff's start-up file under signoff, else the project's.
+
+    The kit's models need ngspice's HSPICE mode; without it the same ring reads about 4 % faster.
+    """
+    environment = dict(os.environ)
+    environment.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "scripts", "ngspice"))
+    return environment
 
 
 def _need(name):

@@ -129,3 +129,11 @@ def test_an_unknown_corner_fails(signoff_run):
     with pytest.raises(SimulationError):
         spice.Bench("probe", corner="sf")
     assert not os.path.exists(signoff_run / "probe-sf")
+
+
+def test_ngspice_runs_in_the_kits_hspice_mode_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    folder = spice.ngspice_environment()["SPICE_USERINIT_DIR"]
+    assert "set ngbehavior=hsa" in open(os.path.join(folder, ".spiceinit")).read().splitlines()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "/signoff/spice")
+    assert spice.ngspice_environment()["SPICE_USERINIT_DIR"] == "/signoff/spice"
