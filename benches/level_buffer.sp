@@ -1,5 +1,4 @@
 level_buffer bench, one buffer on 150 fF driven by two complementary ring phases
-.include corner.spice
 .include ../../circuits/level_buffer.spice
 
 .param vr=0.8

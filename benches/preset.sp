@@ -1,5 +1,4 @@
 preset testbench
-.include corner.spice
 .include ../../circuits/preset.spice
 .include ../../circuits/filter_caps.spice
 

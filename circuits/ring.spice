@@ -2,39 +2,92 @@
 
 * STAGE
 .subckt ring_stage a b ya yb vreg vss
-* Every device stays at L = 0.15. At L = 0.3 the nfet gives about a quarter of the current per unit
-* of gate capacitance and the pfet threshold rises to about 0.9 V, so band 0 misses the ss corner.
-* The pfets are cut into 1.4 um fingers because the narrow-width bins of the kit have about 0.1 V
-* less threshold, which is worth about 7 % in frequency at the tap.
-xmain_na ya a vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 nf=2 ad=2.46 as=4.93 pd=17.6 ps=35.2 ; about 1.8 mA of ring current at the tap
-xmain_pa ya a vreg vreg sky130_fd_pr__pfet_01v8 w=51 l=0.15 nf=36 ad=7.39 as=7.81 pd=61.4 ps=64.9 ; three times the nfet, pfet drive is a quarter per um at 1 V
-xmain_nb yb b vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 nf=2 ad=2.46 as=4.93 pd=17.6 ps=35.2
-xmain_pb yb b vreg vreg sky130_fd_pr__pfet_01v8 w=51 l=0.15 nf=36 ad=7.39 as=7.81 pd=61.4 ps=64.9
-* The latch must stay at half the main strength. At 0.3 the ring settles with both outputs of every
-* stage equal (p0 = p4) at ss 1.02 V and at tt 1.1 V.
-xlatch_na ya yb vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.46 as=2.46 pd=17.6 ps=17.6
-xlatch_pa ya yb vreg vreg sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=18 ad=3.7 as=4.11 pd=30.7 ps=34.1
-xlatch_nb yb ya vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.46 as=2.46 pd=17.6 ps=17.6
-xlatch_pb yb ya vreg vreg sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=18 ad=3.7 as=4.11 pd=30.7 ps=34.1
+* Every device stays at L = 0.15, and the pfets are cut into 1.4 um fingers, whose narrow-width bins
+* have a lower threshold. The pfets are 2.2 times the nfets, so the rising edges carry more of the
+* delay than in a balanced stage: the ring then spreads less between ss at 105 C and ff at -40 C
+* (1.62 times at the search tap, against 1.70 at 3 times). Weaker pfets spread less still, but
+* their gain at ss and -40 C rises past what the loop allows.
+xmain_na ya a vss vss sky130_fd_pr__nfet_01v8 w=12.75 l=0.15 nf=2 ad=1.849 as=3.697 pd=13.33 ps=26.66 ; band 0 at ss reaches 735 MHz at the search tap, about 3 mW at tt and 700 MHz
+xmain_pa ya a vreg vreg sky130_fd_pr__pfet_01v8 w=28.05 l=0.15 nf=20 ad=4.067 as=4.474 pd=33.85 ps=37.23 ; 2.2 times the nfet, see above
+xmain_nb yb b vss vss sky130_fd_pr__nfet_01v8 w=12.75 l=0.15 nf=2 ad=1.849 as=3.697 pd=13.33 ps=26.66
+xmain_pb yb b vreg vreg sky130_fd_pr__pfet_01v8 w=28.05 l=0.15 nf=20 ad=4.067 as=4.474 pd=33.85 ps=37.23
+* The latch stays at half the main strength. With a latch at 0.3 and pfets 1.5 times the nfets the
+* ring stopped at ss and 105 C, and a weaker latch also raises the gain at ss and -40 C.
+xlatch_na ya yb vss vss sky130_fd_pr__nfet_01v8 w=6.375 l=0.15 ad=1.849 as=1.849 pd=13.33 ps=13.33 ; half the main nfet
+xlatch_pa ya yb vreg vreg sky130_fd_pr__pfet_01v8 w=14.025 l=0.15 nf=10 ad=2.034 as=2.440 pd=16.93 ps=20.31 ; half the main pfet
+xlatch_nb yb ya vss vss sky130_fd_pr__nfet_01v8 w=6.375 l=0.15 ad=1.849 as=1.849 pd=13.33 ps=13.33
+xlatch_pb yb ya vreg vreg sky130_fd_pr__pfet_01v8 w=14.025 l=0.15 nf=10 ad=2.034 as=2.440 pd=16.93 ps=20.31
 .ends ring_stage
 
-* BAND
-* The weights are 1, 2.1 and 4.5 units, not binary. The largest step is band 0 to 1, so the upper
-* weights are stretched to widen the band range while every step stays below 14 % at ss, where the
-* MIM capacitance is 17 % above typical.
-.subckt ring_band node band0 band1 band2 vss
-xcap0 node bot0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; unit, 13.6 % step at ss band 0
-xsw0 bot0 band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on resistance well below the stage delay over the unit
-xcap1a node bot1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.68
-xcap1b node bot1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.68
-xsw1 bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
-xcap2a node bot2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.94
-xcap2b node bot2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.94
-xcap2c node bot2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.94
-xcap2d node bot2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.94
-xsw2 bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6
+* BAND SEGMENTS
+* The segments are pfet gates in accumulation over their own nwell, and the switch grounds the
+* well. Their oxide is thin at ff and thick at ss, so the load follows the devices' speed instead of
+* adding to its spread. The switches hide part of each segment when hot, so the steps are about
+* 14.7 % at -40 C and 12 % at 105 C; the widths were set so that the cold steps are even.
+.subckt ring_load node t1 t2 t3 t4 t5 t6 t7 vss
+xfixed vss node vss vss sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; fixed load, keeps band 7 at ff below 475 MHz
+xcap1 bot1 node bot1 bot1 sky130_fd_pr__pfet_01v8 w=3.720 l=1 ad=1.079 as=1.079 pd=8.02 ps=8.02 ; segments in steps of 1.128, about 14.7 % a band at -40 C
+cwell1 bot1 vss 0.93f ; nwell to substrate estimate, the models have no well diode
+xsw1 bot1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1.488 l=0.15 ad=0.432 as=0.432 pd=3.56 ps=3.56 ; 0.4 of its segment
+xcap2 bot2 node bot2 bot2 sky130_fd_pr__pfet_01v8 w=4.196 l=1 ad=1.217 as=1.217 pd=8.97 ps=8.97
+cwell2 bot2 vss 1.05f
+xsw2 bot2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.678 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xcap3 bot3 node bot3 bot3 sky130_fd_pr__pfet_01v8 w=4.733 l=1 ad=1.373 as=1.373 pd=10.05 ps=10.05
+cwell3 bot3 vss 1.18f
+xsw3 bot3 t3 vss vss sky130_fd_pr__nfet_01v8 w=1.893 l=0.15 ad=0.549 as=0.549 pd=4.37 ps=4.37
+xcap4 bot4 node bot4 bot4 sky130_fd_pr__pfet_01v8 w=5.339 l=1 ad=1.548 as=1.548 pd=11.26 ps=11.26
+cwell4 bot4 vss 1.33f
+xsw4 bot4 t4 vss vss sky130_fd_pr__nfet_01v8 w=2.136 l=0.15 ad=0.619 as=0.619 pd=4.85 ps=4.85
+xcap5 bot5 node bot5 bot5 sky130_fd_pr__pfet_01v8 w=6.023 l=1 ad=1.747 as=1.747 pd=12.63 ps=12.63
+cwell5 bot5 vss 1.51f
+xsw5 bot5 t5 vss vss sky130_fd_pr__nfet_01v8 w=2.409 l=0.15 ad=0.699 as=0.699 pd=5.40 ps=5.40
+xcap6 bot6 node bot6 bot6 sky130_fd_pr__pfet_01v8 w=6.793 l=1 ad=1.970 as=1.970 pd=14.17 ps=14.17
+cwell6 bot6 vss 1.70f
+xsw6 bot6 t6 vss vss sky130_fd_pr__nfet_01v8 w=2.717 l=0.15 ad=0.788 as=0.788 pd=6.01 ps=6.01
+xcap7 bot7 node bot7 bot7 sky130_fd_pr__pfet_01v8 w=7.663 l=1 ad=2.222 as=2.222 pd=15.91 ps=15.91
+cwell7 bot7 vss 1.92f
+xsw7 bot7 t7 vss vss sky130_fd_pr__nfet_01v8 w=3.065 l=0.15 ad=0.889 as=0.889 pd=6.71 ps=6.71
 cwire node vss 10f ; wire estimate, ring node
-.ends ring_band
+.ends ring_load
+
+* THERMOMETER DECODE
+* Band code b switches in segments 1 to b, which gives even steps that three binary weights cannot.
+.subckt ring_nand2 a b y vdd vss
+xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ring_nand2
+
+.subckt ring_nor2 a b y vdd vss
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 y b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends ring_nor2
+
+.subckt ring_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ring_inv
+
+xnor01 band0 band1 nor01 vdd vss ring_nor2
+xt1 or01 band2 t1n vdd vss ring_nor2
+xt1_inv t1n t1 vdd vss ring_inv
+xt2 band1 band2 t2n vdd vss ring_nor2
+xt2_inv t2n t2 vdd vss ring_inv
+xnand01 band0 band1 nand01 vdd vss ring_nand2
+xband2_inv band2 band2n vdd vss ring_inv
+xt3 nand01 band2n t3 vdd vss ring_nand2
+xt4 band2n t4 vdd vss ring_inv
+xor01 nor01 or01 vdd vss ring_inv
+xt5 band2 or01 t5n vdd vss ring_nand2
+xt5_inv t5n t5 vdd vss ring_inv
+xt6 band2 band1 t6n vdd vss ring_nand2
+xt6_inv t6n t6 vdd vss ring_inv
+xt7 nand01 band2n t7n vdd vss ring_nor2
+xt7_inv t7n t7b vdd vss ring_inv
+xt7_buf t7b t7 vdd vss ring_inv
 
 * RING
 * each output is the inverse of the node three places on, so stage 0 takes p3 and p7 straight
@@ -49,14 +102,14 @@ xstage3 p6 p2 p3 p7 vreg vss ring_stage
 xkick_up p3 vreg sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 9 fF, 40 mV of seed for a 1 V step
 xkick_down p7 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* CAPACITOR BAND
-xband0 p0 band0 band1 band2 vss ring_band
-xband1 p1 band0 band1 band2 vss ring_band
-xband2 p2 band0 band1 band2 vss ring_band
-xband3 p3 band0 band1 band2 vss ring_band
-xband4 p4 band0 band1 band2 vss ring_band
-xband5 p5 band0 band1 band2 vss ring_band
-xband6 p6 band0 band1 band2 vss ring_band
-xband7 p7 band0 band1 band2 vss ring_band
+* LOADS
+xload0 p0 t1 t2 t3 t4 t5 t6 t7 vss ring_load
+xload1 p1 t1 t2 t3 t4 t5 t6 t7 vss ring_load
+xload2 p2 t1 t2 t3 t4 t5 t6 t7 vss ring_load
+xload3 p3 t1 t2 t3 t4 t5 t6 t7 vss ring_load
+xload4 p4 t1 t2 t3 t4 t5 t6 t7 vss ring_load
+xload5 p5 t1 t2 t3 t4 t5 t6 t7 vss ring_load
+xload6 p6 t1 t2 t3 t4 t5 t6 t7 vss ring_load
+xload7 p7 t1 t2 t3 t4 t5 t6 t7 vss ring_load
 
 .ends ring

@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-POINT = re.compile(r"ring_bands: band (\d) vctl ([\d.]+) V vdd ([\d.]+) V: ([\d.]+) MHz")
+POINT = re.compile(r"ring_(?:tap|ends): band (\d) vctl ([\d.]+) V vdd ([\d.]+) V: ([\d.]+) MHz")
 
 
 def main(run, out):
