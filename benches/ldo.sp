@@ -1,146 +1,296 @@
-ldo testbench
-.include corner.spice
-.include ../../circuits/ldo.spice
+ldo testbench, reference floating on the loop filter and the ring as a resistive load
+.include circuits/bias.spice
+.include circuits/ldo.spice
 
+* The search tap sits at 0.597 of vdd. The locked load is the ring's current there, about
+* 1.9 mA at 1.2 V, and the window is scanned with the same resistor.
+.param tapfrac=0.597
+.param rlock=630
+.param vtap={tapfrac*vdd}
 .csparam vddv={vdd}
-.csparam reftop={vdd-0.36}
+.csparam vtapv={tapfrac*vdd}
+.csparam rlockv={rlock}
 
 vdd vdd 0 {vdd}
-vref ref 0 1.1
-vpd pd 0 0
-iib ib 0 10u
-xldo ref vreg ib pd vdd 0 ldo
+vsupply vdd ldo_vdd 0
+vpd pd 0 pwl(0 0 1 0)
+xbias pd ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xldo b vreg ib_ldo pd ldo_vdd 0 ldo
 
-* LOAD
-* The ring is modelled as a resistor, 1.7 mA at 1.1 V, with a 1 mA step on top.
+* LOOP FILTER ON B
+* C1 and one sampling capacitor. B takes its level through 100 Gohm, so it floats above a
+* few hertz and that resistor adds under 1 nV/rtHz at 10 kHz.
+vset set 0 {vtap}
+rset set b 100g
+xc1 b 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xcs b 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* RING LOAD
 vmeas vreg load 0
-rload load 0 647
-iload vreg 0 dc 0 pulse(0 1m 1u 100p 100p 1u 4u)
+rload load 0 {rlock}
+iload vreg 0 dc 0 pulse(0 0.5m 1.2u 100p 100p 1u 10u)
+cring vreg 0 20p
+
+* STEP OF B
+* 0.35 mA for 1 ns moves B by about 50 mV.
+ikick 0 b dc 0 pulse(0 0.35m 2.5u 100p 100p 0.9n 10u)
+.ic v(b)={vtap}
 
 .options method=trap
 .control
 set num_threads=1
 
-* START-UP AND OFFSET
-alter vref dc=0.8
-alter rload resistance=470.6
+* AMPLIFIER CURRENT
+* Taken at the regulator's own supply pin, so the shared bias block is not counted.
 op
-let offset_080_mv = 1000*(v(vreg)-v(ref))
-print offset_080_mv
-alter vref dc=1.1
-alter rload resistance=647
-op
-let offset_110_mv = 1000*(v(vreg)-v(ref))
-let amp_ua = 1e6*(-i(vdd)-i(vmeas))
-let amp_uw = amp_ua*v(vdd)
-print offset_110_mv amp_ua amp_uw
-let rtop = reftop/1.7m
-alter vref dc=$&reftop
-alter rload resistance=$&rtop
-op
-let offset_top_mv = 1000*(v(vreg)-v(ref))
-print offset_top_mv
+let amp_ua = 1e6*(i(vsupply) - i(vmeas))
+let amp_uw = amp_ua*vddv
+let shift_tap_mv = 1000*(v(vreg) - v(b))
+let vreg_tap_v = v(vreg)
+echo "amp_uw = $&amp_uw"
+echo "shift_tap_mv = $&shift_tap_mv"
+echo "vreg_tap_v = $&vreg_tap_v"
 
-* DROPOUT AT 3 MA
-* A resistor rather than a sink, so the operating point cannot pull vreg below
-* ground. With ref at vdd it draws 3 mA or more once vreg reaches vdd - 0.36 V.
-let r3 = reftop/3m
-alter rload resistance=$&r3
-op
-let offset_top_3ma_mv = 1000*(v(vreg)-v(ref))
-print offset_top_3ma_mv
-alter vref dc=$&vddv
-op
-let dropout_v = v(vdd)-v(vreg)
-let dropout_ma = 1000*i(vmeas)
-print dropout_v dropout_ma
-alter vref dc=1.1
+* REGULATION WINDOW
+* B is stepped in 10 mV steps with the locked load resistor. The window holds every B at
+* which dVREG/dB stays within 10 % of its value at the search tap and vdd - VREG stays at
+* 0.25 V or more.
+let lo = 0.3
+let hi = vddv
+dc vset $&lo $&hi 0.01
+let gain = deriv(v(vreg))/deriv(v(b))
+let n = length(gain)
+let best = 1e9
+let itap = 0
+let k = 0
+while k < n
+  let d = abs(v(b)[k] - vtapv)
+  if d < best
+    let best = d
+    let itap = k
+  end
+  let k = k + 1
+end
+let slope_tap = gain[itap]
+let top = v(b)[itap]
+let k = itap
+let inside = 1
+while k < n
+  if inside > 0
+    if abs(gain[k] - slope_tap) <= 0.1*slope_tap
+      if vddv - v(vreg)[k] >= 0.25
+        let top = v(b)[k]
+      else
+        let inside = 0
+      end
+    else
+      let inside = 0
+    end
+  end
+  let k = k + 1
+end
+let bottom = v(b)[itap]
+let k = itap
+let inside = 1
+while k >= 0
+  if inside > 0
+    if abs(gain[k] - slope_tap) <= 0.1*slope_tap
+      let bottom = v(b)[k]
+    else
+      let inside = 0
+    end
+  end
+  let k = k - 1
+end
+let top_above_tap_mv = 1000*(top - vtapv)
+echo "slope_tap = $&slope_tap"
+echo "window_bottom_v = $&bottom"
+echo "window_top_v = $&top"
+echo "top_above_tap_mv = $&top_above_tap_mv"
+set kslope = "$&slope_tap"
+destroy all
 
 * LOOP GAIN
-* T = H/(1-H), with H the follower's response from ref to vreg. The feedback
-* enters only through the input pair, so this equals the broken-loop gain.
-alter @vref[acmag]=1
-alter rload resistance=3666.7
-ac dec 40 10k 2g
-let t = v(vreg)/(1-v(vreg))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugb when tdb=0
-meas ac phu find tph when tdb=0
-let ugb_0p3ma_mhz = ugb/1e6
-let pm_0p3ma_deg = 180+phu
-print ugb_0p3ma_mhz pm_0p3ma_deg
-
-alter rload resistance=647.1
-ac dec 40 10k 2g
-let t = v(vreg)/(1-v(vreg))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugb when tdb=0
-meas ac phu find tph when tdb=0
-let ugb_1p7ma_mhz = ugb/1e6
-let pm_1p7ma_deg = 180+phu
-print ugb_1p7ma_mhz pm_1p7ma_deg
-
-alter rload resistance=366.7
-ac dec 40 10k 2g
-let t = v(vreg)/(1-v(vreg))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugb when tdb=0
-meas ac phu find tph when tdb=0
-let ugb_3p0ma_mhz = ugb/1e6
-let pm_3p0ma_deg = 180+phu
-print ugb_3p0ma_mhz pm_3p0ma_deg
-
-* INPUT CAPACITANCE
-alter rload resistance=647
-ac lin 1 100k 100k
-let cin_ff = 1e15*imag(-i(vref))/(2*pi*100k)
-print cin_ff
-alter @vref[acmag]=0
+* T = H/(k - H), with H = VREG/B and k the DC slope at the tap. B enters the first pair
+* alone and VREG both pairs, so this is the broken-loop gain wherever T is not huge. The
+* highest ring current is taken 150 mV above the tap, where the window must still reach.
+* Every measure starts from a value it cannot return, and the run stops if one is left.
+let rl = vtapv/0.3m
+set rl_light = "$&rl"
+set rl_lock = "$&rlockv"
+let rl = rlockv*0.6
+set rl_top = "$&rl"
+let bhigh = vtapv + 0.15
+set btop = "$&bhigh"
+alter @vset[acmag]=1
+foreach r $rl_light $rl_lock $rl_top
+  set load = light
+  if $r = $rl_lock
+    set load = lock
+  end
+  if $r = $rl_top
+    set load = top
+    alter vset dc=$btop
+  end
+  alter rload resistance=$r
+  ac dec 40 10k 2g
+  let h = v(vreg)/v(b)
+  let t = h/($kslope - h)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let crossing = -1
+  let phase = 1e9
+  meas ac crossing when tdb=0
+  meas ac phase find tph when tdb=0
+  if crossing < 0
+    echo "error: loop gain at the $load load never crosses 0 dB"
+    quit 1
+  end
+  if phase > 1e8
+    echo "error: no loop phase at the $load load"
+    quit 1
+  end
+  let ugb_mhz = crossing/1e6
+  let pm_deg = 180 + phase
+  echo "ugb_{$load}_mhz = $&ugb_mhz"
+  echo "pm_{$load}_deg = $&pm_deg"
+  destroy all
+end
+alter @vset[acmag]=0
+alter vset dc=$&vtapv
+alter rload resistance=$rl_lock
 
 * SUPPLY REJECTION
-* At the top of the window with 2 mA, where the pass device has least drop.
-let rtop = reftop/2m
+* B floats on C1 and Cs, so the supply reaches VREG directly and through B.
 alter @vdd[acmag]=1
-alter vref dc=$&reftop
-alter rload resistance=$&rtop
 ac dec 40 100k 100meg
-let psrr = -db(v(vreg))
-meas ac psrr_1mhz_db find psrr at=1meg
-meas ac psrr_5mhz_db find psrr at=5meg
-meas ac psrr_20mhz_db find psrr at=20meg
-alter @vdd[acmag]=0
-alter vref dc=1.1
-alter rload resistance=647
+let rejection = -db(v(vreg))
+let coupling = db(v(b))
+foreach freq 1 5 20
+  let found_rejection = -1e9
+  let found_coupling = 1e9
+  meas ac found_rejection find rejection at={$freq}meg
+  meas ac found_coupling find coupling at={$freq}meg
+  if found_rejection < -1e8
+    echo "error: no rejection at $freq MHz"
+    quit 1
+  end
+  if found_coupling > 1e8
+    echo "error: no coupling into B at $freq MHz"
+    quit 1
+  end
+  echo "psrr_{$freq}mhz_db = $&found_rejection"
+  echo "b_couple_{$freq}mhz_db = $&found_coupling"
+end
+destroy all
 
 * OUTPUT NOISE
-noise v(vreg) vref dec 1 10k 10meg
-setplot previous
-let vn = 1e9*onoise_spectrum
-let noise_10khz_nv = vn[0]
-let noise_100khz_nv = vn[1]
-let noise_1mhz_nv = vn[2]
-let noise_10mhz_nv = vn[3]
-print noise_10khz_nv noise_100khz_nv noise_1mhz_nv noise_10mhz_nv
+* Every device of the bias block, the shift reference and the regulator, with B floating.
+noise v(vreg) vdd dec 1 10k 10meg
+setplot noise1
+if length(onoise_spectrum) <> 4
+  echo "error: the noise analysis did not give four points"
+  quit 1
+end
+let spectrum = 1e9*onoise_spectrum
+let noise_10khz_nv = spectrum[0]
+let noise_100khz_nv = spectrum[1]
+let noise_1mhz_nv = spectrum[2]
+let noise_10mhz_nv = spectrum[3]
+echo "noise_10khz_nv = $&noise_10khz_nv"
+echo "noise_100khz_nv = $&noise_100khz_nv"
+echo "noise_1mhz_nv = $&noise_1mhz_nv"
+echo "noise_10mhz_nv = $&noise_10mhz_nv"
+setplot const
+destroy all
+alter @vdd[acmag]=0
 
-* LOAD STEP
-tran 20p 3u
-meas tran vpre find v(vreg) at=0.99u
-meas tran vmin min v(vreg) from=1u to=2u
-meas tran vpost find v(vreg) at=1.99u
-let droop_mv = 1000*(vpre-vmin)
-let err = abs(v(vreg)-vpost)
-meas tran tset when err=2m cross=last from=1u to=1.98u
-let settle_ns = (tset-1u)*1e9
-print droop_mv settle_ns
+* DROPOUT
+* B at vdd with the load of the highest ring current
+alter rload resistance=$rl_top
+alter vset dc=$&vddv
+op
+let dropout_v = v(vdd) - v(vreg)
+let dropout_ma = 1000*i(vmeas)
+echo "dropout_v = $&dropout_v"
+echo "dropout_ma = $&dropout_ma"
+destroy all
+alter vset dc=$&vtapv
+alter rload resistance=$rl_lock
+
+* LOAD STEP AND STEP OF B
+tran 50p 4u
+let load_before = -1
+let load_lowest = -1
+let load_after = -1
+let b_before = -1
+let b_after = -1
+let vreg_after = -1
+meas tran load_before find v(vreg) at=1.19u
+meas tran load_lowest min v(vreg) from=1.2u to=2.2u
+meas tran load_after find v(vreg) at=2.19u
+let droop_mv = 1000*(load_before - load_lowest)
+let load_error = abs(v(vreg) - load_after)
+let load_settled = -1
+meas tran load_settled when load_error=2m cross=last from=1.2u to=2.18u
+if load_settled < 0
+  echo "error: the load step never leaves the 2 mV band"
+  quit 1
+end
+let load_settle_ns = (load_settled - 1.2u)*1e9
+meas tran b_before find v(b) at=2.49u
+meas tran b_after find v(b) at=3.9u
+meas tran vreg_after find v(vreg) at=3.9u
+let found = (load_before gt 0)*(load_lowest gt 0)*(load_after gt 0)*(b_before gt 0)*(b_after gt 0)*(vreg_after gt 0)
+if found < 1
+  echo "error: a level of the load step or of the step of B is missing"
+  quit 1
+end
+let b_error = abs(v(vreg) - vreg_after)
+let b_settled = -1
+meas tran b_settled when b_error=1m cross=last from=2.5u to=3.89u
+if b_settled < 0
+  echo "error: the step of B never leaves the 1 mV band"
+  quit 1
+end
+let b_step_mv = 1000*(b_after - b_before)
+let b_settle_ns = (b_settled - 2.5u)*1e9
+echo "droop_mv = $&droop_mv"
+echo "load_settle_ns = $&load_settle_ns"
+echo "b_step_mv = $&b_step_mv"
+echo "b_settle_ns = $&b_settle_ns"
+destroy all
+
+* START-UP
+* The regulator starts powered down with B at the tap, as after the preset, and pd falls
+* at 100 ns.
+alter @vpd[pwl] = [ 0 $&vddv 100n $&vddv 100.2n 0 ]
+alter @iload[pulse] = [ 0 0 10u 100p 100p 1n 20u ]
+alter @ikick[pulse] = [ 0 0 10u 100p 100p 1n 20u ]
+tran 50p 3u
+let start_final = -1
+meas tran start_final find v(vreg) at=2.95u
+if start_final < 0
+  echo "error: no final value after start-up"
+  quit 1
+end
+let start_error = abs(v(vreg) - start_final)
+let start_settled = -1
+meas tran start_settled when start_error=2m cross=last from=100n to=2.9u
+if start_settled < 0
+  echo "error: VREG never leaves the 2 mV band after start-up"
+  quit 1
+end
+let start_settle_ns = (start_settled - 100n)*1e9
+echo "start_settle_ns = $&start_settle_ns"
+destroy all
 
 * POWER-DOWN
-alter vpd dc=$&vddv
+alter @vpd[pwl] = [ 0 $&vddv 1 $&vddv ]
 op
+let pd_ua = 1e6*i(vsupply)
 let pd_vreg = v(vreg)
-let pd_ua = -1e6*i(vdd)
-print pd_vreg pd_ua
+echo "pd_ua = $&pd_ua"
+echo "pd_vreg = $&pd_vreg"
 .endc
 .end
