@@ -1,6 +1,5 @@
 bias testbench
-.include corner.spice
-.include ../../circuits/bias.spice
+.include circuits/bias.spice
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}

@@ -1,13 +1,16 @@
 charge_pump testbench
-.include corner.spice
-.include ../../circuits/charge_pump.spice
+.include circuits/bias.spice
+.include circuits/charge_pump.spice
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 vss vss 0 0
 
-* BIAS BLOCK STAND-IN
-iib ib vss 10u
+* BIAS
+* The bias block feeds the pump. Its other lines end in a diode like their own loads.
+xbias vss ib ib_dn ib_ldo ib_buf vdd vss bias
+xdn_load ib_dn ib_dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldo_load ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PFD OUTPUT STAND-IN
 * Each pin comes from its own inverter on its own supply, so up/upb and dn/dnb have the same delay.
@@ -39,7 +42,8 @@ ven en 0 {vdd}
 vout out 0 1.1
 cout_wire out 0 20f
 
-xdut up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 en vdd vss charge_pump
+vpump_meter vdd vdd_pump 0
+xdut up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 en vdd_pump vss charge_pump
 
 .options method=trap
 .control
@@ -86,7 +90,7 @@ op
 let tmp = -i(vout)
 set idn_c = $&tmp
 
-* CODES 12 AND 63
+* CODES 10, 12 AND 63
 alter vout dc = 1.1
 alter vip2 dc = $vsup
 alter vip4 dc = 0
@@ -115,9 +119,25 @@ alter vip4 dc = 0
 op
 let tmp = i(vout)
 set iup_12 = $&tmp
+alter vip2 dc = 0
+alter vip1 dc = $vsup
+op
+let tmp = i(vout)
+set iup_10 = $&tmp
+alter vup_drive dc = $vsup
+alter vupb_drive dc = 0
+alter vdn_drive dc = 0
+alter vdnb_drive dc = $vsup
+op
+let tmp = -i(vout)
+set idn_10 = $&tmp
+alter vup_drive dc = 0
+alter vupb_drive dc = $vsup
+alter vdn_drive dc = $vsup
+alter vdnb_drive dc = 0
 
 * LEAKAGE WITH EN LOW
-alter vip2 dc = 0
+alter vip1 dc = 0
 alter vip4 dc = $vsup
 alter ven dc = 0
 op
@@ -154,10 +174,10 @@ set q_c = $&tmp
 alter vout dc = 1.1
 tran 5p 82n
 meas tran q_overlap_b integ i(vout) from=61n to=81n
-meas tran idd_avg avg i(vdd) from=61n to=81n
+meas tran idd_avg avg i(vpump_meter) from=61n to=81n
 
 * FIGURES
-* The 10 uA of the bias stand-in flows from vdd through the block, so it is counted.
+* The pump has its own supply meter, which counts the 10 uA that the bias line draws through it.
 let ip1_up_0v80_ua = $iup_a*1e6
 let ip1_dn_0v80_ua = $idn_a*1e6
 let ip1_up_1v10_ua = $iup_b*1e6
@@ -169,6 +189,8 @@ let mismatch_1v10_pct = 200*($iup_b - $idn_b)/($iup_b + $idn_b)
 let mismatch_top_pct = 200*($iup_c - $idn_c)/($iup_c + $idn_c)
 let mismatch_worst_pct = max(abs(mismatch_0v80_pct), abs(mismatch_1v10_pct))
 let mismatch_worst_pct = max(mismatch_worst_pct, abs(mismatch_top_pct))
+let ip1_up_code10_ua = $iup_10*1e6
+let ip1_dn_code10_ua = $idn_10*1e6
 let ip1_up_code12_ua = $iup_12*1e6
 let ip1_dn_code12_ua = $idn_12*1e6
 let ip1_up_code63_ua = $iup_63*1e6
@@ -179,12 +201,12 @@ let q_overlap_0v80_fc = $q_a*1e15
 let q_overlap_1v10_fc = q_overlap_b*1e15
 let q_overlap_top_fc = $q_c*1e15
 let dump_error_top_mv = $dump_error_top*1e3
-let power_uw = -idd_avg*$vsup*1e6
+let power_uw = idd_avg*$vsup*1e6
 print ip1_up_0v80_ua ip1_dn_0v80_ua mismatch_0v80_pct
 print ip1_up_1v10_ua ip1_dn_1v10_ua mismatch_1v10_pct
 print ip1_up_top_ua ip1_dn_top_ua mismatch_top_pct
 print mismatch_worst_pct
-print ip1_up_code12_ua ip1_dn_code12_ua ip1_up_code63_ua ip1_dn_code63_ua
+print ip1_up_code10_ua ip1_dn_code10_ua ip1_up_code12_ua ip1_dn_code12_ua ip1_up_code63_ua ip1_dn_code63_ua
 print leak_up_na leak_dn_na
 print q_overlap_0v80_fc q_overlap_1v10_fc q_overlap_top_fc
 print dump_error_top_mv

@@ -1,7 +1,6 @@
 divider testbench, prescaler and program counters at 700 MHz, N = 10 to 14
-.include corner.spice
-.include ../../circuits/prescaler.spice
-.include ../../circuits/program_counter.spice
+.include circuits/prescaler.spice
+.include circuits/program_counter.spice
 
 .options method=trap
 .param fin=700e6

@@ -1,6 +1,6 @@
 arlet-clock loop on behavioural stand-ins, N = 14, 0.5 ns reference phase step
 .include corner.spice
-.include ../../benches/stand_ins.spice
+.include benches/stand_ins.spice
 
 * BLOCK CHOICE
 * Uncomment a line to put that transistor block into the loop. ngspice keeps
@@ -22,8 +22,8 @@ arlet-clock loop on behavioural stand-ins, N = 14, 0.5 ns reference phase step
 .subckt bias pd ib_cp ib_dn ib_ldo ib_buf vdd vss
 xideal pd ib_cp ib_dn ib_ldo ib_buf vdd vss bias_ideal
 .ends bias
-.subckt pfd ref div force_up up upb dn dnb vdd vss
-xideal ref div force_up up upb dn dnb vdd vss pfd_ideal
+.subckt pfd ref div force_up up upb dn dnb dn_late vdd vss
+xideal ref div force_up up upb dn dnb dn_late vdd vss pfd_ideal
 .ends pfd
 .subckt charge_pump up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 en vdd vss
 xideal up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 en vdd vss charge_pump_ideal
@@ -69,7 +69,7 @@ rref ref_source ref 50
 * ip = 24, alpha = 13, preset released on the middle tap.
 xbias vss ib_cp ib_dn ib_ldo ib_buf vdd vss bias
 
-xpfd ref div_clk vss up upb dn dnb vdd vss pfd
+xpfd ref div_clk vss up upb dn dnb dn_late vdd vss pfd
 xcp up upb dn dnb b ib_cp vss vss vss vdd vdd vss vdd vdd vss charge_pump
 xdelay up upb dn dnb ref a b ib_dn vss vss vss vdd vdd vss vdd vss vdd vdd vdd vdd vss delay_network
 cw_up up vss 12f

@@ -1,6 +1,5 @@
 pfd testbench
-.include corner.spice
-.include ../../circuits/pfd.spice
+.include circuits/pfd.spice
 
 vdd vdd 0 {vdd}
 
@@ -19,13 +18,47 @@ xdn div ds 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=
 xdp div ds vdrive vdrive sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 cdiv div 0 5f
 vforce force 0 pwl(0 0 150n 0 150.2n {vdd} 190n {vdd} 190.2n 0)
-xpfd ref div force up upb dn dnb vcase 0 pfd
+xpfd ref div force up upb dn dnb dn_late vcase 0 pfd
+cdn_late dn_late 0 5f
 cup up 0 30f
 cupb upb 0 30f
 cdn dn 0 30f
 cdnb dnb 0 30f
 .ends pfdcase
 
+* DN TIME-OUT CASES
+* stop: the reference gives three edges, stops for 100 ns and returns at 145 ns, so the
+* divider edge at 65 ns holds DN until then.
+* pulse: the reference runs at 25 MHz and every divider edge leads it by 20 ns.
+* slip: the divider leads by 19 ns of each 20 ns period, so DN is low only for the
+* reset and 1 ns between pulses.
+.subckt pfdlate rs dn dn_late vcase period=20n
+vsup vcase 0 {vdd}
+vdrive vdrive 0 {vdd}
+rref rs ref 50
+cref ref 0 2f
+vdiv ds 0 pulse({vdd} 0 4.95n 100p 100p {period/2-100p} {period})
+xdn div ds 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xdp div ds vdrive vdrive sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+cdiv div 0 5f
+xpfd ref div 0 up upb dn dnb dn_late vcase 0 pfd
+cup up 0 30f
+cupb upb 0 30f
+cdn dn 0 30f
+cdnb dnb 0 30f
+cdn_late dn_late 0 5f
+.ends pfdlate
+
+vref_stop rs5 0 pwl(0 0 4.9n 0 5.1n {vdd} 14.9n {vdd} 15.1n 0 24.9n 0 25.1n {vdd} 34.9n {vdd}
++ 35.1n 0 44.9n 0 45.1n {vdd} 54.9n {vdd} 55.1n 0 144.9n 0 145.1n {vdd} 154.9n {vdd} 155.1n 0
++ 164.9n 0 165.1n {vdd} 174.9n {vdd} 175.1n 0 184.9n 0 185.1n {vdd} 194.9n {vdd} 195.1n 0)
+xstop rs5 dn5 late5 vc5 pfdlate
+vref_pulse rs6 0 pulse(0 {vdd} 24.9n 200p 200p 19.8n 40n)
+xpulse rs6 dn6 late6 vc6 pfdlate period=40n
+vref_slip rs7 0 pulse(0 {vdd} 23.9n 200p 200p 9.8n 20n)
+xslip rs7 dn7 late7 vc7 pfdlate
+
+* OFFSET CASES
 xm2 up0 upb0 dn0 dnb0 vc0 pfdcase offset=-2n
 xm05 up1 upb1 dn1 dnb1 vc1 pfdcase offset=-0.5n
 xz up2 upb2 dn2 dnb2 vc2 pfdcase offset=0
@@ -110,6 +143,21 @@ meas tran force_dn_max max v(dn0) from=155n to=190n
 meas tran force_dnb_min min v(dnb0) from=155n to=190n
 meas tran release_up_max max v(up0) from=195n to=200n
 
+* DN time-out
+meas tran dn_hold when v(dn5)=$&h rise=4
+meas tran late_rise when v(late5)=$&h rise=1
+meas tran dn_release when v(dn5)=$&h fall=4
+meas tran late_fall when v(late5)=$&h fall=1
+meas tran dn_pulse20 trig v(dn6) val=$&h rise=2 targ v(dn6) val=$&h fall=2
+meas tran late_pulse20_max max v(late6) from=0 to=200n
+meas tran dn_slip trig v(dn7) val=$&h rise=4 targ v(dn7) val=$&h fall=4
+meas tran late_slip_max max v(late7) from=0 to=200n
+* An early or spurious rise is left to the printed figures, so that it fails a row and
+* does not void the run.
+if late_rise > 145e-9
+  echo "Error: dn_late did not rise while the reference was stopped"
+end
+
 * supply power of the zero-offset case over four cycles
 let supply = -i(v.xz.vsup)*v(vc2)
 meas tran power avg supply from=64.9n to=144.9n
@@ -160,6 +208,18 @@ echo "force_upb_max_v = $&force_upb_max"
 echo "force_dn_max_v = $&force_dn_max"
 echo "force_dnb_min_v = $&force_dnb_min"
 echo "release_up_max_v = $&release_up_max"
+let reset_pulse_ps = (upw_m2 + dnw_p2)/2*1e12
+let dn_late_delay_ns = (late_rise - dn_hold)*1e9
+let dn_late_release_ns = (late_fall - dn_release)*1e9
+let dn_pulse20_ns = dn_pulse20*1e9
+let dn_slip_ns = dn_slip*1e9
+echo "reset_pulse_ps = $&reset_pulse_ps"
+echo "dn_late_delay_ns = $&dn_late_delay_ns"
+echo "dn_late_release_ns = $&dn_late_release_ns"
+echo "dn_pulse20_ns = $&dn_pulse20_ns"
+echo "dn_late_pulse20_max_v = $&late_pulse20_max"
+echo "dn_slip_ns = $&dn_slip_ns"
+echo "dn_late_slip_max_v = $&late_slip_max"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -1,7 +1,6 @@
 prescaler testbench, divide by 2 and 3 at 700 MHz and 1 GHz
-.include corner.spice
-.include ../../circuits/prescaler.spice
-.include ../../circuits/program_counter.spice
+.include circuits/prescaler.spice
+.include circuits/program_counter.spice
 
 .options method=trap
 vdd vdd 0 {vdd}

@@ -47,7 +47,7 @@ rbuf line ib_buf 1k
 
 * PHASE-FREQUENCY DETECTOR
 * The reset path is an RC delay of 250 ps from both outputs high.
-.subckt pfd_ideal ref div force_up up upb dn dnb vdd vss
+.subckt pfd_ideal ref div force_up up upb dn dnb dn_late vdd vss
 xup vdd ref reset qup vdd vss ideal_flop
 xdn vdd div reset qdn vdd vss ideal_flop
 bboth both vss v = V(vdd,vss)*ideal_step(V(qup,vss)/max(V(vdd,vss), 0.1))*ideal_step(V(qdn,vss)/max(V(vdd,vss), 0.1))
@@ -56,6 +56,8 @@ bup up vss v = V(vdd,vss)*max(ideal_step(V(qup,vss)/max(V(vdd,vss), 0.1)), ideal
 bupb upb vss v = V(vdd,vss) - V(up,vss)
 bdn dn vss v = V(vdd,vss)*ideal_step(V(qdn,vss)/max(V(vdd,vss), 0.1))
 bdnb dnb vss v = V(vdd,vss) - V(dn,vss)
+* no DN time-out in the stand-in
+rlate dn_late vss 1k
 .ends pfd_ideal
 
 * MAIN CHARGE PUMP

@@ -7,11 +7,11 @@ xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 * BETA MULTIPLIER CORE
 * Long devices keep the mirrors insensitive to drain voltage, and M2 is four
 * units of M1 so the current is set by the resistor alone.
-xm1 na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 nb na nr vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp1 na nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so the mirror ignores its drain voltage
+xm2 nb na nr vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four units of M1
+xmp1 na nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long for mirror accuracy
 xmp2 nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr1 nr vss vss sky130_fd_pr__res_high_po w=1 l=36
+xr1 nr vss vss sky130_fd_pr__res_high_po w=1 l=36  $ sets 10 uA at tt with the 4:1 ratio
 cnb nb vdd 20f  $ wire estimate
 
 * START-UP
@@ -19,8 +19,8 @@ cnb nb vdd 20f  $ wire estimate
 * pulls the PMOS gates down and current flows into M1. Once M1 conducts,
 * the sense device holds kick low. The kick device goes to vss, not to na,
 * because tying nb to na made a low-current state at ss and -40 C.
-xsu1 kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu2 kick na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu1 kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up that the sense device overrides
+xsu2 kick na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sense device, strong against the pull-up
 xsu3 nb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * POWER-DOWN CLAMPS
@@ -32,30 +32,30 @@ xpd5 vc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xpd6 ib_buf pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * PMOS SOURCES FROM THE CORE
-xmp3 nm nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp3 nm nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one unit of the core mirror
 xmp4 vc nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp5 ib_buf nb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CASCODE BIAS
-xmb vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds the sink drains near 0.33 V at tt
 
 * SINK REFERENCE
 * Wide-swing cascode. M0 takes its gate from the top of its own cascode so
 * its drain sits at the same voltage as the output mirrors.
 xmc0 nm vc x0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0 x0 nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0 x0 nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same unit as the output sinks
 
 * CASCODED SINKS
-xmcp x1 nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmccp ib_cp vc x1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcp x1 nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit of the sink reference, 10 uA
+xmccp ib_cp vc x1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode for the pump bias line
 xmdn x2 nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcdn ib_dn vc x2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmldo x3 nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcldo ib_ldo vc x3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BUFFER BIAS LINE
-xmbuf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdec vss ib_buf vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbuf ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode of the buffer bias line
+xmdec vss ib_buf vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ decoupling of the buffer bias line
 cbuf ib_buf vss 20f  $ wire estimate to six buffers
 
 .ends bias

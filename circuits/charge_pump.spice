@@ -2,12 +2,12 @@
 
 * BIAS INPUT
 * 64 subunits take the 10 uA from the bias block, so one subunit carries 0.156 uA
-xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.156 uA a subunit at 10 uA of bias
 
 * 48 subunits give 7.5 uA to the DAC reference; the series NMOS copies the alpha switch of the delay network
-xref_mirror ref_p ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_switch ref_p vdd ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_mirror ref_p ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 48 subunits, 7.5 uA to the DAC reference
+xref_switch ref_p vdd ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same drop as the alpha switches of CP2
+xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 units, so a unit carries 0.375 uA
 
 * CODE GATES
 * Each bit ties the gates of its sink, replica and tail segments to ref_n or to vss.
@@ -18,7 +18,7 @@ xinv2 ip2 ipb2 vdd vss charge_pump_inverter
 xinv3 ip3 ipb3 vdd vss charge_pump_inverter
 xinv4 ip4 ipb4 vdd vss charge_pump_inverter
 xinv5 ip5 ipb5 vdd vss charge_pump_inverter
-xpass0 ref_n ip0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpass0 ref_n ip0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate switches carry no current
 xpass1 ref_n ip1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpass2 ref_n ip2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpass3 ref_n ip3 gate3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -32,72 +32,77 @@ xoff4 gate4 ipb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xoff5 gate5 ipb5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * MAIN SINK
-xsink0 sink_seg gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink0 sink_seg gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l = 2 for matching, 4 units a code step
 xsink1 sink_seg gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink2 sink_seg gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink3 sink_seg gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink4 sink_seg gate4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink5 sink_seg gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Enable switches sit on the drain side, where their drop costs no current.
-xsink_enable sink_seg en sink_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_enable sink_seg en sink_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so its drop stays small at code 63
 
 * MAIN SOURCE
 xenable_inverter en enb vdd vss charge_pump_inverter
-xsource source_seg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsource_enable source_seg enb source_d vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource source_seg vbp_hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L = 64 with a short drain to keep the switched node light
+* The source gate is held through a 0.2 us filter. The matching amplifier follows out
+* within a cycle, and out moves with every pump pulse, so an unfiltered gate would
+* change the source current during the pulse itself.
+xhold_r vbp vbp_hold vss sky130_fd_pr__res_xhigh_po w=0.69 l=64  $ 200 kohm, 0.2 us with the gate capacitance
+xhold_cap vdd vbp_hold vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.85 pF
+xsource_enable source_seg enb source_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small, for the same reason as the source
 
 * STEERING SWITCHES
 * The pair that is off parks its current in dump, which the buffer holds at out.
-xup_out source_d upb out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xup_dump source_d up dump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdn_out out dn sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_dump dump dnb sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup_out source_d upb out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the nfet width for the same on-resistance
+xup_dump source_d up dump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the out switch
+xdn_out out dn sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on-resistance well under the sink output resistance
+xdn_dump dump dnb sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the out switch
 
 * REPLICA BRANCH
 * Quarter-size copy of the source, the switches and the sink, with every switch held on.
-xreplica_source replica_seg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xreplica_source_enable replica_seg vss replica_pd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreplica_up replica_pd vss replica vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_dn replica vdd replica_nd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreplica_sink0 replica_nseg gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica_source replica_seg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ a quarter of the source
+xreplica_source_enable replica_seg vss replica_pd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the enable
+xreplica_up replica_pd vss replica vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the switch
+xreplica_dn replica vdd replica_nd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the switch
+xreplica_sink0 replica_nseg gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the sink
 xreplica_sink1 replica_nseg gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica_sink2 replica_nseg gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica_sink3 replica_nseg gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica_sink4 replica_nseg gate4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica_sink5 replica_nseg gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_sink_enable replica_nseg vdd replica_nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica_sink_enable replica_nseg vdd replica_nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the enable
 
 * The replica node sets the dominant pole of the matching loop.
-xreplica_cap vss replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreplica_cap vss replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ dominant pole of the matching loop
 
 * MATCHING AMPLIFIER
 * Moves vbp until the replica source equals the replica sink with its drain at V(out).
 * Tail of 2 units per code step keeps the loop gain and poles independent of the code.
-xmatch_tail0 match_tail gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmatch_tail0 match_tail gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 units a code step
 xmatch_tail1 match_tail gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmatch_tail2 match_tail gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmatch_tail3 match_tail gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmatch_tail4 match_tail gate4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmatch_tail5 match_tail gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_in vbp out match_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmatch_replica match_other replica match_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmatch_load vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmatch_load_other match_other match_other vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmatch_in vbp out match_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for a small offset
+xmatch_replica match_other replica match_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for a small offset
+xmatch_load vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ diode of the source mirror
+xmatch_load_other match_other match_other vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same as the other load
 
 * DUMP BUFFER
 * Unity-gain follower from out to dump. Its tail is 1.25 Ip1, so that it can source or sink
 * the whole pump current through a long up or dn pulse without the dump node collapsing.
-xbuffer_tail0 buffer_tail gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_tail0 buffer_tail gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 units a code step, 1.25 Ip1
 xbuffer_tail1 buffer_tail gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer_tail2 buffer_tail gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer_tail3 buffer_tail gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer_tail4 buffer_tail gate4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=80 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer_tail5 buffer_tail gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer_in buffer_mirror out buffer_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbuffer_out dump dump buffer_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbuffer_load buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbuffer_load_out dump buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdump_cap vss dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbuffer_in buffer_mirror out buffer_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ dump follows within about 6 mV
+xbuffer_out dump dump buffer_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the input device
+xbuffer_load buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, so dump can rise with a long pulse
+xbuffer_load_out dump buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same as the other load
+xdump_cap vss dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ holds dump through each switching edge
 
 .subckt charge_pump_inverter in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,4 @@
-.subckt pll_core ref clk0 clk90 clk180 clk270 div_clk
+.subckt pll_core ref clk0 clk90 clk180 clk270 div_clk dn_late
 + ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 band0 band1 band2 s0 s1 s2
 + en force_up preset_en sel0 sel1 pd vdd vss
 
@@ -6,7 +6,7 @@
 xbias pd ib_cp ib_dn ib_ldo ib_buf vdd vss bias
 
 * DETECTOR AND PUMPS
-xpfd ref div_clk force_up up upb dn dnb vdd vss pfd
+xpfd ref div_clk force_up up upb dn dnb dn_late vdd vss pfd
 xcp up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd vss charge_pump
 xdelay up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd vss delay_network
 * pump lines run to both pumps, about 150 um each

@@ -1,4 +1,3 @@
-* Pulse-swallow program and swallow counters, N = 10 + S
 .subckt program_counter clk s0 s1 s2 mc div_clk vdd vss
 
 * Static master-slave flip-flop, rising edge
@@ -122,7 +121,7 @@ xmc m4 m0 m1 m2 mc vdd vss program_counter_nand4
 * OUTPUT
 * div_clk is q0, high for the first two prescaler cycles of a division
 xout1 q0 q0d vdd vss program_counter_inv
-xp1 div_clk q0d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 div_clk q0d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the PFD input and 10 fF of wire
 xn1 div_clk q0d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire div_clk vss 5f
 .ends program_counter
