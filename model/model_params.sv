@@ -43,6 +43,10 @@ module model_params;
   real alpha_error;
   real cp1_fixed_c;
   real cp2_fixed_c;
+  real cp1_pulse_up_a;                        // excess over the steady current during a net pulse
+  real cp1_pulse_dn_a;
+  real cp2_pulse_up_a;
+  real cp2_pulse_dn_a;
 
   // DELAY NETWORK
   real c1_f;
@@ -180,6 +184,10 @@ module model_params;
     else if (name == "alpha_error") alpha_error = scalar(name, count);
     else if (name == "cp1_fixed_c") cp1_fixed_c = scalar(name, count);
     else if (name == "cp2_fixed_c") cp2_fixed_c = scalar(name, count);
+    else if (name == "cp1_pulse_up_a") cp1_pulse_up_a = scalar(name, count);
+    else if (name == "cp1_pulse_dn_a") cp1_pulse_dn_a = scalar(name, count);
+    else if (name == "cp2_pulse_up_a") cp2_pulse_up_a = scalar(name, count);
+    else if (name == "cp2_pulse_dn_a") cp2_pulse_dn_a = scalar(name, count);
     else if (name == "c1_f") c1_f = scalar(name, count);
     else if (name == "c2_f") c2_f = scalar(name, count);
     else if (name == "cs1_f") cs1_f = scalar(name, count);
@@ -206,9 +214,9 @@ module model_params;
                  "ldo_pole_hz", "ldo_dropout_v", "ldo_psrr_hz", "ldo_psrr_db", "ldo_psrr_deg",
                  "buffer_delay_s", "buffer_vdd_s_per_v", "buffer_vreg_s_per_v", "divider_delay_s",
                  "pfd_reset_s", "pfd_dn_timeout_s", "ip1_step_a", "ip1_offset_a", "pump_grid_v",
-                 "pump_mismatch", "alpha_error", "cp1_fixed_c", "cp2_fixed_c", "c1_f", "c2_f", "cs1_f",
-                 "cs2_f", "switch_a_c", "switch_b_c", "switch_branch_c", "swap_delay_s", "preset_tap_frac",
-                 "preset_source_ohm", "preset_gate_ohm"};
+                 "pump_mismatch", "alpha_error", "cp1_fixed_c", "cp2_fixed_c", "cp1_pulse_up_a", "cp1_pulse_dn_a",
+                 "cp2_pulse_up_a", "cp2_pulse_dn_a", "c1_f", "c2_f", "cs1_f", "cs2_f", "switch_a_c", "switch_b_c",
+                 "switch_branch_c", "swap_delay_s", "preset_tap_frac", "preset_source_ohm", "preset_gate_ohm"};
     for (int b = 0; b < BANDS; b++) begin
       required.push_back($sformatf("ring_band%0d_hz", b));
       required.push_back($sformatf("ring_current_band%0d_a", b));

@@ -81,7 +81,7 @@ module pll_model (
   // The loop runs while the pumps are enabled and not forced, so the trim may gate alpha
   // while it pumps.
   task automatic update_pumps;
-    pump.update(high(up), high(dn), high(en) && !high(pd), ip, alpha, filter.va, filter.vb);
+    pump.update(high(up), high(dn), high(en) && !high(pd), !high(force_up), ip, alpha, filter.va, filter.vb);
     if (high(en) && !high(pd) && !high(force_up))
       assert (alpha >= 12 && alpha <= 14) else $fatal(1, "alpha = %0d outside 12 to 14 while the loop runs", alpha);
   endtask

@@ -16,16 +16,20 @@ BANDS = 8
 # V(B) of the tuning table, as fractions of VDD: the preset taps, and one point above them.
 TABLE_FRACTIONS = (0.53, 0.56, 0.597, 0.635, 0.67, 0.72)
 SEARCH_FRACTION = 0.597
-# Bands measured over the whole table; the others are measured at the search tap and take the
-# curve of their neighbours scaled to it (the band capacitors scale the ring's delay).
-SHAPE_BANDS = (0, 4, 7)
-RING_STOP_NS = 16
-RING_FROM_NS = 5
-# A slow ring (below about 400 MHz) runs longer, so that it gives its four edges.
-SLOW_BELOW_V = 1.0
-SLOW_STOP_NS = 40
+# Each band runs once while VREG ramps across the table, and every ring period gives one
+# frequency at the VREG of its middle. A ramp of 12 to 22 ns is slow against the ring's own
+# settling, which takes about a period. The four fast bands take the short ramp, which still
+# gives them eight periods or more. The ring starts during the flat first 4 ns, and the margin
+# lets the slowest band's first and last periods fall outside the table.
+RAMP_SETTLE_NS = 4
+RAMP_NS = {0: 12, 1: 12, 2: 12, 3: 12, 4: 22, 5: 22, 6: 22, 7: 22}
+RAMP_MARGIN_V = 0.035
+FLAT_NS = 12
+RING_STEP_PS = 25
 SUPPLY_STEP = 0.05
-LDO_LOW, LDO_STEP = 0.40, 0.02
+LDO_LOW = 0.40
+LDO_MAP_POINTS = 22
+LDO_RAMP_START_US = 4
 PSRR_FREQUENCIES = (1e6, 5e6, 20e6)
 IP_CODES = (12, 24, 63)
 IP_NOMINAL = 24
@@ -61,7 +65,7 @@ def code_levels(vdd, ip=IP_NOMINAL, alpha=ALPHA_NOMINAL):
 RING_DECK = """ring on its regulated supply at {corner}
 {includes}
 vsupply vdd 0 {vdd}
-vreg_source vreg 0 1.2
+vreg_source vreg 0 pwl(0 1.2 1 1.2)
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
@@ -92,95 +96,92 @@ set wr_vecnames
 .end
 """
 
-RING_POINT = """alter vreg_source dc={vreg:.5f}
+RING_RUN = """alter vreg_source pwl=[ 0 {start:.5f} {settle}n {start:.5f} {stop}n {end:.5f} ]
 alter vsupply dc={vdd:.4f}
 alter vband0 dc={b0}
 alter vband1 dc={b1}
 alter vband2 dc={b2}
-tran 20p {stop}n 0 20p
-let ring_current = 0
-meas tran ring_current avg i(vreg_source) from={start}n to={stop}n
-echo point {index} $&ring_current
-wrdata ring{index}.txt v(clk0)
+tran {step}p {stop}n 0 {step}p
+wrdata ring{index}.txt v(clk0) i(vreg_source)
 destroy all
 """
 
 
-def ring_points(bench, points, name="fit_ring", slow=()):
-    """Frequency (Hz) and VREG current (A) of the ring at (band, vreg, vdd) points. A point
-    that gives too few edges in the short run is run again for longer, once."""
+def ring_periods(time, clock, current, level, settle, vreg_at):
+    """Frequency, VREG and supply current of every ring period after settle. vreg_at gives
+    VREG at a time; a period takes the VREG of its middle and its mean current."""
+    edges = measure.crossings(time, clock, level, "rise")
+    edges = edges[edges >= settle]
+    if edges.size < 3:
+        raise SimulationError(f"the ring gave {edges.size} rising edges after {settle:.3e} s, 3 needed")
+    middles = (edges[:-1] + edges[1:]) / 2
+    frequencies = 1 / np.diff(edges)
+    currents = np.array([measure.average(time, current, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
+    return vreg_at(middles), frequencies, currents
+
+
+def on_grid(vreg, values_, grid, what):
+    """Values of a ramp at the table's VREG points. A table end may lie beyond the ramp's
+    first or last period by at most one period's step, and is then extrapolated from the
+    two nearest periods."""
+    vreg = np.asarray(vreg, dtype=float)
+    values_ = np.asarray(values_, dtype=float)
+    if vreg.size < 3 or np.any(np.diff(vreg) <= 0):
+        raise SimulationError(f"{what}: VREG does not rise along the ramp")
+    if vreg[0] - grid[0] > vreg[1] - vreg[0] or grid[-1] - vreg[-1] > vreg[-1] - vreg[-2]:
+        raise SimulationError(f"{what}: the ramp's periods span {vreg[0]:.4f} to {vreg[-1]:.4f} V, "
+                              f"not the table's {grid[0]:.4f} to {grid[-1]:.4f} V")
+    result = []
+    for point in grid:
+        if point < vreg[0]:
+            k = 0
+        elif point > vreg[-1]:
+            k = vreg.size - 2
+        else:
+            result.append(float(np.interp(point, vreg, values_)))
+            continue
+        slope = (values_[k + 1] - values_[k]) / (vreg[k + 1] - vreg[k])
+        result.append(float(values_[k] + slope * (point - vreg[k])))
+    return result
+
+
+def ring_runs(bench, runs, name="fit_ring"):
+    """One transient per (band, vreg_start, vreg_end, vdd). A ramp gives every period along it,
+    a flat run its mean; returns (vreg, frequency, current) arrays for each run."""
     text = []
-    for index, (band, vreg, vdd) in enumerate(points):
-        long_run = vreg < SLOW_BELOW_V or index in slow
-        text.append(RING_POINT.format(vreg=vreg, vdd=vdd, b0=vdd * (band & 1), b1=vdd * ((band >> 1) & 1),
-                                      b2=vdd * ((band >> 2) & 1), start=RING_FROM_NS,
-                                      stop=SLOW_STOP_NS if long_run else RING_STOP_NS, index=index))
+    for index, (band, start, end, vdd) in enumerate(runs):
+        stop = RAMP_SETTLE_NS + (RAMP_NS[band] if end != start else FLAT_NS)
+        text.append(RING_RUN.format(start=start, end=end, settle=RAMP_SETTLE_NS, stop=stop, vdd=vdd,
+                                    b0=vdd * (band & 1), b1=vdd * ((band >> 1) & 1), b2=vdd * ((band >> 2) & 1),
+                                    step=RING_STEP_PS, index=index))
     deck = RING_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd, points="".join(text))
-    output, _ = bench.run(name, deck)
-    found = values(output, "point")
-    results, short = [], []
-    for index, point in enumerate(points):
-        if len(found.get(str(index), [])) != 1:
-            raise SimulationError(f"{name}: no result for point {index} {point}")
-        time, columns = measure.read_wrdata(os.path.join(bench.folder, f"ring{index}.txt"), ["v(clk0)"])
-        try:
-            frequency = measure.clock_frequency(time, columns["v(clk0)"], point[2] / 2, RING_FROM_NS * 1e-9, 4)
-        except measure.MeasureError as error:
-            if slow or point[1] < SLOW_BELOW_V:
-                raise SimulationError(f"{name}: the ring gave no clock at {point}: {error}") from error
-            short.append(index)
-            results.append(None)
-            continue
-        results.append((frequency, -found[str(index)][0]))
-        bench.note(f"{name}: band {point[0]} vreg {point[1]:.4f} V vdd {point[2]:.3f} V: "
-                   f"{frequency / 1e6:.2f} MHz, {-found[str(index)][0] * 1e3:.3f} mA")
-    if short:
-        again = ring_points(bench, [points[index] for index in short], f"{name}_long",
-                            slow=range(len(short)))
-        for index, result in zip(short, again):
-            results[index] = result
+    bench.run(name, deck)
+    results = []
+    for index, (band, start, end, vdd) in enumerate(runs):
+        time, columns = measure.read_wrdata(os.path.join(bench.folder, f"ring{index}.txt"),
+                                            ["v(clk0)", "i(vreg_source)"])
+        stop = RAMP_SETTLE_NS + (RAMP_NS[band] if end != start else FLAT_NS)
+
+        def vreg_at(t, start=start, end=end, stop=stop):
+            return np.interp(t, [RAMP_SETTLE_NS * 1e-9, stop * 1e-9], [start, end])
+
+        vreg, frequencies, currents = ring_periods(time, columns["v(clk0)"], -columns["i(vreg_source)"], vdd / 2,
+                                                   RAMP_SETTLE_NS * 1e-9, vreg_at)
+        results.append((vreg, frequencies, currents))
+        bench.note(f"{name}: band {band} vreg {start:.4f} to {end:.4f} V vdd {vdd:.3f} V: "
+                   f"{frequencies[0] / 1e6:.2f} to {frequencies[-1] / 1e6:.2f} MHz over {frequencies.size} periods")
     return results
-
-
-def shape_weights(tap_hz, shape_bands):
-    """Weights of the measured curves for each band, linear in log frequency at the tap."""
-    weights = []
-    for band in range(len(tap_hz)):
-        if band in shape_bands:
-            weights.append({band: 1.0})
-            continue
-        below = max((b for b in shape_bands if b < band), default=None)
-        above = min((b for b in shape_bands if b > band), default=None)
-        if below is None or above is None:
-            nearest = below if above is None else above
-            weights.append({nearest: 1.0})
-            continue
-        x = math.log(tap_hz[band])
-        x0, x1 = math.log(tap_hz[below]), math.log(tap_hz[above])
-        share = (x - x0) / (x1 - x0) if x1 != x0 else 0.5
-        weights.append({below: 1 - share, above: share})
-    return weights
-
-
-def tuning_table(tap_hz, curves, tap_index):
-    """Every band's frequency over the grid: its tap figure times the normalised curve of its
-    measured neighbours. curves maps a measured band to its frequencies over the grid."""
-    table = []
-    for band, weight in enumerate(shape_weights(tap_hz, sorted(curves))):
-        shape = np.zeros(len(next(iter(curves.values()))))
-        for measured, share in weight.items():
-            curve = np.asarray(curves[measured], dtype=float)
-            shape += share * curve / curve[tap_index]
-        table.append(list(tap_hz[band] * shape))
-    return table
 
 
 # REGULATOR
 LDO_DECK = """regulator fit at {corner}
 {includes}
 * B held by the bench: static map, dropout, pole and line regulation
+* The map comes from a slow ramp of B, because a DC sweep in the kit's HSPICE mode falls
+* back to gmin stepping at every point and takes minutes. The ramp moves 0.1 V/us, so the
+* regulator trails it by well under a millivolt.
 vsupply vdd 0 {vdd}
-vref ref 0 {vtap:.5f}
+vref ref 0 pwl(0 {vtap:.5f} 1u {vtap:.5f} 3u {low} {ramp_start}u {low} {ramp_stop}u {vdd})
 xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
 xldo ref vreg ib_ldo 0 vdd 0 ldo
 rload vreg 0 {rload:.3f}
@@ -202,10 +203,10 @@ rhold_a a_b hold 10meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vref {low} {vdd} {step}
-wrdata ldo_map.txt v(vreg)
+tran 10n {ramp_stop}u 0 20n
+wrdata ldo_map.txt v(ref) v(vreg)
 destroy all
-alter vref dc={vtap:.5f}
+alter vref pwl=[ 0 {vtap:.5f} 1 {vtap:.5f} ]
 op
 let level = v(vreg)
 echo fit vreg_tap $&level
@@ -257,21 +258,28 @@ def pole_frequency(frequencies, magnitudes):
     return math.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
 
 
-def ldo_map(references, outputs, points=16):
-    """A short table of the static map, denser where it bends (at dropout)."""
-    references = np.asarray(references, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if references.size < 4 or np.any(np.diff(references) <= 0):
-        raise SimulationError("the regulator's static map needs rising reference points")
-    chosen = np.unique(np.round(np.linspace(0, references.size - 1, points)).astype(int))
-    return list(references[chosen]), list(outputs[chosen])
+def ldo_map(time, references, outputs, start, vdd, points=LDO_MAP_POINTS):
+    """The static map at evenly spaced references, read from the rising ramp after start."""
+    time = np.asarray(time, dtype=float)
+    rising = time >= start
+    references = np.asarray(references, dtype=float)[rising]
+    outputs = np.asarray(outputs, dtype=float)[rising]
+    if references.size < 4 or np.any(np.diff(references) < 0):
+        raise SimulationError("the regulator's ramp needs rising reference points")
+    if references[0] > LDO_LOW + 1e-3 or references[-1] < vdd - 1e-3:
+        raise SimulationError(f"the ramp runs from {references[0]:.3f} to {references[-1]:.3f} V, "
+                              f"not {LDO_LOW} to {vdd} V")
+    grid = np.linspace(LDO_LOW, vdd, points)
+    keep = np.concatenate(([True], np.diff(references) > 0))
+    return list(grid), list(np.interp(grid, references[keep], outputs[keep]))
 
 
 def fit_ldo(bench, load_current):
     vdd = bench.vdd
     vtap = SEARCH_FRACTION * vdd
     deck = LDO_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=vdd, vtap=vtap,
-                           rload=max(vtap + 0.3, 0.5) / load_current, low=LDO_LOW, step=LDO_STEP,
+                           rload=max(vtap + 0.3, 0.5) / load_current, low=LDO_LOW,
+                           ramp_start=LDO_RAMP_START_US, ramp_stop=f"{LDO_RAMP_START_US + 10 * (vdd - LDO_LOW):.4f}",
                            vdd_up=vdd + SUPPLY_STEP, f1=PSRR_FREQUENCIES[0], f2=PSRR_FREQUENCIES[1],
                            f3=PSRR_FREQUENCIES[2])
     output, _ = bench.run("fit_ldo", deck)
@@ -279,8 +287,8 @@ def fit_ldo(bench, load_current):
     for key in ("vreg_tap", "vreg_supply_up", "psrr1", "psrr2", "psrr3"):
         if key not in found:
             raise SimulationError(f"fit_ldo printed no {key}")
-    sweep, columns = measure.read_wrdata(os.path.join(bench.folder, "ldo_map.txt"), ["v(vreg)"])
-    references, outputs = ldo_map(sweep, columns["v(vreg)"])
+    time, columns = measure.read_wrdata(os.path.join(bench.folder, "ldo_map.txt"), ["v(ref)", "v(vreg)"])
+    references, outputs = ldo_map(time, columns["v(ref)"], columns["v(vreg)"], LDO_RAMP_START_US * 1e-6, vdd)
     frequency, magnitude = measure.read_wrdata(os.path.join(bench.folder, "ldo_pole.txt"), ["vm(vreg)"])
     psrr_db, psrr_deg = [], []
     for key in ("psrr1", "psrr2", "psrr3"):
@@ -405,7 +413,9 @@ def pump_figures(found, voltages):
 # FILTER CAPACITANCE
 # Each node driven by the bench with the sampling switches still (reference held): with the
 # filter capacitors and without, so that C1 and C2 come apart from the sampling capacitor
-# and the pumps' and switches' own capacitance on each node.
+# and the pumps' and switches' own capacitance on each node. The regulator's input pair sits
+# on B with C1 and stays there through every swap, so the regulator, loaded by the ring's
+# current at the tap, is placed on the full side and counted in C1.
 CAP_DECK = """filter capacitance at {corner}
 {includes}
 vsupply vdd 0 {vdd}
@@ -422,6 +432,8 @@ vb b 0 1.0 ac 0
 xcp up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
 xdelay up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
 xcaps a b 0 filter_caps
+xldo b vreg ib_ldo 0 vdd 0 ldo
+rring vreg 0 630
 va_bare a_bare 0 1.0 ac 0
 vb_bare b_bare 0 1.0 ac 0
 xcp_bare up upb dn dnb b_bare ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
@@ -472,12 +484,13 @@ def cap_figures(found):
     return {"c2_f": caps["a"][0], "cs1_f": caps["a"][1], "c1_f": caps["b"][0], "cs2_f": caps["b"][1]}
 
 
-# DETECTOR, FIXED CHARGE AND SWAP
+# DETECTOR, FIXED CHARGE, PULSE CHARGE AND SWAP
 # The PFD netlist drives both pumps from a reference and a divided clock that arrive
 # together, so each comparison is a bare reset pulse. A and B are held equal, so the charge
 # into each holder is the pumps' fixed charge after each comparison and the switches'
-# charge after each swap. A second PFD sees divided edges alone, which holds DN for the
-# time-out.
+# charge after each swap. Two later divided edges come early and then late, and their extra
+# charge gives each pump's current during a net down and a net up pulse, which is not its
+# steady current. A second PFD sees divided edges alone, which holds DN for the time-out.
 CHARGE_DECK = """fixed charge at {corner}
 {includes}
 vsupply vdd 0 {vdd}
@@ -485,7 +498,7 @@ vdrive vdrive 0 {vdd}
 xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
 vref_source ref_source 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
 rref ref_source ref 50
-vdiv_source div_source 0 pulse({vdd} 0 {div_at}n 100p 100p 9.9n 20n)
+vdiv_source div_source 0 pwl({div_points})
 xdiv_n div div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xdiv_p div div_source vdrive vdrive sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 cdiv div 0 5f
@@ -514,16 +527,28 @@ wrdata charge.txt v(ref) v(div) v(up) v(dn) i(va) i(vb) v(late_t) v(dn_t)
 .end
 """
 # The detector settles into its reset state during the first period, so the third and
-# fourth are measured.
+# fourth are measured. The fifth and sixth carry the net pulses.
 CHARGE_CYCLES = 5
 FIRST_CYCLE = 2
 DIV_AT_NS = 0.95
+PULSE_SHIFT_NS = {4: -0.5, 5: 0.5}
+CHARGE_STOP_NS = 112
+
+
+def divider_points(vdd, cycles=7, shifts=PULSE_SHIFT_NS, start=DIV_AT_NS):
+    """PWL of the divided clock's source, inverted by its driver: low for 10 ns from each
+    edge, cycle k shifted by shifts[k] ns (negative is early). Cycles count from one."""
+    points = [(0.0, vdd)]
+    for cycle in range(cycles):
+        edge = start + 20 * cycle + shifts.get(cycle, 0.0)
+        points += [(edge, vdd), (edge + 0.1, 0.0), (edge + 10.0, 0.0), (edge + 10.1, vdd)]
+    return " ".join(f"{time:.4f}n {level:.4f}" for time, level in points)
 
 
 def fit_charge(bench, vhold, ip1, ip2):
     deck = CHARGE_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
                               codes=CODES.format(**code_levels(bench.vdd)), vhold=vhold,
-                              div_at=DIV_AT_NS, stop=20 * CHARGE_CYCLES + 2)
+                              div_points=divider_points(bench.vdd), stop=CHARGE_STOP_NS)
     bench.run("fit_charge", deck)
     names = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(va)", "i(vb)", "v(late_t)", "v(dn_t)"]
     time, columns = measure.read_wrdata(os.path.join(bench.folder, "charge.txt"), names)
@@ -542,50 +567,81 @@ def pulse_after(rises, falls, start, stop):
 
 
 def charge_figures(time, columns, vdd, ip1, ip2):
-    """Reset width, time-out, fixed charges, switch charges and swap delay from the held run.
+    """Reset width, time-out, fixed charges, pulse currents, switch charges and swap delay from
+    the held run.
 
     Each reference period from the third on is cut at the middle of its high half (before
     the swap) and one nanosecond before its end: the first part holds the comparison, the
     second the swap. A pump's charge into a held node flows on into the holder, so it is the
-    integral of the holder's current. The reference and divided edges arrive within tens of
-    picoseconds of each other, so the charge of the net pulse (up width less down width) is
-    taken off each pump's share.
+    integral of the holder's current. Against the net pulse (up width less down width), the
+    comparison charge is a line with one slope for each sign: the slopes are the pump's
+    currents during a pulse and the intercept its fixed charge. The pulse currents are kept
+    as their excess over the steady currents ip1 and ip2.
     """
     half = vdd / 2
     rises = measure.crossings(time, columns["v(ref)"], half, "rise")
     falls = measure.crossings(time, columns["v(ref)"], half, "fall")
-    if rises.size < CHARGE_CYCLES:
-        raise SimulationError(f"fit_charge: {rises.size} reference edges, {CHARGE_CYCLES} needed")
+    pulse_cycles = sorted(PULSE_SHIFT_NS)
+    needed = max(pulse_cycles) + 1
+    if rises.size < needed:
+        raise SimulationError(f"fit_charge: {rises.size} reference edges, {needed} needed")
     edges = {name: (measure.crossings(time, columns[name], half, "rise"),
                     measure.crossings(time, columns[name], half, "fall")) for name in ("v(up)", "v(dn)")}
     late = measure.crossings(time, columns["v(late_t)"], half, "rise")
     held = measure.crossings(time, columns["v(dn_t)"], half, "rise")
     if late.size == 0 or held.size == 0:
         raise SimulationError("fit_charge: DN was held but dn_late never rose")
-    widths, pump_a, pump_b, swap_a, swap_b, swap_delay = [], [], [], [], [], []
-    for k in range(FIRST_CYCLE, CHARGE_CYCLES - 1):
-        fall = falls[falls > rises[k]][0]
-        start, middle, stop = rises[k] - 1e-9, (rises[k] + fall) / 2, rises[k + 1] - 1e-9
+    widths, nets, pump_a, pump_b, swap_a, swap_b, swap_delay = [], [], [], [], [], [], []
+    for k in list(range(FIRST_CYCLE, CHARGE_CYCLES - 1)) + pulse_cycles:
+        falling = falls[falls > rises[k]]
+        if falling.size == 0:
+            raise SimulationError(f"fit_charge: the reference never falls after {rises[k]:.4e} s")
+        fall = falling[0]
+        start, middle = rises[k] - 1e-9, (rises[k] + fall) / 2
         up = pulse_after(*edges["v(up)"], start, middle)
         down = pulse_after(*edges["v(dn)"], start, middle)
+        nets.append(up - down)
+        pump_a.append(measure_charge(time, columns["i(va)"], start, middle))
+        pump_b.append(measure_charge(time, columns["i(vb)"], start, middle))
+        if k in pulse_cycles:
+            continue
         widths += [up, down]
-        pump_a.append(measure_charge(time, columns["i(va)"], start, middle) + ip2 * (up - down))
-        pump_b.append(measure_charge(time, columns["i(vb)"], start, middle) - ip1 * (up - down))
+        stop = rises[k + 1] - 1e-9
         swap_a.append(measure_charge(time, columns["i(va)"], middle, stop))
         swap_b.append(measure_charge(time, columns["i(vb)"], middle, stop))
         window = (time > fall) & (time < stop)
         peak = np.argmax(np.abs(columns["i(vb)"][window]))
         swap_delay.append(time[window][peak] - fall)
+    fixed_b, up_b, down_b = pulse_currents(nets, pump_b)
+    fixed_a, up_a, down_a = pulse_currents(nets, pump_a)
     return {
         "pfd_reset_s": float(np.mean(widths)),
         "pfd_dn_timeout_s": float(late[0] - held[0]),
-        "cp1_fixed_c": float(np.mean(pump_b)),
-        "cp2_fixed_c": float(np.mean(pump_a)),
+        "cp1_fixed_c": fixed_b,
+        "cp2_fixed_c": fixed_a,
+        "cp1_pulse_up_a": up_b - ip1,
+        "cp1_pulse_dn_a": down_b - ip1,
+        "cp2_pulse_up_a": -up_a - ip2,
+        "cp2_pulse_dn_a": -down_a - ip2,
         "switch_a_c": float(np.mean(swap_a)),
         "switch_b_c": float(np.mean(swap_b)),
         "switch_branch_c": float((swap_b[0] - swap_b[1]) / 2),
         "swap_delay_s": float(np.mean(swap_delay)),
     }
+
+
+def pulse_currents(nets, charges):
+    """Fixed charge and the currents of a net up pulse and a net down pulse, from the charge
+    of each comparison: charge = fixed + up * (net where positive) + down * (net where negative)."""
+    nets = np.asarray(nets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if not (np.sum(nets > 0) >= 1 and np.sum(nets < 0) >= 1 and nets.size >= 4):
+        raise SimulationError("fit_charge: the comparisons need net pulses of both signs")
+    design = np.column_stack((np.ones_like(nets), np.maximum(nets, 0.0), np.minimum(nets, 0.0)))
+    if np.linalg.matrix_rank(design) < 3:
+        raise SimulationError("fit_charge: the net pulses do not differ, so the pulse currents are unknown")
+    (fixed, up, down), *_ = np.linalg.lstsq(design, charges, rcond=None)
+    return float(fixed), float(up), float(down)
 
 
 def measure_charge(time, current, start, stop):
@@ -699,27 +755,19 @@ def fit_corner(bench):
     if len(grid) < 4:
         raise SimulationError(f"the regulator's map leaves only {len(grid)} distinct VREG points in the window")
     tap_vreg = round(interpolate(ldo["ldo_ref_grid_v"], ldo["ldo_out_grid_v"], SEARCH_FRACTION * vdd), 5)
-    if tap_vreg not in grid:
-        raise SimulationError("the search tap's VREG is not on the ring's grid")
-    tap_index = grid.index(tap_vreg)
 
-    # Ring: every band at the tap, the shape bands over the grid, one band against the supply.
-    points = [(band, tap_vreg, vdd) for band in range(BANDS) if band not in SHAPE_BANDS]
-    points += [(band, v, vdd) for band in SHAPE_BANDS for v in grid]
-    middle = SHAPE_BANDS[len(SHAPE_BANDS) // 2]
-    points += [(middle, tap_vreg, vdd + SUPPLY_STEP), (middle, tap_vreg, vdd - SUPPLY_STEP)]
-    results = dict(zip(points, ring_points(bench, points)))
-    curves = {band: [results[(band, v, vdd)][0] for v in grid] for band in SHAPE_BANDS}
-    currents = {band: [results[(band, v, vdd)][1] for v in grid] for band in SHAPE_BANDS}
-    tap_hz = [results[(band, tap_vreg, vdd)][0] for band in range(BANDS)]
-    table = tuning_table(tap_hz, curves, tap_index)
-    current_table = tuning_table([results[(band, tap_vreg, vdd)][1] for band in range(BANDS)], currents, tap_index)
+    # Ring: every band along a ramp across the table, one band flat at the tap against the supply.
+    runs = [(band, grid[0] - RAMP_MARGIN_V, grid[-1] + RAMP_MARGIN_V, vdd) for band in range(BANDS)]
+    middle = BANDS // 2
+    runs += [(middle, tap_vreg, tap_vreg, vdd + SUPPLY_STEP), (middle, tap_vreg, tap_vreg, vdd - SUPPLY_STEP)]
+    results = ring_runs(bench, runs)
     params["vreg_grid_v"] = grid
     for band in range(BANDS):
-        params[f"ring_band{band}_hz"] = table[band]
-        params[f"ring_current_band{band}_a"] = current_table[band]
-    params["ring_vdd_hz_per_v"] = (results[(middle, tap_vreg, vdd + SUPPLY_STEP)][0]
-                                   - results[(middle, tap_vreg, vdd - SUPPLY_STEP)][0]) / (2 * SUPPLY_STEP)
+        vreg, frequencies, currents = results[band]
+        params[f"ring_band{band}_hz"] = on_grid(vreg, frequencies, grid, f"band {band}")
+        params[f"ring_current_band{band}_a"] = on_grid(vreg, currents, grid, f"band {band}")
+    up, down = (float(np.mean(results[index][1])) for index in (BANDS, BANDS + 1))
+    params["ring_vdd_hz_per_v"] = (up - down) / (2 * SUPPLY_STEP)
     params.update({key: value for key, value in ldo.items() if key != "line_regulation"})
     bench.note(f"regulator line regulation {ldo['line_regulation']:.4f} V/V with B held")
 
@@ -743,9 +791,9 @@ ORDER = ["vdd_v", "vreg_grid_v"] + [f"ring_band{band}_hz" for band in range(BAND
     ["ring_vdd_hz_per_v", "ldo_ref_grid_v", "ldo_out_grid_v", "ldo_pole_hz", "ldo_dropout_v", "ldo_psrr_hz",
      "ldo_psrr_db", "ldo_psrr_deg", "buffer_delay_s", "buffer_vdd_s_per_v", "buffer_vreg_s_per_v",
      "divider_delay_s", "pfd_reset_s", "pfd_dn_timeout_s", "ip1_step_a", "ip1_offset_a", "pump_grid_v",
-     "pump_mismatch", "alpha_error", "cp1_fixed_c", "cp2_fixed_c", "c1_f", "c2_f", "cs1_f", "cs2_f",
-     "switch_a_c", "switch_b_c", "switch_branch_c", "swap_delay_s", "preset_tap_frac", "preset_source_ohm",
-     "preset_gate_ohm"]
+     "pump_mismatch", "alpha_error", "cp1_fixed_c", "cp2_fixed_c", "cp1_pulse_up_a", "cp1_pulse_dn_a",
+     "cp2_pulse_up_a", "cp2_pulse_dn_a", "c1_f", "c2_f", "cs1_f", "cs2_f", "switch_a_c", "switch_b_c",
+     "switch_branch_c", "swap_delay_s", "preset_tap_frac", "preset_source_ohm", "preset_gate_ohm"]
 
 
 def write_params(params, path, header=""):

@@ -270,3 +270,41 @@ def test_agreement_needs_enough_cycles():
     times, errors = response(GAIN, cycles=20)
     with pytest.raises(ModelError):
         model_run.agreement(PARAMS, times, errors, times, errors, 12, 12, 13 / 16, GAIN)
+
+
+# PAIRING OF EDGES
+
+def test_errors_past_half_a_period_stay_paired_in_turn():
+    reference = np.arange(10) * 20e-9
+    error = np.array([0.1, 4, 9, 12, 14, 12, 8, 3, 1, 0.2]) * 1e-9
+    edges = {"r": reference, "d": np.concatenate(([-20e-9], reference + error, [200e-9])), "o": np.array([])}
+    times, errors = model_run.errors_from(edges, 0.0, 10)
+    assert errors == pytest.approx(error)
+    assert times == pytest.approx(reference)
+
+
+def test_a_slipped_cycle_fails():
+    reference = np.arange(10) * 20e-9
+    divider = np.delete(reference + 1e-9, 5)
+    with pytest.raises(model_run.ModelError):
+        model_run.errors_from({"r": reference, "d": divider, "o": np.array([])}, 0.0, 10)
+
+
+
+def test_the_comparison_pairs_transistor_edges_in_turn():
+    import model_compare
+
+    class Held:
+        vdd = 1.8
+
+    time = np.arange(0, 200e-9, 0.01e-9)
+    reference_edges = 10e-9 + np.arange(9) * 20e-9
+    error = np.array([0.05, 5, 11, 13, 9, 4, 1, 0.3, 0.1]) * 1e-9
+    ref = np.zeros_like(time)
+    div = np.zeros_like(time)
+    for edge, late in zip(reference_edges, error):
+        ref[(time >= edge) & (time < edge + 5e-9)] = 1.8
+        div[(time >= edge + late) & (time < edge + late + 5e-9)] = 1.8
+    reference, _, errors = model_compare.pfd_errors_in_turn(Held(), time, {"v(ref)": ref, "v(div_clk)": div})
+    assert errors == pytest.approx(error[:reference.size], abs=0.02e-9)
+    assert reference.size == 9

@@ -29,28 +29,70 @@ def test_a_follower_that_never_falls_fails():
         model_fit.pole_frequency(frequencies, np.ones(21))
 
 
-def test_the_static_map_keeps_its_ends_and_needs_rising_points():
-    references = np.linspace(0.4, 1.8, 71)
+def test_the_static_map_is_read_from_the_rising_ramp():
+    # hold at the tap, fall to 0.4 V, rise to 1.8 V from 4 us
+    time = np.linspace(0, 18e-6, 1801)
+    references = np.interp(time, [0, 1e-6, 3e-6, 4e-6, 18e-6], [1.07, 1.07, 0.4, 0.4, 1.8])
     outputs = np.minimum(references + 0.35, 1.55)
-    grid, values = model_fit.ldo_map(references, outputs, 16)
+    grid, values = model_fit.ldo_map(time, references, outputs, 4e-6, 1.8, 15)
     assert grid[0] == pytest.approx(0.4) and grid[-1] == pytest.approx(1.8)
-    assert values == pytest.approx(list(np.minimum(np.array(grid) + 0.35, 1.55)))
+    assert grid[1] - grid[0] == pytest.approx(0.1)
+    assert values == pytest.approx(list(np.minimum(np.array(grid) + 0.35, 1.55)), abs=1e-6)
+
+
+def test_a_map_from_a_falling_or_short_ramp_fails():
+    time = np.linspace(0, 14e-6, 141)
+    references = np.linspace(1.8, 0.4, 141)
     with pytest.raises(SimulationError):
-        model_fit.ldo_map(references[::-1], outputs[::-1])
+        model_fit.ldo_map(time, references, references + 0.35, 0.0, 1.8)
+    references = np.linspace(0.4, 1.5, 141)
+    with pytest.raises(SimulationError):
+        model_fit.ldo_map(time, references, references + 0.35, 0.0, 1.8)
 
 
 # RING TABLE
 
-def test_a_band_between_two_measured_bands_takes_their_mean_shape():
-    tap = [800e6, 700e6, 600e6]
-    curves = {0: [400e6, 800e6, 1000e6], 2: [200e6, 600e6, 900e6]}
-    table = model_fit.tuning_table(tap, curves, 1)
-    assert table[0] == pytest.approx(curves[0])
-    assert table[2] == pytest.approx(curves[2])
-    share = math.log(700 / 800) / math.log(600 / 800)
-    shape = (1 - share) * np.array([0.5, 1, 1.25]) + share * np.array([1 / 3, 1, 1.5])
-    assert table[1] == pytest.approx(list(700e6 * shape))
-    assert table[1][1] == pytest.approx(700e6)
+def square_clock(frequency_at, stop, step=1e-12):
+    """A 0/1.8 V clock whose phase follows frequency_at(t), sampled every step."""
+    time = np.arange(0, stop, step)
+    phase = np.cumsum(frequency_at(time)) * step
+    return time, np.where((phase % 1.0) < 0.5, 1.8, 0.0)
+
+
+def test_periods_along_a_ramp_give_the_tuning_curve():
+    # 2 GHz/V about 600 MHz at 1.2 V, VREG from 1.1 to 1.3 V over 3 to 27 ns
+    def vreg_at(t):
+        return np.interp(t, [3e-9, 27e-9], [1.1, 1.3])
+
+    time, clock = square_clock(lambda t: 600e6 + 2e9 * (vreg_at(t) - 1.2), 27e-9)
+    current = 1e-3 + 5e-3 * (vreg_at(time) - 1.1)
+    vreg, frequencies, currents = model_fit.ring_periods(time, clock, current, 0.9, 3e-9, vreg_at)
+    assert np.all(np.diff(vreg) > 0)
+    table = model_fit.on_grid(vreg, frequencies, [1.15, 1.2, 1.25], "test")
+    assert table == pytest.approx([500e6, 600e6, 700e6], rel=2e-3)
+    assert model_fit.on_grid(vreg, currents, [1.15, 1.25], "test") == pytest.approx([1.25e-3, 1.75e-3], rel=0.01)
+
+
+def test_a_table_end_within_one_period_is_extrapolated_along_the_curve():
+    vreg = np.linspace(1.12, 1.28, 17)
+    values = 600e6 + 2e9 * (vreg - 1.2)
+    table = model_fit.on_grid(vreg, values, [1.115, 1.2, 1.285], "test")
+    assert table == pytest.approx([430e6, 600e6, 770e6])
+
+
+def test_a_ramp_short_of_the_table_fails():
+    vreg = np.linspace(1.12, 1.28, 20)
+    with pytest.raises(SimulationError):
+        model_fit.on_grid(vreg, vreg * 1e9, [1.1, 1.2, 1.3], "test")
+    with pytest.raises(SimulationError):
+        model_fit.on_grid(vreg[::-1], vreg * 1e9, [1.15, 1.2], "test")
+
+
+def test_a_ring_that_stops_fails():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = np.where(time < 4e-9, 1.8, 0.0)
+    with pytest.raises(SimulationError):
+        model_fit.ring_periods(time, clock, np.ones_like(time), 0.9, 3e-9, lambda t: t)
 
 
 # PUMPS
@@ -115,21 +157,29 @@ def test_capacitance_with_the_cases_swapped_fails():
 # FIXED CHARGE
 
 def held_run(vdd=1.8, up_width=260e-12, down_width=250e-12, pump_a=0.2e-15, pump_b=-0.4e-15,
-             swap_a=[0.05e-15, 0.03e-15], swap_b=[-0.02e-15, -0.06e-15], swap_delay=0.4e-9):
-    """Waveforms of the held-node run: square reference, reset pulses, charge pulses in the holders."""
-    time = np.arange(0, 102e-9, 1e-12)
+             swap_a=[0.05e-15, 0.03e-15], swap_b=[-0.02e-15, -0.06e-15], swap_delay=0.4e-9,
+             ip1=36e-6, ip2=29e-6, extra_b=(3e-6, 1e-6), extra_a=(0.5e-6, 2e-6), shifts=model_fit.PULSE_SHIFT_NS):
+    """Waveforms of the held-node run: square reference, reset pulses, charge pulses in the holders.
+    A shifted divided edge lengthens DN when early and UP when late. extra_b and extra_a are each
+    pump's excess current (up, down) over its steady current during a net pulse."""
+    time = np.arange(0, 112e-9, 1e-12)
     ref, up, down = (np.zeros_like(time) for _ in range(3))
     current_a = np.zeros_like(time)
     current_b = np.zeros_like(time)
     width = 100e-12
-    for cycle in range(5):
+    for cycle in range(6):
         start = 1.1e-9 + cycle * 20e-9
+        shift = shifts.get(cycle, 0.0) * 1e-9
+        up_now = up_width + max(shift, 0.0)
+        down_now = down_width + max(-shift, 0.0)
         ref[(time > start) & (time < start + 10e-9)] = vdd
-        up[(time > start + 0.3e-9) & (time < start + 0.3e-9 + up_width)] = vdd
-        down[(time > start + 0.3e-9) & (time < start + 0.3e-9 + down_width)] = vdd
+        up[(time > start + 0.3e-9) & (time < start + 0.3e-9 + up_now)] = vdd
+        down[(time > start + 0.3e-9 + min(shift, 0.0)) & (time < start + 0.3e-9 + down_now + min(shift, 0.0))] = vdd
+        net = up_now - down_now
         pulse = (time >= start + 0.5e-9) & (time < start + 0.5e-9 + width)
-        current_a[pulse] += pump_a / width
-        current_b[pulse] += pump_b / width
+        side = 0 if net > 0 else 1
+        current_a[pulse] += (pump_a - (ip2 + extra_a[side]) * net) / width
+        current_b[pulse] += (pump_b + (ip1 + extra_b[side]) * net) / width
         swap = (time >= start + 10e-9 + swap_delay) & (time < start + 10e-9 + swap_delay + width)
         current_a[swap] += swap_a[cycle % 2] / width
         current_b[swap] += swap_b[cycle % 2] / width
@@ -140,19 +190,37 @@ def held_run(vdd=1.8, up_width=260e-12, down_width=250e-12, pump_a=0.2e-15, pump
     return time, columns
 
 
-def test_charges_widths_and_delays_of_the_held_run():
+def test_charges_gains_widths_and_delays_of_the_held_run():
     ip1, ip2 = 36e-6, 29e-6
     time, columns = held_run()
     figures = model_fit.charge_figures(time, columns, 1.8, ip1, ip2)
-    net = 10e-12
     assert figures["pfd_reset_s"] == pytest.approx(255e-12, abs=6e-12)
     assert figures["pfd_dn_timeout_s"] == pytest.approx(33e-9, abs=0.1e-9)
-    assert figures["cp1_fixed_c"] == pytest.approx(-0.4e-15 - ip1 * net, abs=0.05e-15)
-    assert figures["cp2_fixed_c"] == pytest.approx(0.2e-15 + ip2 * net, abs=0.05e-15)
+    assert figures["cp1_fixed_c"] == pytest.approx(-0.4e-15, abs=0.05e-15)
+    assert figures["cp2_fixed_c"] == pytest.approx(0.2e-15, abs=0.05e-15)
+    assert figures["cp1_pulse_up_a"] == pytest.approx(3e-6, abs=0.2e-6)
+    assert figures["cp1_pulse_dn_a"] == pytest.approx(1e-6, abs=0.2e-6)
+    assert figures["cp2_pulse_up_a"] == pytest.approx(0.5e-6, abs=0.2e-6)
+    assert figures["cp2_pulse_dn_a"] == pytest.approx(2e-6, abs=0.2e-6)
     assert figures["switch_a_c"] == pytest.approx(0.04e-15, abs=0.005e-15)
     assert figures["switch_b_c"] == pytest.approx(-0.04e-15, abs=0.005e-15)
     assert abs(figures["switch_branch_c"]) == pytest.approx(0.02e-15, abs=0.005e-15)
     assert figures["swap_delay_s"] == pytest.approx(0.4e-9, abs=0.02e-9)
+
+
+def test_the_pulse_currents_are_not_swapped_between_pumps_or_directions():
+    time, columns = held_run(extra_b=(-1e-6, 4e-6), extra_a=(2.5e-6, -0.5e-6))
+    figures = model_fit.charge_figures(time, columns, 1.8, 36e-6, 29e-6)
+    assert figures["cp1_pulse_up_a"] == pytest.approx(-1e-6, abs=0.2e-6)
+    assert figures["cp1_pulse_dn_a"] == pytest.approx(4e-6, abs=0.2e-6)
+    assert figures["cp2_pulse_up_a"] == pytest.approx(2.5e-6, abs=0.2e-6)
+    assert figures["cp2_pulse_dn_a"] == pytest.approx(-0.5e-6, abs=0.2e-6)
+
+
+def test_a_held_run_without_net_pulses_fails():
+    time, columns = held_run(shifts={})
+    with pytest.raises(SimulationError):
+        model_fit.charge_figures(time, columns, 1.8, 36e-6, 29e-6)
 
 
 def test_a_held_run_without_the_time_out_fails():
@@ -160,6 +228,13 @@ def test_a_held_run_without_the_time_out_fails():
     columns["v(late_t)"] = np.zeros_like(time)
     with pytest.raises(SimulationError):
         model_fit.charge_figures(time, columns, 1.8, 36e-6, 29e-6)
+
+
+def test_the_divided_clock_is_shifted_in_its_own_cycles():
+    points = model_fit.divider_points(1.8, cycles=6, shifts={4: -0.5, 5: 0.5}, start=0.95).split()
+    times = [float(text[:-1]) for text in points[0::2]]
+    falls = times[1::4]
+    assert falls == pytest.approx([0.95, 20.95, 40.95, 60.95, 80.45, 101.45])
 
 
 # PRESET
