@@ -270,6 +270,12 @@ def main(argv=None):
                 continue
             runs.append((corner, params_path, name, scenario, arguments))
 
+    if options.only and len(broken) < len(given or CORNERS):
+        unknown = set(options.only.split(",")) - {name for _, _, name, _, _ in runs}
+        for name in sorted(unknown):
+            broken.append(f"no case named {name}")
+            print(f"BROKEN --only: no case named {name}")
+
     completed, failures = 0, 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         futures = [(run, pool.submit(run_case, program, folder, run[0], run[1], run[2], run[3], run[4]))

@@ -217,3 +217,13 @@ def test_strict_bench_fails_on_a_failed_check(monkeypatch, tmp_path, capsys):
     assert logic_bench.main(["--params", "ss", NOMINAL, "--only", "registers"]) == 0
     assert logic_bench.main(["--strict", "--params", "ss", NOMINAL, "--only", "registers"]) == 1
     capsys.readouterr()
+
+
+def test_bench_fails_on_an_unknown_case_name(monkeypatch, tmp_path, capsys):
+    outputs = {"registers": case_text(5, 0), "reset": "reset points 3 unknowns 0\n"}
+    fake_runs(monkeypatch, tmp_path, outputs)
+    status = logic_bench.main(["--params", "ss", NOMINAL, "--only", "registers,registrs"])
+    printed = capsys.readouterr().out
+    assert status == 1
+    assert "cases = 1" in printed
+    assert "no case named registrs" in printed

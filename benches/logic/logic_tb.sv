@@ -54,6 +54,15 @@ module logic_tb;
     .ip, .alpha, .band, .s, .en, .force_up, .preset_en, .sel, .pd
   );
 
+  // The watchdog can be masked the same way, because the DN time-out is slower than
+  // three divided cycles at some corners and would otherwise never act first.
+  logic watchdog_masked = 1'b0;
+
+  always @(watchdog_masked) begin
+    if (watchdog_masked) force dut.div_domain.ref_missing = 1'b0;
+    else release dut.div_domain.ref_missing;
+  end
+
   // MODEL
   // The bench takes the pump and preset pins over for the gain probe, and can hold
   // the pumps off to make the loop slip.
@@ -366,12 +375,33 @@ module logic_tb;
     check(!reg_rdata[LOCKED], "not locked after cal_fail", "locked 0", $sformatf("locked %b", reg_rdata[LOCKED]));
   endtask
 
-  // The reference stops in lock: the pumps must go off within three divided cycles of
-  // the missing edge, ref_lost and lol rise, and B is held at the search tap.
-  task automatic stop_reference(input string label, input bit stop_high);
-    real missing, pumps_off_at, divided_period;
-    bit held;
+  task automatic restart_reference;
+    ref_running = 1'b1;
+    wait_cycles(2);
+    watchdog_masked = 1'b0;
+    dn_late_hidden = 1'b0;
+  endtask
+
+  // The reference stops in lock: the pumps must go off, ref_lost and lol rise, and B is
+  // held at the search tap until the reference returns. by_dn_late tells which of the
+  // two paths is left to act. The watchdog must act within three divided cycles of the
+  // missing edge, and dn_late one DN time-out after the first divider edge that finds
+  // no reference edge.
+  task automatic stop_reference(input string label, input bit stop_high, input bit by_dn_late);
+    real missing, pumps_off_at, divided_period, bound;
+    string allowed;
+    bit held, dn_late_at_off, watchdog_at_off;
+    logic [7:0] status_at_off;
     divided_period = 1e9 / REF_HZ;
+    if (by_dn_late) begin
+      bound = pll_model.params.pfd_dn_timeout_s * 1e9 + divided_period;
+      allowed = $sformatf("within the DN time-out and one divided cycle (%.1f ns)", bound);
+    end else begin
+      bound = 3.0 * divided_period;
+      allowed = "within three divided cycles";
+    end
+    watchdog_masked = by_dn_late;
+    dn_late_hidden = !by_dn_late;
     @(posedge ref_clk);
     ref_stop_high = stop_high;
     ref_running = 1'b0;
@@ -381,23 +411,44 @@ module logic_tb;
       begin
         @(negedge en);
         pumps_off_at = $realtime;
+        dn_late_at_off = dn_late_seen;
+        watchdog_at_off = dut.div_domain.ref_missing;
+        #0.01;
+        status_at_off = reg_rdata;
       end
       #(2000.0);
     join_any
     disable fork;
-    check(pumps_off_at >= 0 && pumps_off_at <= missing + 3.0 * divided_period,
-          {label, ": pumps off after the missing edge"}, "within three divided cycles",
+    check(pumps_off_at >= 0 && pumps_off_at <= missing + bound,
+          {label, ": pumps off after the missing edge"}, allowed,
           pick(pumps_off_at >= 0, $sformatf("%.1f ns after it", pumps_off_at - missing), "pumps still on"));
-    wait_until(missing + 2000.0);
-    held = en === 1'b0 && force_up === 1'b0 && preset_en === 1'b1 && sel === 2'b10;
-    check(held, {label, ": B held with the pumps off"}, "en 0, preset_en 1, sel 10",
-          $sformatf("en %b, preset_en %b, sel %b", en, preset_en, sel));
+    if (pumps_off_at < 0) begin
+      restart_reference();
+      return;
+    end
+    if (by_dn_late)
+      check(dn_late_at_off, {label, ": the model's dn_late turned the pumps off"}, "dn_late 1 when en fell",
+            $sformatf("dn_late %b", dn_late_at_off));
+    else
+      check(!dn_late_at_off && watchdog_at_off, {label, ": the watchdog turned the pumps off"},
+            "dn_late 0, watchdog 1 when en fell", $sformatf("dn_late %b, watchdog %b", dn_late_at_off,
+            watchdog_at_off));
+    // No reference edge has come since the stop, so these flags can only have been set asynchronously.
+    check(status_at_off[REF_LOST] === 1'b1 && status_at_off[LOL] === 1'b1, {label, ": ref_lost and lol with en"},
+          "both 1 as the pumps go off", $sformatf("status %b", status_at_off));
+    held = 1'b1;
+    while ($realtime < missing + 2000.0) begin
+      #5;
+      if (en !== 1'b0 || force_up !== 1'b0 || preset_en !== 1'b1 || sel !== 2'b10) held = 1'b0;
+    end
+    check(held, {label, ": B held with the pumps off until the return"}, "en 0, preset_en 1, sel 10 throughout",
+          $sformatf("en %b, preset_en %b, sel %b at the end", en, preset_en, sel));
     // The read path is combinational, so status can be read with the reference stopped.
     check(reg_rdata[REF_LOST] === 1'b1 && reg_rdata[LOL] === 1'b1, {label, ": ref_lost and lol"}, "both 1",
           $sformatf("status %b", reg_rdata));
     check(distance(pll_model.vb, tap_volts(2)) < 0.02, {label, ": B at the search tap"},
           $sformatf("%.3f V within 20 mV", tap_volts(2)), $sformatf("%.3f V", pll_model.vb));
-    ref_running = 1'b1;
+    restart_reference();
   endtask
 
   task automatic check_stays_off(input string label);
@@ -419,8 +470,7 @@ module logic_tb;
     int taken;
     calibrate(n, 8'd4, ok);
     if (!ok) return;
-    dn_late_hidden = 1'b1;
-    stop_reference("stopped high, auto-restart", 1'b1);
+    stop_reference("stopped high, auto-restart", 1'b1, 1'b0);
     wait_cycles(8);
     check(reg_rdata[CAL_DONE] === 1'b0, "auto-restart: calibration runs again", "cal_done 0 after the return",
           $sformatf("cal_done %b", reg_rdata[CAL_DONE]));
@@ -433,17 +483,17 @@ module logic_tb;
     check(reg_rdata[REF_LOST] === 1'b1, "auto-restart: ref_lost kept until a start", "ref_lost 1",
           $sformatf("ref_lost %b", reg_rdata[REF_LOST]));
     write_register(CONTROL_ADDR, 8'd0);
-    stop_reference("stopped low, no restart", 1'b0);
+    stop_reference("stopped low, no restart", 1'b0, 1'b0);
     check_stays_off("stopped low, no restart");
   endtask
 
-  // dn_late with the watchdog: the reference stops low without auto-restart, and a
-  // start afterwards clears the flags and locks again.
+  // dn_late alone, with the watchdog masked: the reference stops low without
+  // auto-restart, and a start afterwards clears the flags and locks again.
   task automatic run_dn_late_stop;
     bit ok;
     calibrate(n, 8'd0, ok);
     if (!ok) return;
-    stop_reference("dn_late", 1'b0);
+    stop_reference("dn_late", 1'b0, 1'b1);
     check_stays_off("dn_late");
     calibrate(n, 8'd0, ok);
     check(reg_rdata[REF_LOST] === 1'b0 && reg_rdata[LOL] === 1'b0, "start clears ref_lost and lol",
