@@ -1,5 +1,5 @@
 level_buffer bench, one buffer on 150 fF driven by two complementary ring phases
-.include ../../circuits/level_buffer.spice
+.include circuits/level_buffer.spice
 
 .param vr=0.8
 .param period=1.4286n

@@ -1,6 +1,6 @@
 preset testbench
-.include ../../circuits/preset.spice
-.include ../../circuits/filter_caps.spice
+.include circuits/preset.spice
+.include circuits/filter_caps.spice
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

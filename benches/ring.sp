@@ -1,8 +1,8 @@
 ring on its LDO at the search tap, bands 0 and 7, with all six level buffers on the phases
-.include ../../circuits/bias.spice
-.include ../../circuits/ldo.spice
-.include ../../circuits/ring.spice
-.include ../../circuits/level_buffer.spice
+.include circuits/bias.spice
+.include circuits/ldo.spice
+.include circuits/ring.spice
+.include circuits/level_buffer.spice
 
 .param tap={0.597*vdd}
 .csparam guess=1.8m

@@ -1,0 +1,137 @@
+# Crossings of the corners
+
+The three corners tie each process corner to one supply, one temperature and one corner of the resistors and capacitors. ss runs at 1.71 V and 105 °C with high passives, and ff at 1.89 V and −40 °C with low ones. The specification's ranges allow every other pairing as well, and a block can fail at a pairing that no corner reaches. We ran each block's short deck once at four crossings, outside CI, on the schematic. Where a block stopped working or left its budget, the case is kept below with its cause.
+
+| Point | Transistors | Resistors and capacitors | VDD (V) | Temperature (°C) |
+|---|---|---|---|---|
+| X1 | ss | high | 1.71 | −40 |
+| X2 | ff | low | 1.71 | 105 |
+| X3 | ss | low | 1.71 | 105 |
+| X4 | ff | high | 1.89 | −40 |
+
+## How the runs were made
+
+Every figure comes from `scripts/deck.sh`, which runs benches/BLOCK.sp with the model header of scripts/corner.py. The optional fifth argument sets the passives' corner apart from the transistors (nom, high or low). With `DECK_RUNS=runs/crossings` the run folder is runs/crossings/NAME, where NAME is BLOCK-CORNER for a corner and BLOCK-CORNER-VDDv-TEMPc, with -rescap-RESCAP for X3 and X4, for a crossing. For example:
+
+```
+DECK_RUNS=runs/crossings scripts/deck.sh bias ss 1.71 -40          # X1, runs/crossings/bias-ss-1.71v--40c
+DECK_RUNS=runs/crossings scripts/deck.sh bias ff 1.71 105          # X2
+DECK_RUNS=runs/crossings scripts/deck.sh bias ss 1.71 105 low      # X3
+DECK_RUNS=runs/crossings scripts/deck.sh bias ff 1.89 -40 high     # X4
+DECK_RUNS=runs/crossings scripts/deck.sh bias tt                   # corner, runs/crossings/bias-tt
+```
+
+Each folder holds the deck as run, its corner.spice and its run.log. deck.sh fails a run on any fatal ngspice line, a failed measure, or a figure printed empty or as nan. deck.sh was edited while the PFD at X2 and the LDO at X3 ran. Both ran ngspice and the check to the end and printed their figures, and the shell then stopped on the edited script with exit code 127.
+
+The nfet_01v8 and pfet_01v8 models read no parameter of the kit's resistor and capacitor files. A deck with no kit resistor or capacitor therefore gives at X3 exactly what it gives at ss, and at X4 what it gives at ff. This holds for the prescaler and divider decks. The prescaler at X3 printed the same figures as at ss to the last digit. The prescaler's X4 column and the divider's X3 and X4 columns below are therefore their ss and ff runs.
+
+## Results
+
+Figures are from the schematic with the kit's models, junction areas and estimated wire loads. A bold figure misses the limit or budget in its row. The limit column gives the specification's limit where one applies to the block and otherwise the block's budget.
+
+| Block | Figure (unit) | Limit or budget | tt | ss | ff | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|---|---|---|---|---|
+| bias | ib_cp_ua (µA) | 10 ±30% | 9.95 | 9.83 | 10.06 | **6.35** | **15.84** | **17.03** | **6.06** |
+| | ib_buf_ua (µA) | 10 ±30% | 10.60 | 10.38 | 10.86 | **6.82** | **16.69** | **17.93** | **6.62** |
+| | ramp_ib_cp_ua (µA) | starts on a 10 µs supply ramp | 9.95 | 9.83 | 10.06 | 6.35 | 15.84 | 17.03 | 6.06 |
+| | restart_ib_cp_ua (µA) | restarts after pd | 9.95 | 9.83 | 10.06 | 6.35 | 15.84 | 17.03 | 6.06 |
+| | power_uw (µW) | ≤ 200 | 92 | 86 | 99 | 56 | 137 | 146 | 61 |
+| preset | tap00_frac | 0.53 | 0.5300 | 0.5308 | 0.5292 | 0.5294 | 0.5298 | 0.5281 | 0.5314 |
+| | tap01_frac | 0.56 | 0.5601 | 0.5604 | 0.5597 | 0.5596 | 0.5597 | 0.5579 | 0.5616 |
+| | tap10_frac | 0.597 | 0.5971 | 0.5971 | 0.5971 | 0.5967 | 0.5965 | 0.5946 | 0.5989 |
+| | tap11_frac | 0.67 | 0.6701 | 0.6698 | 0.6704 | 0.6698 | 0.6693 | 0.6673 | 0.6722 |
+| | settle_ns (ns) | ≤ 2560 (128 reference cycles) | 1654 | 1790 | 1375 | 1769 | 1239 | 1582 | 1677 |
+| | power_uw (µW) | ≤ 100 while enabled | 94 | 72 | **124** | 78 | 95 | 96 | 93 |
+| level_buffer | delay_rise_ps_v0p80 (ps) | | 231 | 301 | 176 | 321 | 219 | 287 | 188 |
+| | duty_pct, worst of three levels (%) | | 50.7 | 50.5 | 50.3 | 49.6 | 50.3 | 50.4 | 50.4 |
+| | rise_ps_v1p10 (ps) | | 89 | 117 | 69 | 128 | 97 | 117 | 69 |
+| | power_mw_v0p80 (mW) | ≤ 0.9 | 0.57 | 0.52 | 0.64 | 0.50 | 0.56 | 0.52 | 0.63 |
+| prescaler | ratio_1ghz_mc0, ratio_1ghz_mc1 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 |
+| | ratio_700mhz_mc0, ratio_700mhz_mc1 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 |
+| | power_mw_1ghz_mc1 (mW) | ≤ 0.5 | 0.055 | 0.052 | 0.059 | 0.048 | 0.052 | 0.052 | 0.059 |
+| divider | ratio_n10 to ratio_n14 | 10 to 14 | 10 to 14 | 10 to 14 | 10 to 14 | 10 to 14 | 10 to 14 | 10 to 14 | 10 to 14 |
+| | N 13 to 14, cycles 1 to 4 of case a | 13, 14, 14, 14 | 13, 14, 14, 14 | 13, 14, 14, 14 | 13, 14, 14, 14 | 13, 14, 14, 14 | 13, 14, 14, 14 | 13, 14, 14, 14 | 13, 14, 14, 14 |
+| | N 13 to 14, cycles 1 to 4 of case b | 13, 13, 14, 14 | 13, 13, 14, 14 | 13, 13, 14, 14 | 13, 13, 14, 14 | 13, 13, 14, 14 | 13, 13, 14, 14 | 13, 13, 14, 14 | 13, 13, 14, 14 |
+| | duty_n12_pct (%) | | 50.05 | 50.05 | 49.96 | 50.03 | 49.98 | 50.05 | 49.96 |
+| | power_counter_mw (mW) | ≤ 0.4 | 0.052 | 0.048 | 0.056 | 0.045 | 0.051 | 0.048 | 0.056 |
+| charge_pump | ip1_up_1v10_ua at code 24 (µA) | 35, trimmed | 36.7 | 36.1 | 37.5 | 22.8 | 58.8 | 62.3 | 22.9 |
+| | ip1_up_code10_ua, ip1_up_code63_ua (µA) | | 15.4, 95.3 | 15.1, 95.4 | 15.7, 97.2 | 9.6, 59.3 | 24.6, 155.7 | 26.1, 147.2 | 9.6, 59.3 |
+| | mismatch_0v80_pct (%) | ≤ 2 | −0.06 | −0.20 | 0.11 | −0.76 | 0.37 | −0.42 | 0.23 |
+| | mismatch_1v10_pct (%) | ≤ 2 | 0.13 | 0.32 | −0.10 | −0.54 | 0.99 | 0.60 | −0.12 |
+| | mismatch_top_pct, B at VDD − 0.36 V (%) | ≤ 2 | **9.6** | **5.4** | **16.0** | **12.9** | **17.0** | **11.2** | **17.3** |
+| | power_uw (µW) | ≤ 300 | 223 | 210 | 237 | 133 | **340** | **363** | 143 |
+| delay_network | rise_error_pct, the deck's agreement check (%) | ≤ 3 | not run | not run | not run | **4.9** | 2.6 | **6.9** | 0.4 |
+| | ip1_pulse_ua at code 24 (µA) | | | | | 22.8 | 58.4 | 62.0 | 22.7 |
+| | q_fixed_net_fc (fC) | ≤ 0.5 in magnitude | | | | −0.34 | −0.04 | −0.004 | −0.37 |
+| | alpha_error_pct, codes 12 to 14 (%) | ≤ 2 | | | | 1.22 | 1.07 | 0.28 | 1.17 |
+| | static_offset_ps (ps) | ≤ 100 (stretch row) | | | | 72 | −21 | −10 | 57 |
+| | nonoverlap_1to2_ps (ps) | > 0 | | | | 626 | 505 | 648 | 386 |
+| ring | f_band0_tap_mhz (MHz) | ≥ 735 | not run | not run | not run | 800 | 927 | 839 | 1136 |
+| | f_band7_tap_mhz (MHz) | ≤ 475 | | | | 309 | 410 | 365 | 442 |
+| | vreg_band0_tap_v (V) | | | | | 1.298 | 1.034 | 1.152 | 1.238 |
+| | ring_band0_tap_ma (mA) | | | | | 1.75 | 1.57 | 1.61 | 2.34 |
+| ldo | shift_tap_mv (mV) | tracks the ring's threshold | 127 | 93 | 132 | 279 | 16 | 132 | not run |
+| | top_above_tap_mv (mV) | ≥ 150 | 695 | 689 | 752 | 319 | 689 | 609 | |
+| | psrr_1mhz_db (dB) | ≥ 48 | 55.7 | 52.0 | 57.9 | **45.8** | **40.4** | **35.2** | |
+| | psrr_5mhz_db (dB) | ≥ 34 | 38.6 | 39.1 | 40.3 | 34.2 | 34.8 | **22.9** | |
+| | psrr_20mhz_db (dB) | ≥ 22 | 30.7 | 30.4 | 32.3 | 30.0 | 25.1 | **18.0** | |
+| | noise_10khz_nv (nV/√Hz) | ≤ 24 | **33.9** | **40.0** | **29.6** | **33.9** | **39.3** | **38.6** | |
+| | dropout_v at 3.8 to 4.3 mA (V) | ≤ 0.36 | 0.236 | 0.251 | 0.248 | 0.279 | 0.322 | 0.213 | |
+| | pm_lock_deg (°) | | 80.8 | 86.7 | 75.9 | 76.6 | 77.2 | 75.8 | |
+| | start_settle_ns (ns) | ≤ 2560 (128 reference cycles) | 1820 | 2229 | 1165 | 1999 | 1462 | 1111 | |
+| | amp_uw (µW) | ≤ 400 | **486** | **455** | **519** | 314 | **686** | **733** | |
+| pfd | min_pulse_ps (ps) | > 0 | 253 | 353 | 175 | 308 | 237 | 353 | not run |
+| | input_offset_ps (ps) | | −1.4 | −0.2 | −1.3 | 20.3 | −4.8 | −0.2 | |
+| | skew_max_ps (ps) | | 12.8 | 14.7 | 12.4 | 32.6 | 16.4 | 14.7 | |
+| | dn_late_delay_ns (ns) | > 20.2, a 20 ns DN pulse must not set dn_late | 33.3 | 47.7 | 23.1 | 43.7 | 26.0 | 27.8 | |
+| | power_uw (µW) | ≤ 100 | 75 | 70 | 81 | 66 | 74 | 70 | |
+
+The corner columns of the charge pump, the LDO and the PFD come from runs/BLOCK-CORNER (for example runs/ldo-ss), and the divider's tt column from runs/divider-tt. These were made by `scripts/deck.sh BLOCK CORNER` on the same circuit files as the crossings. The delay-network deck voided its runs at X1 and X3 (below) and printed no figure there. The X1 and X3 figures of that block are computed from the measures in those runs' run.log with the deck's own formulas, and the rise error is the one that the deck printed in its error line.
+
+## What failed and why
+
+### Bias current
+
+The bias block is a beta multiplier, so its current goes as 1/(µR²), with µ the nfet's mobility and R the high-poly resistor. At the corners the two move against each other (ss pairs low mobility with high resistance) and ib_cp stays within 2% of 10 µA. At the crossings they move together, and ib_cp ranges from 6.06 µA at X4 (−39%) to 17.03 µA at X3 (+71%), against the ±30% that the pump-current trim was sized for. The bias starts, restarts and powers down at every point. The spread reaches every block fed by it: CP1 gives 22.8 µA at X1 and X4 and 62 µA at X3 at code 24.
+
+The loop-gain trim sets ip in proportion to N·C/(Ip1 per code · Kvco). From ip = 24 at tt, the bias alone moves the code to about 14 at X3 and 39 at X4, and with the passives' corner to about 12.5 and 43. Both lie inside codes 10 to 63. The margin left for N and Kvco is smaller than planned: with N = 10 and 1.25 GHz/V at X3 the estimate falls to 6.7, and with N = 14 and 0.6 GHz/V at X4 it rises to 67. These are estimates from the figures above, not runs of the trim. The ring deck gives no gain, so whether those combinations occur at the crossings is open.
+
+Not mended. The case is listed below, and the logic bench's pump-current cases (0.7 and 1.3 of nominal) should be widened to 0.62 and 1.70.
+
+### Delay network agreement check at X1 and X3
+
+The deck compares the free-running rise of A and B over cycles 8 to 20 with the held charge over the total capacitance, and voids the run when they differ by more than 3%.
+
+- At X1, A rises 0.1068 mV a cycle, within 0.3% of the held charge, and B rises 0.1013 mV (−4.9%). A and B must rise at the same rate in steady state, so B − A is still settling over the counted cycles (it falls by 67 µV). X4 runs the pumps at the same current and passes with 0.4%. A run on the PFD before its last change gave the same figures to four digits.
+- At X3, A and B agree with each other (0.3671 and 0.3675 mV) but fall 6.9% short of the held charge (0.3944 mV). The shortfall grows with the pump current at code 24: 0.4% at X4 (22.7 µA), 2.6% at X2 (58.4 µA) and 6.9% at X3 (62.0 µA).
+
+After the freeze the deck was changed to read the capacitance with both pumps off, because the operating point at ss can settle with UP asserted and CP1 then takes about 1.7 pF off B. With that reading (runs/crossings/dn_cap, the deck's operating point and AC analysis alone) C_total at X3 is 26.85 pF instead of 25.60 pF, the held charge gives 0.3761 mV a cycle, and the X3 rise falls 2.4% short, inside the 3% check. This is computed from the X3 run, not a rerun of the deck. At X1 the reading does not change (33.95 pF), so the X1 failure stands and its cause has not been found. The held figures themselves stay inside their budgets at every crossing (fixed charge at most 0.37 fC, α within 1.22%). At X3 the trim would run the pumps near code 14, about 36 µA, but the deck fixes code 24 and no run at the trimmed code was made.
+
+### Charge pump at the top of the window
+
+The pump's up/down mismatch at B = VDD − 0.36 V is 9.6 to 16.0% at the corners and 11.2 to 17.3% at the crossings, against a 2% budget. At 0.80 V and 1.10 V it stays within 1%. The crossings add little to a miss that the corners already show. With the regulator's shift, B no longer reaches VDD − 0.36 V in the locked loop, so the deck's top point should move to the new top of B's window. At X2 and X3 the pump draws 340 and 363 µW against 300 µW, because its bias current is 59% and 71% high.
+
+### Regulator at X1, X2 and X3
+
+The LDO rejects supply ripple at 1 MHz by 45.8 dB at X1 and 40.4 dB at X2, against the 48 dB that the supply-jitter budget asks and the 52.0 dB given at ss. At 5 and 20 MHz it stays inside its budget there. At X3 it misses all three frequencies (35.2, 22.9 and 18.0 dB against 48, 34 and 22 dB), with its amplifier at 733 µW because the bias current is 71% high. The specification sets the supply rows at the slow corner only, so this is a miss of the block budget, not of a row. The cause has not been traced. Not mended.
+
+The shift between B and VREG falls from 132 mV at ff to 16 mV at X2, and rises from 93 mV at ss to 279 mV at X1. That is consistent with a shift that follows the ring's threshold, and the ring deck still covers the bands at both points. At X2, however, the ring runs at VREG = 1.034 V, close to the operating point at which the first ring measured 2.3 to 3.0 GHz/V. The ring deck gives no gain. The ring bench at ff, 1.71 V and 105 °C (`signoff sim signoff/arlet.toml ring --corner ff --at temp=105,vdd=1.71`, build/ring/ring-ffhot) gave 0.713 and 1.018 GHz/V at 500 and 700 MHz, inside 0.6 to 1.25 GHz/V, but it ran on the regulator before its last stability change, which put VREG at the search tap at 1.015 V there instead of today's 1.037 V, so it is not a run of the final circuit. At X2 and X3 the amplifier also draws 686 and 733 µW against its 400 µW budget.
+
+The LDO's noise misses its 24 nV/√Hz budget at every corner and crossing that was run, and its amplifier passes 400 µW at the three corners as well. Neither is new at the crossings.
+
+## Cases kept
+
+No crossing can be a row of its own in CI, because the locked corners tie the passives to the process. The cases below stand in signoff/pending until they are mended or shown harmless.
+
+- Bias current at the crossings, −39% to +71% of 10 µA, against the ±30% that the trim was sized for. The logic bench needs pump-current cases at 0.62 and 1.70 of nominal.
+- Delay-network agreement check at X1 (B 4.9% slow), cause not found. X3 needs a rerun of the changed deck.
+- LDO rejection, 45.8 dB at X1 and 40.4 dB at X2 at 1 MHz against 48 dB, and 35.2, 22.9 and 18.0 dB at X3 against 48, 34 and 22 dB.
+- Ring gain at X2 on the final regulator, and the ring bench at X1, which stops because its regulation map loads the LDO with 240 Ω (4 to 5.4 mA), beyond what the pass device gives at ss and −40 °C (its dropout is reached at 3.79 mA there). The short ring deck at X1 covers the bands (800 and 309 MHz at the tap).
+- Charge-pump mismatch at B = VDD − 0.36 V, 11.2 to 17.3% at the crossings, already missed at the corners.
+
+## Not run
+
+- The delay network and the ring at the three corners on the final circuits. Their circuits changed until the freeze, and the CPU time after it went to the crossings.
+- The LDO and the PFD at X4, which did not fit before the deadline.
+- The delay-network deck as changed after the freeze, at X1 and X3, and a run at the code that the trim would choose at X3.
+- Every block's deck at the crossings with mismatch. These are single runs at the models' corners.
