@@ -254,10 +254,14 @@ def main(argv=None):
         return 1
 
     # A corner whose fit fails is left out and the bench fails, but the others still run.
+    corners = list(given or CORNERS)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        fits = {corner: pool.submit(fit_params, corner, folder) for corner in corners if corner not in given}
+        concurrent.futures.wait(list(fits.values()))
     runs = []
-    for corner in given or CORNERS:
+    for corner in corners:
         try:
-            params_path = given.get(corner) or fit_params(corner, folder)
+            params_path = given.get(corner) or fits[corner].result()
             params = model_run.read_params(params_path)
             corner_cases = cases(params)
         except (BenchError, model_run.ModelError, OSError) as error:
