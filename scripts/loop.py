@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor loop, started near lock with a phase error."""
 import os
+import signal
 import sys
 
 import numpy as np
@@ -8,162 +8,1025 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
-import ring_bench  # noqa: E402
+import model_fit  # noqa: E402
+import model_run  # noqa: E402
 from spice import ROOT, Bench, SimulationError  # noqa: E402
+from spice import values as spice_values  # noqa: E402
 
+# LOOP
 F_REF = 50e6
-N = 14
-F_OUT = N * F_REF
-IP_NOMINAL = 24
-KV_NOMINAL = 0.8e9
-IP_CODES = (12, 63)
-ALPHA_CODE = 13
+PERIOD = 1 / F_REF
+EDGE = 200e-12
 PHASE_STEP = 0.5e-9
-OPEN_CYCLES = 20
-RETRY_CYCLES = 10
-SETTLED_AFTER = 100e-9
-PERIOD_TOLERANCE = 0.003
-RUN_AFTER_STEP = 2.0e-6
+N_LOCK = 14
+F_OUT = N_LOCK * F_REF
+ALPHA_CODE = 13
+LOCK_FRACTION = 0.01
 HOLD_CYCLES = 20
-CPU_LIMIT_S = 30 * 60
-COLUMNS = ["v(ref)", "v(div_clk)", "v(xcore.a)", "v(xcore.b)", "v(xcore.vreg)", "i(vsupply)"]
+FIGURE_CYCLES = 8
+
+# RING FIT
+RING_SETTLE = 4e-9
+RING_STOP = 16e-9
+RING_LEAST_EDGES = 4
+FINE_POINTS = 4
+FINE_SPAN = 0.025
+FIT_PASSES = 2
+FIT_RESIDUAL = 2e-3
+LDO_SPAN = 0.02
+LDO_STEP = 0.0025
 
 
-def bits(code, width):
-    return [(code >> bit) & 1 for bit in range(width)]
+def template(name):
+    with open(os.path.join(ROOT, "benches", name)) as handle:
+        return handle.read()
 
 
-def trimmed_ip(gain):
-    """The gain trim's code: nominal loop gain for the measured ring gain, within the DAC's codes."""
-    return min(max(round(IP_NOMINAL * KV_NOMINAL / gain), IP_CODES[0]), IP_CODES[1])
+def level(bench, bit):
+    return f"{bench.vdd * bit:.4f}"
 
 
-def codes(band, ip):
-    levels = bits(ip, 6) + bits(ALPHA_CODE, 4) + bits(band, 3) + bits(N - 10, 3)
-    return " ".join("vdd" if level else "0" for level in levels)
+# RING ON ITS SUPPLY
+
+RING_POINT = """alter vring dc={vreg:.5f}
+alter vband0 dc={band0}
+alter vband1 dc={band1}
+alter vband2 dc={band2}
+tran 25p {stop:.4e} 0 25p
+wrdata ring{index}.txt v(p0) i(vring)
+destroy all
+"""
 
 
-def loop_deck(bench, band, ip, vlock, ref_delay, enable_at, stop, wave):
-    template = open(os.path.join(ROOT, "benches", "loop.sp")).read()
-    enabled = enable_at is not None
-    return template.format(
-        corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd,
-        ref_delay=f"{ref_delay:.6e}", codes=codes(band, ip),
-        enable_at=f"{(enable_at if enabled else stop):.6e}",
-        enable_end=f"{(enable_at if enabled else stop) + 100e-12:.6e}",
-        enable_level=bench.vdd if enabled else 0, vlock=f"{vlock:.5f}",
-        stop=f"{stop:.6e}", wave=wave)
+def ring_points(bench, name, points):
+    """Frequency (Hz) and mean supply current (A) of the ring at each (band, vreg) point."""
+    text = []
+    for index, (band, vreg) in enumerate(points):
+        bits = measure.code_bits(band, 3)
+        text.append(RING_POINT.format(vreg=vreg, band0=level(bench, bits[0]), band1=level(bench, bits[1]),
+                                      band2=level(bench, bits[2]), stop=RING_STOP, index=index))
+    bits = measure.code_bits(points[0][0], 3)
+    deck = template("settling_ring.sp").format(
+        corner=bench.corner, includes=bench.includes(), vdd=bench.vdd, vreg=f"{points[0][1]:.5f}",
+        band0=level(bench, bits[0]), band1=level(bench, bits[1]), band2=level(bench, bits[2]),
+        points="".join(text))
+    bench.run(name, deck)
+    results = []
+    for index, (band, vreg) in enumerate(points):
+        time, columns = measure.read_wrdata(os.path.join(bench.folder, f"ring{index}.txt"),
+                                            ["v(p0)", "i(vring)"])
+        edges = measure.crossings(time, columns["v(p0)"], vreg / 2, "rise")
+        edges = edges[edges >= RING_SETTLE]
+        if edges.size < RING_LEAST_EDGES:
+            raise SimulationError(f"{name}: band {band} at {vreg:.4f} V gave {edges.size} edges after "
+                                  f"{RING_SETTLE * 1e9:.0f} ns, fewer than {RING_LEAST_EDGES}")
+        frequency = (edges.size - 1) / (edges[-1] - edges[0])
+        current = -measure.average(time, columns["i(vring)"], edges[0], edges[-1])
+        results.append((frequency, current))
+        bench.note(f"{name}: band {band} vreg {vreg:.4f} V: {frequency / 1e6:.3f} MHz, {current * 1e3:.4f} mA")
+    return results
 
 
-def edges(bench, time, columns):
+def polynomial(coefficients, variable):
+    """ngspice expression of a polynomial, highest power first as numpy.polyfit gives it."""
+    text = f"{coefficients[0]:.10e}"
+    for coefficient in coefficients[1:]:
+        text = f"({text})*({variable}) + {coefficient:.10e}"
+    return text
+
+
+def fit(x, y, degree, what):
+    """Least-squares polynomial that must pass every point within FIT_RESIDUAL of its value."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < degree + 2:
+        raise SimulationError(f"{what}: {x.size} points cannot check a fit of degree {degree}")
+    coefficients = np.polyfit(x, y, degree)
+    residual = np.max(np.abs(np.polyval(coefficients, x) / y - 1))
+    if residual > FIT_RESIDUAL:
+        raise SimulationError(f"{what}: the fit misses a point by {residual * 100:.2f} %")
+    return coefficients
+
+
+# REGULATOR MAP
+
+def regulator_map(bench, name, load, start, stop, step):
+    """VREG against V(B) from a DC sweep of the regulator on the given load expression."""
+    deck = template("settling_ldo.sp").format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
+                                              load=load, start=f"{start:.5f}", stop=f"{stop:.5f}",
+                                              step=f"{step:.5f}")
+    bench.run(name, deck)
+    data = np.loadtxt(os.path.join(bench.folder, "ldo_map.txt"), skiprows=1, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 2:
+        raise SimulationError(f"{name}: ldo_map.txt holds {data.shape} values")
+    filter_voltage, vreg = data[:, 0], data[:, 1]
+    if np.any(np.diff(vreg) <= 0):
+        raise SimulationError(f"{name}: VREG does not rise with V(B) over {start:.3f} to {stop:.3f} V")
+    return filter_voltage, vreg
+
+
+def filter_for(filter_voltage, vreg, target):
+    """V(B) at which the regulator gives target, inside the swept range."""
+    if not vreg[0] < target < vreg[-1]:
+        raise SimulationError(f"VREG of {target:.4f} V lies outside the regulator's sweep "
+                              f"{vreg[0]:.4f} to {vreg[-1]:.4f} V")
+    return float(np.interp(target, vreg, filter_voltage))
+
+
+def model_lock(params, band, target):
+    """VREG, its gain and V(B) at which the model's table puts band at target."""
+    filter_voltage = model_run.lock_voltage(params, band, target)
+    vreg = model_run.ldo_out(params, filter_voltage)
+    step = 0.005
+    kv = (model_run.ring_frequency(params, band, vreg + step)
+          - model_run.ring_frequency(params, band, vreg - step)) / (2 * step)
+    if kv <= 0:
+        raise SimulationError(f"the model's band {band} does not rise with VREG at {vreg:.4f} V")
+    return vreg, kv, filter_voltage
+
+
+def fine_grid(centre, kv, target, span=FINE_SPAN, points=FINE_POINTS):
+    half = span * target / kv
+    return np.linspace(centre - half, centre + half, points)
+
+
+def brackets(frequencies, target, span=FINE_SPAN):
+    """The measured span holds the target with half the span to spare on each side."""
+    return frequencies[0] <= target * (1 - span / 2) and target * (1 + span / 2) <= frequencies[-1]
+
+
+# STAND-IN FIT
+
+def fit_stand_in(bench, params, band, target, span=FINE_SPAN, points=FINE_POINTS):
+    """Fit the phase-domain ring of one band about its lock point, and find that point.
+
+    The model's table gives the first guess of the lock point, so the ring is measured only
+    at a few points around it, span of target on each side. A frequency step from N to N + 1
+    needs target at N and a span past 1/N. Returns the fitted polynomials of frequency and
+    current against VREG, the ring's capacitance on VREG, and the lock point: VREG, V(B) and
+    the gains.
+    """
+    vreg_model, kv_guess, _ = model_lock(params, band, target)
+    vreg_guess = vreg_model
+
+    # A band that the model's table places off by more than the span gets one pass about the
+    # measured line.
+    for attempt in range(FIT_PASSES):
+        fine = fine_grid(vreg_guess, kv_guess, target, span, points)
+        results = ring_points(bench, f"settling_ring{attempt}", [(band, v) for v in fine])
+        frequencies = np.array([frequency for frequency, _ in results])
+        currents = np.array([current for _, current in results])
+        if np.any(np.diff(frequencies) <= 0):
+            raise SimulationError(f"band {band}: the ring's frequency does not rise with VREG")
+        if brackets(frequencies, target, span):
+            break
+        kv_guess = measure.slope(fine[0], frequencies[0], fine[-1], frequencies[-1])
+        vreg_guess = fine[0] + (target - frequencies[0]) / kv_guess
+    else:
+        raise SimulationError(f"band {band} spans {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz "
+                              f"over VREG {fine[0]:.4f} to {fine[-1]:.4f} V after {FIT_PASSES} passes, "
+                              f"not about {target / 1e6:.0f} MHz")
+    centre = float(np.mean(fine))
+    frequency_fit = fit(fine - centre, frequencies, 2, f"band {band} frequency")
+    current_fit = fit(fine - centre, currents, 2, f"band {band} current")
+
+    # lock point on the fitted ring
+    low, high = float(fine[0]), float(fine[-1])
+    roots = np.roots(np.polyadd(frequency_fit, [-target]))
+    roots = [root.real + centre for root in roots if abs(root.imag) < 1e-9 and low <= root.real + centre <= high]
+    if len(roots) != 1:
+        raise SimulationError(f"band {band}: the fitted ring reaches {target / 1e6:.0f} MHz at {len(roots)} "
+                              f"points between {low:.4f} and {high:.4f} V")
+    vreg_lock = roots[0]
+    kv = float(np.polyval(np.polyder(frequency_fit), vreg_lock - centre))
+    current_lock = float(np.polyval(current_fit, vreg_lock - centre))
+
+    # The ring's nodes sit at VREG/2 on average, so the charge that they hold moves with VREG
+    # as half of their switched capacitance I/(VREG f).
+    capacitance = current_lock / (vreg_lock * target) / 2
+
+    load = current_expression(current_fit, centre, low, high)
+    guess = float(np.interp(vreg_lock, params["ldo_out_grid_v"], params["ldo_ref_grid_v"]))
+    filter_voltage, vreg = regulator_map(bench, "settling_ldo", load, guess - LDO_SPAN, guess + LDO_SPAN, LDO_STEP)
+    filter_lock = filter_for(filter_voltage, vreg, vreg_lock)
+    follow = measure.slope(filter_for(filter_voltage, vreg, vreg_lock - 0.005), vreg_lock - 0.005,
+                           filter_for(filter_voltage, vreg, vreg_lock + 0.005), vreg_lock + 0.005)
+    stand_in = {
+        "band": band, "centre": centre, "low": low, "high": high,
+        "frequency_fit": frequency_fit, "current_fit": current_fit, "capacitance": capacitance,
+        "vreg_lock": vreg_lock, "filter_lock": filter_lock, "f_lock": target, "kv_vreg": kv, "kv_filter": kv * follow,
+        "current_lock": current_lock, "points": list(zip(fine, frequencies, currents)),
+    }
+    bench.note(f"stand-in, band {band}: lock at VREG {vreg_lock:.4f} V (model {vreg_model:.4f} V), "
+               f"V(B) {filter_lock:.4f} V, {kv / 1e9:.3f} GHz/V against VREG, {kv * follow / 1e9:.3f} GHz/V "
+               f"against V(B), {current_lock * 1e3:.3f} mA, {capacitance * 1e12:.3f} pF")
+    return stand_in
+
+
+def current_expression(current_fit, centre, low, high):
+    """Ring current against V(vreg), held at its end values outside the fitted range."""
+    clamped = f"min(max(V(vreg), {low:.5f}), {high:.5f}) - {centre:.5f}"
+    return polynomial(current_fit, clamped)
+
+
+def frequency_expression(stand_in):
+    clamped = f"min(max(V(vreg), {stand_in['low']:.5f}), {stand_in['high']:.5f}) - {stand_in['centre']:.5f}"
+    return polynomial(stand_in["frequency_fit"], clamped)
+
+
+# SETTLING CORE
+
+STAND_IN_CELLS = ("ring", "level_buffer", "prescaler", "program_counter")
+GROUND_NETS = ("0", "vss", "gnd")
+
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise SimulationError(f"continuation with no line before it: {raw!r}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def element_nets(line):
+    """Nets of one element line of a subcircuit body."""
+    fields = line.split()
+    kind = fields[0][0].lower()
+    if kind == "x":
+        positional = [field for field in fields[1:] if "=" not in field]
+        return positional[:-1], positional[-1]
+    if kind in "crl":
+        return fields[1:3], None
+    raise SimulationError(f"pll_core holds an element that the settling core does not know: {line!r}")
+
+
+def settling_core(text, name="pll_core_settling"):
+    """pll_core without the ring, the level buffers and the dividers.
+
+    Every other line is kept as pll_core has it, so the settling run wires the blocks that
+    stay on transistors exactly as the loop does. A wire capacitor is dropped with the
+    blocks when no kept block touches its net. The stand-in settling_ring takes vreg and
+    drives div_clk. Returns the subcircuit's text and its ports.
+    """
+    lines = logical_lines(text)
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt pll_core ")]
+    if len(heads) != 1:
+        raise SimulationError(f"found {len(heads)} .subckt pll_core lines")
+    head = heads[0]
+    ends = next((index for index in range(head, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if ends is None:
+        raise SimulationError("pll_core has no .ends")
+    ports = lines[head].split()[2:]
+    kept = []
+    used = set()
+    removed = []
+    for line in lines[head + 1:ends]:
+        if line.startswith("."):
+            raise SimulationError(f"pll_core holds a control line: {line!r}")
+        nets, cell = element_nets(line)
+        if cell in STAND_IN_CELLS:
+            removed.append(cell)
+            continue
+        kept.append((line, nets, cell))
+        if cell is not None:
+            used.update(nets)
+    missing = [cell for cell in STAND_IN_CELLS if cell not in removed]
+    if missing:
+        raise SimulationError(f"pll_core has no {', '.join(missing)} to stand in for")
+    for net in ("vreg", "div_clk"):
+        if net not in used:
+            raise SimulationError(f"no kept block of pll_core uses {net}")
+    body = []
+    for line, nets, cell in kept:
+        if cell is None and not all(net in used or net.lower() in GROUND_NETS for net in nets):
+            continue
+        body.append(line)
+    body.append("xring_model vreg div_clk vdd vss settling_ring")
+    used.update(("vreg", "div_clk", "vdd", "vss"))
+    ports = [port for port in ports if port in used]
+    subckt = "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}"])
+    return subckt, ports
+
+
+# REFERENCE
+
+def reference_edges(delay, cycles, step_cycle=None, step=0.0):
+    """Half-height times of the reference's rising edges."""
+    edges = delay + EDGE / 2 + PERIOD * np.arange(cycles)
+    if step_cycle is not None:
+        edges[step_cycle:] += step
+    return edges
+
+
+def reference_pwl(vdd, delay, cycles, step_cycle=None, step=0.0):
+    """PWL points of a reference with EDGE rise and fall times, whose rising edges from
+    step_cycle on, and the falling edges after them, come step later."""
+    if delay < 0 or cycles < 1:
+        raise SimulationError("the reference needs a delay of zero or more and one cycle or more")
+    if step_cycle is not None and not 0 < step_cycle < cycles:
+        raise SimulationError(f"step cycle {step_cycle} lies outside 1 to {cycles - 1}")
+    if abs(step) > PERIOD / 2 - 2 * EDGE:
+        raise SimulationError(f"a step of {step * 1e9:.3f} ns would merge two edges")
+    points = [(0.0, 0.0)]
+    for edge in reference_edges(delay, cycles, step_cycle, step) - EDGE / 2:
+        fall = edge + PERIOD / 2
+        points += [(edge, 0.0), (edge + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    if points[1][0] <= 0:
+        points = points[1:]
+    return points
+
+
+def pwl_text(points):
+    return "\n".join(f"+ {time:.6e} {value:.5g}" for time, value in points)
+
+
+# CORE PINS
+
+def core_nets(ports, band, ip, n):
+    """Net of each pll_core pin: codes on the rails, the reference, en and the outputs."""
+    codes = {}
+    for prefix, code, width in (("ip", ip, 6), ("alpha", ALPHA_CODE, 4), ("band", band, 3), ("s", n - 10, 3)):
+        for bit, value in enumerate(measure.code_bits(code, width)):
+            codes[f"{prefix}{bit}"] = "vdd" if value else "0"
+    fixed = {"vdd": "vdd", "vss": "0", "en": "en", "force_up": "0", "preset_en": "0", "sel0": "0",
+             "sel1": "0", "pd": "0"}
+    nets = []
+    for port in ports:
+        if port in codes:
+            nets.append(codes[port])
+        elif port in fixed:
+            nets.append(fixed[port])
+        elif port in ("ref", "div_clk", "dn_late") or port.startswith("clk"):
+            nets.append(port)
+        else:
+            raise SimulationError(f"pll_core has a pin {port} that the loop decks do not drive")
+    return nets
+
+
+def subckt_nets(text, name):
+    """Internal nets of one subcircuit, ports excluded, in the order they first appear."""
+    lines = logical_lines(text)
+    head = next((index for index, line in enumerate(lines)
+                 if line.lower().split()[:2] == [".subckt", name.lower()]), None)
+    if head is None:
+        raise SimulationError(f"no subcircuit {name}")
+    ports = set(lines[head].split()[2:])
+    nets = []
+    depth = 0
+    for line in lines[head + 1:]:
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            depth += 1
+            continue
+        if lowered.startswith(".ends"):
+            if depth == 0:
+                break
+            depth -= 1
+            continue
+        if depth or lowered.startswith("."):
+            continue
+        for net in element_nets(line)[0]:
+            if net not in ports and net.lower() not in GROUND_NETS and net not in nets:
+                nets.append(net)
+    return nets
+
+
+# CPU GUARD
+# A long run stops once at a chosen time, and the guard projects its CPU time from the part
+# already done. When the projection passes the bench's limit, the guard ends ngspice, so that
+# the bench fails with no figures well before signoff's time-out.
+
+BENCH_LIMIT_MIN = 120
+GUARD_LEVELS = 4
+
+
+def guard_lines(at, fraction, budget_s, path):
+    """Control lines before and after tran for a guard at time at, which is fraction of the run."""
+    before = f"stop when time > {at:.6e}"
+    after = "\n".join([f"shell python3 {os.path.abspath(__file__)} guard {path} {fraction:.6f} {budget_s:.1f}",
+                        "delete all", "resume"])
+    return before, after
+
+
+def ngspice_ancestor():
+    """Process id of the ngspice that called the guard through its shell."""
+    pid = os.getppid()
+    for _ in range(GUARD_LEVELS):
+        with open(f"/proc/{pid}/comm") as handle:
+            if handle.read().strip() == "ngspice":
+                return pid
+        with open(f"/proc/{pid}/stat") as handle:
+            pid = int(handle.read().rsplit(")", 1)[1].split()[1])
+    raise SimulationError("the guard found no ngspice above it")
+
+
+def process_cpu(pid):
+    with open(f"/proc/{pid}/stat") as handle:
+        fields = handle.read().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def guard(path, fraction, budget_s):
+    """Write the CPU spent and projected, and end ngspice when the projection passes budget_s."""
+    pid = ngspice_ancestor()
+    spent = process_cpu(pid)
+    projected = spent / fraction
+    with open(path, "w") as out:
+        out.write(f"{spent:.2f} {projected:.2f} {budget_s:.1f}\n")
+    if projected > budget_s:
+        os.kill(pid, signal.SIGTERM)
+
+
+def read_guard(path):
+    """CPU seconds spent and projected, as the guard wrote them; a run past its budget fails."""
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+        spent, projected, budget = (float(field) for field in fields)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"the CPU guard left no reading in {path}: {error}") from error
+    if projected > budget:
+        raise SimulationError(f"the run would take {projected / 60:.1f} min of CPU, past the "
+                              f"{budget / 60:.1f} min left of the bench's {BENCH_LIMIT_MIN} min")
+    return spent, projected
+
+
+def guarded_run(bench, name, deck, path):
+    """Run a deck whose guard writes path; returns the output, CPU seconds and the guard's reading."""
+    if os.path.exists(path):
+        os.remove(path)
+    try:
+        output, cpu = bench.run(name, deck)
+    except SimulationError:
+        if os.path.exists(path):
+            read_guard(path)
+        raise
+    spent, projected = read_guard(path)
+    bench.note(f"{name}: {spent:.1f} s CPU at the guard, {projected / 60:.1f} min projected, "
+               f"{cpu / 60:.1f} min taken, {step_counts(output)}")
+    return output, cpu
+
+
+def step_counts(output):
+    counts = {}
+    for key in ("Accepted timepoints", "Rejected timepoints", "Transient iterations"):
+        found = [line.split("=")[-1].strip() for line in output.splitlines()
+                 if line.split("=")[0].strip() == key]
+        counts[key.lower()] = found[-1] if found else "not printed"
+    return ", ".join(f"{key} {value}" for key, value in counts.items())
+
+
+def budget_left(bench):
+    return BENCH_LIMIT_MIN * 60 - bench.cpu_seconds
+
+
+# SETTLING RUN
+
+SETTLE_CYCLES = 50
+AFTER_CYCLES = 90
+TIMING_CYCLES = 20
+SETTLING_LIMIT_MIN = 20
+RELEASE_AFTER = 3e-9
+DRIVE_OHMS = 2000
+DRIVE_EDGE = 60e-12
+SAMPLE_LEAD = 5e-9
+STEP_TOLERANCE = 0.05
+SETTLING_SAVES = ["v(ref)", "v(div_clk)", "v(xcore.a)", "v(xcore.b)", "v(xcore.vreg)", "i(vsupply)"]
+# The operating point goes straight to source stepping, because gmin stepping wanders off in
+# the poly resistors' bodies on this deck. reltol 3e-3 saves about a third of the CPU. Over
+# 120 cycles at tt it moved the PFD errors by up to 51 ps and the static phase by 22 ps
+# against the default, whose run stepped over one divider edge and read it 29 ps late.
+SETTLING_OPTIONS = "gminsteps=0 reltol=3e-3"
+SETTLING_TSTEP = 100e-12
+
+
+FILTER_NODES = ("xcore.a", "xcore.b", "xcore.xdelay.cs1", "xcore.xdelay.cs2")
+
+
+def state_nodes(bench):
+    """Nodes whose locked values start the ten-cycle run: the filter, and the regulator inside."""
+    with open(bench.netlist) as handle:
+        netlist = handle.read()
+    nodes = ["xcore.a", "xcore.b", "xcore.xdelay.cs1", "xcore.xdelay.cs2", "xcore.vreg"]
+    nodes += [f"xcore.xldo.{net}" for net in subckt_nets(netlist, "ldo")]
+    return nodes
+
+
+def parse_state(output, nodes):
+    """Node voltages echoed as 'state NODE NEAR MICROVOLTS' lines; every node must be there."""
+    state = {}
+    for key, values in spice_values(output, "state").items():
+        if len(values) != 2:
+            raise SimulationError(f"unparsed state of {key}: {values}")
+        state[key] = values[0] + values[1] * 1e-6
+    missing = [node for node in nodes if node not in state]
+    if missing:
+        raise SimulationError(f"no state for {', '.join(missing)}")
+    return state
+
+
+def settling_deck(bench, stand_in, ip, n_before, n_after, ratio_at, reference, release, stop, wave, guard,
+                  sample_at=None):
+    with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
+        core, ports = settling_core(handle.read())
+    nets = core_nets(ports, stand_in["band"], ip, n_before)
+    start = stand_in["filter_lock"]
+    initial = " ".join(f"v({node})={start:.6f}" for node in FILTER_NODES)
+    probes = ""
+    if sample_at is not None:
+        # echo gives six digits, so each value goes out in microvolts from a near reference
+        lines = []
+        for index, node in enumerate(state_nodes(bench)):
+            near = stand_in["vreg_lock"] if node == "xcore.vreg" else start if node in FILTER_NODES else 0.0
+            lines += [f"meas tran state{index} find v({node}) at={sample_at:.6e}",
+                      f"let micro{index} = (state{index} - {near:.6f})*1e6",
+                      f"echo state {node} {near:.6f} $&micro{index}"]
+        probes = "\n".join(lines)
+    return template("settling.sp").format(
+        corner=bench.corner, includes=bench.includes(), core=core,
+        load=current_expression(stand_in["current_fit"], stand_in["centre"], stand_in["low"], stand_in["high"]),
+        capacitance=f"{stand_in['capacitance']:.4e}", n_before=n_before, n_after=n_after,
+        ratio_at=f"{ratio_at:.6e}", ratio_end=f"{ratio_at + 10e-12:.6e}", frequency=frequency_expression(stand_in),
+        edge=f"{DRIVE_EDGE:.3e}", half=bench.vdd / 2, resistance=DRIVE_OHMS, vdd=bench.vdd, reference=pwl_text(reference),
+        release=f"{release:.4e}", release_end=f"{release + 100e-12:.4e}",
+        instance="xcore " + " ".join(nets) + " pll_core_settling", initial=initial, options=SETTLING_OPTIONS,
+        saves=" ".join(SETTLING_SAVES + [f"v({node})" for node in state_nodes(bench)]),
+        writes=" ".join(SETTLING_SAVES), tstep=f"{SETTLING_TSTEP:.3e}", stop=f"{stop:.6e}", tmax=f"{stop:.6e}",
+        wave=wave, probes=probes, guard_stop=guard[0], guard_check=guard[1])
+
+
+def pfd_errors(bench, time, columns):
+    """Reference edges and the PFD error of each, divider edge minus reference edge."""
     half = bench.vdd / 2
-    return (measure.crossings(time, columns["v(ref)"], half, "rise"),
-            measure.crossings(time, columns["v(div_clk)"], half, "rise"))
+    reference = measure.crossings(time, columns["v(ref)"], half, "rise")
+    divider = measure.crossings(time, columns["v(div_clk)"], half, "rise")
+    reference = reference[reference < time[-1] - PERIOD / 2]
+    return reference, divider, measure.pair_errors(reference, divider, PERIOD)
 
 
-def open_divider(bench, wave):
-    time, columns = measure.read_wrdata(os.path.join(bench.folder, wave), COLUMNS)
-    return edges(bench, time, columns)[1]
+def settling_run(bench, stand_in, ip, kind="phase", settle_cycles=SETTLE_CYCLES, after_cycles=AFTER_CYCLES,
+                 n_before=N_LOCK, n_after=None, name="settling"):
+    """The settling run with a 0.5 ns reference step (kind "phase") or a step of N from
+    n_before to n_after (kind "frequency") after settle_cycles reference cycles.
+
+    Returns a dict with the reference edges, the PFD errors, the step's cycle, lock_us,
+    initial_error_ps, the CPU seconds of the run, and the state that
+    starts the ten-cycle run.
+    """
+    if kind not in ("phase", "frequency"):
+        raise SimulationError(f"unknown step kind {kind!r}")
+    n_after = n_before if n_after is None else n_after
+    if kind == "frequency" and n_after == n_before:
+        raise SimulationError("a frequency step needs n_after different from n_before")
+    cycles = settle_cycles + after_cycles
+    f_after = n_after * F_REF
+    # the first divider edge comes half a divided period after the start
+    first = 0.5 * n_before / stand_in["f_lock"] + DRIVE_EDGE / 2
+    delay = first - EDGE / 2
+    if kind == "phase":
+        reference = reference_pwl(bench.vdd, delay, cycles + 1, settle_cycles, PHASE_STEP)
+        edges = reference_edges(delay, cycles + 1, settle_cycles, PHASE_STEP)
+        ratio_at = edges[-1] + PERIOD
+    else:
+        reference = reference_pwl(bench.vdd, delay, cycles + 1)
+        edges = reference_edges(delay, cycles + 1)
+        ratio_at = edges[settle_cycles]
+    stop = edges[-1] + 0.6 * PERIOD
+    step_at = edges[settle_cycles]
+    sample_cycle = cycles - 2 - (cycles % 2)
+    sample_at = edges[sample_cycle] - SAMPLE_LEAD
+    # The detector's operating point can hold DN set until its first reset, so the pumps
+    # are released after the first pair of edges.
+    release = edges[0] + RELEASE_AFTER
+
+    # RUN
+    # The guard reads the CPU time of the first TIMING_CYCLES cycles, operating point included.
+    guard_path = os.path.join(bench.folder, f"{name}_guard.txt")
+    budget = min(SETTLING_LIMIT_MIN * 60, budget_left(bench))
+    at = edges[TIMING_CYCLES] - PERIOD / 4
+    guard = guard_lines(at, at / stop, budget, guard_path)
+    output, cpu = guarded_run(bench, name, settling_deck(bench, stand_in, ip, n_before, n_after, ratio_at, reference,
+                                                         release, stop, f"{name}.txt", guard, sample_at), guard_path)
+    time, columns = measure.read_wrdata(os.path.join(bench.folder, f"{name}.txt"), SETTLING_SAVES)
+    reference_times, divider, errors = pfd_errors(bench, time, columns)
+    if reference_times.size != edges.size or np.max(np.abs(reference_times - edges)) > 20e-12:
+        raise SimulationError(f"{name}: the reference edges at the PFD are not those of the source")
+    extra = measure.between(divider, reference_times[0] - PERIOD / 2, reference_times[-1] + PERIOD / 2)
+    if extra.size != reference_times.size:
+        raise SimulationError(f"{name}: {extra.size} divider edges for {reference_times.size} reference cycles")
+
+    # the stand-in holds its fit only inside the fitted range of VREG
+    settled = time > 2 * PERIOD
+    vreg = columns["v(xcore.vreg)"][settled]
+    if vreg.min() < stand_in["low"] or vreg.max() > stand_in["high"]:
+        raise SimulationError(f"{name}: VREG ran from {vreg.min():.4f} to {vreg.max():.4f} V, outside the "
+                              f"fitted {stand_in['low']:.4f} to {stand_in['high']:.4f} V")
+
+    before = errors[settle_cycles - HOLD_CYCLES // 2:settle_cycles]
+    after = errors[settle_cycles:]
+    tolerance = LOCK_FRACTION / f_after
+    result = {"reference": reference_times, "errors": errors, "step_cycle": settle_cycles, "step_at": step_at,
+              "cpu": cpu, "time": time, "columns": columns,
+              "settled_before_ps": float(np.mean(before)) * 1e12,
+              "spread_before_ps": float(np.ptp(before)) * 1e12,
+              "initial_error_ps": float(after[0]) * 1e12,
+              "peak_error_ps": float(after[np.argmax(np.abs(after))]) * 1e12}
+    if kind == "phase":
+        # against the trend of the last two cycles, which may still carry the start
+        seen = after[0] - (2 * before[-1] - before[-2])
+        if abs(seen / -PHASE_STEP - 1) > STEP_TOLERANCE:
+            raise SimulationError(f"{name}: the step reached the PFD as {seen * 1e12:.1f} ps, not "
+                                  f"{-PHASE_STEP * 1e12:.0f} ps")
+    locked = measure.lock_time(reference_times[settle_cycles:], after, tolerance, HOLD_CYCLES)
+    result["lock_us"] = None if locked is None else (locked - step_at) * 1e6
+    result["static_phase_ps"] = measure.static_phase_ps(errors, HOLD_CYCLES)
+    result["state"] = parse_state(output, state_nodes(bench))
+    result["sample_at"] = sample_at
+    result["sample_cycle"] = sample_cycle
+    bench.note(f"{name}: {cpu:.1f} s CPU, error before the step {result['settled_before_ps']:.2f} ps "
+               f"(spread {result['spread_before_ps']:.2f} ps), first after {result['initial_error_ps']:.2f} ps, "
+               f"lock {result['lock_us']} us")
+    return result
 
 
-def steady_period(divider):
-    """Mean divided period after the regulator's start-up transient."""
-    settled = divider[divider > SETTLED_AFTER]
-    if settled.size < 4:
-        raise SimulationError(f"only {settled.size} divider edges after {SETTLED_AFTER * 1e9:.0f} ns")
-    return (settled[-1] - settled[0]) / (settled.size - 1)
+# TEN-CYCLE RUN
+
+TEN_CYCLES = 10
+FIRST_EDGE_AFTER = 4e-9
+TRIAL_STOP = FIRST_EDGE_AFTER + 1.25 * N_LOCK / F_OUT
+START_OFFSET = 100e-12
+LEAST_OFFSET = 30e-12
+JUDGED_CYCLES = 5
+TEN_CYCLE_SAVES = ["v(ref)", "v(div_clk)", "v(clk0)", "v(xcore.a)", "v(xcore.b)", "v(xcore.vreg)", "i(vsupply)"]
+TEN_CYCLE_OPTIONS = ""
+TEN_CYCLE_TMAX = 1 / (50 * F_OUT)  # 50 steps a VCO cycle
+
+
+def divider_counts(reference, divider, period):
+    """Divider edges within half a period of each reference edge."""
+    divider = np.asarray(divider, dtype=float)
+    return [int(np.sum((divider >= edge - period / 2) & (divider < edge + period / 2))) for edge in reference]
+
+
+def check_edges(reference, divider, period, expected):
+    """Exactly one divider edge in each of the expected reference cycles; returns the count."""
+    if len(reference) != expected:
+        raise SimulationError(f"{len(reference)} reference edges, not {expected}")
+    counts = divider_counts(reference, divider, period)
+    for cycle, count in enumerate(counts):
+        if count != 1:
+            raise SimulationError(f"reference cycle {cycle} holds {count} divider edges, not one")
+    return sum(counts)
+
+
+def check_correction(errors, static, b_start, b_end, least=LEAST_OFFSET):
+    """The error moves towards the static phase, and B moves the way its sign asks for.
+
+    A divider that lags (positive error against the static phase) needs the ring faster,
+    so B must rise. An offset smaller than least decides nothing and fails.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise SimulationError("the correction needs two errors or more")
+    first = errors[0] - static
+    last = errors[-1] - static
+    if abs(first) < least:
+        raise SimulationError(f"the first error is {first * 1e12:.1f} ps from the static phase, too small "
+                              f"to show a sign")
+    if not abs(last) < abs(first):
+        raise SimulationError(f"the error grew from {first * 1e12:.1f} to {last * 1e12:.1f} ps about the "
+                              f"static phase")
+    if np.sign(b_end - b_start) != np.sign(first):
+        raise SimulationError(f"B moved by {(b_end - b_start) * 1e3:.3f} mV for an error of "
+                              f"{first * 1e12:.1f} ps")
+    return first, last
+
+
+def ten_cycle_deck(bench, band, ip, state, reference, release, stop, wave, guard=("", "")):
+    with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
+        ports = logical_lines(handle.read())[0].split()[2:]
+    nets = core_nets(ports, band, ip, N_LOCK)
+    initial = " ".join(f"v({node})={value:.8f}" for node, value in state.items()) + " v(xcore.p0)=0"
+    return template("ten_cycle.sp").format(
+        corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd,
+        reference=pwl_text(reference), release=f"{release:.6e}", release_end=f"{release + 100e-12:.6e}",
+        instance="xcore " + " ".join(nets) + " pll_core", initial=initial, options=TEN_CYCLE_OPTIONS,
+        saves=" ".join(TEN_CYCLE_SAVES), stop=f"{stop:.6e}", tmax=f"{TEN_CYCLE_TMAX:.4e}", wave=wave,
+        guard_stop=guard[0], guard_check=guard[1])
+
+
+def ten_cycle_edges(bench, wave):
+    time, columns = measure.read_wrdata(os.path.join(bench.folder, wave), TEN_CYCLE_SAVES)
+    half = bench.vdd / 2
+    reference = measure.crossings(time, columns["v(ref)"], half, "rise")
+    divider = measure.crossings(time, columns["v(div_clk)"], half, "rise")
+    return time, columns, reference, divider
+
+
+DIVIDER_PREFIXES = ("xcore.xprescaler.", "xcore.xcounter.")
+DIVIDER_NETS = ("xcore.ring_clk", "xcore.mc", "xcore.prescaled", "div_clk")
+
+
+def initial_solution(output):
+    """Node voltages of the 'Initial Transient Solution' table that ngspice prints."""
+    lines = output.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if len(heads) != 1:
+        raise SimulationError(f"found {len(heads)} initial solution tables")
+    nodes = {}
+    for line in lines[heads[0] + 1:]:
+        fields = line.split()
+        if not fields or set(fields[0]) == {"-"} or fields[0] in ("Node", "Voltage"):
+            if nodes and not fields:
+                break
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            nodes[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise SimulationError(f"unparsed initial solution line {line!r}") from error
+    if not nodes:
+        raise SimulationError("the initial solution table is empty")
+    return nodes
+
+
+def divider_state(nodes):
+    """The prescaler's and counters' nodes, whose operating point can land in any state."""
+    state = {node: value for node, value in nodes.items()
+             if node.startswith(DIVIDER_PREFIXES) or node in DIVIDER_NETS}
+    if not any(node.startswith("xcore.xcounter.") for node in state):
+        raise SimulationError("the initial solution holds no counter node")
+    return state
+
+
+def trial_pass(bench, band, ip, state, label):
+    """First divider edge and the counters' starting state of the whole deck with the pumps
+    held off and the reference low."""
+    reference = [(0.0, 0.0), (TRIAL_STOP, 0.0)]
+    output, cpu = bench.run(label, ten_cycle_deck(bench, band, ip, state, reference, TRIAL_STOP + PERIOD,
+                                                  TRIAL_STOP, f"{label}.txt"))
+    time, columns, _, divider = ten_cycle_edges(bench, f"{label}.txt")
+    edge = first_edge(divider, FIRST_EDGE_AFTER)
+    bench.note(f"{label}: divider edges at {', '.join(f'{value * 1e9:.4f}' for value in divider)} ns, "
+               f"{step_counts(output)}")
+    return edge, divider_state(initial_solution(output)), cpu
+
+
+def first_edge(divider, after):
+    later = np.asarray(divider, dtype=float)
+    later = later[later > after]
+    if later.size == 0:
+        raise SimulationError(f"no divider edge after {after * 1e9:.1f} ns")
+    return float(later[0])
+
+
+def ten_cycle_run(bench, stand_in, ip, state, static_ps, name="ten_cycle"):
+    """Ten reference cycles of the whole deck on transistors, started in lock.
+
+    The locked state of the settling run starts the deck, and a trial pass with the pumps
+    held off and no reference edge gives the time of the first divider edge. The run repeats
+    that pass, with the counters started where the trial's operating point put them, so its
+    first divider edge comes at the same time. Its reference leads that edge by the static
+    phase and START_OFFSET, and the pumps are released after the first pair of edges.
+    """
+    band = stand_in["band"]
+    target = static_ps * 1e-12 + START_OFFSET
+
+    # TRIAL PASS
+    edge, counters, trial_cpu = trial_pass(bench, band, ip, state, f"{name}_trial")
+
+    # RUN
+    state = dict(state, **counters)
+    start = edge - target
+    delay = start - EDGE / 2
+    release = start + max(target, 0.0) + RELEASE_AFTER
+    stop = start + (TEN_CYCLES + 0.6) * PERIOD
+    reference = reference_pwl(bench.vdd, delay, TEN_CYCLES + 1)
+    guard_path = os.path.join(bench.folder, f"{name}_guard.txt")
+    at = start + PERIOD / 2
+    guard = guard_lines(at, at / stop, budget_left(bench), guard_path)
+    _, cpu = guarded_run(bench, name, ten_cycle_deck(bench, band, ip, state, reference, release, stop,
+                                                     f"{name}.txt", guard), guard_path)
+    time, columns, reference, divider = ten_cycle_edges(bench, f"{name}.txt")
+    reference = reference[reference < stop - PERIOD / 2]
+    if reference.size != TEN_CYCLES + 1:
+        raise SimulationError(f"{name}: {reference.size} reference edges, not {TEN_CYCLES + 1}")
+    count = check_edges(reference[1:], divider, PERIOD, TEN_CYCLES)
+    errors = measure.pair_errors(reference, divider, PERIOD)
+    bench.note(f"{name}: start error {errors[0] * 1e12:.2f} ps, aimed at {target * 1e12:.2f} ps; errors "
+               f"{', '.join(f'{value * 1e12:.1f}' for value in errors)} ps")
+
+    # The sign is judged over the first cycles after the release. A freshly started ring keeps
+    # drifting for hundreds of nanoseconds (the floating plates of its unused band segments),
+    # which moves the later cycles by itself.
+    b_start = float(np.interp(reference[1] - SAMPLE_LEAD, time, columns["v(xcore.b)"]))
+    b_end = float(np.interp(reference[JUDGED_CYCLES] - SAMPLE_LEAD, time, columns["v(xcore.b)"]))
+    first_offset, last_offset = check_correction(errors[1:JUDGED_CYCLES + 1], static_ps * 1e-12, b_start, b_end)
+
+    # FIGURES OF THE LAST PERIODS
+    window = measure.final_window(reference, FIGURE_CYCLES, PERIOD)
+    return {
+        "edges": count, "errors": errors, "reference": reference, "b_start": b_start, "b_end": b_end,
+        "start_error_ps": errors[0] * 1e12, "target_ps": target * 1e12,
+        "first_offset_ps": first_offset * 1e12, "judged_offset_ps": last_offset * 1e12,
+        "last_offset_ps": (errors[-1] - static_ps * 1e-12) * 1e12,
+        "ring_mhz": measure.clock_frequency(time, columns["v(clk0)"], bench.vdd / 2, window[0], 10) / 1e6,
+        "static_phase_ps": measure.static_phase_ps(errors, FIGURE_CYCLES),
+        "spur50_dbc": measure.spur50_dbc(time, columns["v(xcore.vreg)"], stand_in["kv_vreg"], F_REF, *window),
+        "power_mw": measure.power_mw(time, columns["i(vsupply)"], bench.vdd, *window),
+        "trial_cpu": trial_cpu, "cpu": cpu, "time": time, "columns": columns,
+    }
+
+
+# WHOLE TRANSISTOR RUN
+
+WHOLE_SETTLE_CYCLES = 30
+WHOLE_AFTER_CYCLES = 80
+
+
+def whole_run(bench, stand_in, ip, state, static_ps, name="whole"):
+    """The whole deck on transistors from the settling run's locked state, with a phase error at
+    the start and the 0.5 ns reference step after WHOLE_SETTLE_CYCLES. A trial pass with the
+    pumps held off places the first reference edge, as in the ten-cycle run."""
+    band = stand_in["band"]
+    target = static_ps * 1e-12 + START_OFFSET
+    edge, counters, _ = trial_pass(bench, band, ip, state, f"{name}_trial")
+    state = dict(state, **counters)
+    cycles = WHOLE_SETTLE_CYCLES + WHOLE_AFTER_CYCLES
+    start = edge - target
+    delay = start - EDGE / 2
+    edges = reference_edges(delay, cycles + 1, WHOLE_SETTLE_CYCLES, PHASE_STEP)
+    stop = edges[-1] + 0.6 * PERIOD
+    release = start + max(target, 0.0) + RELEASE_AFTER
+    reference = reference_pwl(bench.vdd, delay, cycles + 1, WHOLE_SETTLE_CYCLES, PHASE_STEP)
+    output, cpu = bench.run(name, ten_cycle_deck(bench, band, ip, state, reference, release, stop, f"{name}.txt"))
+    bench.note(f"{name}: {step_counts(output)}")
+    time, columns, reference, divider = ten_cycle_edges(bench, f"{name}.txt")
+    reference = reference[reference < stop - PERIOD / 2]
+    if reference.size != edges.size or np.max(np.abs(reference - edges)) > 20e-12:
+        raise SimulationError(f"{name}: the reference edges at the PFD are not those of the source")
+    count = check_edges(reference, divider, PERIOD, edges.size)
+    errors = measure.pair_errors(reference, divider, PERIOD)
+    after = errors[WHOLE_SETTLE_CYCLES:]
+    locked = measure.lock_time(reference[WHOLE_SETTLE_CYCLES:], after, LOCK_FRACTION / F_OUT, HOLD_CYCLES)
+    window = measure.final_window(reference, FIGURE_CYCLES, PERIOD)
+    bench.note(f"{name}: errors {', '.join(f'{value * 1e12:.1f}' for value in errors)} ps")
+    return {
+        "reference": reference, "errors": errors, "cpu": cpu, "time": time, "columns": columns, "edges": count,
+        "step_at": edges[WHOLE_SETTLE_CYCLES],
+        "lock_us": None if locked is None else (locked - edges[WHOLE_SETTLE_CYCLES]) * 1e6,
+        "initial_error_ps": after[0] * 1e12,
+        "static_phase_ps": measure.static_phase_ps(errors, FIGURE_CYCLES),
+        "spur50_dbc": measure.spur50_dbc(time, columns["v(xcore.vreg)"], stand_in["kv_vreg"], F_REF, *window),
+        "power_mw": measure.power_mw(time, columns["i(vsupply)"], bench.vdd, *window),
+    }
+
+
+# BENCH
+
+def calibration(bench):
+    """Band and ip from the calibration logic on the model fitted at this corner."""
+    params = model_fit.fit_corner(bench)
+    path = os.path.join(bench.folder, "model_params.txt")
+    model_fit.write_params(params, path)
+    band, ip, failed = model_run.calibrate(path, N_LOCK)
+    if failed:
+        raise SimulationError(f"the calibration on the model failed at N = {N_LOCK} (band {band}, ip {ip})")
+    bench.note(f"model calibration: band {band}, ip {ip}")
+    return params, path, band, ip
+
+
+def agreement(bench, params, path, band, ip, settled):
+    """agree_pct of the model's response to the same step against the settling run's."""
+    step = settled["step_cycle"]
+    times = settled["reference"][step:]
+    errors = settled["errors"][step:]
+    model_times, model_errors = model_run.phase_step(path, band, ip, N_LOCK, PHASE_STEP, times.size)
+    parts = model_run.agreement(params, model_times, model_errors, times, errors, N_LOCK, N_LOCK,
+                                ALPHA_CODE / 16, model_run.gain_estimate(params, band, ip, N_LOCK))
+    bench.note("agreement with the model: " + ", ".join(f"{key} {value:.2f}" for key, value in parts.items()))
+    return parts
+
+
+def two_runs(bench):
+    figures = []
+
+    # CALIBRATION ON THE MODEL
+    params, path, band, ip = calibration(bench)
+    figures += [("lock_band", band), ("ip_code", ip)]
+    fit_cpu = bench.cpu_seconds
+
+    # STAND-IN AT THIS CORNER
+    stand_in = fit_stand_in(bench, params, band, F_OUT)
+    figures += [("kv_vreg_ghz_per_v", stand_in["kv_vreg"] / 1e9), ("kv_filter_ghz_per_v", stand_in["kv_filter"] / 1e9)]
+    stand_in_cpu = bench.cpu_seconds - fit_cpu
+
+    # SETTLING RUN
+    settled = settling_run(bench, stand_in, ip)
+    np.savetxt(os.path.join(bench.folder, "settling_errors.txt"),
+               np.column_stack((settled["reference"], settled["errors"])), header="reference_edge_s pfd_error_s")
+    bench.note(f"settling run: lock {settled['lock_us']} us after the step, first error "
+               f"{settled['initial_error_ps']:.2f} ps, static phase {settled['static_phase_ps']:.2f} ps")
+    if settled["lock_us"] is None:
+        raise SimulationError("the settling run did not hold lock for 20 reference cycles before it ended")
+    parts = agreement(bench, params, path, band, ip, settled)
+
+    # TEN-CYCLE RUN
+    ten = ten_cycle_run(bench, stand_in, ip, settled["state"], settled["static_phase_ps"])
+    np.savetxt(os.path.join(bench.folder, "ten_cycle_errors.txt"),
+               np.column_stack((ten["reference"], ten["errors"])), header="reference_edge_s pfd_error_s")
+    bench.note(f"ten-cycle run: {ten['edges']} divider edges in ten cycles, error from "
+               f"{ten['first_offset_ps']:.2f} to {ten['last_offset_ps']:.2f} ps about the static phase, "
+               f"B from {ten['b_start'] * 1e3:.3f} to {ten['b_end'] * 1e3:.3f} mV, ring at {ten['ring_mhz']:.3f} MHz")
+
+    # FIGURES
+    # lock_us, initial_error_ps and agree_pct come from the settling run, spur50_dbc,
+    # static_phase_ps and power_mw from the ten-cycle run on transistors.
+    figures += [
+        ("lock_us", settled["lock_us"]),
+        ("initial_error_ps", settled["initial_error_ps"]),
+        ("settling_static_phase_ps", settled["static_phase_ps"]),
+        ("agree_pct", parts["agree_pct"]),
+        ("ten_cycle_edges", ten["edges"]),
+        ("ten_cycle_start_error_ps", ten["start_error_ps"]),
+        ("ten_cycle_first_error_ps", ten["first_offset_ps"]),
+        ("ten_cycle_judged_error_ps", ten["judged_offset_ps"]),
+        ("ten_cycle_last_error_ps", ten["last_offset_ps"]),
+        ("ten_cycle_b_move_mv", (ten["b_end"] - ten["b_start"]) * 1e3),
+        ("ten_cycle_ring_mhz", ten["ring_mhz"]),
+        ("spur50_dbc", ten["spur50_dbc"]),
+        ("static_phase_ps", abs(ten["static_phase_ps"])),
+        ("static_phase_signed_ps", ten["static_phase_ps"]),
+        ("power_mw", ten["power_mw"]),
+        ("cpu_model_fit_s", fit_cpu),
+        ("cpu_stand_in_s", stand_in_cpu),
+        ("cpu_settling_s", settled["cpu"]),
+        ("cpu_ten_cycle_trial_s", ten["trial_cpu"]),
+        ("cpu_ten_cycle_s", ten["cpu"]),
+        ("cpu_total_s", bench.cpu_seconds),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def whole(bench):
+    """make loop: the whole transistor run, with band and ip as the model's calibration gives them.
+
+    The regulator holds a start-up timer and a slow bias filter, which an operating point
+    leaves far from their running state, so the run starts from the settling run's state.
+    """
+    params, _, band, ip = calibration(bench)
+    stand_in = fit_stand_in(bench, params, band, F_OUT)
+    settled = settling_run(bench, stand_in, ip)
+    bench.note(f"settling run: lock {settled['lock_us']} us after the step, static phase "
+               f"{settled['static_phase_ps']:.2f} ps")
+    result = whole_run(bench, stand_in, ip, settled["state"], settled["static_phase_ps"])
+    np.savetxt(os.path.join(bench.folder, "whole_errors.txt"),
+               np.column_stack((result["reference"], result["errors"])), header="reference_edge_s pfd_error_s")
+    print(f"lock_band = {band}")
+    print(f"ip_code = {ip}")
+    print(f"start_error_ps = {result['errors'][0] * 1e12:.2f}")
+    print(f"divider_edges = {result['edges']}")
+    print(f"initial_error_ps = {result['initial_error_ps']:.2f}")
+    print(f"static_phase_ps = {abs(result['static_phase_ps']):.2f}")
+    print(f"spur50_dbc = {result['spur50_dbc']:.2f}")
+    print(f"power_mw = {result['power_mw']:.3f}")
+    print(f"cpu_whole_min = {result['cpu'] / 60:.1f}")
+    print(f"cpu_total_min = {bench.cpu_seconds / 60:.1f}")
+    if result["lock_us"] is None:
+        raise SimulationError("the whole run did not hold lock for 20 reference cycles before it ended")
+    print(f"lock_us = {result['lock_us']:.3f}")
 
 
 def main():
-    bench = Bench("loop")
-    vdd = bench.vdd
-    period = 1 / F_REF
-
-    # RING AT THIS CORNER
-    tap = ring_bench.SEARCH_TAP * vdd
-    tap_frequencies = ring_bench.search_tap_frequencies(bench)
-    band = ring_bench.nearest_band(tap_frequencies, F_OUT)
-    vlock, gain = ring_bench.lock_voltage(bench, band, F_OUT, tap, tap_frequencies[band])
-    ip = trimmed_ip(gain)
-    bench.note(f"band {band}, lock voltage {vlock:.4f} V, gain {gain / 1e9:.3f} GHz/V, ip code {ip}")
-
-    # OPEN-LOOP PASS
-    # Twenty reference cycles with the pumps held off give the CPU time of a transistor
-    # cycle and the divider's phase. The ring in the whole deck can run a little away from
-    # the ring bench's figure, so a period off by more than 0.3 % moves the start voltage by
-    # the measured gain and a ten-cycle pass is run again from there.
-    open_stop = OPEN_CYCLES * period
-    _, open_cpu = bench.run("loop_open", loop_deck(bench, band, ip, vlock, 0.0, None, open_stop, "open.txt"))
-    per_cycle = open_cpu / (open_stop * F_OUT)
-    bench.note(f"open loop: {open_cpu:.1f} s CPU, {per_cycle * 1e3:.1f} ms a VCO cycle")
-    divider = open_divider(bench, "open.txt")
-    divided_period = steady_period(divider)
-    if abs(divided_period / period - 1) > PERIOD_TOLERANCE:
-        vlock += (F_OUT - N / divided_period) / gain
-        bench.note(f"open loop: divided period {divided_period * 1e9:.3f} ns, start voltage moved to "
-                   f"{vlock:.4f} V")
-        _, retry_cpu = bench.run("loop_open_retry", loop_deck(bench, band, ip, vlock, 0.0, None,
-                                                              RETRY_CYCLES * period, "open_retry.txt"))
-        divider = open_divider(bench, "open_retry.txt")
-        divided_period = steady_period(divider)
-    bench.note(f"open loop: divided period {divided_period * 1e9:.3f} ns")
-    regular = [k for k in range(len(divider) - 1)
-               if divider[k] > SETTLED_AFTER and abs(divider[k + 1] - divider[k] - period) < 0.01 * period]
-    if not regular:
-        raise SimulationError(f"the divider's period is {divided_period * 1e9:.3f} ns, not within 1 % of "
-                              f"the reference's")
-    start = regular[0]
-
-    # CLOSED-LOOP RUN
-    step_at = divider[start + 1] - PHASE_STEP
-    ref_delay = step_at % period
-    enable_at = divider[start] + 3e-9
-    stop = step_at + RUN_AFTER_STEP
-    estimate = per_cycle * stop * F_OUT
-    bench.note(f"closed loop: step at {step_at * 1e9:.2f} ns, stop {stop * 1e6:.3f} us, "
-               f"CPU estimate {estimate / 60:.1f} min")
-    print(f"cpu_ms_per_vco_cycle = {per_cycle * 1e3:.2f}")
-    print(f"cpu_estimate_min = {estimate / 60:.1f}")
-    if estimate > CPU_LIMIT_S:
-        bench.note("the whole run would pass 30 minutes; it runs all the same, and the log says so")
-    _, closed_cpu = bench.run("loop_closed", loop_deck(bench, band, ip, vlock, ref_delay, enable_at, stop,
-                                                       "closed.txt"))
-    print(f"cpu_closed_min = {closed_cpu / 60:.1f}")
-    time, columns = measure.read_wrdata(os.path.join(bench.folder, "closed.txt"), COLUMNS)
-    reference, divider = edges(bench, time, columns)
-    reference = reference[(reference > step_at - 1e-9) & (reference < time[-1] - 2e-9)]
-    print(f"lock_band = {band}")
-    print(f"lock_voltage_v = {vlock:.4f}")
-    print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
-    print(f"ip_code = {ip}")
-
-    # FIGURES
-    window_stop = reference[-1]
-    window_start = window_stop - HOLD_CYCLES * period
-    supply = measure.average(time, columns["i(vsupply)"], window_start, window_stop)
-    print(f"power_mw = {-supply * vdd * 1e3:.3f}")
-    ripple = measure.fourier_amplitude(time, columns["v(xcore.vreg)"], F_REF, window_start, window_stop)
-    print(f"vreg_ripple50_mv = {ripple * 1e3:.4f}")
-    print(f"spur50_dbc = {20 * np.log10(ripple * gain / (2 * F_REF)):.2f}")
-    try:
-        errors = measure.pair_errors(reference, divider, period)
-    except measure.MeasureError as error:
-        print(f"the loop slipped a cycle, so it has no lock time: {error}", file=sys.stderr)
+    mode = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("LOOP_MODE", "bench")
+    if mode == "guard":
+        if len(sys.argv) != 5:
+            raise SimulationError("usage: loop.py guard PATH FRACTION BUDGET_S")
+        guard(sys.argv[2], float(sys.argv[3]), float(sys.argv[4]))
         return
-    np.savetxt(os.path.join(bench.folder, "errors.txt"), np.column_stack((reference, errors)),
-               header="reference_edge_s pfd_error_s")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"static_phase_ps = {abs(np.mean(errors[-HOLD_CYCLES:])) * 1e12:.2f}")
-    locked = measure.lock_time(reference, errors, 0.01 / F_OUT, HOLD_CYCLES)
-    if locked is None:
-        print("the loop did not hold lock for 20 reference cycles before the run ended", file=sys.stderr)
-        return
-    print(f"lock_us = {(locked - step_at) * 1e6:.3f}")
+    if mode not in ("bench", "whole"):
+        raise SimulationError(f"unknown mode {mode!r}; the modes are bench, whole and guard")
+    if mode == "whole":
+        corner = sys.argv[2] if len(sys.argv) > 2 else os.environ.get("CORNER", "tt")
+        whole(Bench("loop", corner))
+    else:
+        two_runs(Bench("loop"))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, model_run.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plot the lock transient from a loop bench run."""
 import glob
 import os
 import sys
@@ -13,6 +12,8 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
+OUTPUT_PERIOD_PS = 1e12 / 700e6
+
 
 def find(run, name):
     paths = glob.glob(os.path.join(run, "**", name), recursive=True)
@@ -22,23 +23,32 @@ def find(run, name):
 
 
 def main(run, out):
-    errors = np.loadtxt(find(run, "errors.txt"), ndmin=2)
-    time, columns = measure.read_wrdata(find(run, "closed.txt"), ["v(xcore.a)", "v(xcore.b)", "v(xcore.vreg)"])
-    start = errors[0, 0]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot((errors[:, 0] - start) * 1e6, errors[:, 1] * 1e12, marker=".")
-    top.axhspan(errors[-1, 1] * 1e12 - 14.3, errors[-1, 1] * 1e12 + 14.3, color="0.85")
+    settling = np.loadtxt(find(run, "settling_errors.txt"), ndmin=2)
+    ten = np.loadtxt(find(run, "ten_cycle_errors.txt"), ndmin=2)
+    time, columns = measure.read_wrdata(find(run, "settling.txt"), ["v(xcore.a)", "v(xcore.b)", "v(xcore.vreg)"])
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 7), dpi=100)
+
+    # SETTLING RUN
+    errors = settling[:, 1] * 1e12
+    top.plot(settling[:, 0] * 1e6, errors, marker=".", lw=0.8)
+    top.axhspan(errors[-1] - OUTPUT_PERIOD_PS / 100, errors[-1] + OUTPUT_PERIOD_PS / 100, color="0.85")
+    top.set_xlabel("time (us)")
     top.set_ylabel("PFD error (ps)")
-    top.set_title(f"Closed loop on transistors after the pumps are released, schematic "
-                  f"({os.path.basename(os.path.normpath(run))})", fontsize=10)
-    keep = time >= start
-    stride = max(1, keep.sum() // 20000)
-    for name, label in (("v(xcore.a)", "A"), ("v(xcore.b)", "B"), ("v(xcore.vreg)", "VREG")):
-        bottom.plot((time[keep][::stride] - start) * 1e6, columns[name][keep][::stride], label=label, lw=0.8)
-    bottom.set_xlabel("time after the step (us)")
-    bottom.set_ylabel("voltage (V)")
-    bottom.legend(fontsize=8)
-    for axes in (top, bottom):
+    top.set_title(f"Settling run, 0.5 ns reference step, schematic ({os.path.basename(os.path.normpath(run))})",
+                  fontsize=9)
+    stride = max(1, time.size // 20000)
+    for name, label in (("v(xcore.a)", "A"), ("v(xcore.b)", "B")):
+        middle.plot(time[::stride] * 1e6, columns[name][::stride], label=label, lw=0.8)
+    middle.set_xlabel("time (us)")
+    middle.set_ylabel("filter (V)")
+    middle.legend(fontsize=8)
+
+    # TEN-CYCLE RUN
+    bottom.plot(np.arange(ten.shape[0]), ten[:, 1] * 1e12, marker="o")
+    bottom.axvline(0.5, color="0.6", lw=0.8)
+    bottom.set_xlabel("reference cycle of the ten-cycle run (pumps released after cycle 0)")
+    bottom.set_ylabel("PFD error (ps)")
+    for axes in (top, middle, bottom):
         axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)

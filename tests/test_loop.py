@@ -7,22 +7,362 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
 import loop  # noqa: E402
+import measure  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
-
-def test_steady_period_skips_the_start_up_edges():
-    early = np.array([10e-9, 27e-9, 46e-9, 66e-9, 87e-9])
-    late = 107e-9 + 20.5e-9 * np.arange(10)
-    assert loop.steady_period(np.concatenate((early, late))) == pytest.approx(20.5e-9, rel=1e-9)
+ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 
-def test_steady_period_needs_four_settled_edges():
+# REFERENCE
+
+def half_crossings(points, vdd, edge):
+    time = np.array([point[0] for point in points])
+    value = np.array([point[1] for point in points])
+    return measure.crossings(time, value, vdd / 2, edge)
+
+
+def test_reference_steps_by_exactly_half_a_nanosecond():
+    points = loop.reference_pwl(1.8, 5e-9, 6, 3, 0.5e-9)
+    rises = half_crossings(points, 1.8, "rise")
+    assert rises == pytest.approx([5.1e-9, 25.1e-9, 45.1e-9, 65.6e-9, 85.6e-9, 105.6e-9], abs=1e-15)
+    assert np.diff(rises) == pytest.approx([20e-9, 20e-9, 20.5e-9, 20e-9, 20e-9], abs=1e-15)
+    assert rises == pytest.approx(loop.reference_edges(5e-9, 6, 3, 0.5e-9), abs=1e-15)
+
+
+def test_reference_falls_half_a_period_after_each_rise():
+    points = loop.reference_pwl(1.8, 5e-9, 4, 2, 0.5e-9)
+    rises = half_crossings(points, 1.8, "rise")
+    falls = half_crossings(points, 1.8, "fall")
+    assert falls - rises == pytest.approx([10e-9] * 4, abs=1e-15)
+
+
+def test_reference_edges_take_200_ps():
+    points = loop.reference_pwl(1.71, 5e-9, 3)
+    ramps = [(later[0] - earlier[0], later[1] - earlier[1]) for earlier, later in zip(points, points[1:])
+             if later[1] != earlier[1]]
+    assert len(ramps) == 6
+    assert [duration for duration, _ in ramps] == pytest.approx([200e-12] * 6, abs=1e-18)
+    assert [swing for _, swing in ramps] == pytest.approx([1.71, -1.71] * 3)
+
+
+def test_reference_without_step_is_periodic():
+    rises = half_crossings(loop.reference_pwl(1.8, 2e-9, 5), 1.8, "rise")
+    assert np.diff(rises) == pytest.approx([20e-9] * 4, abs=1e-15)
+
+
+@pytest.mark.parametrize("delay, cycles, step_cycle, step", [
+    (-1e-9, 5, None, 0.0), (5e-9, 0, None, 0.0), (5e-9, 5, 0, 0.5e-9), (5e-9, 5, 5, 0.5e-9),
+    (5e-9, 5, 2, 9.8e-9)])
+def test_reference_refuses_a_bad_request(delay, cycles, step_cycle, step):
     with pytest.raises(SimulationError):
-        loop.steady_period(np.array([10e-9, 30e-9, 110e-9, 130e-9, 150e-9]))
+        loop.reference_pwl(1.8, delay, cycles, step_cycle, step)
 
 
-def test_trimmed_ip_holds_the_loop_gain_within_the_codes():
-    assert loop.trimmed_ip(0.8e9) == 24
-    assert loop.trimmed_ip(0.4e9) == 48
-    assert loop.trimmed_ip(3.0e9) == 12
-    assert loop.trimmed_ip(0.1e9) == 63
+# SETTLING CORE
+
+CORE = """.subckt pll_core ref clk0 clk90 div_clk dn_late ip0 band0 s0 en vdd vss
+* BIAS
+xbias pd ib_cp ib_dn ib_ldo ib_buf vdd vss bias
+xpfd ref div_clk en up upb dn dnb dn_late vdd vss pfd
+xldo b vreg ib_ldo pd vdd vss ldo
+xring vreg band0 p0 p1 vdd vss ring
+xbuf0 p0 p1 clk0 ib_buf vdd vss level_buffer
+xbuf90 p1 p0 clk90 ib_buf vdd vss level_buffer
+xprescaler clk0 mc prescaled vdd vss prescaler
+xcounter prescaled s0 mc div_clk vdd vss program_counter
+cw_up up vss 12f
+cw_ring_clk clk0 vss 8f
+cw_ib_buf ib_buf vss 20f
+cw_div div_clk vss 10f
+.ends pll_core
+"""
+
+
+def test_settling_core_drops_the_ring_and_dividers_only():
+    text, ports = loop.settling_core(CORE)
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "pll_core_settling"]
+    kept = [line.split()[0] for line in lines[1:-1]]
+    assert kept == ["xbias", "xpfd", "xldo", "cw_up", "cw_ib_buf", "cw_div", "xring_model"]
+    assert lines[-2] == "xring_model vreg div_clk vdd vss settling_ring"
+    assert ports == ["ref", "div_clk", "dn_late", "en", "vdd", "vss"]
+
+
+def test_settling_core_keeps_the_real_core_wiring():
+    with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
+        text, ports = loop.settling_core(handle.read())
+    for block in ("xpfd", "xcp", "xdelay", "xcaps", "xpreset", "xldo", "xbias"):
+        assert any(line.startswith(block + " ") for line in text.splitlines())
+    for cell in ("ring", "level_buffer", "prescaler", "program_counter"):
+        assert not any(line.split()[-1] == cell for line in text.splitlines())
+    assert "clk0" not in ports and "div_clk" in ports
+
+
+def test_settling_core_needs_every_stand_in_cell():
+    with pytest.raises(SimulationError):
+        loop.settling_core(CORE.replace("xcounter prescaled s0 mc div_clk vdd vss program_counter\n", ""))
+
+
+def test_settling_core_refuses_an_unknown_element():
+    with pytest.raises(SimulationError):
+        loop.settling_core(CORE.replace("cw_up up vss 12f", "gsense up vss b vss 1m"))
+
+
+def test_settling_core_refuses_garbled_text():
+    with pytest.raises(SimulationError):
+        loop.settling_core("xbias pd ib vdd vss bias\n")
+
+
+def test_subckt_nets_skips_ports_and_nested_cells():
+    text = """.subckt ldo ref vreg vdd vss
+xa x ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=1
+xb vreg x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ; pass
+.subckt inner q r
+xq q r n1 n1 sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends inner
+cw tail vss 10f $ wire
+.ends ldo
+"""
+    assert loop.subckt_nets(text, "ldo") == ["x", "tail"]
+    with pytest.raises(SimulationError):
+        loop.subckt_nets(text, "ring")
+
+
+# PINS
+
+def test_core_nets_put_the_codes_on_the_rails():
+    ports = ["ref", "div_clk", "ip0", "ip1", "ip2", "ip3", "ip4", "ip5", "band0", "band1", "band2", "s0", "s1", "s2",
+             "alpha0", "alpha1", "alpha2", "alpha3", "en", "pd", "vdd", "vss"]
+    nets = dict(zip(ports, loop.core_nets(ports, 5, 24, 14)))
+    assert [nets[f"ip{bit}"] for bit in range(6)] == ["0", "0", "0", "vdd", "vdd", "0"]
+    assert [nets[f"band{bit}"] for bit in range(3)] == ["vdd", "0", "vdd"]
+    assert [nets[f"s{bit}"] for bit in range(3)] == ["0", "0", "vdd"]
+    assert [nets[f"alpha{bit}"] for bit in range(4)] == ["vdd", "0", "vdd", "vdd"]
+    assert nets["vss"] == "0" and nets["en"] == "en" and nets["pd"] == "0"
+
+
+def test_core_nets_refuse_an_unknown_pin():
+    with pytest.raises(SimulationError):
+        loop.core_nets(["ref", "trim7"], 0, 24, 14)
+
+
+# EDGE COUNT AND SIGN
+
+REFERENCE = 5.1e-9 + 20e-9 * np.arange(10)
+
+
+def test_ten_edges_one_a_cycle_pass():
+    divider = REFERENCE + np.linspace(80e-12, 20e-12, 10)
+    assert loop.check_edges(REFERENCE, divider, 20e-9, 10) == 10
+
+
+def test_a_slipped_edge_fails():
+    divider = np.delete(REFERENCE + 50e-12, 6)
+    with pytest.raises(SimulationError):
+        loop.check_edges(REFERENCE, divider, 20e-9, 10)
+
+
+def test_an_extra_edge_fails():
+    divider = np.sort(np.append(REFERENCE + 50e-12, REFERENCE[4] + 7e-9))
+    with pytest.raises(SimulationError):
+        loop.check_edges(REFERENCE, divider, 20e-9, 10)
+
+
+def test_a_missing_reference_cycle_fails():
+    with pytest.raises(SimulationError):
+        loop.check_edges(REFERENCE[:9], REFERENCE[:9] + 50e-12, 20e-9, 10)
+
+
+def test_a_lagging_divider_corrected_by_a_rising_b_passes():
+    errors = np.array([160, 150, 138, 126, 117, 109, 102, 96, 91, 87]) * 1e-12
+    first, last = loop.check_correction(errors, 60e-12, 1.0750, 1.0753)
+    assert first == pytest.approx(100e-12) and last == pytest.approx(27e-12)
+
+
+def test_a_leading_divider_corrected_by_a_falling_b_passes():
+    errors = np.array([-40, -30, -22, -15, -10, -6, -3, -1, 0, 1]) * 1e-12
+    loop.check_correction(errors, 60e-12, 1.0750, 1.0747)
+
+
+def test_b_moving_the_wrong_way_fails():
+    errors = np.array([160, 150, 138, 126, 117, 109, 102, 96, 91, 87]) * 1e-12
+    with pytest.raises(SimulationError):
+        loop.check_correction(errors, 60e-12, 1.0753, 1.0750)
+
+
+def test_a_growing_error_fails():
+    errors = np.array([100, 120, 140, 160, 180, 200, 220, 240, 260, 280]) * 1e-12
+    with pytest.raises(SimulationError):
+        loop.check_correction(errors, 60e-12, 1.0750, 1.0753)
+
+
+def test_an_error_too_close_to_the_static_phase_decides_nothing():
+    errors = np.array([70, 68, 66, 65, 64, 63, 62, 62, 61, 61]) * 1e-12
+    with pytest.raises(SimulationError):
+        loop.check_correction(errors, 60e-12, 1.0750, 1.0751)
+
+
+# FIT
+
+def test_polynomial_expression_matches_numpy():
+    coefficients = [2.5e9, -3.0e8, 7.0e8]
+    expression = loop.polynomial(coefficients, "x")
+    x = 0.013
+    assert eval(expression) == pytest.approx(np.polyval(coefficients, x), rel=1e-12)
+
+
+def test_fit_refuses_a_point_off_the_curve():
+    x = np.linspace(-0.02, 0.02, 6)
+    y = 7e8 + 2.5e9 * x
+    assert np.polyval(loop.fit(x, y, 3, "ring"), 0.0) == pytest.approx(7e8, rel=1e-9)
+    y[3] *= 1.01
+    with pytest.raises(SimulationError):
+        loop.fit(x, y, 3, "ring")
+
+
+def test_fine_grid_spans_the_target_both_ways():
+    grid = loop.fine_grid(1.24, 2.5e9, 700e6)
+    assert grid.size == loop.FINE_POINTS
+    assert grid[0] == pytest.approx(1.24 - 0.025 * 700e6 / 2.5e9)
+    assert grid[-1] == pytest.approx(1.24 + 0.025 * 700e6 / 2.5e9)
+
+
+def test_brackets_needs_margin_on_each_side():
+    assert loop.brackets(np.array([680e6, 695e6, 705e6, 720e6]), 700e6)
+    assert not loop.brackets(np.array([695e6, 700e6, 710e6, 725e6]), 700e6)
+    assert not loop.brackets(np.array([675e6, 690e6, 700e6, 705e6]), 700e6)
+
+
+# TEN-CYCLE START
+
+def test_first_edge_skips_the_start():
+    divider = [1.2e-9, 16.5e-9, 36.5e-9]
+    assert loop.first_edge(divider, 4e-9) == pytest.approx(16.5e-9)
+
+
+def test_first_edge_needs_an_edge_after_the_start():
+    with pytest.raises(SimulationError):
+        loop.first_edge([1.2e-9, 3.9e-9], 4e-9)
+    with pytest.raises(SimulationError):
+        loop.first_edge([], 4e-9)
+
+
+def test_trial_ends_after_one_division_and_a_quarter():
+    assert loop.TRIAL_STOP == pytest.approx(4e-9 + 1.25 * 14 / 700e6)
+
+
+def test_parse_state_adds_the_microvolts_to_the_reference():
+    output = "state xcore.b 1.021000 123.456\nstate xcore.xldo.x 0.000000 679005\nother line\n"
+    state = loop.parse_state(output, ["xcore.b", "xcore.xldo.x"])
+    assert state["xcore.b"] == pytest.approx(1.021123456, abs=1e-12)
+    assert state["xcore.xldo.x"] == pytest.approx(0.679005, abs=1e-12)
+
+
+def test_parse_state_refuses_a_missing_or_garbled_node():
+    with pytest.raises(SimulationError):
+        loop.parse_state("state xcore.b 1.021000 123.456\n", ["xcore.b", "xcore.a"])
+    with pytest.raises(SimulationError):
+        loop.parse_state("state xcore.b 1.021000\n", ["xcore.b"])
+    with pytest.raises(SimulationError):
+        loop.parse_state("state xcore.b 1.021000 12x\n", ["xcore.b"])
+
+
+# COUNTERS' START
+
+TABLE = """Using KLU as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+div_clk                                    1.8
+xcore.xcounter.q0                          1.8
+xcore.xcounter.q1                  6.27776e-07
+xcore.xprescaler.a                     0.37205
+xcore.mc                           2.80321e-07
+xcore.b                                1.02102
+vsupply#branch                     -0.00252062
+
+No. of Data Rows : 1830
+"""
+
+
+def test_initial_solution_reads_the_table():
+    nodes = loop.initial_solution(TABLE)
+    assert nodes["xcore.xcounter.q1"] == pytest.approx(6.27776e-07)
+    assert nodes["xcore.b"] == pytest.approx(1.02102)
+    assert len(nodes) == 8
+
+
+def test_divider_state_keeps_the_counters_and_prescaler_only():
+    state = loop.divider_state(loop.initial_solution(TABLE))
+    assert set(state) == {"div_clk", "xcore.xcounter.q0", "xcore.xcounter.q1", "xcore.xprescaler.a", "xcore.mc"}
+
+
+def test_initial_solution_refuses_a_missing_or_garbled_table():
+    with pytest.raises(SimulationError):
+        loop.initial_solution("No. of Data Rows : 1830\n")
+    with pytest.raises(SimulationError):
+        loop.initial_solution(TABLE.replace("6.27776e-07", "6.2x7e-07"))
+    with pytest.raises(SimulationError):
+        loop.divider_state({"vdd": 1.8, "xcore.b": 1.02})
+
+
+# CPU GUARD
+
+def test_guard_lines_stop_once_and_resume():
+    before, after = loop.guard_lines(4.1e-7, 0.16, 1200.0, "/tmp/settling_guard.txt")
+    assert before == "stop when time > 4.100000e-07"
+    lines = after.splitlines()
+    assert lines[0].startswith("shell python3 ") and lines[0].endswith(" guard /tmp/settling_guard.txt 0.160000 1200.0")
+    assert lines[1:] == ["delete all", "resume"]
+
+
+def test_read_guard_passes_a_run_within_its_budget(tmp_path):
+    path = tmp_path / "guard.txt"
+    path.write_text("55.10 344.38 1200.0\n")
+    assert loop.read_guard(str(path)) == pytest.approx((55.1, 344.38))
+
+
+def test_read_guard_fails_a_run_past_its_budget(tmp_path):
+    path = tmp_path / "guard.txt"
+    path.write_text("300.00 1875.00 1200.0\n")
+    with pytest.raises(SimulationError):
+        loop.read_guard(str(path))
+
+
+def test_read_guard_fails_a_missing_or_garbled_reading(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.read_guard(str(tmp_path / "none.txt"))
+    path = tmp_path / "guard.txt"
+    path.write_text("55.10 3x4.38 1200.0\n")
+    with pytest.raises(SimulationError):
+        loop.read_guard(str(path))
+    path.write_text("55.10 344.38\n")
+    with pytest.raises(SimulationError):
+        loop.read_guard(str(path))
+
+
+def test_guard_projects_from_the_fraction_done(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "ngspice_ancestor", lambda: 4242)
+    monkeypatch.setattr(loop, "process_cpu", lambda pid: 50.0)
+    ended = []
+    monkeypatch.setattr(loop.os, "kill", lambda pid, sig: ended.append(pid))
+    path = tmp_path / "guard.txt"
+    loop.guard(str(path), 0.25, 1200.0)
+    assert path.read_text().split() == ["50.00", "200.00", "1200.0"]
+    assert ended == []
+    loop.guard(str(path), 0.025, 1200.0)
+    assert path.read_text().split()[1] == "2000.00"
+    assert ended == [4242]
+
+
+def test_step_counts_reads_the_last_rusage():
+    output = "Accepted timepoints = 10\nAccepted timepoints = 1239\nRejected timepoints = 26\n"
+    text = loop.step_counts(output)
+    assert "accepted timepoints 1239" in text and "rejected timepoints 26" in text
+    assert "transient iterations not printed" in text
+    text = loop.step_counts(output + "Transient iterations = 4490\nTransient iterations for the last time point = 0\n")
+    assert "transient iterations 4490" in text
