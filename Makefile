@@ -3,11 +3,23 @@ BLOCK ?= ring
 PYTHON ?= python3
 CONFIG = signoff/arlet.toml
 
-.PHONY: loop bench test unit signoff plots clean
+.PHONY: loop model logic bench test unit signoff plots clean
 
 # MAIN JOB
+# The whole transistor loop at one corner, outside signoff: 50 to 140 minutes of CPU.
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
+	$(PYTHON) scripts/loop.py whole $(CORNER)
+
+# MODEL AGAINST TRANSISTORS
+model:
+	CORNER=$(CORNER) $(PYTHON) scripts/model_compare.py
+
+# CALIBRATION LOGIC
+# The bench fits the model at ss and ff from the block decks before it runs its cases.
+logic:
+	mkdir -p build/logic
+	cd build/logic && yosys -q -l synth.log -c ../../scripts/logic_synth.tcl
+	SIGNOFF_DIR=$(CURDIR)/build/logic $(PYTHON) scripts/logic_bench.py --strict
 
 # ONE BLOCK AT ONE CORNER
 # The ring has a bench of its own in the sign-off configuration; every other block

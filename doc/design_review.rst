@@ -8,9 +8,14 @@ circuit was simulated for the review. Every fix below went into the plan before
 design started, and no limit was eased.
 
 A second set of cases was raised later by reading the plan and the
-requirements (C1 to C4). Each was checked against the plan's numbers. The
-parts that two of them touch are not built yet, so their rules are written into
-the descriptions of those parts and the cases stand in ``signoff/pending``.
+requirements (C1 to C4). Each was checked against the plan's numbers.
+
+A second round followed the first transistor loop, whose ring gain came out three
+times the plan's (R14 to R17 and V1 to V4). R14 to R17 come from the first loop's
+ring, LDO and delay-network decks, and V1 to V4 from reading the revised plan
+with the per-cycle equations. The ``Covered by`` column names the bench or
+test and, where one was run, its figures. Model figures come from the model
+fitted to the schematic at that corner, and the others from schematic simulation.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +34,10 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - The bands cover process, supply and temperature at the search tap: band 0
        reaches 735 MHz at ss, band 7 stays under 475 MHz at ff, adjacent bands
        differ by at most 15 % there.
-     - Ring bench prints every band at the search tap at each corner. In the CI
-       run band 0 at ss gives 753 MHz, but band 7 at ff gives 609 MHz, so the fix
-       is not met yet (doc/failures.md, ``ring_gain`` in ``signoff/pending``). The
-       calibration case on the model is not built yet.
+     - Ring bench rows ``ring_band0_slow``, ``ring_band7_fast`` and
+       ``ring_band_step``: band 0 at 747 MHz at ss, band 7 at 469 MHz at ff, steps
+       of at most 14.8 %. Logic bench: calibration at N = 10 and 14 on the model
+       fitted at ss and at ff.
    * - R2
      - A trim that counts the divided clock scales the pump current as N²/Kvco, so
        it hits its clamp at N = 14 with a slow ring and leaves the loop gain 17 %
@@ -40,16 +45,17 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - fatal
      - The trim measures the loop gain itself, from counts at the low tap and at a
        second voltage reached by pumping CP1 alone for four periods.
-     - Logic bench cases at N = 10 and 14 with Kvco 0.5 and 1.0 GHz/V (not built
-       yet).
+     - Logic bench cases ``n10_gain_low``, ``n10_gain_high``, ``n14_gain_low`` and
+       ``n14_gain_high`` (ring gain scaled to 0.6 and 1.25 GHz/V) at ss and ff:
+       each trims to within 4 % of its target.
    * - R3
      - The beta multiplier's ±30 % goes straight into the loop gain, and at −30 %
        the loop peaks 2.83 dB.
      - fatal
      - The loop-gain trim corrects bias, capacitors, Kvco and N at once. ip is
-       6 bits wide (codes 12 to 63).
-     - Logic bench with the pump current ±30 % in the model, and the model's
-       peaking row at ss and ff (not built yet).
+       6 bits wide (codes 10 to 63).
+     - Logic bench cases ``pump_high`` and ``pump_low`` at ss and ff, and the
+       model's ``peaking`` row at every corner.
    * - R4
      - With C1 < Cs the swap moves the proportional step from B to A after half a
        period. The per-cycle equations give 2.24 dB of peaking at nominal gain and
@@ -57,16 +63,17 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - serious
      - C1 = 4 pF ≥ Cs = 3 pF, C2 = 20 pF, α = 13/16, Ip1 = 35 µA. alpha codes are
        limited to 12 to 14.
-     - filter_caps and delay_network carry these values. The model's bandwidth and
-       peaking rows and the agreement row are not built yet.
+     - filter_caps and delay_network carry these values. The model's
+       ``bandwidth_min``, ``bandwidth_max`` and ``peaking`` rows, and the loop
+       bench's ``model_agreement`` row.
    * - R5
      - 20 mV of supply ripple at 1 MHz with 40 dB of LDO rejection gives 53 to
        66 ps of output jitter at ss.
      - serious
      - LDO rejection of at least 46, 32 and 20 dB at 1, 5 and 20 MHz, with the ring
        and buffer terms added in phase.
-     - LDO deck prints its rejection. The model's supply-jitter rows at ss are not
-       built yet.
+     - LDO deck rows ``ldo_rejection_*`` at ss, and the model's supply-jitter rows
+       at ss (37.8, 26.9 and 10.6 ps).
    * - R6
      - An LDO with a 1 MHz flicker corner adds 10.6 ps and takes the random jitter
        to 12.9 ps.
@@ -81,19 +88,17 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - serious
      - A watchdog in the divided-clock domain tri-states both pumps, and lock comes
        from a running reference-minus-divider count that is never cleared.
-     - Logic bench cases (not built yet). See also C4.
+     - Logic bench cases ``watchdog_stop``, ``dn_late_stop`` and ``slow_slip``.
+       See also C4.
    * - R8
      - The transistor loop was estimated near the 30-minute limit, and the fallback
        of ten cycles started in lock could not give spur, static phase and power.
      - serious
      - The loop bench times a 20-cycle transistor run first and logs the CPU time
        per VCO cycle. The fallback starts from the model's locked state.
-     - Loop bench log (``loop.log``) and its ``cpu_ms_per_vco_cycle`` figure. The
-       whole deck (791 transistors) took 2.3, 2.0 and 5.5 s of CPU a VCO cycle at
-       tt, ss and ff in the CI run, so the closed run alone takes about 57, 50 and
-       138 minutes, past the 30-minute mark. It runs in full all the same, and the
-       log says so. At ff it passes the bench's limit. The fallback of the
-       specification is not built yet.
+     - The loop bench takes the specification's two runs (see V4). Its log
+       records the CPU time and step count of each part. ``make loop`` keeps the
+       whole transistor run, outside CI.
    * - R9
      - A step from N = 13 to 14 changes s from 011 to 100 while the counters
        reload, so one cycle can load 000 or 111.
@@ -105,7 +110,7 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
        sample-and-hold swap at half a period.
      - minor
      - The model splits a pump pulse at the swap.
-     - Model test (not built yet).
+     - Model test of a pulse across the swap (charge kept).
    * - R11
      - Static phase error is the net mismatch charge divided by (1 − α)·Ip1, which
        is 152 ps per fC.
@@ -134,8 +139,7 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
        0.56 for the gain trim's low tap and 0.597 for the search. The bracket test
        of the logic must use 0.53 and 0.67.
      - Preset deck prints the four taps: 0.530, 0.560, 0.597 and 0.670 of VDD at
-       tt, within 0.001 at ss and ff. The logic case is not built yet and is
-       listed in ``signoff/pending``.
+       tt, within 0.001 at ss and ff. The logic brackets with sel 00 and 11.
    * - C2
      - In lock the divided-clock and reference edges coincide, so a synchroniser
        that captures the Gray count on the reference's rising edge can take the old
@@ -144,7 +148,8 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - serious
      - The logic must capture the Gray count on the falling edge of the reference,
        half a period away from the locked divider edge, and time that path.
-     - Not built yet, listed in ``signoff/pending``.
+     - rtl/arlet_cal.sv captures on the falling edge. The logic bench's
+       ``slow_slip`` case. Timing of the path waits for the flow.
    * - C3
      - With a model whose loop gain is 30 % off the transistors', settling time
        differs by only 16 % and the rms error by 4 %, so the agreement figure passes
@@ -153,7 +158,7 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - The agreement figure must also hold the loop gain (or closed-loop bandwidth)
        fitted to both per-cycle responses, and report the largest of the three
        differences.
-     - Not built yet (model), listed in ``signoff/pending``.
+     - ``model_run.agreement`` and its test with a response 30 % off in gain.
    * - C4
      - When the reference stops in lock at N = 12, DN discharges 7 pF at 5 mV/ns, and
        by the third divided cycle B is near 0.66 V, below the LDO's headroom. If the
@@ -162,4 +167,82 @@ the descriptions of those parts and the cases stand in ``signoff/pending``.
      - DN must time out after about 30 ns on a local delay, setting ref_lost and
        lol asynchronously, and B must be held at the search tap until the
        reference returns.
-     - Not built yet (logic and watchdog), listed in ``signoff/pending``.
+     - PFD deck rows ``dn_late_delay`` and ``dn_late_quiet`` (33.3, 47.7 and
+       23.1 ns at tt, ss and ff), and the logic bench's ``dn_late_stop`` case.
+   * - R14
+     - The ring measured 2.27, 2.66 and 2.97 GHz/V near 700 MHz at ss, tt and ff.
+       The trim clamps at its lowest code, which puts the bandwidth at 3.1 MHz at
+       tt with N = 14 and 4.9 MHz at ff with N = 10, and with 33 dB of LDO
+       rejection at 5 MHz the 5 MHz supply row fails.
+     - fatal
+     - The LDO regulates VREG = (V(B) + w)/2, w being two diodes that follow
+       the ring's thresholds, and the ring is resized for it. Loop gain 0.6 to
+       1.25 GHz/V at 500 and 700 MHz at every corner, ip codes 10 to 63.
+     - Ring bench rows ``ring_gain_500`` and ``ring_gain_700``: 0.684, 0.645 and
+       0.655 GHz/V at 500 MHz and 0.882, 0.909 and 0.977 GHz/V at 700 MHz at tt,
+       ss and ff. Model bench: ip 18 to 29 over N = 10 to 14, bandwidth 2.42 to
+       2.60 MHz. Crossings table in doc/crossings.md.
+   * - V1
+     - With a 0.35 V shift, regulation at 1.71 V ends 89 mV above the search tap,
+       so an N step in a slow band drives the LDO out of regulation.
+     - fatal
+     - The window is budgeted in VREG, and its top must lie at least 150 mV above
+       the search tap at every corner. The model's LDO has its dropout limit.
+     - LDO deck row ``ldo_window_top``: 695, 689 and 752 mV at tt, ss and ff,
+       319 mV at ss and −40 °C. Model's ``lock_time`` row: 3.92, 3.56 and 4.90 µs.
+   * - V2
+     - A shift filtered for noise with a 26 µs time constant has not settled when
+       the band search starts, so the search reads every band slow and the trim
+       sets ip 0.57 times too low.
+     - fatal
+     - No filter slower than about 100 ns in the shift. The search starts only when
+       two 256-cycle counts at the search tap agree within one.
+     - LDO deck's start-up settling (1.82, 2.23 and 1.17 µs at tt, ss and ff,
+       within the 2.56 µs wait). rtl/arlet_cal_sequencer.sv repeats the counts
+       until two agree, and every logic bench case starts from reset.
+   * - V3
+     - A shift from a poly resistor fed by the beta multiplier goes as 1/(μR):
+       0.42 V hot and 0.22 V cold at ss, so the window closes when hot and the
+       gain returns to about 2 GHz/V when cold.
+     - serious
+     - The shift follows the ring's thresholds (w is an nfet and a pfet diode).
+     - Ring bench at each corner, and the crossings at ss and −40 °C and at ff,
+       105 °C and 1.71 V (doc/crossings.md).
+   * - V4
+     - A settling run that keeps the eight ring phases costs 1.0 to 2.8 s of CPU a
+       VCO cycle, so 3 µs of settling takes 35 to 100 minutes.
+     - serious
+     - The settling run uses a phase-domain stand-in that emits only div_clk and
+       loads the LDO with the ring's fitted current and capacitance, with no
+       fixed maximum step. Ten reference cycles follow on the whole deck.
+     - Loop bench (build/loop/final-C): its log gives the CPU and step count of
+       each part. Alone or beside other runs, the settling run took 379, 361 and
+       386 s of CPU at tt, ss and ff, and the ten-cycle run 397 s at ss. It locks
+       at ss (1.32 µs) and ff (1.02 µs) but not at tt (``signoff/pending``).
+   * - R15
+     - The LDO deck drove B from an ideal source. With B floating on C1 and Cs the
+       rejection at tt fell from 58 to 43 dB at 1 MHz, through the input device's
+       gate-drain capacitance.
+     - serious
+     - Rejection is measured with B floating on C1 and one Cs, and the folding
+       nodes are referenced to vss.
+     - LDO deck rows ``ldo_rejection_1mhz``, ``_5mhz`` and ``_20mhz`` at ss: 52.0,
+       39.1 and 30.4 dB. Supply into B stays below −49 dB at every corner.
+   * - R16
+     - The LDO gave 62 nV/√Hz at 10 kHz, 38 of it from the nfet mirror load.
+     - serious
+     - Large-area input pairs and w devices, degenerated loads, and a noise limit of
+       24 nV/√Hz from 10 kHz that counts every device.
+     - LDO deck rows ``ldo_noise_*``: 33.9, 40.0 and 29.5 nV/√Hz at 10 kHz at tt,
+       ss and ff. Not met, with three attempts in doc/failures.md, and listed in
+       ``signoff/pending``.
+   * - R17
+     - The delay-network deck's −210 ps of static offset came from its stand-in
+       drivers, and its free-running rise was 15 % below its held-node charges,
+       unflagged.
+     - minor
+     - The deck drives both pumps from the PFD netlist and fails when the two
+       disagree by more than 3 %. The failure note and pending line are
+       re-derived.
+     - Delay-network deck (19 to 20 minutes a corner, outside CI): rise error 2.5, 1.9 and 1.5 %, net fixed charge
+       +0.04, +0.43 and −0.49 fC, α within 0.35, 0.24 and 1.07 % at tt, ss and ff.

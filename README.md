@@ -11,47 +11,62 @@ arlet-clock is a ring PLL for the PHY of a wide stacked-memory interface on SKY1
  PFD ◄──────────────────────────────────────────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
+The calibration and lock logic (rtl/, top arlet_cal), clocked by the reference, sets the band, the pump current ip and α, presets A and B from a resistor ladder, searches the band, trims the loop gain and watches lock. It reads div_clk and the PFD's DN time-out (dn_late).
+
 ## Results
 
-All figures come from one `make test` run (`signoff run`) of commit df29611 on a clean clone, from the ring bench and the loop bench, on the schematic. The loop bench at ff was stopped before its closed run ended (see below).
+Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner), or its ten-cycle run on the whole transistor deck started in lock. The runs are `signoff sim signoff/arlet.toml BENCH --corner C` of 21 December 2026 on the circuits of this commit, except where a row names a deck run by `scripts/deck.sh`. A bold figure misses its limit; every miss stands in `signoff/pending`.
 
-| Figure | tt | ss | ff | Limit | Bench |
+| Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest band at 0.80 V (MHz) | 60.3 | 101.6 | 18.8 | ≤ 500 | ring |
-| Highest band at VDD − 0.36 V (MHz) | 2062 | 1623 | 2722 | ≥ 700 | ring |
-| Least overlap of adjacent bands (%) | 1600 | 549 | 7556 | ≥ 5 | ring |
-| Band 0 / band 7 at the search tap (MHz) | 884 / 450 | 753 / 364 | 1131 / 609 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff (plan) | ring |
-| Largest band step at the search tap (%) | 12.7 | 13.8 | 11.7 | ≤ 15 (plan) | ring |
-| Ring gain near 700 MHz (GHz/V) | 2.66 | 2.27 | 2.97 | 0.5 to 1.0 (plan) | ring |
-| Lock time after the pumps are released (µs) | 0.20 | 0.82 | not reached | ≤ 5 | loop |
-| Initial PFD error of that run (ps) | 75 | 297 | | 500 intended | loop |
-| Static phase error (ps) | 15 | 62 | | ≤ 100 (stretch) | loop |
-| 50 MHz spur (dBc) | −68.8 | −55.6 | | ≤ −35 | loop |
-| Power at 700 MHz (mW) | 6.88 | 6.15 | | ≤ 14 at tt | loop |
-| CPU time a VCO cycle, whole deck (s) | 2.30 | 2.00 | 5.55 | | loop |
+| Lowest frequency, band 7 at the window's bottom (MHz) | 271 | 215 | 346 | ≤ 500 | ring bench |
+| Highest frequency, band 0 at the window's top (MHz) | 1729 | 1323 | 2270 | ≥ 700 | ring bench |
+| Least overlap of adjacent bands (%) | 130 | 142 | 120 | ≥ 5 | ring bench |
+| Band 0 / band 7 at the search tap (MHz) | 960 / 393 | 747 / 330 | 1214 / 469 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
+| Largest band step at the search tap (%) | 13.8 | 12.9 | 14.8 | ≤ 15 | ring bench |
+| Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.684 / 0.882 | 0.645 / 0.909 | 0.655 / 0.977 | 0.6 to 1.25 | ring bench |
+| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.42 to 2.60 | 2.47 to 2.51 | 2.43 to 2.50 | 1 to 3 | model |
+| Peaking over N = 10 to 14 (dB) | 2.38 | **3.14** | 1.30 | ≤ 2.5 | model |
+| Lock time, N = 12 to 13 (µs) | 3.92 | 3.56 | 4.90 | ≤ 5 | model |
+| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 45.5 / 29.7 / 13.4 | 37.8 / 26.9 / 10.6 | 52.2 / 28.2 / 12.7 | ≤ 50 at ss | model |
+| Lock after the 0.5 ns reference step (µs) | **no lock** | 1.32 | 1.02 | ≤ 5 | settling run |
+| First PFD error after the step (ps) | −521 | −539 | −493 | 500 intended | settling run |
+| Model against the settling run, agree_pct (%) | **none** | 19.7 | **none** | ≤ 20 | model and settling run |
+| Divider edges in ten cycles, sign of the correction | 10, right | 10, right | 10, right | 10, right | ten-cycle run |
+| 50 MHz spur (dBc) | −81.9 | −60.2 | −64.8 | ≤ −35 | ten-cycle run |
+| Static phase error, last 8 periods (ps) | −45.7 | **−149.5** | 19.4 | ≤ 100 (stretch) | ten-cycle run |
+| Power at 700 MHz (mW) | 7.79 | 6.28 | 9.18 | ≤ 14 at tt | ten-cycle run |
+| Calibration cases / failures, reset unknowns | 24 / 0, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
+| LDO rejection at 1 / 5 / 20 MHz, B floating (dB) | 55.7 / 38.6 / 30.7 | 52.0 / 39.1 / 30.4 | 57.8 / 40.3 / 32.3 | 48 / 34 / 22 at ss | LDO deck |
+| LDO noise at 10 kHz / 10 MHz (nV/√Hz) | **33.9 / 36.7** | **40.0 / 44.5** | **29.5 / 31.0** | ≤ 24 | LDO deck |
+| LDO window top above the search tap (mV) | 695 | 689 | 752 | ≥ 150 | LDO deck |
+| DN time-out of the PFD (ns) | 33.3 | 47.7 | 23.1 | ≥ 20 | PFD deck |
+| CP1 up/down mismatch at 1.1 V (%) | 0.13 | 0.32 | −0.10 | ±2 | charge-pump deck |
+| Net fixed charge of both pumps (fC a cycle) | +0.04 | +0.43 | −0.49 | ≤ 0.5 in size (plan) | delay-network deck, `scripts/deck.sh` |
+| Random jitter, 25 MHz spur, quadrature, flow | | | | | not built yet |
 
-The loop locks on transistors at tt and ss. Two results fall short of the plan. First, the ring's gain is three to four times the loop's design value, and band 7 at ff runs above 475 MHz at the search tap (doc/failures.md). Second, the loop bench placed its reference 0.5 ns ahead of a divider edge of its open-loop pass, but in the closed run that divider edge came earlier, so the initial errors were 75 ps at tt and 297 ps at ss rather than 0.5 ns. The cause is that the reference's timing differs between the two runs during the regulator's start (doc/failures.md).
+The ring's gain now sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The model's peaking at ss misses by 0.64 dB: there the loop locks on the down side, where CP1's sink gives about 2.4 µA more during a pulse than in steady state and CP2's source only about 0.5 µA, so the effective α falls from 0.816 to about 0.78. The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The loop rows come from the loop bench runs `signoff sim … loop --corner C` (build/loop/final-C). At tt the settling run never holds lock after the step: its PFD error wanders by up to 10 ps from cycle to cycle against the 14.3 ps lock band, because ngspice's d_osc, which stands in for the ring, sets each half period from one sample of VREG. At ff the model's response to the same step never holds lock within 91 cycles, so the bench stops before its agreement figure. Neither bench run reaches its ten-cycle run, so the tt and ff ten-cycle figures come from ten-cycle runs of scripts/loop.py made outside the bench, started from earlier settling states on the same circuits. The ss static phase is not a true static error, because the transistor ring runs 0.12 to 0.24 % faster than its stand-in and the error still slides over the ten cycles.
 
-Every figure above is from schematic simulation (ngspice 45, the kit's models, junction areas and estimated wire loads) and names the bench run that made it. Random jitter, the model rows, the logic and the layout are not built yet. Every row that is not met, and every part not built, stands in `signoff/pending`, which `make test` prints.
+The crossings of the specification's ranges (ss at −40 °C, ff at 105 °C and 1.71 V, and the passives against the transistors) were run once outside CI on each block's short deck; the table and what fails there are in doc/crossings.md.
 
 ## Commands
 
 On a fresh machine with the tools below:
 
 ```
-make loop CORNER=tt      # the closed loop on transistors at the typical corner
+make loop CORNER=tt      # the whole transistor loop at the typical corner, with a 0.5 ns reference step
 make test                # unit tests, then signoff run on every row at every corner
 ```
 
-`make bench BLOCK=ring CORNER=tt` gives the ring's band curves, gain and supply sensitivity, and `make bench BLOCK=NAME CORNER=…` runs the short deck of another block (benches/NAME.sp, with the counters in divider.sp) in runs/NAME-CORNER/. `make plots` redraws doc/plots/ from the typical-corner runs of the last `make test`.
+`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ from the typical-corner runs of the last `make test`.
 
-The loop bench first times a 20-cycle open-loop run on transistors and logs the CPU time per VCO cycle. The whole deck holds 791 transistors and runs at 2.0 to 5.5 s of CPU a VCO cycle, so the closed run of about 2 µs takes about 50 minutes at tt and ss and about 140 minutes at ff. At ff it passes the bench's 85-minute limit, so lock on transistors at ff stays open in `signoff/pending` until the two-run route of the specification is built. `make test` takes about 85 minutes on 8 cores, bounded by the time-out of the loop bench at ff.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. From the CPU time of each bench measured beside other runs, it is expected to take about 40 minutes on 8 cores, bounded by the loop bench and the logic bench.
 
 ## Tools
 
 - `signoff`, the sign-off command, judges every row of the specification at the tt, ss and ff corners. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT` (combined models in `sky130A/libs.tech/combined`).
-- Python 3 with NumPy, pytest and matplotlib (requirements.txt).
+- Python 3 with NumPy, pytest and matplotlib (requirements.txt), and Icarus Verilog 12 or later for the model and the logic. `make logic` also needs Yosys with read_slang.
 
 `.ci/run` installs what is missing and runs `make test`.
 
@@ -60,14 +75,17 @@ The loop bench first times a 20-cycle open-loop run on transistors and logs the 
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and pll_core.spice, which wires them |
-| benches/ | a short deck for each block, the loop deck template and the behavioural loop |
-| scripts/ | the ring and loop benches, measurement code and plots |
+| benches/ | a short deck for each block, the settling and ten-cycle decks of the loop bench, and the logic's testbenches |
+| model/ | the real-number model of the loop in SystemVerilog |
+| rtl/ | the calibration and lock logic |
+| scripts/ | the ring, model, logic and loop benches, the model's fit, measurement code and plots |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | datasheet, design review, design failures and plots |
+| tests/ | tests of the measurement code, the model, the benches' arithmetic, and planted faults (tests/faults/) |
+| doc/ | datasheet, design review, design failures, crossings and plots |
 
 ## Documents
 
-- doc/datasheet.md: pins, blocks and the rules for the logic.
+- doc/datasheet.md: pins, registers, the calibration sequence and the blocks.
 - doc/design_review.rst: the review of the plan and the test or run that covers each finding.
 - doc/failures.md: design failures met on the way, with cause and fix.
+- doc/crossings.md: each block's short deck at the crossings of the specification's ranges.

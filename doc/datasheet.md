@@ -2,7 +2,7 @@
 
 arlet-clock multiplies a 50 MHz reference by N = 10 to 14 and gives four quadrature clocks of 500 to 700 MHz. It is an integer-N charge-pump PLL on SKY130 (1.8 V ±5%, −40 to 105 °C) with a resistorless loop filter: the stabilising zero comes from a discrete-time delay cell, after "A Stabilization Technique for Phase-Locked Frequency Synthesizers" (Lee and Razavi), Section II. The ring runs from its own LDO, whose reference is the filter voltage B, so the ring is tuned through its supply.
 
-Every figure here is from schematic simulation in ngspice with the kit's models, junction areas and estimated wire loads. The calibration logic, the real-number model and the layout are not built yet. What is not met stands in `signoff/pending`.
+Every figure here is from schematic simulation in ngspice with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it, and the README's table names the run of each. The layout is not drawn yet. What is not met stands in `signoff/pending`.
 
 ## Pins of pll_core
 
@@ -11,7 +11,8 @@ Every figure here is from schematic simulation in ngspice with the kit's models,
 | ref | in | 50 MHz reference, CMOS levels |
 | clk0, clk90, clk180, clk270 | out | quadrature outputs, each for 150 fF of clock spine |
 | div_clk | out | divided clock, to the PFD and the logic |
-| ip[5:0] | in | CP1 current, 1.5 µA a step at nominal bias, codes 12 to 63 |
+| dn_late | out | high while DN has been high for longer than about 30 ns (the reference has stopped), to the logic |
+| ip[5:0] | in | CP1 current, 1.5 µA a step at nominal bias, codes 10 to 63 |
 | alpha[3:0] | in | CP2 ratio α = code/16, codes 12 to 14 |
 | band[2:0] | in | ring band, 0 is the fastest |
 | s[2:0] | in | S = N − 10, taken at the counters' terminal count |
@@ -33,22 +34,43 @@ Every figure here is from schematic simulation in ngspice with the kit's models,
 | Block | Contents |
 |---|---|
 | bias | beta multiplier with start-up, high-poly resistor, 10 µA outputs for the pumps, LDO and buffers |
-| pfd | reference buffer, NAND tri-state PFD with reset delay, force_up |
+| pfd | reference buffer, NAND tri-state PFD with reset delay, force_up, and the DN time-out (dn_late, 23 to 48 ns over the corners) |
 | charge_pump | CP1, current steering with a replica-biased unity-gain buffer on the dump node, 6-bit DAC |
 | delay_network | CP2 as an α mirror of the same DAC, Cs1 = Cs2 = 3 pF, complementary switches, ÷2 and two non-overlapping phases switching at the reference's falling edge |
 | filter_caps | C1 = 4 pF on B, C2 = 20 pF on A (MIM) |
 | preset | high-poly ladder with four taps and transmission gates onto A and B |
-| ldo | PMOS pass device, NMOS-input folded-cascode error amplifier, reference B |
-| ring | four pseudo-differential stages with latches, eight phases, 3-bit MIM band on every node |
+| ldo | PMOS pass device and an error amplifier of two matched NMOS pairs, so that VREG = (V(B) + w)/2, with w an nfet and a pfet diode that follow the ring's thresholds; 8.2 pF Miller capacitor |
+| ring | four pseudo-differential stages with latches, eight phases, bands as pfet accumulation loads (a fixed one and seven thermometer segments) |
 | level_buffer | differential to CMOS, six instances (four outputs, divider feed, dummy) |
 | prescaler | TSPC ÷2/3 |
 | program_counter | static pulse-swallow counters, P = 5, S latched at terminal count |
 
-## Calibration logic (not built yet)
+## Calibration logic
 
-The logic will preset A and B, search the bands, trim the loop gain and watch lock. These rules bind it, and each stands in `signoff/pending` until the logic is built:
+The logic (rtl/, top arlet_cal) runs from the reference and drives the code pins of pll_core. div_clk is counted in its own domain and brought across in Gray code, captured on the falling edge of the reference, half a period away from the locked divider edge.
 
-- The band check brackets the target with the 0.53 and 0.67 taps, not with the 0.56 tap, which serves the gain trim only.
-- The lock detector captures the divider's Gray count on the falling edge of the reference, half a period from the locked divider edge.
-- When the reference stops, DN is timed out by a local delay of about 30 ns (not by div_clk, which can stop with the ring), ref_lost and lol are set asynchronously, and B is held at the search tap until the reference returns.
-- The start-up wait must cover the preset's settling from 0 V to 1%: 1.65, 1.79 and 1.38 µs at tt, ss and ff in the preset deck, so 128 reference cycles rather than 64.
+| Register | Address | Bits | Reset | Function |
+|---|---|---|---|---|
+| n | 0 | 4 | 12 | divide ratio, 10 to 14; other values are refused and the old one is kept |
+| band | 1 | 3 | 4 | ring band, written by the search or by a register write; refused while calibrating |
+| ip | 2 | 6 | 24 | CP1 current, codes 10 to 63, written by the trim or by a register write; refused while calibrating |
+| alpha | 3 | 4 | 13 | CP2 ratio α = code/16, 12 to 14; other values are refused |
+| control | 4 | 3 | 0 | bit 0 start (reads back 0), bit 1 manual (skip search and trim), bit 2 auto-restart |
+| status | 5 | 5 | 0 | bit 0 cal_done, 1 cal_fail, 2 locked, 3 lol, 4 ref_lost (read only) |
+
+A start runs the following sequence. Every count is in reference cycles.
+
+1. pd is released, both pumps are held off and A and B are preset to the search tap (sel 10) for 128 cycles, which covers the preset's settling from 0 V.
+2. 256-cycle counts of div_clk are repeated at the search tap until two in a row agree within one count. After 16 windows cal_fail is set.
+3. The band search is binary, on 256-cycle counts against a target of 256, with 32 cycles of settling after each band change. The nearer of the last two bands is kept.
+4. The bracket test counts the chosen band at the low bracket tap (sel 00), where it must count 256 or less, and at the high bracket tap (sel 11), where it must count 256 or more.
+5. The loop-gain trim runs twice with alpha driven to 0, so that CP1 pumps alone. It counts 1024 cycles at the trim tap (sel 01), releases the preset, pumps B up with force_up for four cycles, waits 16 cycles and counts 1024 cycles again. The difference is proportional to Ip1·Kvco/(N·C), and ip is set to round(ip·127/difference). The target of 127 is the nominal loop of Ip1 = 35 µA, 0.8 GHz/V and N = 12 on 30 pF.
+6. The search tap is preset for 128 cycles, then released, alpha returns to its register, both pumps are enabled and cal_done is set.
+
+cal_fail is set, with the pumps off and B held at the search tap, when the counts never agree, the bracket test fails, the trim's difference is zero or less, or ip would leave 10 to 63. Manual mode goes from step 1 straight to step 6 with the band and ip registers.
+
+Lock comes from a running count of reference minus divider edges that is never cleared. locked is set after 1024 cycles in which the count has not moved, and lol when it moves by 2 or more. lol and ref_lost stay set until the next start.
+
+A missing reference is caught two ways. A watchdog clocked by div_clk turns both pumps off within three divided cycles of a missing reference edge. When the ring stops as well, dn_late from the PFD (DN held high for longer than a delay in the PFD itself, 33 ns at tt, 48 ns at ss and 23 ns at ff) does the same without any clock. At ss the watchdog usually acts first. Both set ref_lost and lol, turn the pumps off and hold B at the search tap. When the reference has been back for four cycles, the sequence restarts if auto-restart is set, and otherwise the pumps stay off with B held.
+
+A new n is retimed into the div_clk domain as s = n − 10, and the counters take it at their terminal count, so a step of N makes no short cycle.

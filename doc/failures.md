@@ -4,14 +4,12 @@ Each entry is a failure met while building the loop, with its cause and the fix.
 
 ## Ring gain far above the loop's design value
 
-The first-cut ring, run in the ring bench at tt with its LDO and six level buffers, went from under 250 MHz at a control voltage of 0.80 V to 2.6 GHz at 1.44 V in band 0. Near 700 MHz its gain was about 3 GHz/V, where the loop is designed for 0.8 GHz/V (0.5 to 1.0 GHz/V budget).
+The first-cut ring, run in the ring bench at tt with its LDO and six level buffers, had a gain of 2.27, 2.66 and 2.97 GHz/V near 700 MHz at ss, tt and ff, where the loop is designed for 0.8 GHz/V. The trim then clamped at its lowest code, and band 7 at ff ran at 609 MHz at the search tap against at most 475 MHz.
 
-- Cause: the ring runs from VREG, which equals the control voltage, and the thresholds sit close to the search tap (1.075 V). At Vds = 1 V the kit's models give 0.71 to 0.77 V for the L = 0.15 µm nfet and 0.61 to 0.68 V for the L = 0.15 µm pfet at tt, and 0.83 to 0.95 V for the L = 0.30 µm pfet. Every device's current then rises by about 6 per volt (relative) near the tap, which alone gives a normalised ring gain of 3.5 to 4.5 per volt against the 1.1 per volt that 0.8 GHz/V needs.
-- Tried, with a bare ring on an ideal supply: four stage sizings (pfet two to four times the nfet, a larger latch) and a 150 Ω series resistor on the ring's rail. The resistor lowered the normalised gain only from 3.67 to 3.46 per volt and cut band 0 at tt from about 655 to 380 MHz. The L = 0.30 µm ring of the plan missed band 0 at ss (555 MHz with L = 0.30 µm nfets), and with its latch at L = 0.30 µm it settled with both outputs of every stage equal.
-- Kept: L = 0.15 µm, pfets cut into 1.4 µm fingers (the narrow-width bins have about 0.1 V less threshold, worth about 7 % at the tap) and band weights of 1, 2.1 and 4.5 units. The ring bench at tt then gave 2.6 GHz/V at 682 MHz in band 3, and 951 to 482 MHz across the bands at the tap with steps of at most 12.7 %.
-- Corner coverage at the tap (bare ring, ideal supply): band 0 at ss reaches 762 MHz (at least 735 MHz needed), but band 7 at ff runs at 670 MHz (at most 475 MHz needed). Covering both needs the band-0 ratio between ff and ss to stay under about 1.2, and this ring gives 1.43 to 1.64, mostly from the 0.107 V between the ss and ff taps times the high gain.
-- In the loop bench, ip is set to the gain trim's code for the measured gain (24 × 0.8 GHz/V / Kv, within codes 12 to 63), as the calibration logic will do. With Kv near 2.7 GHz/V this clamps at 12, so the loop gain is still about 1.7 times its design value.
-- Open: a ring whose gain is not set by the distance between threshold and control voltage. The ring's gain stays listed in `signoff/pending` against the rows that it moves.
+- Cause: the ring ran from VREG = V(B), and the search tap (1.075 V) sits only about 0.3 V above the devices' thresholds, where every device's current rises by about 6 per volt (relative). Resizing the stages, narrow pfet fingers and a series resistor on the rail moved the normalised gain only from 3.7 to 3.5 per volt.
+- Analysis on the ring alone at five points: a pure shift between B and VREG (slope one) can't hold the gain at ss and −40 °C within 1.71 V, and a flat shift leaves 1.5 to 3.4 GHz/V there. A regulator of slope one half whose offset follows both thresholds gives 0.60 to 1.24 GHz/V at 500 and 700 MHz at all five points.
+- Fix: the LDO regulates VREG = (V(B) + w)/2, w being an nfet and a pfet diode in series at 10 µA, so the ring's overdrive follows the thresholds over process and temperature. The ring was resized for it (nfet 12.75 µm, pfet 28.05 µm, L = 0.15 µm, latch half size) with its bands as pfet accumulation loads, a fixed one and seven thermometer segments. The ring bench (build/ring/ring-{tt,ss,ff}) gives 0.684, 0.645 and 0.655 GHz/V at 500 MHz and 0.882, 0.909 and 0.977 GHz/V at 700 MHz at tt, ss and ff, band 0 at 747 MHz at ss and band 7 at 469 MHz at ff at the search tap, and steps of at most 14.8 %.
+- Open: at ss and −40 °C the ring bench stops, because its regulation map loads the LDO with 240 Ω (4 to 5.4 mA), beyond what the pass device gives there. The short ring deck at that point covers the bands (doc/crossings.md).
 
 ## Ring bench stopped at its slowest points
 
@@ -29,10 +27,26 @@ The first preset ladder, with segment lengths in the ratio of the tap fractions,
 
 ## Static phase offset of the pumps
 
-The delay-network deck, with both pumps running and no net pulse, leaves a fixed charge every cycle: +0.76 fC from CP1 and +0.64 fC from CP2 at tt. The two add instead of cancelling, and divided by the net current of about 6.6 µA they give a static phase offset of about −210 ps (−212, −210 and −181 ps at tt, ss and ff).
+The first delay-network deck drove the pumps from stand-in inverters and gave −210 ps of static offset, from +0.76 fC of fixed charge a cycle out of CP1 and +0.64 fC out of CP2 at tt.
 
-- Cause: CP2 copies the main pump's switch arrangement, so its PMOS switch injects into A with the same sign as CP1's into B, although its current has the opposite sign.
-- Fix: none yet. The static phase row is a stretch row, and the offset stands in `signoff/pending` until the switches or a compensation are redesigned.
+- Cause: the stand-in drivers. With the PFD netlist driving both pumps, as in the loop, the net fixed charge was −0.42 fC a cycle (+64 ps). CP2 copies CP1's switches, so their switch charges add where the currents have opposite signs.
+- Fix: the deck now drives both pumps from the PFD netlist, and the PFD's upb and dnb get weaker pull-downs (wn 3.5 to 2.35 µm), so each pump's PMOS switch opens slightly later. The deck gives +0.45 fC from CP1 and −0.42 fC from CP2 at tt, a net of +0.04 fC and −20 ps. At ss and ff the net is +0.43 and −0.49 fC (−85 and +57 ps).
+- Open: the spread from ss to ff (0.9 fC) takes the whole 0.5 fC budget, and at ff the margin (0.006 fC) is smaller than the difference between two runs of nearly the same circuit (0.02 fC). A uniform shift of the compensation can't hold both ends.
+
+## Delay-network deck's rise below its held charges
+
+The free-running rise of A and B in the delay-network deck, with a net up pulse every cycle, was 15 to 17 % below what its held-node charges predicted (0.155 against 0.188 mV a cycle at tt), and nothing flagged it.
+
+- Cause: with the output free, each pulse moves it by a few millivolts, and the pump's matching amplifier moves the source's gate within the pulse. The held runs pin the output and can't show this. Filtering the gate removed most of the gap, which supports this reading.
+- Fix: a 200 kΩ and 0.85 pF filter on each source's gate (gap −3.9 %), and a source of w = 8 µm, l = 0.5 µm in place of 16 and 1 µm with a half-size enable switch (gap −1.9 %). The deck now prints an error line and no figures when the two disagree by more than 3 %. It gives 2.5, 1.9 and 1.5 % at tt, ss and ff (runs of `scripts/deck.sh delay_network CORNER`, about 20 minutes of CPU each).
+
+## DN time-out at a false operating point
+
+The PFD's DN time-out (about 30 ns, for dn_late) first gave no figure at ss: the PFD deck's operating point put −467 V on the timer's resistor and +14.6 V on its capacitor.
+
+- Cause: between pulses the resistor's upper end was held only by an off pfet, and the kit's high-poly voltage coefficient drives the resistance through zero at a few hundred volts, which gave Newton a false solution.
+- Tried: the resistor on the vdd side of the switch converged, but the switch then worked as a follower with about 0.7 V across it, and the delay grew to 50 ns at tt and 68 ns at ss.
+- Fix: a minimum-size nfet clamps that end to vss between pulses, driven with the switch. The PFD deck gives 33.3, 47.7 and 23.1 ns at tt, ss and ff.
 
 ## Alpha read from held nodes
 
@@ -42,14 +56,75 @@ The first delay-network deck gave α = 0.786 against 13/16, because the fixed sw
 
 ## Transistor loop too slow for CI at ff
 
-The whole loop deck holds 791 transistors. In the CI run it took 2.3 s of CPU a VCO cycle at tt, 2.0 s at ss and 5.5 s at ff, where it needs about 30% more time points and more Newton iterations a point. The closed run of about 2 µs then needs about 57, 50 and 138 minutes, and at ff the bench passes its 85-minute limit before it ends.
+The whole loop deck holds 791 transistors. In the CI run it took 2.3 s of CPU a VCO cycle at tt, 2.0 s at ss and 5.5 s at ff, so a closed run of about 2 µs needs about 57, 50 and 138 minutes.
 
-- Cause: the number of devices and the cost of each model evaluation. The KLU solver saved 8% on a 30 ns run at ss. Looser voltage and current tolerances saved nothing there.
-- Fix: none yet. The specification's two-run route is the way out: the settling run on a behavioural ring and dividers fitted at the corner, and ten reference cycles on transistors started in lock. It needs the model, so lock on transistors at ff stays open in `signoff/pending`.
+- Cause: the number of devices and the cost of each model evaluation, and at ff and −40 °C the level buffers, which need 2.5 to 3 times the Newton iterations a time point (a 16 ns ring deck took 10147 iterations at ff against 3774 at tt, and 2529 with the buffers removed). Neither ff nor −40 °C alone does it. reltol, abstol, vntol, gmin, rshunt, bypass, itl4 and trtol changed nothing, and the KLU solver saved 8 %.
+- Fix: the loop bench takes the specification's two runs, a settling run on a stand-in ring and dividers fitted at the corner, and ten reference cycles on the whole deck started from the settled state. `make loop` keeps the whole run. The ten-cycle run at ff still takes about 25 minutes of CPU, and the level buffers' cost at ff is open.
 
 ## Reference step smaller than intended
 
-The loop bench delays the reference so that its edge leads a divider edge of the open-loop pass by 0.5 ns, and releases the pumps 3 ns after the divider edge before it. In the CI run the first PFD error of the closed run was 75 ps at tt and 297 ps at ss, so the lock times of that run (0.20 and 0.82 µs) are for those smaller errors.
+The first loop bench delayed its reference so that its edge led a divider edge of an earlier open-loop pass by 0.5 ns. In the CI run the first PFD error of the closed run was 75 ps at tt and 297 ps at ss, because the two runs differed in the reference's timing during the regulator's start and the ring's phase drifted differently.
 
-- Cause: the two runs differ before the release in the reference's timing alone, and that is enough. During the regulator's start, A and B move apart by up to 1.3 mV in different ways in the two runs, most likely through the sample-and-hold swaps and the pumps' switch charge, which follow the reference. So the ring's phase drifts differently. At tt the closed run's divider edges came 0.02, 0.14, 0.23, 0.28 and 0.33 ns earlier than the open-loop pass's at 19, 37, 56, 76 and 136 ns, read from the two waveforms of the CI run. With the 100 ps between the reference's pulse delay and its half-height crossing, this leaves the 75 ps that was seen.
-- Fix: none yet. Either the open-loop pass runs with the reference at the delay that the closed run will use, or the bench releases the pumps near lock and steps the reference by 0.5 ns within the closed run, so that the step does not depend on another run's divider phase.
+- Fix: the settling run steps its one reference source by exactly 0.5 ns after 50 locked cycles within the run. The first errors after the step are −521, −539 and −493 ps at tt, ss and ff. The ten-cycle run repeats a short trial pass with the pumps off and the same start state, reads the divider edge, and places the reference from it; its start error lands within 6 ps of its aim at every corner tried.
+
+## Settling run never locks at tt
+
+At tt the settling run's PFD error wanders by about ±10 ps after the step, with jumps of 5 to 9 ps from one cycle to the next, against a lock band of 14.3 ps (1 % of the output period), so the run never holds lock.
+
+- Cause: ngspice's d_osc, which stands in for the ring, does not integrate its phase. It reads its control once in the last quarter of each half period and sets the next edge from that one value, so 1 mV of numerical noise in VREG moves a half period by 28.7 ps. The ripple in lock is only 12 to 32 µV. This reading comes from d_osc's source and the run's waveforms; the noise itself was not measured. Large steps that cross both the reference and divider edges were also seen (build/loop/final-tt at 2760 ns).
+- Tried: the default reltol (55 % more CPU, still no lock); a tanh edge driven by a phase integrator, whose edge holds less charge than chgtol, so steps of about 574 ps crossed the edges and the loop lost lock; XSPICE's square oscillator, which integrates its phase and puts breakpoints on its edges and gave smooth errors over 21 cycles, but lost a divider transition at 470 and 510 ns in full runs and aborts below reltol 2.5e-3.
+- Open: a stand-in that integrates its phase and schedules each edge as an event (a small code model, or d_osc driven by a phase-corrected control).
+
+## Model's loop gain low against the settling run
+
+The first agreement figure at ff was 25 %: the settling run responded with about 32 % more loop gain than the model.
+
+- Cause: during a PFD pulse each pump gives more current than in steady state (the sink side 2 to 3 µA more, the source side 0.5 to 2 µA), and band 3's tuning slope was 3 % low because it was interpolated from other bands.
+- Fix: the fit moves two divided edges by 0.5 ns in the charge deck and fits each pump's pulse current, up and down, and every band is measured along its own VREG ramp. At ss agree_pct is now 19.7 % against 20.
+- Open: at ff the model's response to the step never holds lock within 91 cycles, and the frequency step at ss slipped a cycle in the settling run.
+
+## Whole run from an operating point
+
+`make loop` first started the whole deck from an operating point, and VREG went to 1.29 V with the ring near 770 MHz.
+
+- Cause: the regulator's start-up timer and the bias block's slow filter.
+- Fix: the whole run starts from the settling run's state of A, B, the sampling capacitors and VREG.
+
+## Regulator rejection and noise
+
+The first regulator of slope one half, VREG = (V(B) + w)/2 from two matched NMOS pairs, rejected the supply by only 26.8, 29.3 and 23.2 dB at 1, 5 and 20 MHz at ss (at least 48, 34 and 22 needed), gave about 240 nV/√Hz at 10 kHz (at most 24), and collapsed at ss and −40 °C, where w reached about 1.55 V and its current source left saturation.
+
+- Cause of the rejection: the bias block's current rises about 15 %/V with the supply, and w sat on a pfet source from VDD, so w followed VDD. The first LDO also lost rejection once B floated on its filter capacitance (58 to 43 dB at 1 MHz at tt), through the gate-drain capacitance of the input device, whose drain followed VDD through the folding node.
+- Cause of the noise: the flicker of the small devices in w and of the input pairs.
+- Fix: large-area w devices and input pairs with source degeneration, folding nodes referenced to vss, and a Miller capacitor of 8.2 pF (see below). The LDO deck, with B floating on C1 and one Cs, gives 52.0, 39.1 and 30.4 dB at ss, and the window's top lies 319 to 752 mV above the search tap at tt, ss, ff and both crossings.
+- Open: the noise is 33.9, 40.0 and 29.5 nV/√Hz at 10 kHz at tt, ss and ff. The floor is white, from the 6 kΩ degeneration that the pairs need for ±0.34 V of linear input at ss and −40 °C, which cuts their transconductance to about 0.13 mS. At ss and 10 kHz the largest terms are the folding resistors (13.9 nV/√Hz each), the input devices (13.2 and 12.1) and the feedback devices (11.4 and 11.1). Three attempts failed: folding and mirror resistors 1.6 times longer (33.1, 39.5 and 28.9 nV/√Hz, but a slope of 0.72 at ff, 105 °C), input devices of twice the area (30.0, 35.1 and 26.5, but 32.7 dB at 5 MHz at ss and 1.3 pF more on B), and 1.5 times the pair and folding current with two thirds of the degeneration (30.6, 36.0 and 26.8, but 594 µW at tt and a slope of 1.14 at ff, 105 °C). Halving the noise power needs about twice the current, about 0.9 mW.
+
+## Regulator phase margin at light load
+
+At ff, 105 °C and 1.71 V the regulator had 15° of phase margin at 0.3 mA of load.
+
+- Cause: at 0.3 mA the gate diode carries about 3.4 µA (the pass device is 72 times larger), and at 105 °C its pole, near 10 MHz, sits inside the Miller loop next to a 6.8 MHz crossover.
+- Tried: a Miller zero resistor (13.9° and 11.3°), a doubled gate diode and copy tail (23.7°), half the decoupling (31°), 7.2 pF with another zero resistor (35 to 37°).
+- Fix: a Miller capacitor of 8.2 pF in place of 5 pF, which gives 48° there and at least 69° at tt, ss and ff. It halves the regulator's closed-loop bandwidth from B to VREG (8.2 to 4.4 MHz at tt, 3.5 MHz at ss, 2.8 MHz at ss and −40 °C), and the model and the loop bench are fitted with it. The added lag takes part of the loop's phase margin, which shows in the model's peaking at ss.
+- Open: the amplifier draws 686 µW at ff, 105 °C and 1.71 V against 600 µW, because the bias block's current rises to 15.8 µA there.
+
+## Delay-network deck's capacitance read low at ss
+
+After the PFD's timer got its clamp, the delay-network deck voided itself at ss: its AC reading of the filter's capacitance gave 32.58 pF against 33.97 pF, and the rise error came out at 5.9 %.
+
+- Cause: the operating point for the AC reading settled with UP asserted, so CP1's source and its matching loop sat on B and read as about −1.7 pF and 1.1 µS. The sampling switches were fully on.
+- Tried: a nodeset on the PFD's latches made ss idle but left tt half set.
+- Fix: both pumps are disabled for the capacitance reading, and the run fails unless exactly one sampling phase is high. ss now reads 33.97 pF and a rise error of 1.9 %.
+
+## Peaking above its limit at ss
+
+The model fitted at ss gives 3.14 dB of closed-loop peaking against 2.5 dB (2.38 at tt, 1.30 at ff).
+
+- Cause: at ss the loop locks on the down side (fixed charge +0.43 fC a cycle). There CP1's sink gives about 2.4 µA more during a pulse than in steady state and CP2's source only about 0.5 µA more, so the effective α is about 0.78 instead of 0.816. The regulator's pole, now 3.3 MHz at ss, and the regulator's input capacitance on B add to it. With the pulse currents set to zero the same parameters give 2.30 dB.
+- Open: matching the pumps' sink and source currents during a pulse, or a faster regulator.
+
+## Measurement windows past the data
+
+ngspice's `meas avg` over a window that runs past the end of the data returns the average of what is there, or 0, without an error.
+
+- Fix: the benches write waveforms and take their averages and Fourier amplitudes in scripts/measure.py, which refuses a window outside the record, weights by time on a non-uniform grid, and refuses nan or inf.
