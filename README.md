@@ -60,7 +60,7 @@ make test                # unit tests, then signoff run on every row at every co
 
 `make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ from the typical-corner runs of the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. From the CPU time of each bench measured beside other runs, it is expected to take about 40 minutes on 8 cores, bounded by the loop bench and the logic bench.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores it took 39 minutes in the CI run of 21 December 2026 (27 minutes for the benches, bounded by the loop bench at ss, and 11 minutes for the faults).
 
 ## Tools
 
