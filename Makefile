@@ -43,14 +43,15 @@ signoff:
 	signoff run $(CONFIG) -j $$(nproc)
 
 # PLOTS
-# Drawn from the typical-corner runs of the last `make test`.
+# Drawn from the runs of the last `make test`. The loop plot is from ss, the corner
+# at which the bench reaches its ten-cycle run.
 RING_RUN ?= build/signoff/arlet/spec/ring/tt
-LOOP_RUN ?= build/signoff/arlet/spec/loop/tt
+LOOP_RUN ?= build/signoff/arlet/spec/loop/ss
 
 plots:
 	mkdir -p doc/plots
 	$(PYTHON) scripts/plot_ring.py $(RING_RUN) doc/plots/ring_tuning_tt.png
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_ss.png
 
 clean:
 	rm -rf build runs

@@ -35,7 +35,7 @@ fitted to the schematic at that corner, and the others from schematic simulation
        reaches 735 MHz at ss, band 7 stays under 475 MHz at ff, adjacent bands
        differ by at most 15 % there.
      - Ring bench rows ``ring_band0_slow``, ``ring_band7_fast`` and
-       ``ring_band_step``: band 0 at 747 MHz at ss, band 7 at 469 MHz at ff, steps
+       ``ring_band_step``: band 0 at 754 MHz at ss, band 7 at 470 MHz at ff, steps
        of at most 14.8 %. Logic bench: calibration at N = 10 and 14 on the model
        fitted at ss and at ff.
    * - R2
@@ -178,8 +178,8 @@ fitted to the schematic at that corner, and the others from schematic simulation
      - The LDO regulates VREG = (V(B) + w)/2, w being two diodes that follow
        the ring's thresholds, and the ring is resized for it. Loop gain 0.6 to
        1.25 GHz/V at 500 and 700 MHz at every corner, ip codes 10 to 63.
-     - Ring bench rows ``ring_gain_500`` and ``ring_gain_700``: 0.684, 0.645 and
-       0.655 GHz/V at 500 MHz and 0.882, 0.909 and 0.977 GHz/V at 700 MHz at tt,
+     - Ring bench rows ``ring_gain_500`` and ``ring_gain_700``: 0.672, 0.635 and
+       0.657 GHz/V at 500 MHz and 0.874, 0.890 and 0.979 GHz/V at 700 MHz at tt,
        ss and ff. Model bench: ip 18 to 29 over N = 10 to 14, bandwidth 2.42 to
        2.60 MHz. Crossings table in doc/crossings.md.
    * - V1

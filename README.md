@@ -15,16 +15,16 @@ The calibration and lock logic (rtl/, top arlet_cal), clocked by the reference, 
 
 ## Results
 
-Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner), or its ten-cycle run on the whole transistor deck started in lock. The runs are `signoff sim signoff/arlet.toml BENCH --corner C` of 21 December 2026 on the circuits of this commit, except where a row names a deck run by `scripts/deck.sh`. A bold figure misses its limit; every miss stands in `signoff/pending`.
+Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner), or its ten-cycle run on the whole transistor deck started in lock. The bench rows come from the CI run of 21 December 2026 (`make test`, build/signoff/arlet/spec/BENCH/CORNER), and the delay-network row from `scripts/deck.sh`. The loop rows are explained below the table. A bold figure misses its limit; every miss stands in `signoff/pending`.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 7 at the window's bottom (MHz) | 271 | 215 | 346 | ≤ 500 | ring bench |
-| Highest frequency, band 0 at the window's top (MHz) | 1729 | 1323 | 2270 | ≥ 700 | ring bench |
-| Least overlap of adjacent bands (%) | 130 | 142 | 120 | ≥ 5 | ring bench |
-| Band 0 / band 7 at the search tap (MHz) | 960 / 393 | 747 / 330 | 1214 / 469 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
+| Lowest frequency, band 7 at the window's bottom (MHz) | 296 | 256 | 321 | ≤ 500 | ring bench |
+| Highest frequency, band 0 at the window's top (MHz) | 1495 | 1221 | 1914 | ≥ 700 | ring bench |
+| Least overlap of adjacent bands (%) | 82 | 88 | 97 | ≥ 5 | ring bench |
+| Band 0 / band 7 at the search tap (MHz) | 965 / 395 | 754 / 333 | 1217 / 470 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
 | Largest band step at the search tap (%) | 13.8 | 12.9 | 14.8 | ≤ 15 | ring bench |
-| Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.684 / 0.882 | 0.645 / 0.909 | 0.655 / 0.977 | 0.6 to 1.25 | ring bench |
+| Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.672 / 0.874 | 0.635 / 0.890 | 0.657 / 0.979 | 0.6 to 1.25 | ring bench |
 | Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.42 to 2.60 | 2.47 to 2.51 | 2.43 to 2.50 | 1 to 3 | model |
 | Peaking over N = 10 to 14 (dB) | 2.38 | **3.14** | 1.30 | ≤ 2.5 | model |
 | Lock time, N = 12 to 13 (µs) | 3.92 | 3.56 | 4.90 | ≤ 5 | model |
@@ -45,7 +45,7 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 | Net fixed charge of both pumps (fC a cycle) | +0.04 | +0.43 | −0.49 | ≤ 0.5 in size (plan) | delay-network deck, `scripts/deck.sh` |
 | Random jitter, 25 MHz spur, quadrature, flow | | | | | not built yet |
 
-The ring's gain now sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The model's peaking at ss misses by 0.64 dB: there the loop locks on the down side, where CP1's sink gives about 2.4 µA more during a pulse than in steady state and CP2's source only about 0.5 µA, so the effective α falls from 0.816 to about 0.78. The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The loop rows come from the loop bench runs `signoff sim … loop --corner C` (build/loop/final-C). At tt the settling run never holds lock after the step: its PFD error wanders by up to 10 ps from cycle to cycle against the 14.3 ps lock band, because ngspice's d_osc, which stands in for the ring, sets each half period from one sample of VREG. At ff the model's response to the same step never holds lock within 91 cycles, so the bench stops before its agreement figure. Neither bench run reaches its ten-cycle run, so the tt and ff ten-cycle figures come from ten-cycle runs of scripts/loop.py made outside the bench, started from earlier settling states on the same circuits. The ss static phase is not a true static error, because the transistor ring runs 0.12 to 0.24 % faster than its stand-in and the error still slides over the ten cycles.
+The ring's gain now sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The model's peaking at ss misses by 0.64 dB: there the loop locks on the down side, where CP1's sink gives about 2.4 µA more during a pulse than in steady state and CP2's source only about 0.5 µA, so the effective α falls from 0.816 to about 0.78. The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The loop rows come from the loop bench, which gave the same figures in the CI run and in `signoff sim … loop --corner C` (build/loop/final-C). At tt the settling run never holds lock after the step: its PFD error wanders by up to 10 ps from cycle to cycle against the 14.3 ps lock band, because ngspice's d_osc, which stands in for the ring, sets each half period from one sample of VREG. At ff the model's response to the same step never holds lock within 91 cycles, so the bench stops before its agreement figure. Neither bench run reaches its ten-cycle run, so the tt and ff ten-cycle figures come from ten-cycle runs of scripts/loop.py made outside the bench, started from earlier settling states on the same circuits. The ss static phase is not a true static error, because the transistor ring runs 0.12 to 0.24 % faster than its stand-in and the error still slides over the ten cycles.
 
 The crossings of the specification's ranges (ss at −40 °C, ff at 105 °C and 1.71 V, and the passives against the transistors) were run once outside CI on each block's short deck; the table and what fails there are in doc/crossings.md.
 
@@ -58,9 +58,9 @@ make loop CORNER=tt      # the whole transistor loop at the typical corner, with
 make test                # unit tests, then signoff run on every row at every corner
 ```
 
-`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ from the typical-corner runs of the last `make test`.
+`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at ss) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores it took 39 minutes in the CI run of 21 December 2026 (27 minutes for the benches, bounded by the loop bench at ss, and 11 minutes for the faults).
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores it took 38 minutes in the CI run of 21 December 2026 (27 minutes for the benches, bounded by the loop bench at ss, and 11 minutes for the faults). It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
 
 ## Tools
 

@@ -8,7 +8,7 @@ The first-cut ring, run in the ring bench at tt with its LDO and six level buffe
 
 - Cause: the ring ran from VREG = V(B), and the search tap (1.075 V) sits only about 0.3 V above the devices' thresholds, where every device's current rises by about 6 per volt (relative). Resizing the stages, narrow pfet fingers and a series resistor on the rail moved the normalised gain only from 3.7 to 3.5 per volt.
 - Analysis on the ring alone at five points: a pure shift between B and VREG (slope one) can't hold the gain at ss and −40 °C within 1.71 V, and a flat shift leaves 1.5 to 3.4 GHz/V there. A regulator of slope one half whose offset follows both thresholds gives 0.60 to 1.24 GHz/V at 500 and 700 MHz at all five points.
-- Fix: the LDO regulates VREG = (V(B) + w)/2, w being an nfet and a pfet diode in series at 10 µA, so the ring's overdrive follows the thresholds over process and temperature. The ring was resized for it (nfet 12.75 µm, pfet 28.05 µm, L = 0.15 µm, latch half size) with its bands as pfet accumulation loads, a fixed one and seven thermometer segments. The ring bench (build/ring/ring-{tt,ss,ff}) gives 0.684, 0.645 and 0.655 GHz/V at 500 MHz and 0.882, 0.909 and 0.977 GHz/V at 700 MHz at tt, ss and ff, band 0 at 747 MHz at ss and band 7 at 469 MHz at ff at the search tap, and steps of at most 14.8 %.
+- Fix: the LDO regulates VREG = (V(B) + w)/2, w being an nfet and a pfet diode in series at 10 µA, so the ring's overdrive follows the thresholds over process and temperature. The ring was resized for it (nfet 12.75 µm, pfet 28.05 µm, L = 0.15 µm, latch half size) with its bands as pfet accumulation loads, a fixed one and seven thermometer segments. With the final regulator the ring bench of the CI run gives 0.672, 0.635 and 0.657 GHz/V at 500 MHz and 0.874, 0.890 and 0.979 GHz/V at 700 MHz at tt, ss and ff, band 0 at 754 MHz at ss and band 7 at 470 MHz at ff at the search tap, and steps of at most 14.8 %.
 - Open: at ss and −40 °C the ring bench stops, because its regulation map loads the LDO with 240 Ω (4 to 5.4 mA), beyond what the pass device gives there. The short ring deck at that point covers the bands (doc/crossings.md).
 
 ## Ring bench stopped at its slowest points
