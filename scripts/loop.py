@@ -564,11 +564,16 @@ def settling_deck(bench, stand_in, ip, n_before, n_after, ratio_at, reference, r
         wave=wave, probes=probes, guard_stop=guard[0], guard_check=guard[1])
 
 
+def clock_edges(bench, time, columns):
+    """Rising edges of the reference and the divided clock at half the supply."""
+    half = bench.vdd / 2
+    return (measure.crossings(time, columns["v(ref)"], half, "rise"),
+            measure.crossings(time, columns["v(div_clk)"], half, "rise"))
+
+
 def pfd_errors(bench, time, columns):
     """Reference edges and the PFD error of each, divider edge minus reference edge."""
-    half = bench.vdd / 2
-    reference = measure.crossings(time, columns["v(ref)"], half, "rise")
-    divider = measure.crossings(time, columns["v(div_clk)"], half, "rise")
+    reference, divider = clock_edges(bench, time, columns)
     reference = reference[reference < time[-1] - PERIOD / 2]
     return reference, divider, measure.pair_errors(reference, divider, PERIOD)
 
@@ -726,10 +731,7 @@ def ten_cycle_deck(bench, band, ip, state, reference, release, stop, wave, guard
 
 def ten_cycle_edges(bench, wave):
     time, columns = measure.read_wrdata(os.path.join(bench.folder, wave), TEN_CYCLE_SAVES)
-    half = bench.vdd / 2
-    reference = measure.crossings(time, columns["v(ref)"], half, "rise")
-    divider = measure.crossings(time, columns["v(div_clk)"], half, "rise")
-    return time, columns, reference, divider
+    return (time, columns) + clock_edges(bench, time, columns)
 
 
 DIVIDER_PREFIXES = ("xcore.xprescaler.", "xcore.xcounter.")

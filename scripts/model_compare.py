@@ -31,9 +31,7 @@ COMPARE_LIMIT_MIN = 120
 
 def pfd_errors_in_turn(bench, time, columns):
     """The settling run's PFD errors, each reference edge paired with the next divided edge."""
-    half = bench.vdd / 2
-    reference = measure.crossings(time, columns["v(ref)"], half, "rise")
-    divider = measure.crossings(time, columns["v(div_clk)"], half, "rise")
+    reference, divider = loop.clock_edges(bench, time, columns)
     reference = reference[reference < time[-1] - model_run.PERIOD / 2]
     _, errors = model_run.errors_from({"r": reference, "d": divider}, reference[0], reference.size)
     return reference, divider, errors
