@@ -53,10 +53,21 @@ xsource_enable source_seg enb source_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad
 
 * STEERING SWITCHES
 * The pair that is off parks its current in dump, which the buffer holds at out.
-xup_out source_d upb out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the nfet width for the same on-resistance
-xup_dump source_d up dump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the out switch
-xdn_out out dn sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on-resistance well under the sink output resistance
-xdn_dump dump dnb sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the out switch
+xup_out source_d up_gate out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the nfet width for the same on-resistance
+xup_dump source_d up_dump_gate dump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the out switch
+xdn_out out dn_gate sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on-resistance well under the sink output resistance
+xdn_dump dump dn_dump_gate sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the out switch
+
+* SWITCH DRIVERS
+* Each pair is driven by two cross-coupled gates, so the switch that is turning off
+* waits until the other one is on. Driven straight from the PFD, the pair's higher gate
+* dipped at every edge, and the sink's drain, which follows that gate, sagged and took
+* about a nanosecond to recover through the out switch. That added 2.3 uA to every net
+* down pulse at ss.
+xup_drive up up_dump_gate up_gate vdd vss charge_pump_nor wn=1 wp=2  $ a weaker series pull-up let 0.5 uA of excess back in at ss
+xup_dump_drive upb up_gate up_dump_gate vdd vss charge_pump_nor wn=1 wp=2  $ same as the other gate
+xdn_drive dnb dn_dump_gate dn_gate vdd vss charge_pump_nand wn=0.75 wp=1.5  $ pulse current within 0.2 uA of the steady current at tt and ss
+xdn_dump_drive dn dn_gate dn_dump_gate vdd vss charge_pump_nand wn=0.75 wp=1.5  $ same as the other gate
 
 * REPLICA BRANCH
 * Quarter-size copy of the source, the switches and the sink, with every switch held on.
@@ -108,5 +119,19 @@ xdump_cap vss dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends charge_pump_inverter
+
+.subckt charge_pump_nand a b y vdd vss wn=1 wp=1
+xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends charge_pump_nand
+
+.subckt charge_pump_nor a b y vdd vss wn=1 wp=2
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends charge_pump_nor
 
 .ends charge_pump

@@ -87,11 +87,10 @@ xsd d force sd vdd vss pfd_nor2 wn=0.75 wp=3
 
 * COMPLEMENTARY OUTPUTS
 * True output through two inverters, complement through a pass gate and
-* one inverter, so both edges leave at nearly the same time. The complement's
-* falling edge is made slower on purpose. It opens the PMOS output switch of CP1
-* (upb) and of CP2 (dnb) a little later, which offsets the extra charge that the
-* NMOS switches pass in each reset pulse and keeps the net fixed charge of the
-* two pumps near zero.
+* one inverter, so both edges leave at nearly the same time. The falling edge of
+* upb is made slower on purpose, and dnb is pulled down harder. Together they set
+* when each pump starts in a reset pulse, and these widths keep the net fixed
+* charge of the two pumps near zero at every corner.
 xua su ua vdd vss pfd_inv wn=1.2 wp=3.6
 xub ua up vdd vss pfd_inv wn=3 wp=8  $ drives both pumps and 12 fF of wire within 100 ps
 xuc su ut vdd vss pfd_tg wn=1.2 wp=3.6  $ delay of one inverter
@@ -99,7 +98,7 @@ xud ut upb vdd vss pfd_inv wn=2.35 wp=8  $ weak pull-down, see above
 xda sd da vdd vss pfd_inv wn=1.2 wp=3.6
 xdb da dn vdd vss pfd_inv wn=3 wp=8  $ drives both pumps and 12 fF of wire within 100 ps
 xdc sd dt vdd vss pfd_tg wn=1.2 wp=3.6  $ delay of one inverter
-xdd dt dnb vdd vss pfd_inv wn=2.35 wp=8  $ weak pull-down, see above
+xdd dt dnb vdd vss pfd_inv wn=3.5 wp=8  $ strong pull-down, see above
 cup up vss 10f  $ wire estimate
 cupb upb vss 10f  $ wire estimate
 cdn dn vss 10f  $ wire estimate
