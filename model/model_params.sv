@@ -47,6 +47,10 @@ module model_params;
   real cp1_pulse_dn_a;
   real cp2_pulse_up_a;
   real cp2_pulse_dn_a;
+  int  charge_points;                         // 0 when the file has no charge table
+  real charge_error_grid_s [0:MAX_POINTS-1];  // PFD error of each comparison in the fit
+  real cp1_extra_c [0:MAX_POINTS-1];          // charge beyond the steady current times the error
+  real cp2_extra_c [0:MAX_POINTS-1];
 
   // DELAY NETWORK
   real c1_f;
@@ -188,6 +192,18 @@ module model_params;
     else if (name == "cp1_pulse_dn_a") cp1_pulse_dn_a = scalar(name, count);
     else if (name == "cp2_pulse_up_a") cp2_pulse_up_a = scalar(name, count);
     else if (name == "cp2_pulse_dn_a") cp2_pulse_dn_a = scalar(name, count);
+    else if (name == "charge_error_grid_s") begin
+      row(name, count, charge_points);
+      for (int i = 0; i < count; i++) charge_error_grid_s[i] = values[i];
+    end
+    else if (name == "cp1_extra_c") begin
+      row(name, count, charge_points);
+      for (int i = 0; i < count; i++) cp1_extra_c[i] = values[i];
+    end
+    else if (name == "cp2_extra_c") begin
+      row(name, count, charge_points);
+      for (int i = 0; i < count; i++) cp2_extra_c[i] = values[i];
+    end
     else if (name == "c1_f") c1_f = scalar(name, count);
     else if (name == "c2_f") c2_f = scalar(name, count);
     else if (name == "cs1_f") cs1_f = scalar(name, count);
@@ -228,6 +244,7 @@ module model_params;
     ldo_points = 0;
     psrr_points = 0;
     pump_points = 0;
+    charge_points = 0;
     while (!$feof(handle)) begin
       got = $fgets(line, handle);
       if (got == 0) break;
@@ -251,6 +268,13 @@ module model_params;
       foreach (seen[j]) if (seen[j] == required[i]) got = 1;
       if (!got) $fatal(1, "%s: %s is missing", file_name, required[i]);
     end
+
+    // The charge table is optional, but only as a whole.
+    got = 0;
+    foreach (seen[j])
+      if (seen[j] == "charge_error_grid_s" || seen[j] == "cp1_extra_c" || seen[j] == "cp2_extra_c") got++;
+    if (got != 0 && got != 3)
+      $fatal(1, "%s: charge_error_grid_s, cp1_extra_c and cp2_extra_c come together", file_name);
     check();
     slopes();
     knobs();
@@ -287,6 +311,9 @@ module model_params;
         $fatal(1, "%s: ldo_psrr_hz must be positive and rise", file_name);
     for (int i = 1; i < pump_points; i++)
       if (!(pump_grid_v[i] > pump_grid_v[i - 1])) $fatal(1, "%s: pump_grid_v must rise", file_name);
+    for (int i = 1; i < charge_points; i++)
+      if (!(charge_error_grid_s[i] > charge_error_grid_s[i - 1]))
+        $fatal(1, "%s: charge_error_grid_s must rise", file_name);
     for (int b = 0; b < BANDS; b++)
       for (int i = 0; i < ring_points; i++)
         if (!(ring_hz[b * MAX_POINTS + i] >= 0)) $fatal(1, "%s: ring_band%0d_hz is negative", file_name, b);
@@ -348,6 +375,20 @@ module model_params;
     if (volts <= x0) return y0;
     if (volts >= pump_grid_v[pump_points - 1]) return pump_mismatch[pump_points - 1];
     return y0 + (y1 - y0) * (volts - x0) / (x1 - x0);
+  endfunction
+
+  // Extra charge of a pump (1 or 2) at a PFD error, linear between the fitted errors and held
+  // beyond them, where the pump gives its steady current.
+  function automatic real extra_charge(input int pump, input real error);
+    int k;
+    real y0, y1;
+    k = 0;
+    while (k < charge_points - 2 && error > charge_error_grid_s[k + 1]) k++;
+    y0 = pump == 1 ? cp1_extra_c[k] : cp2_extra_c[k];
+    y1 = pump == 1 ? cp1_extra_c[k + 1] : cp2_extra_c[k + 1];
+    if (error <= charge_error_grid_s[0]) return y0;
+    if (error >= charge_error_grid_s[charge_points - 1]) return y1;
+    return y0 + (y1 - y0) * (error - charge_error_grid_s[k]) / (charge_error_grid_s[k + 1] - charge_error_grid_s[k]);
   endfunction
 
   // SUPPLY

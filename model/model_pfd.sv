@@ -14,15 +14,30 @@ module model_pfd (
   logic resetting = 1'b0;
   int   dn_rises = 0;
   event compared;                             // both outputs have just fallen
+  real  up_rise = 0.0;                        // s
+  real  dn_rise = 0.0;
+  real  error_s = 0.0;                        // DN's rise less UP's in the last comparison
 
   // DETECTOR
   // Edges that arrive while the reset pulse is on are lost, as in the NAND detector.
-  always @(posedge ref_clk) if (!force_up && !resetting) up_state = 1'b1;
-  always @(posedge div_clk) if (!force_up && !resetting) dn_state = 1'b1;
+  always @(posedge ref_clk) begin
+    if (!force_up && !resetting) begin
+      up_state = 1'b1;
+      up_rise = $realtime * 1e-9;
+    end
+  end
+
+  always @(posedge div_clk) begin
+    if (!force_up && !resetting) begin
+      dn_state = 1'b1;
+      dn_rise = $realtime * 1e-9;
+    end
+  end
 
   always @(posedge up_state or posedge dn_state) begin
     if (up_state && dn_state && !resetting) begin
       resetting = 1'b1;
+      error_s = dn_rise - up_rise;
       #(pll_model.params.pfd_reset_s * 1e9);
       up_state = 1'b0;
       dn_state = 1'b0;

@@ -91,6 +91,10 @@ module pll_model (
     real va_start, vb_start, offset;
     string edges_name;
     div_clk = 1'b0;
+
+    // Read the pins one resolution step after time 0, because a testbench may set its codes
+    // in initial blocks that run after this one. The counters take s only here.
+    #(EDGE_RESOLUTION_S * 1e9);
     params.load();
     if (params.ripple_v > 0 && 1.0 / (16.0 * params.ripple_hz) < STEP_S) ripple_step = 1.0 / (16.0 * params.ripple_hz);
     va_start = 0.0;
@@ -219,11 +223,15 @@ module pll_model (
     end
   end
 
-  // Charge that each pump leaves at the end of every comparison, whatever the phase error.
+  // Charge that each pump leaves at the end of every comparison beyond its current.
   always @(pfd.compared) begin
     if (started && high(en) && !high(pd)) begin
       advance(now());
-      filter.inject(params.cp2_fixed_c, params.cp1_fixed_c);
+      if (params.charge_points > 0)
+        filter.inject(params.extra_charge(2, pfd.error_s) * pump.cp2_scale,
+                      params.extra_charge(1, pfd.error_s) * pump.cp1_scale);
+      else
+        filter.inject(params.cp2_fixed_c * pump.cp2_scale, params.cp1_fixed_c * pump.cp1_scale);
       update_pumps();
     end
   end

@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
@@ -116,8 +118,17 @@ def model_figures(model, params_path):
     print(f"ldo_dropout_v = {params['ldo_dropout_v']:.4f}")
     print(f"buffer_vdd_ps_per_mv = {params['buffer_vdd_s_per_v'] * 1e9:.4f}")
     print(f"ring_vdd_mhz_per_v = {params['ring_vdd_hz_per_v'] / 1e6:.3f}")
-    print(f"fixed_charge_fc = {(params['cp1_fixed_c'] + params['cp2_fixed_c']) * 1e15:.4f}")
+    print(f"fixed_charge_fc = {fixed_charge(params) * 1e15:.4f}")
     return incomplete
+
+
+def fixed_charge(params):
+    """Net charge of both pumps a comparison at zero PFD error and the fit's code: from the
+    charge table where the file has one, else from the fixed charges."""
+    if "charge_error_grid_s" not in params:
+        return params["cp1_fixed_c"] + params["cp2_fixed_c"]
+    grid = params["charge_error_grid_s"]
+    return float(np.interp(0.0, grid, params["cp1_extra_c"]) + np.interp(0.0, grid, params["cp2_extra_c"]))
 
 
 if __name__ == "__main__":

@@ -488,9 +488,10 @@ def cap_figures(found):
 # The PFD netlist drives both pumps from a reference and a divided clock that arrive
 # together, so each comparison is a bare reset pulse. A and B are held equal, so the charge
 # into each holder is the pumps' fixed charge after each comparison and the switches'
-# charge after each swap. Two later divided edges come early and then late, and their extra
-# charge gives each pump's current during a net down and a net up pulse, which is not its
-# steady current. A second PFD sees divided edges alone, which holds DN for the time-out.
+# charge after each swap. Seven later divided edges come up to 0.5 ns early or late, and
+# their extra charge gives each pump's charge against the PFD error, which is not its steady
+# current times the error. A second PFD sees divided edges alone, which holds DN for the
+# time-out.
 CHARGE_DECK = """fixed charge at {corner}
 {includes}
 vsupply vdd 0 {vdd}
@@ -527,15 +528,20 @@ wrdata charge.txt v(ref) v(div) v(up) v(dn) i(va) i(vb) v(late_t) v(dn_t)
 .end
 """
 # The detector settles into its reset state during the first period, so the third and
-# fourth are measured. The fifth and sixth carry the net pulses.
+# fourth are measured. The later ones carry the net pulses, closer together near zero error,
+# where the charge bends most.
+REFERENCE_PERIOD_S = 20e-9
 CHARGE_CYCLES = 5
 FIRST_CYCLE = 2
 DIV_AT_NS = 0.95
-PULSE_SHIFT_NS = {4: -0.5, 5: 0.5}
-CHARGE_STOP_NS = 112
+PULSE_SHIFT_NS = {4: -0.5, 5: 0.5, 6: -0.15, 7: 0.15, 8: -0.05, 9: 0.05, 10: 0.1}
+# The run ends just after the last comparison's reference falls, because at ss ngspice stopped
+# with too small a time step at the divided clock's next return edge (230.95 ns).
+CHARGE_STOP_NS = 213
+SAME_ERROR_S = 5e-12
 
 
-def divider_points(vdd, cycles=7, shifts=PULSE_SHIFT_NS, start=DIV_AT_NS):
+def divider_points(vdd, cycles=12, shifts=PULSE_SHIFT_NS, start=DIV_AT_NS):
     """PWL of the divided clock's source, inverted by its driver: low for 10 ns from each
     edge, cycle k shifted by shifts[k] ns (negative is early). Cycles count from one."""
     points = [(0.0, vdd)]
@@ -573,10 +579,21 @@ def charge_figures(time, columns, vdd, ip1, ip2):
     Each reference period from the third on is cut at the middle of its high half (before
     the swap) and one nanosecond before its end: the first part holds the comparison, the
     second the swap. A pump's charge into a held node flows on into the holder, so it is the
-    integral of the holder's current. Against the net pulse (up width less down width), the
-    comparison charge is a line with one slope for each sign: the slopes are the pump's
-    currents during a pulse and the intercept its fixed charge. The pulse currents are kept
-    as their excess over the steady currents ip1 and ip2.
+    integral of the holder's current. Against the PFD error (divided edge less reference edge
+    at the detector's inputs, as the loop and the model read it), the comparison charge is a
+    line with one slope for each sign: the slopes are the pump's currents during a pulse and
+    the intercept its fixed charge. The pulse currents are kept as their excess over the
+    steady currents ip1 and ip2.
+
+    The fit is taken against the input error, because the model's detector turns the error
+    itself into the net pulse, and the detector's net output width is not the error: at ff it
+    is about 27 ps short near zero and grows 3 to 7 % faster.
+
+    Nor is the charge a line on each side of zero. At ff CP1 gives 58 to 62 uA per unit of
+    error between -0.03 and +0.03 ns and 37 uA beyond 0.1 ns, because the net width grows
+    about 1.3 times as fast as the error there. Each pump's charge beyond its steady current
+    times the error is therefore also kept as a table over the run's errors, which the model
+    uses in place of the fixed charge and the pulse currents.
     """
     half = vdd / 2
     rises = measure.crossings(time, columns["v(ref)"], half, "rise")
@@ -585,13 +602,16 @@ def charge_figures(time, columns, vdd, ip1, ip2):
     needed = max(pulse_cycles) + 1
     if rises.size < needed:
         raise SimulationError(f"fit_charge: {rises.size} reference edges, {needed} needed")
+    divided = measure.crossings(time, columns["v(div)"], half, "rise")
+    if divided.size == 0:
+        raise SimulationError("fit_charge: the divided clock never rises at the detector")
     edges = {name: (measure.crossings(time, columns[name], half, "rise"),
                     measure.crossings(time, columns[name], half, "fall")) for name in ("v(up)", "v(dn)")}
     late = measure.crossings(time, columns["v(late_t)"], half, "rise")
     held = measure.crossings(time, columns["v(dn_t)"], half, "rise")
     if late.size == 0 or held.size == 0:
         raise SimulationError("fit_charge: DN was held but dn_late never rose")
-    widths, nets, pump_a, pump_b, swap_a, swap_b, swap_delay = [], [], [], [], [], [], []
+    widths, errors, pump_a, pump_b, swap_a, swap_b, swap_delay = [], [], [], [], [], [], []
     for k in list(range(FIRST_CYCLE, CHARGE_CYCLES - 1)) + pulse_cycles:
         falling = falls[falls > rises[k]]
         if falling.size == 0:
@@ -600,7 +620,10 @@ def charge_figures(time, columns, vdd, ip1, ip2):
         start, middle = rises[k] - 1e-9, (rises[k] + fall) / 2
         up = pulse_after(*edges["v(up)"], start, middle)
         down = pulse_after(*edges["v(dn)"], start, middle)
-        nets.append(up - down)
+        nearest = divided[np.argmin(np.abs(divided - rises[k]))]
+        if abs(nearest - rises[k]) > REFERENCE_PERIOD_S / 4:
+            raise SimulationError(f"fit_charge: no divided edge near the reference edge at {rises[k]:.4e} s")
+        errors.append(nearest - rises[k])
         pump_a.append(measure_charge(time, columns["i(va)"], start, middle))
         pump_b.append(measure_charge(time, columns["i(vb)"], start, middle))
         if k in pulse_cycles:
@@ -612,8 +635,10 @@ def charge_figures(time, columns, vdd, ip1, ip2):
         window = (time > fall) & (time < stop)
         peak = np.argmax(np.abs(columns["i(vb)"][window]))
         swap_delay.append(time[window][peak] - fall)
-    fixed_b, up_b, down_b = pulse_currents(nets, pump_b)
-    fixed_a, up_a, down_a = pulse_currents(nets, pump_a)
+    fixed_b, up_b, down_b = pulse_currents(errors, pump_b)
+    fixed_a, up_a, down_a = pulse_currents(errors, pump_a)
+    grid, extra_b, extra_a = charge_table(errors, np.asarray(pump_b) - ip1 * np.asarray(errors),
+                                          np.asarray(pump_a) + ip2 * np.asarray(errors))
     return {
         "pfd_reset_s": float(np.mean(widths)),
         "pfd_dn_timeout_s": float(late[0] - held[0]),
@@ -623,6 +648,9 @@ def charge_figures(time, columns, vdd, ip1, ip2):
         "cp1_pulse_dn_a": down_b - ip1,
         "cp2_pulse_up_a": -up_a - ip2,
         "cp2_pulse_dn_a": -down_a - ip2,
+        "charge_error_grid_s": grid,
+        "cp1_extra_c": extra_b,
+        "cp2_extra_c": extra_a,
         "switch_a_c": float(np.mean(swap_a)),
         "switch_b_c": float(np.mean(swap_b)),
         "switch_branch_c": float((swap_b[0] - swap_b[1]) / 2),
@@ -630,18 +658,40 @@ def charge_figures(time, columns, vdd, ip1, ip2):
     }
 
 
-def pulse_currents(nets, charges):
+def pulse_currents(errors, charges):
     """Fixed charge and the currents of a net up pulse and a net down pulse, from the charge
-    of each comparison: charge = fixed + up * (net where positive) + down * (net where negative)."""
-    nets = np.asarray(nets, dtype=float)
+    of each comparison: charge = fixed + up * (error where positive) + down * (error where negative)."""
+    errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if not (np.sum(nets > 0) >= 1 and np.sum(nets < 0) >= 1 and nets.size >= 4):
+    if not (np.sum(errors > 0) >= 1 and np.sum(errors < 0) >= 1 and errors.size >= 4):
         raise SimulationError("fit_charge: the comparisons need net pulses of both signs")
-    design = np.column_stack((np.ones_like(nets), np.maximum(nets, 0.0), np.minimum(nets, 0.0)))
+    design = np.column_stack((np.ones_like(errors), np.maximum(errors, 0.0), np.minimum(errors, 0.0)))
     if np.linalg.matrix_rank(design) < 3:
         raise SimulationError("fit_charge: the net pulses do not differ, so the pulse currents are unknown")
     (fixed, up, down), *_ = np.linalg.lstsq(design, charges, rcond=None)
     return float(fixed), float(up), float(down)
+
+
+def charge_table(errors, extra_b, extra_a):
+    """Errors of the comparisons, rising, with each pump's extra charge there; comparisons
+    whose errors lie within SAME_ERROR_S of each other are averaged into one point."""
+    errors = np.asarray(errors, dtype=float)
+    order = np.argsort(errors)
+    grid, rows_b, rows_a = [], [], []
+    for index in order:
+        if grid and errors[index] - grid[-1][-1] < SAME_ERROR_S:
+            grid[-1].append(errors[index])
+            rows_b[-1].append(extra_b[index])
+            rows_a[-1].append(extra_a[index])
+        else:
+            grid.append([errors[index]])
+            rows_b.append([extra_b[index]])
+            rows_a.append([extra_a[index]])
+    means = [np.mean(point) for point in grid]
+    if len(grid) < 3 or min(means) >= 0 or max(means) <= 0:
+        raise SimulationError(f"fit_charge: {len(grid)} distinct errors, three or more of both signs needed")
+    return ([float(mean) for mean in means], [float(np.mean(row)) for row in rows_b],
+            [float(np.mean(row)) for row in rows_a])
 
 
 def measure_charge(time, current, start, stop):
@@ -792,19 +842,27 @@ ORDER = ["vdd_v", "vreg_grid_v"] + [f"ring_band{band}_hz" for band in range(BAND
      "ldo_psrr_db", "ldo_psrr_deg", "buffer_delay_s", "buffer_vdd_s_per_v", "buffer_vreg_s_per_v",
      "divider_delay_s", "pfd_reset_s", "pfd_dn_timeout_s", "ip1_step_a", "ip1_offset_a", "pump_grid_v",
      "pump_mismatch", "alpha_error", "cp1_fixed_c", "cp2_fixed_c", "cp1_pulse_up_a", "cp1_pulse_dn_a",
-     "cp2_pulse_up_a", "cp2_pulse_dn_a", "c1_f", "c2_f", "cs1_f", "cs2_f", "switch_a_c", "switch_b_c",
-     "switch_branch_c", "swap_delay_s", "preset_tap_frac", "preset_source_ohm", "preset_gate_ohm"]
+     "cp2_pulse_up_a", "cp2_pulse_dn_a", "charge_error_grid_s", "cp1_extra_c", "cp2_extra_c", "c1_f", "c2_f",
+     "cs1_f", "cs2_f", "switch_a_c", "switch_b_c", "switch_branch_c", "swap_delay_s", "preset_tap_frac",
+     "preset_source_ohm", "preset_gate_ohm"]
+# The model takes the charge table whole or not at all; a file without it uses the fixed
+# charges and the pulse currents.
+CHARGE_TABLE = ("charge_error_grid_s", "cp1_extra_c", "cp2_extra_c")
 
 
 def write_params(params, path, header=""):
-    """Write a parameter file that the model reads; every name of the model must be present."""
-    missing = [name for name in ORDER if name not in params]
+    """Write a parameter file that the model reads; every name of the model must be present,
+    and the charge table whole or not at all."""
+    missing = [name for name in ORDER if name not in params and name not in CHARGE_TABLE]
     if missing:
         raise ValueError(f"parameters missing: {', '.join(missing)}")
+    table = [name for name in CHARGE_TABLE if name in params]
+    if table and len(table) != len(CHARGE_TABLE):
+        raise ValueError(f"the charge table needs {', '.join(CHARGE_TABLE)}, and has only {', '.join(table)}")
     with open(path, "w") as out:
         for line in header.splitlines():
             out.write(f"# {line}\n")
-        for name in ORDER:
+        for name in [name for name in ORDER if name in params]:
             value = params[name]
             items = value if isinstance(value, (list, tuple)) else [value]
             for item in items:

@@ -246,27 +246,18 @@ def step_time(params, n):
 
 
 def errors_from(edges, start, cycles):
-    """Reference edges from start on and the PFD error of each (divided edge minus reference).
-
-    The first reference edge takes its nearest divided edge, and each later one the next
-    divided edge in turn, as the PFD pairs them. An N step can drive the error past half a
-    period, where pairing by distance would take the neighbouring cycle's edge. An error of
-    a whole period or more is a slipped cycle and fails.
-    """
+    """Reference edges from start on and the PFD error of each (divided edge minus reference),
+    paired in turn as the PFD pairs them, so that an N step keeps its pairing past half a period."""
     reference = edges["r"][edges["r"] >= start - 1e-12][:cycles]
     if reference.size < cycles:
         raise ModelError(f"only {reference.size} reference edges after {start:.4e} s, {cycles} asked")
     divider = np.asarray(edges["d"], dtype=float)
     if divider.size == 0:
         raise ModelError("the model gave no divided edges")
-    first = int(np.argmin(np.abs(divider - reference[0])))
-    paired = divider[first:first + cycles]
-    if paired.size < cycles:
-        raise ModelError(f"only {paired.size} divided edges for {cycles} reference edges")
-    errors = paired - reference
-    if abs(errors[0]) >= PERIOD / 2 or np.any(np.abs(errors) >= PERIOD):
-        worst = errors[np.argmax(np.abs(errors))]
-        raise ModelError(f"the model slipped a cycle: a PFD error of {worst * 1e9:.2f} ns")
+    try:
+        errors = measure.pair_in_turn(reference, divider, PERIOD)
+    except measure.MeasureError as error:
+        raise ModelError(f"the model slipped a cycle: {error}") from error
     return reference, errors
 
 

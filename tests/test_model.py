@@ -76,6 +76,61 @@ def test_lock_from_a_near_start_settles_at_the_static_offset(model):
     assert model_run.lock_time(times, errors, model_run.PERIOD / 12) < 3e-6
 
 
+def test_the_pumps_fitted_charges_follow_the_code(model, tmp_path):
+    # -0.4 fC of fixed charge and 6 uA of excess on CP1 up, both fitted at ip 24, hold the loop
+    # 0.4 fC / (6.75 + 6 uA) = 31.4 ps late at ip 24 and, scaled with the current, at ip 12 too
+    excess = edited(tmp_path, "excess.txt",
+                    lambda lines: [line.replace("cp1_pulse_up_a 0", "cp1_pulse_up_a 6e-6") for line in lines])
+    for ip in (24, 12):
+        edges = model_run.locked_run(model, excess, 4, ip, 12, f"scaled_ip{ip}", 500)
+        _, errors = model_run.errors_from(edges, edges["r"][0], 500)
+        assert np.mean(errors[-20:]) == pytest.approx(0.4e-15 / ((1 - 13 / 16) * IP1 + 6e-6), rel=0.05)
+
+
+def with_table(tmp_path, rows):
+    return edited(tmp_path, "table.txt", lambda lines: lines + rows)
+
+
+def test_a_charge_table_replaces_the_fixed_charge(model, tmp_path):
+    # CP1's extra charge -0.1 fC + 3 uA x error settles the loop where
+    # 6.75 uA x error = 0.1 fC - 3 uA x error, 10.3 ps late, at ip 24 and scaled at ip 12
+    table = with_table(tmp_path, ["charge_error_grid_s -100e-12 100e-12", "cp1_extra_c -0.4e-15 0.2e-15",
+                                  "cp2_extra_c 0 0"])
+    for ip in (24, 12):
+        edges = model_run.locked_run(model, table, 4, ip, 12, f"table_ip{ip}", 500)
+        _, errors = model_run.errors_from(edges, edges["r"][0], 500)
+        assert np.mean(errors[-20:]) == pytest.approx(0.1e-15 / ((1 - 13 / 16) * IP1 + 3e-6), rel=0.05)
+
+
+def test_a_charge_table_is_held_beyond_its_ends(model, tmp_path):
+    # the same extra charge at every error acts as a fixed charge: 0.4 fC on 6.75 uA is 59.3 ps
+    table = with_table(tmp_path, ["charge_error_grid_s -10e-12 0 10e-12", "cp1_extra_c -0.4e-15 -0.4e-15 -0.4e-15",
+                                  "cp2_extra_c 0 0 0"])
+    edges = model_run.locked_run(model, table, 4, 24, 12, "table_held", 500)
+    _, errors = model_run.errors_from(edges, edges["r"][0], 500)
+    assert np.mean(errors[-20:]) == pytest.approx(0.4e-15 / ((1 - 13 / 16) * IP1), rel=0.05)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["charge_error_grid_s -1e-10 1e-10", "cp1_extra_c 0 0"], "come together"),
+    (["charge_error_grid_s 1e-10 -1e-10", "cp1_extra_c 0 0", "cp2_extra_c 0 0"], "must rise"),
+    (["charge_error_grid_s -1e-10 0 1e-10", "cp1_extra_c 0 0", "cp2_extra_c 0 0 0"], "cp1_extra_c needs"),
+])
+def test_a_bad_charge_table_fails(model, tmp_path, rows, message):
+    with pytest.raises(ModelError, match=message):
+        run_with(model, with_table(tmp_path, rows))
+
+
+@pytest.mark.parametrize("band, n", [(4, 10), (2, 14)])
+def test_a_run_started_in_lock_divides_by_its_own_n_from_the_first_edge(model, band, n):
+    # the testbench sets s after time 0; two divisions at the default N = 12 would put the
+    # first divided edges about 2.9 and 5.7 ns off at N = 14 and the other way at N = 10
+    edges = model_run.locked_run(model, NOMINAL, band, 24, n, f"start_n{n}", 10)
+    _, errors = model_run.errors_from(edges, edges["r"][0], 10)
+    assert abs(errors[0]) < 1e-12
+    assert np.max(np.abs(errors)) < 20e-12
+
+
 def bandwidth_of(model, name, band, ip, n, arguments=()):
     response = step(model, name, band, ip, n, arguments)
     return model_run.bandwidth(response)[0]
@@ -290,21 +345,13 @@ def test_a_slipped_cycle_fails():
         model_run.errors_from({"r": reference, "d": divider, "o": np.array([])}, 0.0, 10)
 
 
+# FIGURES OF THE MODEL BENCH
 
-def test_the_comparison_pairs_transistor_edges_in_turn():
-    import model_compare
+def test_the_fixed_charge_comes_from_the_table_at_zero_error():
+    import model_bench
 
-    class Held:
-        vdd = 1.8
-
-    time = np.arange(0, 200e-9, 0.01e-9)
-    reference_edges = 10e-9 + np.arange(9) * 20e-9
-    error = np.array([0.05, 5, 11, 13, 9, 4, 1, 0.3, 0.1]) * 1e-9
-    ref = np.zeros_like(time)
-    div = np.zeros_like(time)
-    for edge, late in zip(reference_edges, error):
-        ref[(time >= edge) & (time < edge + 5e-9)] = 1.8
-        div[(time >= edge + late) & (time < edge + late + 5e-9)] = 1.8
-    reference, _, errors = model_compare.pfd_errors_in_turn(Held(), time, {"v(ref)": ref, "v(div_clk)": div})
-    assert errors == pytest.approx(error[:reference.size], abs=0.02e-9)
-    assert reference.size == 9
+    params = {"cp1_fixed_c": -0.4e-15, "cp2_fixed_c": 0.1e-15}
+    assert model_bench.fixed_charge(params) == pytest.approx(-0.3e-15)
+    params.update({"charge_error_grid_s": [-100e-12, 100e-12], "cp1_extra_c": [-0.4e-15, 0.2e-15],
+                   "cp2_extra_c": [0.1e-15, 0.3e-15]})
+    assert model_bench.fixed_charge(params) == pytest.approx(0.1e-15)

@@ -158,16 +158,18 @@ def test_capacitance_with_the_cases_swapped_fails():
 
 def held_run(vdd=1.8, up_width=260e-12, down_width=250e-12, pump_a=0.2e-15, pump_b=-0.4e-15,
              swap_a=[0.05e-15, 0.03e-15], swap_b=[-0.02e-15, -0.06e-15], swap_delay=0.4e-9,
-             ip1=36e-6, ip2=29e-6, extra_b=(3e-6, 1e-6), extra_a=(0.5e-6, 2e-6), shifts=model_fit.PULSE_SHIFT_NS):
+             ip1=36e-6, ip2=29e-6, extra_b=(3e-6, 1e-6), extra_a=(0.5e-6, 2e-6), shifts=model_fit.PULSE_SHIFT_NS,
+             pfd_gain=1.0, pfd_offset=0.0):
     """Waveforms of the held-node run: square reference, reset pulses, charge pulses in the holders.
     A shifted divided edge lengthens DN when early and UP when late. extra_b and extra_a are each
-    pump's excess current (up, down) over its steady current during a net pulse."""
-    time = np.arange(0, 112e-9, 1e-12)
-    ref, up, down = (np.zeros_like(time) for _ in range(3))
+    pump's excess current (up, down) over its steady current during a net pulse. The divided
+    edge at the detector's input leads the net pulse: net = pfd_offset + pfd_gain * error."""
+    time = np.arange(0, model_fit.CHARGE_STOP_NS * 1e-9, 1e-12)
+    ref, up, down, divided = (np.zeros_like(time) for _ in range(4))
     current_a = np.zeros_like(time)
     current_b = np.zeros_like(time)
     width = 100e-12
-    for cycle in range(6):
+    for cycle in range(max(model_fit.PULSE_SHIFT_NS) + 1):
         start = 1.1e-9 + cycle * 20e-9
         shift = shifts.get(cycle, 0.0) * 1e-9
         up_now = up_width + max(shift, 0.0)
@@ -176,6 +178,8 @@ def held_run(vdd=1.8, up_width=260e-12, down_width=250e-12, pump_a=0.2e-15, pump
         up[(time > start + 0.3e-9) & (time < start + 0.3e-9 + up_now)] = vdd
         down[(time > start + 0.3e-9 + min(shift, 0.0)) & (time < start + 0.3e-9 + down_now + min(shift, 0.0))] = vdd
         net = up_now - down_now
+        error = (net - pfd_offset) / pfd_gain
+        divided[(time > start + error) & (time < start + error + 10e-9)] = vdd
         pulse = (time >= start + 0.5e-9) & (time < start + 0.5e-9 + width)
         side = 0 if net > 0 else 1
         current_a[pulse] += (pump_a - (ip2 + extra_a[side]) * net) / width
@@ -185,7 +189,7 @@ def held_run(vdd=1.8, up_width=260e-12, down_width=250e-12, pump_a=0.2e-15, pump
         current_b[swap] += swap_b[cycle % 2] / width
     held = np.where(time > 3e-9, vdd, 0.0)
     late = np.where(time > 36e-9, vdd, 0.0)
-    columns = {"v(ref)": ref, "v(div)": ref, "v(up)": up, "v(dn)": down, "i(va)": current_a, "i(vb)": current_b,
+    columns = {"v(ref)": ref, "v(div)": divided, "v(up)": up, "v(dn)": down, "i(va)": current_a, "i(vb)": current_b,
                "v(late_t)": late, "v(dn_t)": held}
     return time, columns
 
@@ -215,6 +219,47 @@ def test_the_pulse_currents_are_not_swapped_between_pumps_or_directions():
     assert figures["cp1_pulse_dn_a"] == pytest.approx(4e-6, abs=0.2e-6)
     assert figures["cp2_pulse_up_a"] == pytest.approx(2.5e-6, abs=0.2e-6)
     assert figures["cp2_pulse_dn_a"] == pytest.approx(-0.5e-6, abs=0.2e-6)
+
+
+def test_the_charges_are_fitted_against_the_error_at_the_detector_inputs():
+    # the net pulse runs 30 ps short of the error and grows 5 % faster, so each current
+    # comes out 5 % high and the fixed charge takes 30 ps of the pulse current
+    ip1, ip2 = 36e-6, 29e-6
+    time, columns = held_run(extra_b=(2e-6, 2e-6), extra_a=(1e-6, 1e-6), pfd_gain=1.05, pfd_offset=-30e-12)
+    figures = model_fit.charge_figures(time, columns, 1.8, ip1, ip2)
+    for name in ("cp1_pulse_up_a", "cp1_pulse_dn_a"):
+        assert figures[name] == pytest.approx(1.05 * (ip1 + 2e-6) - ip1, abs=0.1e-6)
+    for name in ("cp2_pulse_up_a", "cp2_pulse_dn_a"):
+        assert figures[name] == pytest.approx(1.05 * (ip2 + 1e-6) - ip2, abs=0.1e-6)
+    assert figures["cp1_fixed_c"] == pytest.approx(-0.4e-15 - 30e-12 * (ip1 + 2e-6), abs=0.03e-15)
+    assert figures["cp2_fixed_c"] == pytest.approx(0.2e-15 + 30e-12 * (ip2 + 1e-6), abs=0.03e-15)
+
+
+def test_the_charge_table_holds_each_pumps_charge_beyond_its_steady_current():
+    # default run: errors of 10 ps unshifted and 10 ps plus each shift, fixed -0.4 and 0.2 fC,
+    # excess 3 and 1 uA on CP1 up and down, 0.5 and 2 uA on CP2
+    figures = model_fit.charge_figures(*held_run(), 1.8, 36e-6, 29e-6)
+    errors = np.array([-490, -140, -40, 10, 60, 110, 160, 510]) * 1e-12
+    assert figures["charge_error_grid_s"] == pytest.approx(errors, abs=2e-12)
+    extra_b = -0.4e-15 + np.where(errors > 0, 3e-6, 1e-6) * errors
+    extra_a = 0.2e-15 - np.where(errors > 0, 0.5e-6, 2e-6) * errors
+    # the run's 1 ps grid puts up to 1 ps on each error, which moves a point by 0.04 fC
+    assert figures["cp1_extra_c"] == pytest.approx(extra_b, abs=0.05e-15)
+    assert figures["cp2_extra_c"] == pytest.approx(extra_a, abs=0.05e-15)
+
+
+def test_a_charge_table_needs_three_errors_of_both_signs():
+    with pytest.raises(SimulationError):
+        model_fit.charge_table([10e-12, 10.5e-12, -490e-12, -489e-12], [0.0] * 4, [0.0] * 4)
+    with pytest.raises(SimulationError):
+        model_fit.charge_table([10e-12, 160e-12, 510e-12], [0.0] * 3, [0.0] * 3)
+
+
+def test_a_held_run_without_a_divided_edge_near_a_reference_edge_fails():
+    time, columns = held_run()
+    columns["v(div)"] = np.roll(columns["v(div)"], 10000)
+    with pytest.raises(SimulationError, match="no divided edge"):
+        model_fit.charge_figures(time, columns, 1.8, 36e-6, 29e-6)
 
 
 def test_a_held_run_without_net_pulses_fails():
@@ -268,6 +313,13 @@ def test_write_params_refuses_a_missing_or_nan_value(tmp_path):
     params["c1_f"] = float("nan")
     with pytest.raises(ValueError):
         model_fit.write_params(params, str(tmp_path / "b.txt"))
+
+
+def test_write_params_refuses_half_a_charge_table(tmp_path):
+    params = model_run.read_params(os.path.join(CASES, "model_params_nominal.txt"))
+    params.update({"charge_error_grid_s": [-1e-10, 1e-10], "cp1_extra_c": [0.0, 0.0]})
+    with pytest.raises(ValueError, match="charge table"):
+        model_fit.write_params(params, str(tmp_path / "half.txt"))
 
 
 # BLOCK DECKS
