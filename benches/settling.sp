@@ -8,10 +8,12 @@ arlet-clock settling run at {corner}: transistor pumps, filter and regulator aro
 * PHASE-DOMAIN RING AND DIVIDER
 * The divided clock comes from an XSPICE d_osc whose rate is f(VREG)/N, both fitted to the
 * ring at this corner. Its phase starts at zero, so the first rising edge comes half a
-* divided period after the start. d_osc places its edges as events, so every divider edge is
-* a breakpoint; an edge computed from an integrated phase was crossed by steps of up to
-* 0.4 ns between reference edges. N changes at the reference edge of the chosen cycle, which
+* divided period after the start. N changes at the reference edge of the chosen cycle, which
 * in lock lies within the static phase of the divider edge where the counters take a new S.
+* d_osc takes each step at the rate of its end point and extrapolates each edge from the
+* last time point, so an edge can sit up to 7 ps off the trapezoidal phase of the same VREG
+* at tt. Behavioural edges of an integrated phase were tried and dropped, because the
+* truncation error control does not see a crossed edge.
 .subckt settling_ring vreg div_clk vdd vss
 bload vreg vss i = {load}
 cload vreg vss {capacitance}
@@ -46,14 +48,13 @@ cdn_late dn_late 0 5f
 
 .ic {initial}
 * tmax is the length of the run, because ngspice would otherwise hold the step to tstep. The
-* truncation error and the breakpoints at every reference and divider edge set the step.
+* truncation error and the breakpoints of the reference set the step. The run must not be
+* stopped and resumed: after a resume the reference's corners are no longer breakpoints.
 .options method=trap klu {options}
 .control
 set num_threads=1
 save {saves}
-{guard_stop}
 tran {tstep} {stop} 0 {tmax}
-{guard_check}
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -31,9 +31,7 @@ cspine270 clk270 0 150f
 .control
 set num_threads=1
 save {saves}
-{guard_stop}
 tran 10p {stop} 0 {tmax}
-{guard_check}
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -80,23 +80,42 @@ def clock_frequency(time, value, level, start, least=4):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def pair_errors(reference_edges, divider_edges, period):
-    """PFD time error of each reference edge: the nearest divider edge minus the reference edge.
+def pair_in_turn(reference_edges, divider_edges, period):
+    """PFD time error of each reference edge: its divider edge minus the reference edge.
 
-    A reference edge with no divider edge within half a period has no partner and
-    raises, because a missing edge means a slipped cycle rather than a small error.
+    The first reference edge takes the nearest divider edge and every later one the next
+    divider edge in turn, as the PFD pairs them. An N step drives the error past half a
+    period, where the nearest edge would belong to the neighbouring cycle. A missing or
+    extra divider edge moves the error by a whole period between cycles and raises, as do
+    an error of a period or more and a first edge with no partner within half a period.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     divider_edges = np.asarray(divider_edges, dtype=float)
+    if not period > 0:
+        raise MeasureError(f"period of {period} s")
     if reference_edges.size == 0 or divider_edges.size == 0:
         raise MeasureError("no edges to pair")
-    errors = []
-    for edge in reference_edges:
-        nearest = divider_edges[np.argmin(np.abs(divider_edges - edge))]
-        if abs(nearest - edge) >= period / 2:
-            raise MeasureError(f"reference edge at {edge:.4e} s has no divider edge within half a period")
-        errors.append(nearest - edge)
-    return np.array(errors)
+    for name, edges in (("reference", reference_edges), ("divider", divider_edges)):
+        if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"the {name} edges are not finite and rising")
+    first = int(np.argmin(np.abs(divider_edges - reference_edges[0])))
+    if abs(divider_edges[first] - reference_edges[0]) >= period / 2:
+        raise MeasureError(f"reference edge at {reference_edges[0]:.4e} s has no divider edge within half a period")
+    paired = divider_edges[first:first + reference_edges.size]
+    if paired.size < reference_edges.size:
+        raise MeasureError(f"{paired.size} divider edges from {divider_edges[first]:.4e} s on, "
+                           f"for {reference_edges.size} reference edges")
+    errors = paired - reference_edges
+    worst = int(np.argmax(np.abs(errors)))
+    if abs(errors[worst]) >= period:
+        raise MeasureError(f"an error of {errors[worst] * 1e9:.3f} ns at {reference_edges[worst]:.4e} s "
+                           f"is a slipped cycle")
+    jumps = np.abs(np.diff(errors))
+    if jumps.size and jumps.max() >= period / 2:
+        cycle = int(np.argmax(jumps)) + 1
+        raise MeasureError(f"the error jumps by {jumps.max() * 1e9:.3f} ns at {reference_edges[cycle]:.4e} s, "
+                           f"so a divider edge is missing or extra")
+    return errors
 
 
 def between(edges, start, stop):

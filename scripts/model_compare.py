@@ -24,18 +24,6 @@ ALPHA_RATIO = loop.ALPHA_CODE / 16
 FREQUENCY_SPAN = 0.13
 FREQUENCY_POINTS = 7
 
-# This target runs two settling runs and their stand-ins after the fit, more than the loop
-# bench's own CPU budget, which its guard would otherwise enforce.
-COMPARE_LIMIT_MIN = 120
-
-
-def pfd_errors_in_turn(bench, time, columns):
-    """The settling run's PFD errors, each reference edge paired with the next divided edge."""
-    reference, divider = loop.clock_edges(bench, time, columns)
-    reference = reference[reference < time[-1] - model_run.PERIOD / 2]
-    _, errors = model_run.errors_from({"r": reference, "d": divider}, reference[0], reference.size)
-    return reference, divider, errors
-
 
 def calibrated(params_path, n, model):
     band, ip, failed = model_run.calibrate(params_path, n, model=model)
@@ -85,10 +73,6 @@ def main():
     # runs/model/compare-CORNER, beside the other model runs
     spice.RUNS = os.path.join(ROOT, "runs", "model")
     bench = Bench("compare")
-    loop.BENCH_LIMIT_MIN = COMPARE_LIMIT_MIN
-    # The N step drives the PFD error past half a reference period, where the settling run's
-    # own pairing by distance would take the next cycle's divided edge.
-    loop.pfd_errors = pfd_errors_in_turn
     params = model_fit.fit_corner(bench)
     fit_cpu = bench.cpu_seconds
     params_path = os.path.join(bench.folder, "model_params.txt")

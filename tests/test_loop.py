@@ -58,6 +58,38 @@ def test_reference_refuses_a_bad_request(delay, cycles, step_cycle, step):
         loop.reference_pwl(1.8, delay, cycles, step_cycle, step)
 
 
+# PFD ERRORS
+
+class Supply:
+    vdd = 1.8
+
+
+def clock_waves(edges, late, stop=200e-9):
+    time = np.arange(0, stop, 0.01e-9)
+    ref = np.zeros_like(time)
+    div = np.zeros_like(time)
+    for edge, lag in zip(edges, late):
+        ref[(time >= edge) & (time < edge + 5e-9)] = 1.8
+        div[(time >= edge + lag) & (time < edge + lag + 5e-9)] = 1.8
+    return time, {"v(ref)": ref, "v(div_clk)": div}
+
+
+def test_pfd_errors_stay_paired_past_half_a_period():
+    edges = 10e-9 + np.arange(9) * 20e-9
+    late = np.array([0.05, 5, 11, 13, 9, 4, 1, 0.3, 0.1]) * 1e-9
+    reference, _, errors = loop.pfd_errors(Supply(), *clock_waves(edges, late))
+    assert reference.size == 9
+    assert errors == pytest.approx(late, abs=0.02e-9)
+
+
+def test_pfd_errors_fail_on_a_lost_divider_edge():
+    edges = 10e-9 + np.arange(9) * 20e-9
+    time, columns = clock_waves(edges, np.full(9, 0.2e-9))
+    columns["v(div_clk)"][(time > 88e-9) & (time < 100e-9)] = 0.0
+    with pytest.raises(measure.MeasureError):
+        loop.pfd_errors(Supply(), time, columns)
+
+
 # SETTLING CORE
 
 CORE = """.subckt pll_core ref clk0 clk90 div_clk dn_late ip0 band0 s0 en vdd vss
@@ -126,6 +158,33 @@ cw tail vss 10f $ wire
     assert loop.subckt_nets(text, "ldo") == ["x", "tail"]
     with pytest.raises(SimulationError):
         loop.subckt_nets(text, "ring")
+
+
+# SETTLING DECK
+
+class Corner:
+    corner = "tt"
+    vdd = 1.8
+    netlist = os.path.join(ROOT, "circuits", "ldo.spice")
+
+    def includes(self):
+        return "* models and cells"
+
+
+STAND_IN = {"band": 2, "filter_lock": 1.0231, "vreg_lock": 1.1771, "centre": 1.1771, "low": 1.1684,
+            "high": 1.1858, "frequency_fit": [-2.5e8, 2.0e9, 7.0e8], "current_fit": [4.7e-3, 6.6e-3, 1.74e-3],
+            "capacitance": 1.05e-12}
+
+
+def test_settling_deck_is_filled_in():
+    reference = loop.reference_pwl(1.8, 9.93e-9, 4, 2, 0.5e-9)
+    deck = loop.settling_deck(Corner(), STAND_IN, 23, 14, 14, 90e-9, reference, 13e-9, 95e-9, "settling.txt",
+                              60e-9)
+    assert "{" not in deck and "}" not in deck
+    assert "stop when" not in deck and "resume" not in deck
+    assert "vratio ratio 0 pwl(0 14 9.000000e-08 14 9.001000e-08 14)" in deck
+    assert "xring_model vreg div_clk vdd vss settling_ring" in deck
+    assert "meas tran state4 find v(xcore.vreg) at=6.000000e-08" in deck
 
 
 # PINS
@@ -311,53 +370,6 @@ def test_initial_solution_refuses_a_missing_or_garbled_table():
 
 
 # CPU GUARD
-
-def test_guard_lines_stop_once_and_resume():
-    before, after = loop.guard_lines(4.1e-7, 0.16, 1200.0, "/tmp/settling_guard.txt")
-    assert before == "stop when time > 4.100000e-07"
-    lines = after.splitlines()
-    assert lines[0].startswith("shell python3 ") and lines[0].endswith(" guard /tmp/settling_guard.txt 0.160000 1200.0")
-    assert lines[1:] == ["delete all", "resume"]
-
-
-def test_read_guard_passes_a_run_within_its_budget(tmp_path):
-    path = tmp_path / "guard.txt"
-    path.write_text("55.10 344.38 1200.0\n")
-    assert loop.read_guard(str(path)) == pytest.approx((55.1, 344.38))
-
-
-def test_read_guard_fails_a_run_past_its_budget(tmp_path):
-    path = tmp_path / "guard.txt"
-    path.write_text("300.00 1875.00 1200.0\n")
-    with pytest.raises(SimulationError):
-        loop.read_guard(str(path))
-
-
-def test_read_guard_fails_a_missing_or_garbled_reading(tmp_path):
-    with pytest.raises(SimulationError):
-        loop.read_guard(str(tmp_path / "none.txt"))
-    path = tmp_path / "guard.txt"
-    path.write_text("55.10 3x4.38 1200.0\n")
-    with pytest.raises(SimulationError):
-        loop.read_guard(str(path))
-    path.write_text("55.10 344.38\n")
-    with pytest.raises(SimulationError):
-        loop.read_guard(str(path))
-
-
-def test_guard_projects_from_the_fraction_done(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "ngspice_ancestor", lambda: 4242)
-    monkeypatch.setattr(loop, "process_cpu", lambda pid: 50.0)
-    ended = []
-    monkeypatch.setattr(loop.os, "kill", lambda pid, sig: ended.append(pid))
-    path = tmp_path / "guard.txt"
-    loop.guard(str(path), 0.25, 1200.0)
-    assert path.read_text().split() == ["50.00", "200.00", "1200.0"]
-    assert ended == []
-    loop.guard(str(path), 0.025, 1200.0)
-    assert path.read_text().split()[1] == "2000.00"
-    assert ended == [4242]
-
 
 def test_step_counts_reads_the_last_rusage():
     output = "Accepted timepoints = 10\nAccepted timepoints = 1239\nRejected timepoints = 26\n"

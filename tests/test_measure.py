@@ -39,17 +39,51 @@ def test_crossings_rejects_unequal_arrays_and_bad_edge():
         measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
 
 
-def test_pair_errors_gives_sign_of_divider_lag():
-    reference = np.array([0.0, 20e-9, 40e-9])
-    divider = reference + np.array([0.5e-9, -0.2e-9, 0.1e-9])
-    errors = measure.pair_errors(reference, divider, 20e-9)
-    assert errors == pytest.approx([0.5e-9, -0.2e-9, 0.1e-9])
+REFERENCE_EDGES = 10e-9 + 20e-9 * np.arange(10)
 
 
-def test_pair_errors_fails_on_a_missing_divider_edge():
+def test_pair_in_turn_gives_the_sign_of_divider_lag():
+    lag = np.array([0.5, -0.2, 0.1, 0.05, -0.02, 0.0, 0.01, 0.02, -0.01, 0.0]) * 1e-9
+    errors = measure.pair_in_turn(REFERENCE_EDGES, REFERENCE_EDGES + lag, 20e-9)
+    assert errors == pytest.approx(lag, abs=1e-18)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pair_in_turn_follows_an_error_past_half_a_period(sign):
+    error = sign * np.array([0.1, 4, 9, 12, 14, 12, 8, 3, 1, 0.2]) * 1e-9
+    divider = np.concatenate(([-15e-9], REFERENCE_EDGES + error, [215e-9]))
+    assert measure.pair_in_turn(REFERENCE_EDGES, divider, 20e-9) == pytest.approx(error, abs=1e-18)
+
+
+def test_pair_in_turn_skips_divider_edges_before_the_first_pair():
+    divider = np.concatenate(([-7e-9, 3e-9], REFERENCE_EDGES + 0.3e-9))
+    assert measure.pair_in_turn(REFERENCE_EDGES, divider, 20e-9) == pytest.approx([0.3e-9] * 10, abs=1e-18)
+
+
+@pytest.mark.parametrize("divider", [
+    np.delete(REFERENCE_EDGES + 1e-9, 5),
+    np.sort(np.append(REFERENCE_EDGES + 1e-9, REFERENCE_EDGES[4] + 6e-9)),
+    (REFERENCE_EDGES + 1e-9)[:9],
+    REFERENCE_EDGES + 10.5e-9,
+    np.array([]),
+])
+def test_pair_in_turn_fails_on_a_missing_extra_or_unpaired_edge(divider):
     with pytest.raises(MeasureError):
-        measure.pair_errors([0.0, 20e-9, 40e-9], [0.1e-9, 40.1e-9], 20e-9)
+        measure.pair_in_turn(REFERENCE_EDGES, divider, 20e-9)
 
+
+def test_pair_in_turn_fails_on_a_slipped_cycle_or_garbled_edges():
+    error = np.array([0.1, 8, 16, 22, 26, 22, 16, 8, 1, 0.2]) * 1e-9
+    with pytest.raises(MeasureError):
+        measure.pair_in_turn(REFERENCE_EDGES, REFERENCE_EDGES + error, 20e-9)
+    garbled = REFERENCE_EDGES + 1e-9
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.pair_in_turn(REFERENCE_EDGES, garbled, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.pair_in_turn(REFERENCE_EDGES[::-1], REFERENCE_EDGES, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.pair_in_turn(REFERENCE_EDGES, REFERENCE_EDGES, 0.0)
 
 
 def test_between_keeps_the_edges_of_the_window():
@@ -113,9 +147,9 @@ def test_lock_time_rejects_empty_input():
 def test_static_phase_is_positive_when_the_divider_lags():
     reference = 20e-9 * np.arange(40)
     divider = reference + np.where(np.arange(40) < 30, 1e-9, 40e-12)
-    errors = measure.pair_errors(reference, divider, 20e-9)
+    errors = measure.pair_in_turn(reference, divider, 20e-9)
     assert measure.static_phase_ps(errors, 10) == pytest.approx(40.0)
-    errors = measure.pair_errors(reference, reference - 25e-12, 20e-9)
+    errors = measure.pair_in_turn(reference, reference - 25e-12, 20e-9)
     assert measure.static_phase_ps(errors, 10) == pytest.approx(-25.0)
 
 
