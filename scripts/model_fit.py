@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fit of the real-number model to block simulations at one corner."""
 import math
+from concurrent.futures import ThreadPoolExecutor
 import os
 import sys
 
@@ -145,11 +146,12 @@ def on_grid(vreg, values_, grid, what):
     return result
 
 
-def ring_runs(bench, runs, name="fit_ring"):
+def ring_runs(bench, runs, name="fit_ring", first=0):
     """One transient per (band, vreg_start, vreg_end, vdd). A ramp gives every period along it,
-    a flat run its mean; returns (vreg, frequency, current) arrays for each run."""
+    a flat run its mean; returns (vreg, frequency, current) arrays for each run. Waveform files
+    are numbered from first."""
     text = []
-    for index, (band, start, end, vdd) in enumerate(runs):
+    for index, (band, start, end, vdd) in enumerate(runs, first):
         stop = RAMP_SETTLE_NS + (RAMP_NS[band] if end != start else FLAT_NS)
         text.append(RING_RUN.format(start=start, end=end, settle=RAMP_SETTLE_NS, stop=stop, vdd=vdd,
                                     b0=vdd * (band & 1), b1=vdd * ((band >> 1) & 1), b2=vdd * ((band >> 2) & 1),
@@ -157,7 +159,7 @@ def ring_runs(bench, runs, name="fit_ring"):
     deck = RING_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd, points="".join(text))
     bench.run(name, deck)
     results = []
-    for index, (band, start, end, vdd) in enumerate(runs):
+    for index, (band, start, end, vdd) in enumerate(runs, first):
         time, columns = measure.read_wrdata(os.path.join(bench.folder, f"ring{index}.txt"),
                                             ["v(clk0)", "i(vreg_source)"])
         stop = RAMP_SETTLE_NS + (RAMP_NS[band] if end != start else FLAT_NS)
@@ -551,11 +553,15 @@ def divider_points(vdd, cycles=12, shifts=PULSE_SHIFT_NS, start=DIV_AT_NS):
     return " ".join(f"{time:.4f}n {level:.4f}" for time, level in points)
 
 
-def fit_charge(bench, vhold, ip1, ip2):
+def run_charge(bench, vhold):
+    """The held-node charge deck; its waveform goes to charge.txt."""
     deck = CHARGE_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
                               codes=CODES.format(**code_levels(bench.vdd)), vhold=vhold,
                               div_points=divider_points(bench.vdd), stop=CHARGE_STOP_NS)
     bench.run("fit_charge", deck)
+
+
+def read_charge(bench, ip1, ip2):
     names = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(va)", "i(vb)", "v(late_t)", "v(dn_t)"]
     time, columns = measure.read_wrdata(os.path.join(bench.folder, "charge.txt"), names)
     return charge_figures(time, columns, bench.vdd, ip1, ip2)
@@ -791,6 +797,30 @@ def fit_preset(bench, c1, c2):
 
 
 # WHOLE FIT
+RING_DECKS = 3
+
+
+def split_runs(runs, decks):
+    """Runs cut into at most decks contiguous groups of nearly equal size, each with the index
+    of its first run."""
+    if decks < 1 or not runs:
+        raise ValueError(f"cannot split {len(runs)} runs into {decks} decks")
+    size = -(-len(runs) // decks)
+    return [(first, runs[first:first + size]) for first in range(0, len(runs), size)]
+
+
+def fit_blocks(bench, tap_vreg):
+    """Buffer, pumps, filter and preset, which need nothing from the ring or the charge deck."""
+    vdd = bench.vdd
+    params = fit_buffer(bench, tap_vreg)
+    params["divider_delay_s"] = DIVIDER_DELAY_S
+    window = [0.53 * vdd, SEARCH_FRACTION * vdd, 0.67 * vdd]
+    params.update(fit_pumps(bench, window))
+    params.update(fit_caps(bench))
+    params.update(fit_preset(bench, params["c1_f"], params["c2_f"]))
+    return params
+
+
 def fit_corner(bench):
     """Every model parameter at the bench's corner, from fresh block simulations."""
     vdd = bench.vdd
@@ -810,7 +840,19 @@ def fit_corner(bench):
     runs = [(band, grid[0] - RAMP_MARGIN_V, grid[-1] + RAMP_MARGIN_V, vdd) for band in range(BANDS)]
     middle = BANDS // 2
     runs += [(middle, tap_vreg, tap_vreg, vdd + SUPPLY_STEP), (middle, tap_vreg, tap_vreg, vdd - SUPPLY_STEP)]
-    results = ring_runs(bench, runs)
+    # The ring's decks and the other blocks' decks run side by side, because none reads another.
+    # The charge deck's figures need the pumps' currents, so only its run goes alongside.
+    with ThreadPoolExecutor(max_workers=RING_DECKS + 2) as pool:
+        charge_job = pool.submit(run_charge, bench, SEARCH_FRACTION * vdd)
+        blocks_job = pool.submit(fit_blocks, bench, tap_vreg)
+        ring_jobs = [pool.submit(ring_runs, bench, group, f"fit_ring{first}", first)
+                     for first, group in split_runs(runs, RING_DECKS)]
+        results = [result for job in ring_jobs for result in job.result()]
+        block_params = blocks_job.result()
+        charge_job.result()
+    ip1 = block_params["ip1_step_a"] * IP_NOMINAL + block_params["ip1_offset_a"]
+    ip2 = ALPHA_RATIO * (1 + block_params["alpha_error"]) * ip1
+    block_params.update(read_charge(bench, ip1, ip2))
     params["vreg_grid_v"] = grid
     for band in range(BANDS):
         vreg, frequencies, currents = results[band]
@@ -820,17 +862,7 @@ def fit_corner(bench):
     params["ring_vdd_hz_per_v"] = (up - down) / (2 * SUPPLY_STEP)
     params.update({key: value for key, value in ldo.items() if key != "line_regulation"})
     bench.note(f"regulator line regulation {ldo['line_regulation']:.4f} V/V with B held")
-
-    params.update(fit_buffer(bench, tap_vreg))
-    params["divider_delay_s"] = DIVIDER_DELAY_S
-
-    window = [0.53 * vdd, SEARCH_FRACTION * vdd, 0.67 * vdd]
-    params.update(fit_pumps(bench, window))
-    params.update(fit_caps(bench))
-    ip1 = params["ip1_step_a"] * IP_NOMINAL + params["ip1_offset_a"]
-    ip2 = ALPHA_RATIO * (1 + params["alpha_error"]) * ip1
-    params.update(fit_charge(bench, SEARCH_FRACTION * vdd, ip1, ip2))
-    params.update(fit_preset(bench, params["c1_f"], params["c2_f"]))
+    params.update(block_params)
     bench.note(f"model fit done, {bench.cpu_seconds:.1f} s of ngspice CPU so far")
     return params
 

@@ -3,9 +3,9 @@ import glob
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 RUNS = os.path.join(ROOT, "runs")
@@ -47,6 +47,7 @@ class Bench:
                 raise SimulationError(f"missing {path}")
         self.log = open(os.path.join(self.folder, f"{name}.log"), "a")
         self.cpu_seconds = 0.0
+        self.lock = threading.Lock()
 
     def _own_corner(self, name, corner):
         """Models, supply and temperature of a named corner, whatever corner signoff runs."""
@@ -65,8 +66,9 @@ class Bench:
         self.netlist = os.environ.get("SIGNOFF_NETLIST") or _write_cells(self.folder)
 
     def note(self, text):
-        self.log.write(text + "\n")
-        self.log.flush()
+        with self.lock:
+            self.log.write(text + "\n")
+            self.log.flush()
 
     def includes(self, core=False):
         lines = [f".include {self.header}", f".include {self.netlist}"]
@@ -75,22 +77,31 @@ class Bench:
         return "\n".join(lines)
 
     def run(self, name, deck):
-        """Run one deck in the bench folder; return its output and the CPU seconds it took."""
+        """Run one deck in the bench folder; return its output and the CPU seconds it took.
+        Decks may run from several threads at once, so the CPU is read from this child alone."""
         path = os.path.join(self.folder, f"{name}.sp")
         with open(path, "w") as out:
             out.write(deck)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True, text=True,
-                                env=ngspice_environment())
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu_seconds += cpu
-        output = result.stdout + result.stderr
-        with open(os.path.join(self.folder, f"{name}.out"), "w") as out:
+        output_path = os.path.join(self.folder, f"{name}.out")
+        error_path = os.path.join(self.folder, f"{name}.err")
+        with open(output_path, "w") as out, open(error_path, "w") as err:
+            child = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=out, stderr=err,
+                                     env=ngspice_environment())
+            _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu_seconds += cpu
+        with open(output_path) as handle:
+            output = handle.read()
+        with open(error_path) as handle:
+            output += handle.read()
+        os.remove(error_path)
+        with open(output_path, "w") as out:
             out.write(output)
-        self.note(f"{name}: ngspice exit {result.returncode}, {cpu:.1f} s CPU")
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {name}.out")
+        self.note(f"{name}: ngspice exit {child.returncode}, {cpu:.1f} s CPU")
+        if child.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {child.returncode}; see {name}.out")
         fatal = fatal_lines(output)
         if fatal:
             raise SimulationError(f"{name}: " + "; ".join(fatal[:3]))

@@ -181,7 +181,8 @@ def test_settling_deck_is_filled_in():
     deck = loop.settling_deck(Corner(), STAND_IN, 23, 14, 14, 90e-9, reference, 13e-9, 95e-9, "settling.txt",
                               60e-9)
     assert "{" not in deck and "}" not in deck
-    assert "stop when" not in deck and "resume" not in deck
+    commands = [line.strip() for line in deck.splitlines()]
+    assert not any(line.startswith("stop ") or line == "resume" for line in commands)
     assert "vratio ratio 0 pwl(0 14 9.000000e-08 14 9.001000e-08 14)" in deck
     assert "xring_model vreg div_clk vdd vss settling_ring" in deck
     assert "meas tran state4 find v(xcore.vreg) at=6.000000e-08" in deck

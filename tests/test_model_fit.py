@@ -341,3 +341,20 @@ def test_block_deck_points_its_includes_at_the_bench():
     assert ".include /runs/x/header.spice" in text
     assert text.count(".include /runs/x/cells.spice") == 1
     assert "../../circuits" not in text and "corner.spice" not in text.replace("header", "")
+
+
+# DECK SPLIT
+
+def test_runs_split_into_contiguous_groups_with_their_first_index():
+    runs = list("abcdefghijkl")
+    groups = model_fit.split_runs(runs, 3)
+    assert groups == [(0, list("abcd")), (4, list("efgh")), (8, list("ijkl"))]
+    assert model_fit.split_runs(runs[:5], 3) == [(0, list("ab")), (2, list("cd")), (4, list("e"))]
+    assert model_fit.split_runs(runs[:2], 3) == [(0, ["a"]), (1, ["b"])]
+
+
+def test_a_split_into_no_decks_or_of_no_runs_fails():
+    with pytest.raises(ValueError):
+        model_fit.split_runs(["a"], 0)
+    with pytest.raises(ValueError):
+        model_fit.split_runs([], 3)
