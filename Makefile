@@ -43,15 +43,14 @@ signoff:
 	signoff run $(CONFIG) -j $$(nproc)
 
 # PLOTS
-# Drawn from the runs of the last `make test`. The loop plot is from ss, the corner
-# at which the bench reaches its ten-cycle run.
+# Drawn from the runs of the last `make test`.
 RING_RUN ?= build/signoff/arlet/spec/ring/tt
-LOOP_RUN ?= build/signoff/arlet/spec/loop/ss
+LOOP_RUN ?= build/signoff/arlet/spec/loop/tt
 
 plots:
 	mkdir -p doc/plots
 	$(PYTHON) scripts/plot_ring.py $(RING_RUN) doc/plots/ring_tuning_tt.png
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_ss.png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
 
 clean:
 	rm -rf build runs

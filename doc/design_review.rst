@@ -215,10 +215,12 @@ fitted to the schematic at that corner, and the others from schematic simulation
      - The settling run uses a phase-domain stand-in that emits only div_clk and
        loads the LDO with the ring's fitted current and capacitance, with no
        fixed maximum step. Ten reference cycles follow on the whole deck.
-     - Loop bench (build/loop/final-C): its log gives the CPU and step count of
-       each part. Alone or beside other runs, the settling run took 379, 361 and
-       386 s of CPU at tt, ss and ff, and the ten-cycle run 397 s at ss. It locks
-       at ss (1.32 µs) and ff (1.02 µs) but not at tt (``signoff/pending``).
+     - Loop bench (build/coord/loop-C): its log gives the CPU and step count of
+       each part. Beside other runs, the settling run took 244, 232 and 322 s of
+       CPU at tt, ss and ff, and the ten-cycle run 499, 400 and 1288 s.
+       It locks 0.90, 0.94 and 0.58 µs after the step at tt, ss and ff. Each run
+       is one transient, because a stop and resume loses the reference's
+       breakpoints (doc/failures.md).
    * - R15
      - The LDO deck drove B from an ideal source. With B floating on C1 and Cs the
        rejection at tt fell from 58 to 43 dB at 1 MHz, through the input device's

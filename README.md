@@ -15,7 +15,7 @@ The calibration and lock logic (rtl/, top arlet_cal), clocked by the reference, 
 
 ## Results
 
-Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner), or its ten-cycle run on the whole transistor deck started in lock. The bench rows come from the CI run of 21 December 2026 (`make test`, build/signoff/arlet/spec/BENCH/CORNER), and the delay-network row from `scripts/deck.sh`. The loop rows are explained below the table. A bold figure misses its limit; every miss stands in `signoff/pending`.
+Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner), or its ten-cycle run on the whole transistor deck started in lock. The ring, LDO, PFD and pump rows come from the CI run of 21 December 2026 on commit c40aa04 (`make test`, build/signoff/arlet/spec/BENCH/CORNER). The PFD and pump decks were rerun with `scripts/deck.sh` after CP1's switch drivers changed and gave the same figures. The model and loop rows come from `signoff sim` runs of the model and loop benches on commit d77e01d (build/coord/model-CORNER and build/coord/loop-CORNER), and the delay-network row from `scripts/deck.sh`. A bold figure misses its limit; every miss stands in `signoff/pending`.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -25,27 +25,29 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 | Band 0 / band 7 at the search tap (MHz) | 965 / 395 | 754 / 333 | 1217 / 470 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
 | Largest band step at the search tap (%) | 13.8 | 12.9 | 14.8 | ≤ 15 | ring bench |
 | Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.672 / 0.874 | 0.635 / 0.890 | 0.657 / 0.979 | 0.6 to 1.25 | ring bench |
-| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.42 to 2.60 | 2.47 to 2.51 | 2.43 to 2.50 | 1 to 3 | model |
-| Peaking over N = 10 to 14 (dB) | 2.38 | **3.14** | 1.30 | ≤ 2.5 | model |
-| Lock time, N = 12 to 13 (µs) | 3.92 | 3.56 | 4.90 | ≤ 5 | model |
-| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 45.5 / 29.7 / 13.4 | 37.8 / 26.9 / 10.6 | 52.2 / 28.2 / 12.7 | ≤ 50 at ss | model |
-| Lock after the 0.5 ns reference step (µs) | **no lock** | 1.32 | 1.02 | ≤ 5 | settling run |
-| First PFD error after the step (ps) | −521 | −539 | −493 | 500 intended | settling run |
-| Model against the settling run, agree_pct (%) | **none** | 19.7 | **none** | ≤ 20 | model and settling run |
+| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 3.01 to **3.07** | 2.92 to 2.96 | 2.83 to 2.93 | 1 to 3 | model |
+| Peaking over N = 10 to 14 (dB) | **2.92** | **3.45** | 0.59 | ≤ 2.5 | model |
+| Lock time, N = 12 to 13 (µs) | 3.58 | 4.04 | 3.60 | ≤ 5 | model |
+| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 36.0 / 31.0 / 13.4 | 28.1 / 27.9 / 10.7 | 46.0 / 29.9 / 12.6 | ≤ 50 at ss | model |
+| Lock after the 0.5 ns reference step (µs) | 0.90 | 0.94 | 0.58 | ≤ 5 | settling run |
+| First PFD error after the step (ps) | −520 | −539 | −486 | 500 intended | settling run |
+| Model against the settling run, agree_pct (%) | 8.9 | 14.9 | 3.3 | ≤ 20 | model and settling run |
 | Divider edges in ten cycles, sign of the correction | 10, right | 10, right | 10, right | 10, right | ten-cycle run |
-| 50 MHz spur (dBc) | −81.9 | −60.2 | −64.8 | ≤ −35 | ten-cycle run |
-| Static phase error, last 8 periods (ps) | −45.7 | **−149.5** | 19.4 | ≤ 100 (stretch) | ten-cycle run |
-| Power at 700 MHz (mW) | 7.79 | 6.28 | 9.18 | ≤ 14 at tt | ten-cycle run |
+| 50 MHz spur (dBc) | −75.6 | −61.0 | −58.8 | ≤ −35 | ten-cycle run |
+| Static phase error, last 8 periods (ps) | −22.3 | **−134.9** | 74.2 | ≤ 100 (stretch) | ten-cycle run |
+| Power at 700 MHz (mW) | 7.17 | 6.29 | 9.20 | ≤ 14 at tt | ten-cycle run |
 | Calibration cases / failures, reset unknowns | 24 / 0, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
 | LDO rejection at 1 / 5 / 20 MHz, B floating (dB) | 55.7 / 38.6 / 30.7 | 52.0 / 39.1 / 30.4 | 57.8 / 40.3 / 32.3 | 48 / 34 / 22 at ss | LDO deck |
 | LDO noise at 10 kHz / 10 MHz (nV/√Hz) | **33.9 / 36.7** | **40.0 / 44.5** | **29.5 / 31.0** | ≤ 24 | LDO deck |
 | LDO window top above the search tap (mV) | 695 | 689 | 752 | ≥ 150 | LDO deck |
 | DN time-out of the PFD (ns) | 33.3 | 47.7 | 23.1 | ≥ 20 | PFD deck |
 | CP1 up/down mismatch at 1.1 V (%) | 0.13 | 0.32 | −0.10 | ±2 | charge-pump deck |
-| Net fixed charge of both pumps (fC a cycle) | +0.04 | +0.43 | −0.49 | ≤ 0.5 in size (plan) | delay-network deck, `scripts/deck.sh` |
+| Net fixed charge of both pumps (fC a cycle) | **deck void** | +0.12 | −0.28 | ≤ 0.5 in size (plan) | delay-network deck, `scripts/deck.sh` |
 | Random jitter, 25 MHz spur, quadrature, flow | | | | | not built yet |
 
-The ring's gain now sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The model's peaking at ss misses by 0.64 dB: there the loop locks on the down side, where CP1's sink gives about 2.4 µA more during a pulse than in steady state and CP2's source only about 0.5 µA, so the effective α falls from 0.816 to about 0.78. The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The loop rows come from the loop bench, which gave the same figures in the CI run and in `signoff sim … loop --corner C` (build/loop/final-C). At tt the settling run never holds lock after the step: its PFD error wanders by up to 10 ps from cycle to cycle against the 14.3 ps lock band, because ngspice's d_osc, which stands in for the ring, sets each half period from one sample of VREG. At ff the model's response to the same step never holds lock within 91 cycles, so the bench stops before its agreement figure. Neither bench run reaches its ten-cycle run, so the tt and ff ten-cycle figures come from ten-cycle runs of scripts/loop.py made outside the bench, started from earlier settling states on the same circuits. The ss static phase is not a true static error, because the transistor ring runs 0.12 to 0.24 % faster than its stand-in and the error still slides over the ten cycles.
+The ring's gain sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The loop locks on transistors at every corner, and the model agrees with the settling run within 15 %. The model's peaking misses at tt and ss and its bandwidth just passes 3 MHz at tt. Near zero error the PFD and pumps give about 30 % more charge per unit of error than the steady current that the gain trim measures, and CP2's sink still gives about 2 µA more during a pulse than in steady state. The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The ss static phase is not a true static error, because the transistor ring runs 0.2 % faster than its stand-in and the error still slides over the ten cycles.
+
+The whole transistor loop at tt (`make loop CORNER=tt` on a fresh clone of commit 6204d38, 82 minutes) locked 0.80 µs after the step, from a first error of −592 ps, with 17.7 ps of static phase, a 50 MHz spur of −68.4 dBc and 7.14 mW.
 
 The crossings of the specification's ranges (ss at −40 °C, ff at 105 °C and 1.71 V, and the passives against the transistors) were run once outside CI on each block's short deck; the table and what fails there are in doc/crossings.md.
 
@@ -58,7 +60,7 @@ make loop CORNER=tt      # the whole transistor loop at the typical corner, with
 make test                # unit tests, then signoff run on every row at every corner
 ```
 
-`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at ss) from the last `make test`.
+`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at tt) from the last `make test`.
 
 `make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores it took 38 minutes in the CI run of 21 December 2026 (27 minutes for the benches, bounded by the loop bench at ss, and 11 minutes for the faults). It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
 

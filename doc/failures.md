@@ -69,19 +69,19 @@ The first loop bench delayed its reference so that its edge led a divider edge o
 
 ## Settling run never locks at tt
 
-At tt the settling run's PFD error wanders by about ±10 ps after the step, with jumps of 5 to 9 ps from one cycle to the next, against a lock band of 14.3 ps (1 % of the output period), so the run never holds lock.
+At tt the settling run's PFD error wandered by about ±10 ps after the step, with jumps of 5 to 9 ps from one cycle to the next, against a lock band of 14.3 ps (1 % of the output period), so the run never held lock. At ss the same deck later refused its own run, because three reference edges reached the PFD 43 to 45 ps early.
 
-- Cause: ngspice's d_osc, which stands in for the ring, does not integrate its phase. It reads its control once in the last quarter of each half period and sets the next edge from that one value, so 1 mV of numerical noise in VREG moves a half period by 28.7 ps. The ripple in lock is only 12 to 32 µV. This reading comes from d_osc's source and the run's waveforms; the noise itself was not measured. Large steps that cross both the reference and divider edges were also seen (build/loop/final-tt at 2760 ns).
-- Tried: the default reltol (55 % more CPU, still no lock); a tanh edge driven by a phase integrator, whose edge holds less charge than chgtol, so steps of about 574 ps crossed the edges and the loop lost lock; XSPICE's square oscillator, which integrates its phase and puts breakpoints on its edges and gave smooth errors over 21 cycles, but lost a divider transition at 470 and 510 ns in full runs and aborts below reltol 2.5e-3.
-- Open: a stand-in that integrates its phase and schedules each edge as an event (a small code model, or d_osc driven by a phase-corrected control).
+- Cause: the CPU guard stopped each settling and ten-cycle run once (`stop when`), read the CPU time and resumed it. After a resume, ngspice's PWL sources no longer register their corners as breakpoints: a three-edge test deck with a stop at 5 ns lost every corner after it. From 405 ns on, the reference's ramps were placed only by the truncation-error control, and steps of up to 290 ps crossed them. Steps of up to 560 ps crossed the divider's ramps where a d_osc event came just before a reference corner. The error's wander and the early edges followed these steps.
+- Tried first, on the belief that d_osc's sampling was the cause: a tanh edge of an integrated phase, the same edge driven onto a separate 1 nF timing capacitor (no step that crossed it was rejected), XSPICE's square oscillator (edges within 0.3 ps of the trapezoidal phase, but 3.2 times the Newton iterations, lost edges after the guard's resume and "timestep too small" at reltol 1e-3), and d_osc fed with the secant of an integrated phase (edges still up to 9.7 ps off). d_osc itself extrapolates each edge from the last time point, and its edges sit up to 7 ps off the trapezoidal phase of the same VREG at tt, so it stays as the stand-in.
+- Fix: the CPU guard is gone, because a limit in CPU seconds has no place in a bench, and the bench's time limit is signoff's. The settling and ten-cycle runs each run as one transient. With the same circuits the settling run locks 0.94 µs after the step at ss, with a spread of 4.7 ps in its error before the step (build/coord/loop-ss, `signoff sim … loop --corner ss`).
 
 ## Model's loop gain low against the settling run
 
-The first agreement figure at ff was 25 %: the settling run responded with about 32 % more loop gain than the model.
+The first agreement figure at ff was 25 %: the settling run responded with about 32 % more loop gain than the model. After a first repair, the model's response at ff never held lock within 91 cycles.
 
-- Cause: during a PFD pulse each pump gives more current than in steady state (the sink side 2 to 3 µA more, the source side 0.5 to 2 µA), and band 3's tuning slope was 3 % low because it was interpolated from other bands.
-- Fix: the fit moves two divided edges by 0.5 ns in the charge deck and fits each pump's pulse current, up and down, and every band is measured along its own VREG ramp. At ss agree_pct is now 19.7 % against 20.
-- Open: at ff the model's response to the step never holds lock within 91 cycles, and the frequency step at ss slipped a cycle in the settling run.
+- Cause: three faults on the model's side. The model read N at time 0, before its testbench had set it, so its first two divisions ran at N = 12 and the loop was still recovering from a 5.7 ns error when the step came (+176 ps before the step, falling 1 to 2 ps a cycle). The fit took each pump's charge against the PFD's output width (up less down) as straight lines through ±0.5 ns, but near zero the output width is about 27 ps short of the input error and grows about 1.3 times as fast, so CP1 gives 58 to 62 µA per unit of error there against 37 µA steady. And the charges fitted at ip 24 were used unscaled at ip 20 and 29.
+- Fix: the model reads its pins one resolution step after time 0. The fit's charge deck places seven net pulses (±0.5, ±0.15, −0.05, +0.05 and +0.1 ns) and keeps each pump's extra charge against the input error as a table, which the model interpolates and scales with each pump's current. The charge deck stops at 213 ns, because a longer one ended in "timestep too small" at ss. On the same settling runs agree_pct went from no figure to 3.88 % at ff, and with the settling run repaired (above) it is 14.89 % at ss.
+- Consequence: the model now sees the pumps' higher gain near zero error, which the gain trim, pumping long pulses, does not see. Its bandwidth rises to about 3 MHz and its peaking to 2.92 dB at tt and 3.45 dB at ss (below).
 
 ## Whole run from an operating point
 
@@ -116,12 +116,14 @@ After the PFD's timer got its clamp, the delay-network deck voided itself at ss:
 - Tried: a nodeset on the PFD's latches made ss idle but left tt half set.
 - Fix: both pumps are disabled for the capacitance reading, and the run fails unless exactly one sampling phase is high. ss now reads 33.97 pF and a rise error of 1.9 %.
 
-## Peaking above its limit at ss
+## Peaking above its limit
 
-The model fitted at ss gives 3.14 dB of closed-loop peaking against 2.5 dB (2.38 at tt, 1.30 at ff).
+The model fitted at ss gave 3.14 dB of closed-loop peaking against 2.5 dB (2.38 at tt, 1.30 at ff).
 
-- Cause: at ss the loop locks on the down side (fixed charge +0.43 fC a cycle). There CP1's sink gives about 2.4 µA more during a pulse than in steady state and CP2's source only about 0.5 µA more, so the effective α is about 0.78 instead of 0.816. The regulator's pole, now 3.3 MHz at ss, and the regulator's input capacitance on B add to it. With the pulse currents set to zero the same parameters give 2.30 dB.
-- Open: matching the pumps' sink and source currents during a pulse, or a faster regulator.
+- Cause: the pumps' steering switches follow their gates, and DN and its complement cross near 0.9 V, while an nfet switch carries 36 µA at ss only with its gate above about 1.4 V. For about 85 ps at each edge neither switch of CP1's sink conducts, the drains of its 96 unit sinks (about 200 fF) sag by 20 mV, and they recover through the output during the pulse with a time constant of about 0.7 ns. CP1's sink gave 2.3 µA more during a pulse than in steady state and its source 0.4 µA more, so at ss, where the loop locks on the down side, the effective α fell from 0.816 to about 0.78. CP2 in the delay network has the same switches and the same excess on its sink (+2.1, +3.7 and +3.2 µA at ss, tt and ff).
+- Tried: local inverters with fast-on, slow-off sizing (Miller kick on the slow gate, −1.7 to −4.8 µA), a cascode on the sink's enable device (2 to 6 % of the sink current lost), a delay buffer on the dump gates (overshoot, −1 to −9 µA) and slower PFD falls (the sinks stayed at +2.3 and +3.8 µA).
+- Fix: each switch pair of CP1 is driven by two cross-coupled gates (a NAND pair for the sink, a NOR pair for the source), so one switch turns off only once the other is on. CP1's excess is now +0.04 and −0.22 µA at ss. The PFD's DN-complement pull-down went from 2.35 to 3.5 µm to bring the net fixed charge back to +0.17 fC at ss. With the previous model code this gave 2.44 dB at ss, but 6.4 µs of lock at ff, where the loop locks on the up side against CP2's unchanged sink.
+- Open: with the model's charge table (above) the model gives 2.92, 3.45 and 0.59 dB at tt, ss and ff, and 3.07 MHz of bandwidth at tt. The loop's gain near zero error is about 30 % above the gain that the trim measures. CP2 needs the same drivers. A faster regulator helps only with the gain brought down as well: on the model, its pole at 4.4 MHz instead of 3.3 MHz gives 2.50 dB at ss but 3.13 MHz. The delay-network deck now voids itself at tt, because its free rise falls 3.46 % below its held charge against the 3 % check (2.5 % before the change).
 
 ## Measurement windows past the data
 
