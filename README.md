@@ -47,7 +47,7 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 
 The ring's gain sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The loop locks on transistors at every corner, and the model agrees with the settling run within 15 %. The model's peaking misses at tt and ss and its bandwidth just passes 3 MHz at tt. Near zero error the PFD and pumps give about 30 % more charge per unit of error than the steady current that the gain trim measures, and CP2's sink still gives about 2 µA more during a pulse than in steady state. The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The ss static phase is not a true static error, because the transistor ring runs 0.2 % faster than its stand-in and the error still slides over the ten cycles.
 
-The whole transistor loop at tt (`make loop CORNER=tt` on a fresh clone of commit 6204d38, 82 minutes) locked 0.80 µs after the step, from a first error of −592 ps, with 17.7 ps of static phase, a 50 MHz spur of −68.4 dBc and 7.14 mW.
+The whole transistor loop at tt (`make loop CORNER=tt` on a fresh clone of commit d77e01d, 92 minutes) locked 0.94 µs after the step, from a first error of −619 ps, with 66.7 ps of static phase, a 50 MHz spur of −62.3 dBc and 7.14 mW.
 
 The crossings of the specification's ranges (ss at −40 °C, ff at 105 °C and 1.71 V, and the passives against the transistors) were run once outside CI on each block's short deck; the table and what fails there are in doc/crossings.md.
 
@@ -62,7 +62,7 @@ make test                # unit tests, then signoff run on every row at every co
 
 `make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores it took 38 minutes in the CI run of 21 December 2026 (27 minutes for the benches, bounded by the loop bench at ss, and 11 minutes for the faults). It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores it took 64 minutes in the CI run of 21 December 2026 on commit 6f524dc (54 minutes for the benches and 9.5 for the faults), which is over the 45 minutes that CI must stay under. The benches are bounded by the loop bench at ff, whose ten-cycle run alone takes about 21 minutes, and which signoff started 9 minutes after the others. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
 
 ## Tools
 
