@@ -49,9 +49,14 @@ module arlet_cal_sequencer #(
   // 1024 reference cycles the count by
   //   dcount = 4096 * Ip1 * Kvco / (N * C * fref^2)
   //          = 4096 * 35 uA * 0.8 GHz/V / (12 * 30 pF * (50 MHz)^2) = 127.4
-  // for the nominal loop, which is the loop gain that the trim restores.
+  // for the nominal loop. That count comes from the steady current of force_up. Near
+  // lock the PFD and pumps give about 1.3 times as much charge per unit of phase error
+  // (the model's charge table, fitted at tt, ss and ff), so a trim to 127 left the loop
+  // about 30 % fast: the model gave 2.92 dB of peaking at tt and 3.45 dB at ss. The trim
+  // aims at 90 = 127 / 1.41, which puts the small-error gain near 0.92 of the nominal
+  // loop and leaves margin at ss (model at 90: 2.09, 2.34 and 0.0 dB at tt, ss and ff).
   localparam int SEARCH_TARGET = SEARCH_WINDOW;
-  localparam int TRIM_TARGET   = 127;
+  localparam int TRIM_TARGET   = 90;
   localparam int IP_MIN        = 10;
   localparam int IP_MAX        = 63;
 

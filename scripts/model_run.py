@@ -199,7 +199,7 @@ def calibrate(params_path, n, model=None, name=None):
     raise ModelError(f"{name}: the calibration printed no result")
 
 
-TRIM_TARGET = 127                  # the logic's count step for the nominal loop gain
+TRIM_TARGET = 90                   # the logic's count step, TRIM_TARGET in rtl/arlet_cal_sequencer.sv
 TRIM_WINDOW = 1024
 TRIM_PERIODS = 4
 TRIM_TAP = 1
@@ -208,7 +208,7 @@ IP_CODES = (10, 63)
 
 def trim_code(params, band, n):
     """The code that the gain trim aims for, from the tables: CP1 alone for four periods on
-    the whole filter capacitance moves the count of 1024 cycles by 127 at the trim tap."""
+    the whole filter capacitance moves the count of 1024 cycles by TRIM_TARGET at the trim tap."""
     vb = params["preset_tap_frac"][TRIM_TAP] * params["vdd_v"]
     capacitance = params["c1_f"] + params["c2_f"] + params["cs1_f"] + params["cs2_f"]
     current = TRIM_TARGET * n * capacitance * F_REF ** 2 / (TRIM_WINDOW * TRIM_PERIODS * loop_gain(params, band, vb))

@@ -227,3 +227,18 @@ def test_bench_fails_on_an_unknown_case_name(monkeypatch, tmp_path, capsys):
     assert status == 1
     assert "cases = 1" in printed
     assert "no case named registrs" in printed
+
+
+def _declared(path, pattern):
+    import re
+    with open(os.path.join(os.path.dirname(__file__), "..", path)) as handle:
+        found = re.findall(pattern, handle.read(), re.M)
+    assert len(found) == 1, f"{path}: {len(found)} declarations"
+    return float(found[0])
+
+
+def test_the_trim_target_is_the_same_in_the_logic_the_bench_and_the_model_script():
+    import model_run
+    sequencer = _declared("rtl/arlet_cal_sequencer.sv", r"^\s*localparam int TRIM_TARGET\s*=\s*(\d+);")
+    bench = _declared("benches/logic/logic_tb.sv", r"^\s*localparam real GAIN_TARGET\s*=\s*([\d.]+);")
+    assert sequencer == bench == model_run.TRIM_TARGET

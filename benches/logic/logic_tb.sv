@@ -4,7 +4,7 @@
 module logic_tb;
   localparam real REF_PERIOD_NS = 20.0;
   localparam real REF_HZ = 50e6;
-  localparam real GAIN_TARGET = 127.4;        // count step of the nominal loop, see the sequencer
+  localparam real GAIN_TARGET = 90.0;         // count step that the trim aims at, see the sequencer
   localparam real GAIN_TOLERANCE = 0.10;
   localparam int  CAL_CYCLES = 16384;         // bound on a calibration
   localparam int  LOCK_CYCLES = 8192;         // bound on lock after cal_done
