@@ -7,11 +7,11 @@ xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 p
 * 48 subunits give 7.5 uA to the DAC reference; the series NMOS copies the alpha switch of the delay network
 xref_mirror ref_p ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 48 subunits, 7.5 uA to the DAC reference
 xref_switch ref_p vdd ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same drop as the alpha switches of CP2
-xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 units, so a unit carries 0.375 uA
+xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 28 units, so a unit carries 0.268 uA: with the trim aimed at 90 counts, the codes stay inside 10 to 63
 
 * CODE GATES
 * Each bit ties the gates of its sink, replica and tail segments to ref_n or to vss.
-* Unit segment is w=1 l=2 at 0.375 uA: main 4 units, replica 1, tail 2 per code step.
+* Unit segment is w=1 l=2 at 0.268 uA: main 4 units (1.07 uA), replica 1, tail 2 per code step.
 xinv0 ip0 ipb0 vdd vss charge_pump_inverter
 xinv1 ip1 ipb1 vdd vss charge_pump_inverter
 xinv2 ip2 ipb2 vdd vss charge_pump_inverter

@@ -12,11 +12,11 @@ xalpha_switch0 alpha_p0 alpha0 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0
 xalpha_switch1 alpha_p1 alpha1 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xalpha_switch2 alpha_p2 alpha2 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xalpha_switch3 alpha_p3 alpha3 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 units, so a unit carries 0.375 uA
+xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 28 units, so a unit carries 0.268 uA: with the trim aimed at 90 counts, the codes stay inside 10 to 63
 
 * CODE GATES
 * Each bit ties the gates of its sink, replica and tail segments to ref_n or to vss.
-* Unit segment is w=1 l=2 at alpha/16 * 0.375 uA (0.305 uA at alpha = 13): main 4 units,
+* Unit segment is w=1 l=2 at alpha/16 * 0.268 uA (0.218 uA at alpha = 13): main 4 units,
 * replica 1, tail 2 per code step.
 xinv0 ip0 ipb0 vdd vss delay_network_inverter
 xinv1 ip1 ipb1 vdd vss delay_network_inverter
