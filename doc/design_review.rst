@@ -13,7 +13,8 @@ requirements (C1 to C4). Each was checked against the plan's numbers.
 A second round followed the first transistor loop, whose ring gain came out three
 times the plan's (R14 to R17 and V1 to V4). R14 to R17 come from the first loop's
 ring, LDO and delay-network decks, and V1 to V4 from reading the revised plan
-with the per-cycle equations. The ``Covered by`` column names the bench or
+with the per-cycle equations. M1 came from the model once its pump charge was
+fitted against the PFD's input error. The ``Covered by`` column names the bench or
 test and, where one was run, its figures. Model figures come from the model
 fitted to the schematic at that corner, and the others from schematic simulation.
 
@@ -246,5 +247,21 @@ fitted to the schematic at that corner, and the others from schematic simulation
      - The deck drives both pumps from the PFD netlist and fails when the two
        disagree by more than 3 %. The failure note and pending line are
        re-derived.
-     - Delay-network deck (19 to 20 minutes a corner, outside CI): rise error 2.5, 1.9 and 1.5 %, net fixed charge
-       +0.04, +0.43 and −0.49 fC, α within 0.35, 0.24 and 1.07 % at tt, ss and ff.
+     - Delay-network deck (19 to 20 minutes a corner, outside CI), run on commit
+       08045b1: at ss and ff the rise lies 2.27 % below and 0.72 % above the held
+       charges, net fixed charge +0.14 and −0.25 fC, α within 0.27 and 1.26 %. At
+       tt the deck voids its run, because the rise lies 3.47 % below the held
+       charges (listed in ``signoff/pending``).
+   * - M1
+     - The trim measures the loop gain with the steady current of force_up, but
+       near lock the PFD and pumps give about 1.3 times that charge per unit of
+       phase error. Trimmed to the plan's 127 counts, the model peaked 2.92 and
+       3.45 dB at tt and ss, and its bandwidth reached 3.07 MHz at tt.
+     - serious
+     - The trim aims at 90 counts, and the pump DAC's unit falls from 1.5 to
+       1.07 µA a code (28 reference units instead of 20), so the codes stay
+       within 10 to 63.
+     - The model's ``peaking`` and ``bandwidth_*`` rows: 1.54, 2.33 and 0.86 dB,
+       2.14 to 2.31 MHz at tt, ss and ff. Logic bench, 24 cases on the fits at ss
+       and ff, codes 11 to 39. A unit test holds the target equal in the
+       sequencer, the logic bench and the model script.

@@ -25,29 +25,29 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 | Band 0 / band 7 at the search tap (MHz) | 965 / 395 | 754 / 333 | 1217 / 470 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
 | Largest band step at the search tap (%) | 13.8 | 12.9 | 14.8 | ≤ 15 | ring bench |
 | Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.672 / 0.874 | 0.635 / 0.890 | 0.657 / 0.979 | 0.6 to 1.25 | ring bench |
-| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 3.01 to **3.07** | 2.92 to 2.96 | 2.83 to 2.93 | 1 to 3 | model |
-| Peaking over N = 10 to 14 (dB) | **2.92** | **3.45** | 0.59 | ≤ 2.5 | model |
-| Lock time, N = 12 to 13 (µs) | 3.58 | 4.04 | 3.60 | ≤ 5 | model |
-| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 36.0 / 31.0 / 13.4 | 28.1 / 27.9 / 10.7 | 46.0 / 29.9 / 12.6 | ≤ 50 at ss | model |
-| Lock after the 0.5 ns reference step (µs) | 0.90 | 0.94 | 0.58 | ≤ 5 | settling run |
-| First PFD error after the step (ps) | −520 | −539 | −486 | 500 intended | settling run |
-| Model against the settling run, agree_pct (%) | 8.9 | 14.9 | 3.3 | ≤ 20 | model and settling run |
+| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.14 to 2.26 | 2.24 to 2.31 | 2.10 to 2.21 | 1 to 3 | model |
+| Peaking over N = 10 to 14 (dB) | 1.54 | 2.33 | 0.86 | ≤ 2.5 | model |
+| Lock time, N = 12 to 13 (µs) | 2.88 | 3.18 | 2.56 | ≤ 5 | model |
+| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 47.9 / 29.2 / 13.4 | 40.4 / 26.5 / 10.6 | 54.5 / 32.3 / 17.4 | ≤ 50 at ss | model |
+| Lock after the 0.5 ns reference step (µs) | 0.96 | 1.16 | 0.68 | ≤ 5 | settling run |
+| First PFD error after the step (ps) | −532 | −558 | −484 | 500 intended | settling run |
+| Model against the settling run, agree_pct (%) | 16.7 | 8.6 | **38.2** | ≤ 20 | model and settling run |
 | Divider edges in ten cycles, sign of the correction | 10, right | 10, right | 10, right | 10, right | ten-cycle run |
-| 50 MHz spur (dBc) | −75.6 | −61.0 | −58.8 | ≤ −35 | ten-cycle run |
-| Static phase error, last 8 periods (ps) | −22.3 | **−134.9** | 74.2 | ≤ 100 (stretch) | ten-cycle run |
-| Power at 700 MHz (mW) | 7.17 | 6.29 | 9.20 | ≤ 14 at tt | ten-cycle run |
+| 50 MHz spur (dBc) | −74.4 | −62.8 | −58.7 | ≤ −35 | ten-cycle run |
+| Static phase error, last 8 periods (ps) | −17.9 | **−161.1** | **104.2** | ≤ 100 (stretch) | ten-cycle run |
+| Power at 700 MHz (mW) | 7.07 | 6.16 | 9.10 | ≤ 14 at tt | ten-cycle run |
 | Calibration cases / failures, reset unknowns | 24 / 0, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
 | LDO rejection at 1 / 5 / 20 MHz, B floating (dB) | 55.7 / 38.6 / 30.7 | 52.0 / 39.1 / 30.4 | 57.8 / 40.3 / 32.3 | 48 / 34 / 22 at ss | LDO deck |
 | LDO noise at 10 kHz / 10 MHz (nV/√Hz) | **33.9 / 36.7** | **40.0 / 44.5** | **29.5 / 31.0** | ≤ 24 | LDO deck |
 | LDO window top above the search tap (mV) | 695 | 689 | 752 | ≥ 150 | LDO deck |
 | DN time-out of the PFD (ns) | 33.3 | 47.7 | 23.1 | ≥ 20 | PFD deck |
-| CP1 up/down mismatch at 1.1 V (%) | 0.13 | 0.32 | −0.10 | ±2 | charge-pump deck |
-| Net fixed charge of both pumps (fC a cycle) | **deck void** | +0.12 | −0.28 | ≤ 0.5 in size (plan) | delay-network deck, `scripts/deck.sh` |
+| CP1 up/down mismatch at 1.1 V (%) | 0.12 | 0.27 | −0.12 | ±2 | charge-pump deck |
+| Net fixed charge of both pumps (fC a cycle) | **deck void** | +0.14 | −0.25 | ≤ 0.5 in size (plan) | delay-network deck, `scripts/deck.sh` |
 | Random jitter, 25 MHz spur, quadrature, flow | | | | | not built yet |
 
-The ring's gain sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The loop locks on transistors at every corner, and the model agrees with the settling run within 15 %. The model's peaking misses at tt and ss and its bandwidth just passes 3 MHz at tt. Near zero error the PFD and pumps give about 30 % more charge per unit of error than the steady current that the gain trim measures, and CP2's sink still gives about 2 µA more during a pulse than in steady state. The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The ss static phase is not a true static error, because the transistor ring runs 0.2 % faster than its stand-in and the error still slides over the ten cycles.
+The ring's gain sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The loop locks on transistors at every corner. The gain trim aims at 90 counts rather than the plan's 127, because near lock the PFD and pumps give about 1.3 times the charge per unit of error that the trim's steady current measures; with it the model's peaking and bandwidth are met at every corner (doc/failures.md, "Peaking above its limit"). The model agrees with the settling run within 20 % at tt and ss, but not at ff, where its error decays about 2.5 times slower after the overshoot and it locks 13 cycles later (38.2 %). The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The static phase of the ten-cycle run at ss and ff is not a true static error: the transistor ring runs 0.1 to 0.24 % faster than its stand-in and the error still slides over the ten cycles (at ss from +89 to −314 ps about the settling run's static phase).
 
-The whole transistor loop at tt (`make loop CORNER=tt` on a fresh clone of commit d77e01d, 92 minutes) locked 0.94 µs after the step, from a first error of −619 ps, with 66.7 ps of static phase, a 50 MHz spur of −62.3 dBc and 7.14 mW.
+The whole transistor loop at tt (`make loop CORNER=tt` on a fresh clone of commit 08045b1, 44 minutes, exit 0) calibrated to band 2 and ip 23 on the model and locked 0.56 µs after the step, from a first error of −690 ps, with 78.3 ps of static phase, a 50 MHz spur of −64.2 dBc and 7.05 mW.
 
 The crossings of the specification's ranges (ss at −40 °C, ff at 105 °C and 1.71 V, and the passives against the transistors) were run once outside CI on each block's short deck; the table and what fails there are in doc/crossings.md.
 

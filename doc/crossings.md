@@ -2,7 +2,7 @@
 
 The three corners tie each process corner to one supply, one temperature and one corner of the resistors and capacitors. ss runs at 1.71 V and 105 °C with high passives, and ff at 1.89 V and −40 °C with low ones. The specification's ranges allow every other pairing as well, and a block can fail at a pairing that no corner reaches. We ran each block's short deck once at four crossings, outside CI, on the schematic. Where a block stopped working or left its budget, the case is kept below with its cause.
 
-These runs were made before CP1's switches got their cross-coupled drivers and the PFD's DN-complement pull-down was widened. The charge-pump, PFD and delay-network decks have not been run at the crossings since.
+These runs were made before CP1's switches got their cross-coupled drivers, before the PFD's DN-complement pull-down was widened and before the pumps' DAC reference went from 20 to 28 units (1.5 to 1.07 µA a code). The charge-pump, PFD and delay-network decks have not been run at the crossings since, so the pump currents quoted below are those of the old DAC.
 
 | Point | Transistors | Resistors and capacitors | VDD (V) | Temperature (°C) |
 |---|---|---|---|---|

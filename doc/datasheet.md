@@ -12,7 +12,7 @@ Every figure here is from schematic simulation in ngspice with the kit's models,
 | clk0, clk90, clk180, clk270 | out | quadrature outputs, each for 150 fF of clock spine |
 | div_clk | out | divided clock, to the PFD and the logic |
 | dn_late | out | high while DN has been high for longer than about 30 ns (the reference has stopped), to the logic |
-| ip[5:0] | in | CP1 current, 1.5 µA a step at nominal bias, codes 10 to 63 |
+| ip[5:0] | in | CP1 current, 1.07 µA a step at nominal bias, codes 10 to 63 |
 | alpha[3:0] | in | CP2 ratio α = code/16, codes 12 to 14 |
 | band[2:0] | in | ring band, 0 is the fastest |
 | s[2:0] | in | S = N − 10, taken at the counters' terminal count |
@@ -64,7 +64,7 @@ A start runs the following sequence. Every count is in reference cycles.
 2. 256-cycle counts of div_clk are repeated at the search tap until two in a row agree within one count. After 16 windows cal_fail is set.
 3. The band search is binary, on 256-cycle counts against a target of 256, with 32 cycles of settling after each band change. The nearer of the last two bands is kept.
 4. The bracket test counts the chosen band at the low bracket tap (sel 00), where it must count 256 or less, and at the high bracket tap (sel 11), where it must count 256 or more.
-5. The loop-gain trim runs twice with alpha driven to 0, so that CP1 pumps alone. It counts 1024 cycles at the trim tap (sel 01), releases the preset, pumps B up with force_up for four cycles, waits 16 cycles and counts 1024 cycles again. The difference is proportional to Ip1·Kvco/(N·C), and ip is set to round(ip·127/difference). The target of 127 is the nominal loop of Ip1 = 35 µA, 0.8 GHz/V and N = 12 on 30 pF.
+5. The loop-gain trim runs twice with alpha driven to 0, so that CP1 pumps alone. It counts 1024 cycles at the trim tap (sel 01), releases the preset, pumps B up with force_up for four cycles, waits 16 cycles and counts 1024 cycles again. The difference is proportional to Ip1·Kvco/(N·C), and ip is set to round(ip·90/difference). A count step of 127 is the plan's nominal loop of Ip1 = 35 µA, 0.8 GHz/V and N = 12 on 30 pF, measured with the steady current of force_up. Near lock the PFD and pumps give about 1.3 times that charge per unit of phase error, so the trim aims at 90 counts, which keeps the peaking under 2.5 dB at ss (doc/failures.md, "Peaking above its limit").
 6. The search tap is preset for 128 cycles, then released, alpha returns to its register, both pumps are enabled and cal_done is set.
 
 cal_fail is set, with the pumps off and B held at the search tap, when the counts never agree, the bracket test fails, the trim's difference is zero or less, or ip would leave 10 to 63. Manual mode goes from step 1 straight to step 6 with the band and ip registers.

@@ -123,7 +123,17 @@ The model fitted at ss gave 3.14 dB of closed-loop peaking against 2.5 dB (2.38 
 - Cause: the pumps' steering switches follow their gates, and DN and its complement cross near 0.9 V, while an nfet switch carries 36 µA at ss only with its gate above about 1.4 V. For about 85 ps at each edge neither switch of CP1's sink conducts, the drains of its 96 unit sinks (about 200 fF) sag by 20 mV, and they recover through the output during the pulse with a time constant of about 0.7 ns. CP1's sink gave 2.3 µA more during a pulse than in steady state and its source 0.4 µA more, so at ss, where the loop locks on the down side, the effective α fell from 0.816 to about 0.78. CP2 in the delay network has the same switches and the same excess on its sink (+2.1, +3.7 and +3.2 µA at ss, tt and ff).
 - Tried: local inverters with fast-on, slow-off sizing (Miller kick on the slow gate, −1.7 to −4.8 µA), a cascode on the sink's enable device (2 to 6 % of the sink current lost), a delay buffer on the dump gates (overshoot, −1 to −9 µA) and slower PFD falls (the sinks stayed at +2.3 and +3.8 µA).
 - Fix: each switch pair of CP1 is driven by two cross-coupled gates (a NAND pair for the sink, a NOR pair for the source), so one switch turns off only once the other is on. CP1's excess is now +0.04 and −0.22 µA at ss. The PFD's DN-complement pull-down went from 2.35 to 3.5 µm to bring the net fixed charge back to +0.17 fC at ss. With the previous model code this gave 2.44 dB at ss, but 6.4 µs of lock at ff, where the loop locks on the up side against CP2's unchanged sink.
-- Open: with the model's charge table (above) the model gives 2.92, 3.45 and 0.59 dB at tt, ss and ff, and 3.07 MHz of bandwidth at tt. The loop's gain near zero error is about 30 % above the gain that the trim measures. CP2 needs the same drivers. A faster regulator helps only with the gain brought down as well: on the model, its pole at 4.4 MHz instead of 3.3 MHz gives 2.50 dB at ss but 3.13 MHz. The delay-network deck now voids itself at tt, because its free rise falls 3.46 % below its held charge against the 3 % check (2.5 % before the change).
+- Second cause: with the model's charge table the model gave 2.92, 3.45 and 0.59 dB at tt, ss and ff, and 3.07 MHz of bandwidth at tt. Near zero error the PFD and pumps give about 1.3 times the charge per unit of error that the steady current of force_up gives, and the gain trim measures that steady current, so a trim to the plan's 127 counts left the loop about 30 % fast. A faster regulator alone did not help: on the model, its pole at 4.4 MHz instead of 3.3 MHz gave 2.50 dB at ss but 3.13 MHz.
+- Second fix: the trim aims at 90 counts (127 / 1.41: the 1.3 of the pumps and a margin at ss). On the model with the old pump DAC this gave 2.09, 2.34 and 0.0 dB at tt, ss and ff, but the ff case at N = 10 with the gain at the top of its range trimmed to code 8, below the range of 10 to 63, and failed. The DAC reference of both pumps now has 28 units instead of 20, so a code step is 1.07 µA instead of 1.5 µA and the codes come back to 11 to 39 over the logic bench's cases. The model bench (`signoff sim` on commit 08045b1, build/coord/model-CORNER) gives 1.54, 2.33 and 0.86 dB of peaking, 2.14 to 2.31 MHz of bandwidth and 2.56 to 3.18 µs of lock at tt, ss and ff; the logic bench gives 24 cases and 0 failures. CP2's sink still gives about 2 µA more during a pulse than in steady state; the trim's target takes it in with the rest of the small-error gain.
+
+## Model's tail slower than the settling run's
+
+With the trim aimed at 90 counts, the model's agree_pct against the settling run came out 16.7, 8.6 and 38.2 % at tt, ss and ff (loop bench, `signoff sim` on commit 08045b1, build/coord/loop-CORNER), against 20. With the trim at 127 it had been 8.9, 14.9 and 3.3 %.
+
+- Cause, as far as it is known: every part of the figure is the lock-time difference (the rms part is 2.8 to 3.6 % and the gain part 1.3 to 5.1 %). Both responses overshoot by about 100 ps after the 0.5 ns step, but after the overshoot the model's error decays with a time constant of about 12 cycles and the settling run's with about 5, after which the settling run holds a plateau of about 15 ps for some 20 cycles. At the lower gain of the new trim, both tails cross the lock tolerance (1 % of the output period, 14.3 ps) slowly, so a small difference in the tail moves the lock time by many cycles: at ff the model locks 13 cycles after the settling run.
+- Tried, on the model at tt with the loop bench's fit (phase step from lock, band 2, ip 23): the charge table's point at +16 ps taken from its neighbours; a straight line through the table's five central points for both pumps; alpha 3, 6 and 10 % below the fit. The model locked 1.18, 1.28 and 1.12 to 1.04 µs after the step against the settling run's 0.96 µs, and its tail stayed about twice as slow. The table near zero and alpha are therefore not what makes the tail slow.
+- Seen at tt, with A and B of the model printed at each reference edge next to the settling run's: over the first ten cycles after the step both nodes agree within 4 %. Between cycles 10 and 20, B of the settling run climbs about 15 % faster (by 1.05 mV against 0.90 mV) and overshoots its value before the step by 0.11 mV at cycle 22, which ends the error's decay early; the model's B approaches that value from below without overshoot, so its error keeps a larger tail. From cycle 30 on, the settling run's A stays 0.27 mV below B, held there by the 15 ps plateau of up pulses, while the model's A relaxes to B.
+- Open: why B gains more charge a cycle on transistors for errors of 50 to 100 ps than the fitted charge table gives (CP1 about 1.1 times its steady current there), and the delay-network deck's free rise, 3.5 % below its held charge at tt. model_agreement stands in signoff/pending.
 
 ## Measurement windows past the data
 
