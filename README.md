@@ -15,7 +15,7 @@ The calibration and lock logic (rtl/, top arlet_cal), clocked by the reference, 
 
 ## Results
 
-Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner), or its ten-cycle run on the whole transistor deck started in lock. The ring, LDO, PFD and pump rows come from the CI run of 21 December 2026 on commit c40aa04 (`make test`, build/signoff/arlet/spec/BENCH/CORNER). The PFD and pump decks were rerun with `scripts/deck.sh` after CP1's switch drivers changed and gave the same figures. The model and loop rows come from `signoff sim` runs of the model and loop benches on commit d77e01d (build/coord/model-CORNER and build/coord/loop-CORNER), and the delay-network row from `scripts/deck.sh`. A bold figure misses its limit; every miss stands in `signoff/pending`.
+Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner), or its ten-cycle run on the whole transistor deck started in lock. Every row except one comes from the CI run of 21 December 2026 on commit e271f6f (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER). The delay-network row comes from `scripts/deck.sh delay_network CORNER` on commit 08045b1. A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ make test                # unit tests, then signoff run on every row at every co
 
 `make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores it took 64 minutes in the CI run of 21 December 2026 on commit 6f524dc (54 minutes for the benches and 9.5 for the faults), which is over the 45 minutes that CI must stay under. The benches are bounded by the loop bench at ff, whose ten-cycle run alone takes about 21 minutes, and which signoff started 9 minutes after the others. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 24.4 minutes (1464 s) in the CI run of 21 December 2026 on commit e271f6f, with an empty HOME on a clean clone: 13 s of unit tests, 19.4 minutes for the benches, bounded by the loop bench at ff, and 4.7 minutes for the faults. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
 
 ## Tools
 
