@@ -133,7 +133,8 @@ With the trim aimed at 90 counts, the model's agree_pct against the settling run
 - Cause, as far as it is known: every part of the figure is the lock-time difference (the rms part is 2.8 to 3.6 % and the gain part 1.3 to 5.1 %). Both responses overshoot by about 100 ps after the 0.5 ns step, but after the overshoot the model's error decays with a time constant of about 12 cycles and the settling run's with about 5, after which the settling run holds a plateau of about 15 ps for some 20 cycles. At the lower gain of the new trim, both tails cross the lock tolerance (1 % of the output period, 14.3 ps) slowly, so a small difference in the tail moves the lock time by many cycles: at ff the model locks 13 cycles after the settling run.
 - Tried, on the model at tt with the loop bench's fit (phase step from lock, band 2, ip 23): the charge table's point at +16 ps taken from its neighbours; a straight line through the table's five central points for both pumps; alpha 3, 6 and 10 % below the fit. The model locked 1.18, 1.28 and 1.12 to 1.04 µs after the step against the settling run's 0.96 µs, and its tail stayed about twice as slow. The table near zero and alpha are therefore not what makes the tail slow.
 - Seen at tt, with A and B of the model printed at each reference edge next to the settling run's: over the first ten cycles after the step both nodes agree within 4 %. Between cycles 10 and 20, B of the settling run climbs about 15 % faster (by 1.05 mV against 0.90 mV) and overshoots its value before the step by 0.11 mV at cycle 22, which ends the error's decay early; the model's B approaches that value from below without overshoot, so its error keeps a larger tail. From cycle 30 on, the settling run's A stays 0.27 mV below B, held there by the 15 ps plateau of up pulses, while the model's A relaxes to B.
-- Open: why B gains more charge a cycle on transistors for errors of 50 to 100 ps than the fitted charge table gives (CP1 about 1.1 times its steady current there), and the delay-network deck's free rise, 3.5 % below its held charge at tt. model_agreement stands in signoff/pending.
+- Measured in the same settling run at tt, cycle by cycle: during a pulse of 50 to 100 ps B gains 3 to 10 % and A loses 10 to 11 % more charge than the fitted table gives; and the swap's charge sharing, which the model takes as complete at the falling reference edge, is 94 to 99 % complete by the next reference edge, because each branch shares through about 1 kΩ of switch (2 to 2.7 ns). On the model at tt, 5 % less Cs moved the tail about a third of the way to the settling run's (lock 1.08 µs), and 20 % less matched the tail (0.98 µs) but not the first ten cycles. Further model variants at tt (C1 of 4.5, 6.5 and 8 pF, C2 of 17 and 23 pF) left the tail as it was.
+- Open: the model's swap as a settling exchange through the switches' resistance instead of an instant share, with that resistance fitted, and the pumps' charge on the moving nodes of the loop against the held nodes of the fit. The delay-network deck's free rise, 3.5 % below its held charge at tt, may come from the same unfinished sharing. model_agreement stands in signoff/pending.
 
 ## Measurement windows past the data
 
