@@ -54,7 +54,8 @@ module arlet_cal_sequencer #(
   // (the model's charge table, fitted at tt, ss and ff), so a trim to 127 left the loop
   // about 30 % fast: the model gave 2.92 dB of peaking at tt and 3.45 dB at ss. The trim
   // aims at 90 = 127 / 1.41, which puts the small-error gain near 0.92 of the nominal
-  // loop and leaves margin at ss (model at 90: 2.09, 2.34 and 0.0 dB at tt, ss and ff).
+  // loop and leaves margin at ss. With the pump DAC's 1.07 uA step the model gives 1.54,
+  // 2.33 and 0.86 dB at tt, ss and ff (CI run on commit e271f6f).
   localparam int SEARCH_TARGET = SEARCH_WINDOW;
   localparam int TRIM_TARGET   = 90;
   localparam int IP_MIN        = 10;

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -6,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
 import logic_bench  # noqa: E402
+import model_run  # noqa: E402
 from logic_bench import BenchError  # noqa: E402
 
 
@@ -230,7 +232,6 @@ def test_bench_fails_on_an_unknown_case_name(monkeypatch, tmp_path, capsys):
 
 
 def _declared(path, pattern):
-    import re
     with open(os.path.join(os.path.dirname(__file__), "..", path)) as handle:
         found = re.findall(pattern, handle.read(), re.M)
     assert len(found) == 1, f"{path}: {len(found)} declarations"
@@ -238,7 +239,6 @@ def _declared(path, pattern):
 
 
 def test_the_trim_target_is_the_same_in_the_logic_the_bench_and_the_model_script():
-    import model_run
     sequencer = _declared("rtl/arlet_cal_sequencer.sv", r"^\s*localparam int TRIM_TARGET\s*=\s*(\d+);")
     bench = _declared("benches/logic/logic_tb.sv", r"^\s*localparam real GAIN_TARGET\s*=\s*([\d.]+);")
     assert sequencer == bench == model_run.TRIM_TARGET
