@@ -8,7 +8,7 @@ vss vss 0 0
 
 * BIAS
 * The bias block feeds the pump. Its other lines end in a diode like their own loads.
-xbias vss ib ib_dn ib_ldo ib_buf vdd vss bias
+xbias vss ib ib_dn ib_ldo vdd vss bias
 xdn_load ib_dn ib_dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldo_load ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

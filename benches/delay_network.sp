@@ -10,7 +10,7 @@ vss vss 0 0
 
 * BIAS
 * The LDO's bias line ends in a diode of the same size as the regulator's input mirror.
-xbias vss ib_cp ib_dn ib_ldo ib_buf vdd vss bias
+xbias vss ib_cp ib_dn ib_ldo vdd vss bias
 xldo_load ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REFERENCE AND DIVIDER THROUGH 50 OHM

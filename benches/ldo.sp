@@ -14,7 +14,7 @@ ldo testbench, reference floating on the loop filter and the ring as a resistive
 vdd vdd 0 {vdd}
 vsupply vdd ldo_vdd 0
 vpd pd 0 pwl(0 0 1 0)
-xbias pd ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias pd ib_cp ib_dn ib_ldo vdd 0 bias
 xldo b vreg ib_ldo pd ldo_vdd 0 ldo
 
 * LOOP FILTER ON B

@@ -6,7 +6,6 @@ level_buffer bench, one buffer on 150 fF driven by two complementary ring phases
 .param edge=100p
 
 vdd vdd 0 {vdd}
-vib ib 0 0.66
 
 * RING PHASES
 * 700 MHz, 0 to vreg with 100 ps edges, through the output resistance of a ring stage
@@ -15,7 +14,7 @@ vphase_n src_n 0 pulse({vr} 0 0 {edge} {edge} {period/2-edge} {period})
 rsource_p src_p inp 400
 rsource_n src_n inn 400
 
-xbuffer inp inn out ib vdd 0 level_buffer
+xbuffer inp inn out vdd 0 level_buffer
 cspine out 0 150f
 
 .tran 5p 24n 0 5p

@@ -15,19 +15,19 @@ vband1 band1 0 0
 vband2 band2 0 0
 
 * BLOCKS
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 xldo ctl vreg ib_ldo 0 vdd 0 ldo
 vring vreg ring_supply 0
 xring ring_supply band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
 
 * BUFFERS
 * four clocks and the dummy on 150 fF of spine, the divider feed on prescaler input and wire
-xclk0 p0 p4 clk0 ib_buf vdd 0 level_buffer
-xclk180 p4 p0 clk180 ib_buf vdd 0 level_buffer
-xclk90 p2 p6 clk90 ib_buf vdd 0 level_buffer
-xclk270 p6 p2 clk270 ib_buf vdd 0 level_buffer
-xfeed p1 p5 feed ib_buf vdd 0 level_buffer
-xdummy p3 p7 dummy ib_buf vdd 0 level_buffer
+xclk0 p0 p4 clk0 vdd 0 level_buffer
+xclk180 p4 p0 clk180 vdd 0 level_buffer
+xclk90 p2 p6 clk90 vdd 0 level_buffer
+xclk270 p6 p2 clk270 vdd 0 level_buffer
+xfeed p1 p5 feed vdd 0 level_buffer
+xdummy p3 p7 dummy vdd 0 level_buffer
 cclk0 clk0 0 150f
 cclk180 clk180 0 150f
 cclk90 clk90 0 150f

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vfilter b 0 1.0
 
 * BLOCKS
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 xldo b vreg ib_ldo 0 vdd 0 ldo
 bring vreg 0 i = {load}
 

@@ -10,14 +10,14 @@ vband1 band1 0 {band1}
 vband2 band2 0 {band2}
 
 * RING AND BUFFERS
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 xring vreg band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-xbuf0 p0 p4 clk0 ib_buf vdd 0 level_buffer
-xbuf180 p4 p0 clk180 ib_buf vdd 0 level_buffer
-xbuf90 p2 p6 clk90 ib_buf vdd 0 level_buffer
-xbuf270 p6 p2 clk270 ib_buf vdd 0 level_buffer
-xbufdiv p1 p5 ring_clk ib_buf vdd 0 level_buffer
-xbufdummy p3 p7 dummy ib_buf vdd 0 level_buffer
+xbuf0 p0 p4 clk0 vdd 0 level_buffer
+xbuf180 p4 p0 clk180 vdd 0 level_buffer
+xbuf90 p2 p6 clk90 vdd 0 level_buffer
+xbuf270 p6 p2 clk270 vdd 0 level_buffer
+xbufdiv p1 p5 ring_clk vdd 0 level_buffer
+xbufdummy p3 p7 dummy vdd 0 level_buffer
 
 * LOADS
 * clock spine on the outputs, prescaler input and wire on the divider feed

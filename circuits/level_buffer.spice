@@ -1,5 +1,4 @@
-.subckt level_buffer inp inn out ib vdd vss
-* ib is left open: the first stage is AC-coupled and biases itself at its own trip point
+.subckt level_buffer inp inn out vdd vss
 
 * INPUT COUPLING
 * the ring phases swing 0 to vreg around vreg/2, far below the trip point of a 1.8 V inverter, so they

@@ -3,7 +3,7 @@
 + en force_up preset_en sel0 sel1 pd vdd vss
 
 * BIAS
-xbias pd ib_cp ib_dn ib_ldo ib_buf vdd vss bias
+xbias pd ib_cp ib_dn ib_ldo vdd vss bias
 
 * DETECTOR AND PUMPS
 xpfd ref div_clk force_up up upb dn dnb dn_late vdd vss pfd
@@ -28,16 +28,14 @@ xring vreg band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
 * OUTPUT BUFFERS
 * Opposite stages carry equal loads: stage 0 and 2 drive two outputs each,
 * stage 1 the divider feed and stage 3 a dummy with the same input.
-xbuf0 p0 p4 clk0 ib_buf vdd vss level_buffer
-xbuf180 p4 p0 clk180 ib_buf vdd vss level_buffer
-xbuf90 p2 p6 clk90 ib_buf vdd vss level_buffer
-xbuf270 p6 p2 clk270 ib_buf vdd vss level_buffer
-xbufdiv p1 p5 ring_clk ib_buf vdd vss level_buffer
-xbufdummy p3 p7 dummy ib_buf vdd vss level_buffer
+xbuf0 p0 p4 clk0 vdd vss level_buffer
+xbuf180 p4 p0 clk180 vdd vss level_buffer
+xbuf90 p2 p6 clk90 vdd vss level_buffer
+xbuf270 p6 p2 clk270 vdd vss level_buffer
+xbufdiv p1 p5 ring_clk vdd vss level_buffer
+xbufdummy p3 p7 dummy vdd vss level_buffer
 * dummy output wire, as long as the divider feed
 cw_dummy dummy vss 10f
-* bias line to the six buffers, about 300 um
-cw_ib_buf ib_buf vss 20f
 
 * DIVIDER
 xprescaler ring_clk mc prescaled vdd vss prescaler

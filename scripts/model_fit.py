@@ -70,14 +70,14 @@ vreg_source vreg 0 pwl(0 1.2 1 1.2)
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 xring vreg band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-xbuf0 p0 p4 clk0 ib_buf vdd 0 level_buffer
-xbuf180 p4 p0 clk180 ib_buf vdd 0 level_buffer
-xbuf90 p2 p6 clk90 ib_buf vdd 0 level_buffer
-xbuf270 p6 p2 clk270 ib_buf vdd 0 level_buffer
-xbufdiv p1 p5 ring_clk ib_buf vdd 0 level_buffer
-xbufdummy p3 p7 dummy ib_buf vdd 0 level_buffer
+xbuf0 p0 p4 clk0 vdd 0 level_buffer
+xbuf180 p4 p0 clk180 vdd 0 level_buffer
+xbuf90 p2 p6 clk90 vdd 0 level_buffer
+xbuf270 p6 p2 clk270 vdd 0 level_buffer
+xbufdiv p1 p5 ring_clk vdd 0 level_buffer
+xbufdummy p3 p7 dummy vdd 0 level_buffer
 cspine0 clk0 0 150f
 cspine180 clk180 0 150f
 cspine90 clk90 0 150f
@@ -184,13 +184,13 @@ LDO_DECK = """regulator fit at {corner}
 * regulator trails it by well under a millivolt.
 vsupply vdd 0 {vdd}
 vref ref 0 pwl(0 {vtap:.5f} 1u {vtap:.5f} 3u {low} {ramp_start}u {low} {ramp_stop}u {vdd})
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 xldo ref vreg ib_ldo 0 vdd 0 ldo
 rload vreg 0 {rload:.3f}
 
 * B floating on its filter capacitance (C1 and one sampling capacitor): supply rejection
 vsupply_b vdd_b 0 {vdd} ac 1
-xbias_b 0 ib_cp_b ib_dn_b ib_ldo_b ib_buf_b vdd_b 0 bias
+xbias_b 0 ib_cp_b ib_dn_b ib_ldo_b vdd_b 0 bias
 xldo_b b vreg_b ib_ldo_b 0 vdd_b 0 ldo
 rload_b vreg_b 0 {rload:.3f}
 xcaps a_b b 0 filter_caps
@@ -325,7 +325,7 @@ def interpolate(grid, values_, x):
 PUMP_DECK = """pump currents at {corner}
 {includes}
 vsupply vdd 0 {vdd}
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
@@ -421,7 +421,7 @@ def pump_figures(found, voltages):
 CAP_DECK = """filter capacitance at {corner}
 {includes}
 vsupply vdd 0 {vdd}
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
@@ -498,7 +498,7 @@ CHARGE_DECK = """fixed charge at {corner}
 {includes}
 vsupply vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 vref_source ref_source 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
 rref ref_source ref 50
 vdiv_source div_source 0 pwl({div_points})
@@ -708,13 +708,13 @@ def measure_charge(time, current, start, stop):
 BUFFER_DECK = """level buffer delay at {corner}
 {includes}
 vsupply vdd 0 {vdd}
-xbias 0 ib_cp ib_dn ib_ldo ib_buf vdd 0 bias
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 * ring phases at 700 MHz, 0 to VREG with 100 ps edges, through a ring stage's output resistance
 vphase_p src_p 0 pulse(0 {vreg:.4f} 0 100p 100p 614p 1.4286n)
 vphase_n src_n 0 pulse({vreg:.4f} 0 0 100p 100p 614p 1.4286n)
 rsource_p src_p inp 400
 rsource_n src_n inn 400
-xbuffer inp inn out ib_buf vdd 0 level_buffer
+xbuffer inp inn out vdd 0 level_buffer
 cspine out 0 150f
 .options method=trap
 .control

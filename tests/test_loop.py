@@ -94,17 +94,16 @@ def test_pfd_errors_fail_on_a_lost_divider_edge():
 
 CORE = """.subckt pll_core ref clk0 clk90 div_clk dn_late ip0 band0 s0 en vdd vss
 * BIAS
-xbias pd ib_cp ib_dn ib_ldo ib_buf vdd vss bias
+xbias pd ib_cp ib_dn ib_ldo vdd vss bias
 xpfd ref div_clk en up upb dn dnb dn_late vdd vss pfd
 xldo b vreg ib_ldo pd vdd vss ldo
 xring vreg band0 p0 p1 vdd vss ring
-xbuf0 p0 p1 clk0 ib_buf vdd vss level_buffer
-xbuf90 p1 p0 clk90 ib_buf vdd vss level_buffer
+xbuf0 p0 p1 clk0 vdd vss level_buffer
+xbuf90 p1 p0 clk90 vdd vss level_buffer
 xprescaler clk0 mc prescaled vdd vss prescaler
 xcounter prescaled s0 mc div_clk vdd vss program_counter
 cw_up up vss 12f
 cw_ring_clk clk0 vss 8f
-cw_ib_buf ib_buf vss 20f
 cw_div div_clk vss 10f
 .ends pll_core
 """
@@ -115,7 +114,7 @@ def test_settling_core_drops_the_ring_and_dividers_only():
     lines = text.splitlines()
     assert lines[0].split()[:2] == [".subckt", "pll_core_settling"]
     kept = [line.split()[0] for line in lines[1:-1]]
-    assert kept == ["xbias", "xpfd", "xldo", "cw_up", "cw_ib_buf", "cw_div", "xring_model"]
+    assert kept == ["xbias", "xpfd", "xldo", "cw_up", "cw_div", "xring_model"]
     assert lines[-2] == "xring_model vreg div_clk vdd vss settling_ring"
     assert ports == ["ref", "div_clk", "dn_late", "en", "vdd", "vss"]
 
