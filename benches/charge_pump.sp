@@ -43,7 +43,7 @@ vout out 0 1.1
 cout_wire out 0 20f
 
 vpump_meter vdd vdd_pump 0
-xdut up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 en vdd_pump vss charge_pump
+xdut up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd_pump vss charge_pump
 
 .options method=trap
 .control

@@ -49,9 +49,10 @@ valpha3 alpha3 0 {vdd}
 * Wired as in pll_core, with CP1 through a meter into b.
 xpfd ref div force_up up upb dn dnb dn_late vdd vss pfd
 cdn_late dn_late vss 5f $ logic input and wire
-xcp1 up upb dn dnb cp1_out ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en_cp vdd vss charge_pump
+xcp1 up upb dn dnb cp1_out ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en_cp vdd vss charge_pump
 vcp1_meter cp1_out b 0
-xdut up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en_dn vdd vss delay_network
+xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 vss en_dn vdd vss charge_pump
+xdut ref a b vdd vss delay_network
 cw_up up vss 12f
 cw_upb upb vss 12f
 cw_dn dn vss 12f

@@ -3,6 +3,8 @@ ring on its LDO at the search tap, bands 0 and 7, with all six level buffers on 
 .include circuits/ldo.spice
 .include circuits/ring.spice
 .include circuits/level_buffer.spice
+.include circuits/prescaler.spice
+.include circuits/pll_core.spice
 
 .param tap={0.597*vdd}
 .csparam guess=1.8m
@@ -18,28 +20,15 @@ vband2 band2 0 0
 xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 xldo ctl vreg ib_ldo 0 vdd 0 ldo
 vring vreg ring_supply 0
-xring ring_supply band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-
-* BUFFERS
-* four clocks and the dummy on 150 fF of spine, the divider feed on prescaler input and wire
-xclk0 p0 p4 clk0 vdd 0 level_buffer
-xclk180 p4 p0 clk180 vdd 0 level_buffer
-xclk90 p2 p6 clk90 vdd 0 level_buffer
-xclk270 p6 p2 clk270 vdd 0 level_buffer
-xfeed p1 p5 feed vdd 0 level_buffer
-xdummy p3 p7 dummy vdd 0 level_buffer
-cclk0 clk0 0 150f
-cclk180 clk180 0 150f
-cclk90 clk90 0 150f
-cclk270 clk270 0 150f
-cfeed feed 0 20f
-cdummy dummy 0 150f
+xclocks ring_supply band0 band1 band2 clk0 clk90 clk180 clk270 ring_clk vdd 0 pll_clocks
+xprescaler ring_clk 0 prescaled vdd 0 prescaler
+xspine clk0 clk90 clk180 clk270 0 clock_spine
 
 * START CURRENT
 * Holds the LDO at the ring's running current through the operating point and lets go at 0.1 ns.
 * Stage 0 is held against its inputs through the operating point, so the ring starts at once.
 icomp vreg 0 pwl(0 0 100p 0)
-.ic v(p0)=0 v(p4)=1.0
+.ic v(xclocks.p0)=0 v(xclocks.p4)=1.0
 
 .options method=trap
 .control
@@ -73,7 +62,7 @@ foreach band 0 7
   * whole cycles from 4 ns, with VREG and the ring's current over the same cycles
   alter @icomp[pwl] = [ 0 $start 100p 0 ]
   tran 10p 16n
-  let swing = v(p0) - v(vreg) / 2
+  let swing = v(xclocks.p0) - v(vreg) / 2
   let ta = 0
   let tb = 0
   let tc = 0

@@ -10,30 +10,17 @@ vband1 band1 0 {band1}
 vband2 band2 0 {band2}
 
 * RING AND BUFFERS
-xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
-xring vreg band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-xbuf0 p0 p4 clk0 vdd 0 level_buffer
-xbuf180 p4 p0 clk180 vdd 0 level_buffer
-xbuf90 p2 p6 clk90 vdd 0 level_buffer
-xbuf270 p6 p2 clk270 vdd 0 level_buffer
-xbufdiv p1 p5 ring_clk vdd 0 level_buffer
-xbufdummy p3 p7 dummy vdd 0 level_buffer
-
-* LOADS
-* clock spine on the outputs, prescaler input and wire on the divider feed
-cspine0 clk0 0 150f
-cspine180 clk180 0 150f
-cspine90 clk90 0 150f
-cspine270 clk270 0 150f
-cprescaler ring_clk 0 20f
-cdummy dummy 0 10f
+* as pll_core places them, with the prescaler on the divider feed and the clock spine
+xclocks vreg band0 band1 band2 clk0 clk90 clk180 clk270 ring_clk vdd 0 pll_clocks
+xprescaler ring_clk 0 prescaled vdd 0 prescaler
+xspine clk0 clk90 clk180 clk270 0 clock_spine
 
 * the ring sits at its balanced point after the operating point, so one node is held low
-.ic v(p0)=0
+.ic v(xclocks.p0)=0
 .options method=trap klu
 .control
 set num_threads=1
-save v(p0) i(vring)
+save v(xclocks.p0) i(vring)
 set wr_singlescale
 set wr_vecnames
 {points}

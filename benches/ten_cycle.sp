@@ -21,10 +21,7 @@ ren_source en_source en 1k
 cdn_late dn_late 0 5f
 
 * CLOCK SPINE
-cspine0 clk0 0 150f
-cspine90 clk90 0 150f
-cspine180 clk180 0 150f
-cspine270 clk270 0 150f
+xspine clk0 clk90 clk180 clk270 0 clock_spine
 
 .ic {initial}
 .options method=trap klu {options}

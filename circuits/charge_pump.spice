@@ -1,13 +1,24 @@
-.subckt charge_pump up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 en vdd vss
+.subckt charge_pump up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 ratio0 ratio1 ratio2 ratio3 ratio4 en vdd vss
 
 * BIAS INPUT
 * 64 subunits take the 10 uA from the bias block, so one subunit carries 0.156 uA
 xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.156 uA a subunit at 10 uA of bias
 
-* 48 subunits give 7.5 uA to the DAC reference; the series NMOS copies the alpha switch of the delay network
-xref_mirror ref_p ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 48 subunits, 7.5 uA to the DAC reference
-xref_switch ref_p vdd ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same drop as the alpha switches of CP2
-xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 28 units, so a unit carries 0.268 uA: with the trim aimed at 90 counts, the codes stay inside 10 to 63
+* RATIO MIRROR
+* Segments of 3, 6, 12, 24 and 3 subunits feed the DAC reference, each through its own switch.
+* CP1 ties all five on (48 subunits, 16/16); CP2 takes alpha on the first four and leaves the
+* fifth off, so Ip2/Ip1 = alpha/16 as a ratio of identical segments.
+xratio_mirror0 ratio_p0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16
+xratio_mirror1 ratio_p1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2/16
+xratio_mirror2 ratio_p2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4/16
+xratio_mirror3 ratio_p3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 8/16
+xratio_mirror4 ratio_p4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/16, on in CP1 only
+xratio_switch0 ratio_p0 ratio0 ref_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ width with the segment, so every segment drops the same
+xratio_switch1 ratio_p1 ratio1 ref_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xratio_switch2 ratio_p2 ratio2 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xratio_switch3 ratio_p3 ratio3 ref_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xratio_switch4 ratio_p4 ratio4 ref_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 28 units, 0.268 uA a unit in CP1, so the trim's codes stay inside 10 to 63
 
 * CODE GATES
 * Each bit ties the gates of its sink, replica and tail segments to ref_n or to vss.
@@ -59,11 +70,9 @@ xdn_out out dn_gate sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xdn_dump dump dn_dump_gate sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the out switch
 
 * SWITCH DRIVERS
-* Each pair is driven by two cross-coupled gates, so the switch that is turning off
-* waits until the other one is on. Driven straight from the PFD, the pair's higher gate
-* dipped at every edge, and the sink's drain, which follows that gate, sagged and took
-* about a nanosecond to recover through the out switch. That added 2.3 uA to every net
-* down pulse at ss.
+* Each pair is driven by two cross-coupled gates, so the switch that turns off waits until
+* the other is on. A pair driven straight from the PFD left both switches off for about
+* 85 ps at each edge, and the sink gave about 2 uA more during a pulse than in steady state.
 xup_drive up up_dump_gate up_gate vdd vss charge_pump_nor wn=1 wp=2  $ a weaker series pull-up let 0.5 uA of excess back in at ss
 xup_dump_drive upb up_gate up_dump_gate vdd vss charge_pump_nor wn=1 wp=2  $ same as the other gate
 xdn_drive dnb dn_dump_gate dn_gate vdd vss charge_pump_nand wn=0.75 wp=1.5  $ pulse current within 0.2 uA of the steady current at tt and ss

@@ -1,114 +1,4 @@
-.subckt delay_network up upb dn dnb ref a b ib ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd vss
-
-* SECOND PUMP BIAS
-* Same DAC as the main pump. The reference mirror is cut into alpha segments of 3, 6, 12 and 24
-* subunits against the 48 of the main pump, so Ip2 = alpha/16 * Ip1 as a device ratio.
-xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.156 uA a subunit at 10 uA of bias
-xalpha_mirror0 alpha_p0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 3 of the 48 subunits of CP1, alpha bit 0 = 1/16
-xalpha_mirror1 alpha_p1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ alpha bit 1 = 2/16
-xalpha_mirror2 alpha_p2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ alpha bit 2 = 4/16
-xalpha_mirror3 alpha_p3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ alpha bit 3 = 8/16
-xalpha_switch0 alpha_p0 alpha0 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same size as the reference switch of CP1
-xalpha_switch1 alpha_p1 alpha1 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xalpha_switch2 alpha_p2 alpha2 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xalpha_switch3 alpha_p3 alpha3 ref_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_diode ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 28 units, so a unit carries 0.268 uA: with the trim aimed at 90 counts, the codes stay inside 10 to 63
-
-* CODE GATES
-* Each bit ties the gates of its sink, replica and tail segments to ref_n or to vss.
-* Unit segment is w=1 l=2 at alpha/16 * 0.268 uA (0.218 uA at alpha = 13): main 4 units,
-* replica 1, tail 2 per code step.
-xinv0 ip0 ipb0 vdd vss delay_network_inverter
-xinv1 ip1 ipb1 vdd vss delay_network_inverter
-xinv2 ip2 ipb2 vdd vss delay_network_inverter
-xinv3 ip3 ipb3 vdd vss delay_network_inverter
-xinv4 ip4 ipb4 vdd vss delay_network_inverter
-xinv5 ip5 ipb5 vdd vss delay_network_inverter
-xpass0 ref_n ip0 gate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate switches carry no current
-xpass1 ref_n ip1 gate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpass2 ref_n ip2 gate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpass3 ref_n ip3 gate3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpass4 ref_n ip4 gate4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpass5 ref_n ip5 gate5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff0 gate0 ipb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff1 gate1 ipb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff2 gate2 ipb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff3 gate3 ipb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff4 gate4 ipb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoff5 gate5 ipb5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* MAIN SINK
-xsink0 sink_seg gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l = 2 for matching, 4 units a code step
-xsink1 sink_seg gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink2 sink_seg gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink3 sink_seg gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink4 sink_seg gate4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink5 sink_seg gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Enable switches sit on the drain side, where their drop costs no current.
-xsink_enable sink_seg en sink_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so its drop stays small at code 63
-
-* MAIN SOURCE
-xenable_inverter en enb vdd vss delay_network_inverter
-xsource source_seg vbp_hold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L = 64 with a short drain to keep the switched node light
-* The source gate is held through a 0.2 us filter. The matching amplifier follows a
-* within a cycle, and a moves with every pump pulse, so an unfiltered gate would
-* change the source current during the pulse itself.
-xhold_r vbp vbp_hold vss sky130_fd_pr__res_xhigh_po w=0.69 l=64  $ 200 kohm, 0.2 us with the gate capacitance
-xhold_cap vdd vbp_hold vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.85 pF
-xsource_enable source_seg enb source_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small, for the same reason as the source
-
-* STEERING SWITCHES
-* Opposite sign to the main pump: up sinks current from a and dn sources it into a.
-xdn_out source_d dnb a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the nfet width for the same on-resistance
-xdn_dump source_d dn dump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the out switch
-xup_out a up sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on-resistance well under the sink output resistance
-xup_dump dump upb sink_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the out switch
-
-* REPLICA BRANCH
-* Quarter-size copy of the source, the switches and the sink, with every switch held on.
-xreplica_source replica_seg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ a quarter of the source
-xreplica_source_enable replica_seg vss replica_pd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the enable
-xreplica_up replica_pd vss replica vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the switch
-xreplica_dn replica vdd replica_nd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the switch
-xreplica_sink0 replica_nseg gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the sink
-xreplica_sink1 replica_nseg gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_sink2 replica_nseg gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_sink3 replica_nseg gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_sink4 replica_nseg gate4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_sink5 replica_nseg gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_sink_enable replica_nseg vdd replica_nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the enable
-
-* The replica node sets the dominant pole of the matching loop.
-xreplica_cap vss replica vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ dominant pole of the matching loop
-
-* MATCHING AMPLIFIER
-* Moves vbp until the replica source equals the replica sink with its drain at V(a).
-* Tail of 2 units per code step keeps the loop gain and poles independent of the code.
-xmatch_tail0 match_tail gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 units a code step
-xmatch_tail1 match_tail gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_tail2 match_tail gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_tail3 match_tail gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_tail4 match_tail gate4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_tail5 match_tail gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_in vbp a match_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for a small offset
-xmatch_replica match_other replica match_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for a small offset
-xmatch_load vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ diode of the source mirror
-xmatch_load_other match_other match_other vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ same as the other load
-
-* DUMP BUFFER
-* Unity-gain follower from a to dump. Its tail is 1.25 Ip2, so that it can source or sink
-* the whole pump current through a long up or dn pulse without the dump node collapsing.
-xbuffer_tail0 buffer_tail gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 5 units a code step, 1.25 Ip2
-xbuffer_tail1 buffer_tail gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer_tail2 buffer_tail gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer_tail3 buffer_tail gate3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer_tail4 buffer_tail gate4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=80 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer_tail5 buffer_tail gate5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=160 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuffer_in buffer_mirror a buffer_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ dump follows within about 6 mV
-xbuffer_out dump dump buffer_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the input device
-xbuffer_load buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, so dump can rise with a long pulse
-xbuffer_load_out dump buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ same as the other load
-xdump_cap vss dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ holds dump through each switching edge
+.subckt delay_network ref a b vdd vss
 
 * REFERENCE BUFFER
 xref_buffer0 ref ref_1 vdd vss delay_network_inverter

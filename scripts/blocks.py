@@ -16,7 +16,8 @@ def deck_text(bench, block):
 
     The decks include ../../circuits/NAME.spice relative to a run folder and carry no models;
     here the corner's header goes in after the title line, and the cells come from one netlist,
-    so every circuit include is replaced by it.
+    so every leaf block's include is replaced by it. pll_core.spice holds no leaf block and
+    stays included from the project.
     """
     path = os.path.join(ROOT, "benches", f"{block}.sp")
     try:
@@ -35,7 +36,9 @@ def deck_text(bench, block):
         target = match.group(1)
         if os.path.basename(target) == "corner.spice":
             continue
-        if "circuits/" in target:
+        if os.path.basename(target) == "pll_core.spice":
+            text.append(f".include {os.path.join(ROOT, 'circuits', 'pll_core.spice')}")
+        elif "circuits/" in target:
             if not netlist_done:
                 text.append(f".include {bench.netlist}")
                 netlist_done = True

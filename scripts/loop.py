@@ -52,7 +52,7 @@ alter vband0 dc={band0}
 alter vband1 dc={band1}
 alter vband2 dc={band2}
 tran 25p {stop:.4e} 0 25p
-wrdata ring{index}.txt v(p0) i(vring)
+wrdata ring{index}.txt v(xclocks.p0) i(vring)
 destroy all
 """
 
@@ -66,15 +66,15 @@ def ring_points(bench, name, points):
                                       band2=level(bench, bits[2]), stop=RING_STOP, index=index))
     bits = measure.code_bits(points[0][0], 3)
     deck = template("settling_ring.sp").format(
-        corner=bench.corner, includes=bench.includes(), vdd=bench.vdd, vreg=f"{points[0][1]:.5f}",
+        corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd, vreg=f"{points[0][1]:.5f}",
         band0=level(bench, bits[0]), band1=level(bench, bits[1]), band2=level(bench, bits[2]),
         points="".join(text))
     bench.run(name, deck)
     results = []
     for index, (band, vreg) in enumerate(points):
         time, columns = measure.read_wrdata(os.path.join(bench.folder, f"ring{index}.txt"),
-                                            ["v(p0)", "i(vring)"])
-        edges = measure.crossings(time, columns["v(p0)"], vreg / 2, "rise")
+                                            ["v(xclocks.p0)", "i(vring)"])
+        edges = measure.crossings(time, columns["v(xclocks.p0)"], vreg / 2, "rise")
         edges = edges[edges >= RING_SETTLE]
         if edges.size < RING_LEAST_EDGES:
             raise SimulationError(f"{name}: band {band} at {vreg:.4f} V gave {edges.size} edges after "
@@ -235,7 +235,7 @@ def frequency_expression(stand_in):
 
 # SETTLING CORE
 
-STAND_IN_CELLS = ("ring", "level_buffer", "prescaler", "program_counter")
+STAND_IN_CELLS = ("pll_clocks", "prescaler", "program_counter")
 GROUND_NETS = ("0", "vss", "gnd")
 
 
@@ -634,7 +634,7 @@ def ten_cycle_deck(bench, band, ip, state, reference, release, stop, wave):
     with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
         ports = logical_lines(handle.read())[0].split()[2:]
     nets = core_nets(ports, band, ip, N_LOCK)
-    initial = " ".join(f"v({node})={value:.8f}" for node, value in state.items()) + " v(xcore.p0)=0"
+    initial = " ".join(f"v({node})={value:.8f}" for node, value in state.items()) + " v(xcore.xclocks.p0)=0"
     return template("ten_cycle.sp").format(
         corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd,
         reference=pwl_text(reference), release=f"{release:.6e}", release_end=f"{release + 100e-12:.6e}",

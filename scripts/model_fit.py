@@ -71,21 +71,11 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
-xring vreg band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-xbuf0 p0 p4 clk0 vdd 0 level_buffer
-xbuf180 p4 p0 clk180 vdd 0 level_buffer
-xbuf90 p2 p6 clk90 vdd 0 level_buffer
-xbuf270 p6 p2 clk270 vdd 0 level_buffer
-xbufdiv p1 p5 ring_clk vdd 0 level_buffer
-xbufdummy p3 p7 dummy vdd 0 level_buffer
-cspine0 clk0 0 150f
-cspine180 clk180 0 150f
-cspine90 clk90 0 150f
-cspine270 clk270 0 150f
-cprescaler ring_clk 0 12f
-cdummy dummy 0 10f
+xclocks vreg band0 band1 band2 clk0 clk90 clk180 clk270 ring_clk vdd 0 pll_clocks
+xprescaler ring_clk 0 prescaled vdd 0 prescaler
+xspine clk0 clk90 clk180 clk270 0 clock_spine
 * the ring sits at its balanced point after the operating point, so one node is held low
-.ic v(p0)=0
+.ic v(xclocks.p0)=0
 .options method=trap klu
 .control
 set num_threads=1
@@ -156,7 +146,7 @@ def ring_runs(bench, runs, name="fit_ring", first=0):
         text.append(RING_RUN.format(start=start, end=end, settle=RAMP_SETTLE_NS, stop=stop, vdd=vdd,
                                     b0=vdd * (band & 1), b1=vdd * ((band >> 1) & 1), b2=vdd * ((band >> 2) & 1),
                                     step=RING_STEP_PS, index=index))
-    deck = RING_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd, points="".join(text))
+    deck = RING_DECK.format(corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd, points="".join(text))
     bench.run(name, deck)
     results = []
     for index, (band, start, end, vdd) in enumerate(runs, first):
@@ -336,8 +326,9 @@ ven en 0 {vdd}
 vout out 0 1.0
 va a 0 1.0
 vb b 0 1.0
-xcp up upb dn dnb out ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
-xdelay up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
+xcp1 up upb dn dnb out ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
+xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
+xdelay ref a b vdd 0 delay_network
 .options method=trap
 .control
 set num_threads=1
@@ -431,15 +422,17 @@ ven en 0 0
 {codes}
 va a 0 1.0 ac 0
 vb b 0 1.0 ac 0
-xcp up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
-xdelay up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
+xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
+xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
+xdelay ref a b vdd 0 delay_network
 xcaps a b 0 filter_caps
 xldo b vreg ib_ldo 0 vdd 0 ldo
 rring vreg 0 630
 va_bare a_bare 0 1.0 ac 0
 vb_bare b_bare 0 1.0 ac 0
-xcp_bare up upb dn dnb b_bare ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
-xdelay_bare up upb dn dnb ref a_bare b_bare ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
+xcp1_bare up upb dn dnb b_bare ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
+xcp2_bare dn dnb up upb a_bare ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
+xdelay_bare ref a_bare b_bare vdd 0 delay_network
 .options method=trap
 .control
 set num_threads=1
@@ -508,8 +501,9 @@ cdiv div 0 5f
 ven en 0 {vdd}
 {codes}
 xpfd ref div 0 up upb dn dnb dn_late vdd 0 pfd
-xcp up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 en vdd 0 charge_pump
-xdelay up upb dn dnb ref a b ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 en vdd 0 delay_network
+xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
+xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
+xdelay ref a b vdd 0 delay_network
 cw_up up 0 12f
 cw_upb upb 0 12f
 cw_dn dn 0 12f
@@ -714,8 +708,14 @@ vphase_p src_p 0 pulse(0 {vreg:.4f} 0 100p 100p 614p 1.4286n)
 vphase_n src_n 0 pulse({vreg:.4f} 0 0 100p 100p 614p 1.4286n)
 rsource_p src_p inp 400
 rsource_n src_n inn 400
-xbuffer inp inn out vdd 0 level_buffer
-cspine out 0 150f
+rsource_p2 src_p inp2 400
+rsource_n2 src_n inn2 400
+* the four output buffers on the clock spine, two on each pair of phases as in pll_core
+xbuffer0 inp inn clk0 vdd 0 level_buffer
+xbuffer180 inn inp clk180 vdd 0 level_buffer
+xbuffer90 inp2 inn2 clk90 vdd 0 level_buffer
+xbuffer270 inn2 inp2 clk270 vdd 0 level_buffer
+xspine clk0 clk90 clk180 clk270 0 clock_spine
 .options method=trap
 .control
 set num_threads=1
@@ -729,7 +729,7 @@ alter @vphase_p[pulse] = [ 0 {vreg:.4f} 0 100p 100p 614p 1.4286n ]
 alter @vphase_n[pulse] = [ {vreg:.4f} 0 0 100p 100p 614p 1.4286n ]
 tran 5p 12n 0 5p
 meas tran t_in when v(inp)={in_half:.4f} rise=7
-meas tran t_out when v(out)={out_half:.4f} rise=1 from=t_in
+meas tran t_out when v(clk0)={out_half:.4f} rise=1 from=t_in
 echo buffer {index} $&t_in $&t_out
 destroy all
 """
@@ -741,7 +741,7 @@ def fit_buffer(bench, vreg):
              (vdd, vreg - SUPPLY_STEP)]
     text = [BUFFER_POINT.format(vdd=supply, vreg=level, in_half=level / 2, out_half=supply / 2, index=index)
             for index, (supply, level) in enumerate(cases)]
-    deck = BUFFER_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=vdd, vreg=vreg,
+    deck = BUFFER_DECK.format(corner=bench.corner, includes=bench.includes(core=True), vdd=vdd, vreg=vreg,
                               points="".join(text))
     output, _ = bench.run("fit_buffer", deck)
     found = values(output, "buffer")

@@ -80,22 +80,9 @@ vband2 band2 0 pwl(0 0 1 0)
 xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 xldo ctl vreg ib_ldo 0 vdd 0 ldo
 vring vreg ring_supply 0
-xring ring_supply band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-xbuf0 p0 p4 clk0 vdd 0 level_buffer
-xbuf180 p4 p0 clk180 vdd 0 level_buffer
-xbuf90 p2 p6 clk90 vdd 0 level_buffer
-xbuf270 p6 p2 clk270 vdd 0 level_buffer
-xbufdiv p1 p5 ring_clk vdd 0 level_buffer
-xbufdummy p3 p7 dummy vdd 0 level_buffer
-
-* LOADS
-* clock spine on the four outputs, prescaler input and wire on the divider feed
-cspine0 clk0 0 150f
-cspine180 clk180 0 150f
-cspine90 clk90 0 150f
-cspine270 clk270 0 150f
-cprescaler ring_clk 0 20f
-cdummy dummy 0 150f
+xclocks ring_supply band0 band1 band2 clk0 clk90 clk180 clk270 ring_clk vdd 0 pll_clocks
+xprescaler ring_clk 0 prescaled vdd 0 prescaler
+xspine clk0 clk90 clk180 clk270 0 clock_spine
 
 * START CURRENT
 * Holds the LDO at the ring's running current through the operating point, then lets go.
@@ -106,13 +93,13 @@ icomp vreg 0 pwl(0 0 100p 0)
 * current, which the start current makes up. A run whose conflict is not known takes it from an
 * operating point, twice, because near dropout VREG, and so the conflict, move with the start
 * current.
-.ic v(p0)=0 v(p4)=1.0
+.ic v(xclocks.p0)=0 v(xclocks.p4)=1.0
 .options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(p0) v(vreg) i(vring) i(vsupply)
+save v(xclocks.p0) v(vreg) i(vring) i(vsupply)
 {runs}
 .endc
 .end
@@ -128,7 +115,7 @@ alter @vctl[pwl] = [ 0 {first} 1 {first} ]
 {conflict}{pre}alter @vctl[pwl] = [ {control} ]
 alter @icomp[pwl] = [ 0 $start{index} 100p 0 ]
 tran {step}p {stop}n 0 {step}p
-wrdata run{index}.txt v(p0) v(vreg) i(vring) i(vsupply)
+wrdata run{index}.txt v(xclocks.p0) v(vreg) i(vring) i(vsupply)
 echo run {index} $conflict{index} $start{index}
 destroy all
 """
@@ -479,7 +466,7 @@ def regulation_maps(bench, supplies):
 
 def run_holds(bench, name, runs):
     """Run the holds of each run in one ngspice call; return the cycles of each hold."""
-    deck = DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
+    deck = DECK.format(corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd,
                        vctl=f"{runs[0].control[0][1]:.5f}",
                        runs="".join(run.text(index) for index, run in enumerate(runs)))
     output, _ = bench.run(name, deck)
@@ -490,13 +477,13 @@ def run_holds(bench, name, runs):
             raise SimulationError(f"{name}: run {index} did not finish")
         run.found_conflict = found[str(index)][0]
         time, columns = measure.read_wrdata(os.path.join(bench.folder, f"run{index}.txt"),
-                                            ["v(p0)", "v(vreg)", "i(vring)", "i(vsupply)"])
+                                            ["v(xclocks.p0)", "v(vreg)", "i(vring)", "i(vsupply)"])
         if time[-1] < (run.stop - 0.01) * 1e-9:
             raise SimulationError(f"{name}: run {index} stopped at {time[-1] * 1e9:.2f} ns")
         # VREG of the operating point, where the LDO carried the ring's expected current
         run.level = float(columns["v(vreg)"][0])
         # the bench's supply source reads negative while it delivers current
-        cycles = ring_cycles(time, columns["v(p0)"], columns["v(vreg)"], columns["i(vring)"],
+        cycles = ring_cycles(time, columns["v(xclocks.p0)"], columns["v(vreg)"], columns["i(vring)"],
                              -columns["i(vsupply)"])
         for hold in run.holds:
             hold_cycles = select(cycles, hold.settled * 1e-9, hold.stop * 1e-9)

@@ -97,13 +97,11 @@ CORE = """.subckt pll_core ref clk0 clk90 div_clk dn_late ip0 band0 s0 en vdd vs
 xbias pd ib_cp ib_dn ib_ldo vdd vss bias
 xpfd ref div_clk en up upb dn dnb dn_late vdd vss pfd
 xldo b vreg ib_ldo pd vdd vss ldo
-xring vreg band0 p0 p1 vdd vss ring
-xbuf0 p0 p1 clk0 vdd vss level_buffer
-xbuf90 p1 p0 clk90 vdd vss level_buffer
-xprescaler clk0 mc prescaled vdd vss prescaler
+xclocks vreg band0 clk0 clk90 ring_clk vdd vss pll_clocks
+xprescaler ring_clk mc prescaled vdd vss prescaler
 xcounter prescaled s0 mc div_clk vdd vss program_counter
 cw_up up vss 12f
-cw_ring_clk clk0 vss 8f
+cw_ring_clk ring_clk vss 8f
 cw_div div_clk vss 10f
 .ends pll_core
 """
@@ -122,9 +120,9 @@ def test_settling_core_drops_the_ring_and_dividers_only():
 def test_settling_core_keeps_the_real_core_wiring():
     with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
         text, ports = loop.settling_core(handle.read())
-    for block in ("xpfd", "xcp", "xdelay", "xcaps", "xpreset", "xldo", "xbias"):
+    for block in ("xpfd", "xcp1", "xcp2", "xdelay", "xcaps", "xpreset", "xldo", "xbias"):
         assert any(line.startswith(block + " ") for line in text.splitlines())
-    for cell in ("ring", "level_buffer", "prescaler", "program_counter"):
+    for cell in ("pll_clocks", "ring", "level_buffer", "prescaler", "program_counter"):
         assert not any(line.split()[-1] == cell for line in text.splitlines())
     assert "clk0" not in ports and "div_clk" in ports
 
