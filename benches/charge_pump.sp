@@ -7,9 +7,8 @@ vdrive vdrive 0 {vdd}
 vss vss 0 0
 
 * BIAS
-* The bias block feeds the pump. Its other lines end in a diode like their own loads.
+* The bias block feeds both pumps. The regulator's line ends in a diode like its own load.
 xbias vss ib ib_dn ib_ldo vdd vss bias
-xdn_load ib_dn ib_dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldo_load ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PFD OUTPUT STAND-IN
@@ -45,6 +44,13 @@ cout_wire out 0 20f
 vpump_meter vdd vdd_pump 0
 xdut up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd_pump vss charge_pump
 
+* SECOND PUMP
+* The same cell wired as CP2 in pll_core: up and dn exchanged and the ratio at alpha = 13,
+* on its own held output.
+vout2 out2 0 1.1
+cout2_wire out2 0 20f
+xcp2 dn dnb up upb out2 ib_dn ip0 ip1 ip2 ip3 ip4 ip5 vdd 0 vdd vdd 0 en vdd vss charge_pump
+
 .options method=trap
 .control
 set num_threads=1
@@ -68,6 +74,8 @@ alter vout dc = 1.1
 op
 let tmp = i(vout)
 set iup_b = $&tmp
+let tmp = -i(vout2)
+set i2up = $&tmp
 alter vout dc = $vtop
 op
 let tmp = i(vout)
@@ -85,6 +93,8 @@ alter vout dc = 1.1
 op
 let tmp = -i(vout)
 set idn_b = $&tmp
+let tmp = i(vout2)
+set i2dn = $&tmp
 alter vout dc = $vtop
 op
 let tmp = -i(vout)
@@ -175,6 +185,47 @@ alter vout dc = 1.1
 tran 5p 82n
 meas tran q_overlap_b integ i(vout) from=61n to=81n
 meas tran idd_avg avg i(vpump_meter) from=61n to=81n
+set q_b = "$&q_overlap_b"
+set idd_avg = "$&idd_avg"
+
+* PULSE CURRENT
+* up alone, then dn alone, for 1 ns and 2 ns in every period, the fourth period integrated.
+* The difference over 1 ns is each pump's current during a pulse, free of the charge that
+* the edges leave, and is compared with its steady current at 1.1 V. CP2 sinks on up.
+alter vdn_drive dc = $vsup
+alter vdnb_drive dc = 0
+alter @vdn_drive[pulse] = [ $vsup $vsup 2n 100p 100p 200p 20n ]
+alter @vdnb_drive[pulse] = [ 0 0 2n 100p 100p 200p 20n ]
+alter @vup_drive[pulse] = [ $vsup 0 2n 100p 100p 900p 20n ]
+alter @vupb_drive[pulse] = [ 0 $vsup 2n 100p 100p 900p 20n ]
+tran 5p 82n
+meas tran q1_up_1 integ i(vout) from=61n to=81n
+meas tran q2_up_1 integ i(vout2) from=61n to=81n
+set q1_up_1 = "$&q1_up_1"
+set q2_up_1 = "$&q2_up_1"
+alter @vup_drive[pulse] = [ $vsup 0 2n 100p 100p 1900p 20n ]
+alter @vupb_drive[pulse] = [ 0 $vsup 2n 100p 100p 1900p 20n ]
+tran 5p 82n
+meas tran q1_up_2 integ i(vout) from=61n to=81n
+meas tran q2_up_2 integ i(vout2) from=61n to=81n
+set q1_up_2 = "$&q1_up_2"
+set q2_up_2 = "$&q2_up_2"
+alter @vup_drive[pulse] = [ $vsup $vsup 2n 100p 100p 200p 20n ]
+alter @vupb_drive[pulse] = [ 0 0 2n 100p 100p 200p 20n ]
+alter @vdn_drive[pulse] = [ $vsup 0 2n 100p 100p 900p 20n ]
+alter @vdnb_drive[pulse] = [ 0 $vsup 2n 100p 100p 900p 20n ]
+tran 5p 82n
+meas tran q1_dn_1 integ i(vout) from=61n to=81n
+meas tran q2_dn_1 integ i(vout2) from=61n to=81n
+set q1_dn_1 = "$&q1_dn_1"
+set q2_dn_1 = "$&q2_dn_1"
+alter @vdn_drive[pulse] = [ $vsup 0 2n 100p 100p 1900p 20n ]
+alter @vdnb_drive[pulse] = [ 0 $vsup 2n 100p 100p 1900p 20n ]
+tran 5p 82n
+meas tran q1_dn_2 integ i(vout) from=61n to=81n
+meas tran q2_dn_2 integ i(vout2) from=61n to=81n
+set q1_dn_2 = "$&q1_dn_2"
+set q2_dn_2 = "$&q2_dn_2"
 
 * FIGURES
 * The pump has its own supply meter, which counts the 10 uA that the bias line draws through it.
@@ -198,10 +249,20 @@ let ip1_dn_code63_ua = $idn_63*1e6
 let leak_up_na = $leak_up*1e9
 let leak_dn_na = $leak_dn*1e9
 let q_overlap_0v80_fc = $q_a*1e15
-let q_overlap_1v10_fc = q_overlap_b*1e15
+let q_overlap_1v10_fc = $q_b*1e15
 let q_overlap_top_fc = $q_c*1e15
 let dump_error_top_mv = $dump_error_top*1e3
-let power_uw = idd_avg*$vsup*1e6
+let power_uw = $idd_avg*$vsup*1e6
+let cp2_up_1v10_ua = $i2up*1e6
+let cp2_dn_1v10_ua = $i2dn*1e6
+let cp1_pulse_up_ua = ($q1_up_2 - $q1_up_1)/1e-9*1e6
+let cp1_pulse_dn_ua = -($q1_dn_2 - $q1_dn_1)/1e-9*1e6
+let cp2_pulse_up_ua = -($q2_up_2 - $q2_up_1)/1e-9*1e6
+let cp2_pulse_dn_ua = ($q2_dn_2 - $q2_dn_1)/1e-9*1e6
+let cp1_pulse_excess_up_ua = cp1_pulse_up_ua - ip1_up_1v10_ua
+let cp1_pulse_excess_dn_ua = cp1_pulse_dn_ua - ip1_dn_1v10_ua
+let cp2_pulse_excess_up_ua = cp2_pulse_up_ua - cp2_up_1v10_ua
+let cp2_pulse_excess_dn_ua = cp2_pulse_dn_ua - cp2_dn_1v10_ua
 print ip1_up_0v80_ua ip1_dn_0v80_ua mismatch_0v80_pct
 print ip1_up_1v10_ua ip1_dn_1v10_ua mismatch_1v10_pct
 print ip1_up_top_ua ip1_dn_top_ua mismatch_top_pct
@@ -211,5 +272,8 @@ print leak_up_na leak_dn_na
 print q_overlap_0v80_fc q_overlap_1v10_fc q_overlap_top_fc
 print dump_error_top_mv
 print power_uw
+print cp2_up_1v10_ua cp2_dn_1v10_ua
+print cp1_pulse_up_ua cp1_pulse_dn_ua cp2_pulse_up_ua cp2_pulse_dn_ua
+print cp1_pulse_excess_up_ua cp1_pulse_excess_dn_ua cp2_pulse_excess_up_ua cp2_pulse_excess_dn_ua
 .endc
 .end

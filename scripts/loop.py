@@ -28,8 +28,13 @@ FIGURE_CYCLES = 8
 RING_SETTLE = 4e-9
 RING_STOP = 16e-9
 RING_LEAST_EDGES = 4
-FINE_POINTS = 4
+# The stand-in holds its fit only over the span it was measured on, which must hold the loop's
+# whole excursion after the step: at ss, -40 C and 1.71 V VREG ran 13 mV below and 15 mV above
+# its lock point, where the ring's gain from VREG is 2.33 GHz/V.
+FINE_POINTS = 6
 FINE_SPAN = 0.025
+FINE_LEAST_HALF_V = 0.03
+FIT_DEGREE = 3
 FIT_PASSES = 2
 FIT_RESIDUAL = 2e-3
 LDO_SPAN = 0.02
@@ -144,8 +149,8 @@ def model_lock(params, band, target):
     return vreg, kv, filter_voltage
 
 
-def fine_grid(centre, kv, target, span=FINE_SPAN, points=FINE_POINTS):
-    half = span * target / kv
+def fine_grid(centre, kv, target, span=FINE_SPAN, points=FINE_POINTS, least=FINE_LEAST_HALF_V):
+    half = max(span * target / kv, least)
     return np.linspace(centre - half, centre + half, points)
 
 
@@ -186,8 +191,8 @@ def fit_stand_in(bench, params, band, target, span=FINE_SPAN, points=FINE_POINTS
                               f"over VREG {fine[0]:.4f} to {fine[-1]:.4f} V after {FIT_PASSES} passes, "
                               f"not about {target / 1e6:.0f} MHz")
     centre = float(np.mean(fine))
-    frequency_fit = fit(fine - centre, frequencies, 2, f"band {band} frequency")
-    current_fit = fit(fine - centre, currents, 2, f"band {band} current")
+    frequency_fit = fit(fine - centre, frequencies, FIT_DEGREE, f"band {band} frequency")
+    current_fit = fit(fine - centre, currents, FIT_DEGREE, f"band {band} current")
 
     # lock point on the fitted ring
     low, high = float(fine[0]), float(fine[-1])
@@ -630,16 +635,29 @@ def check_correction(errors, static, b_start, b_end, least=LEAST_OFFSET):
     return first, last
 
 
-def ten_cycle_deck(bench, band, ip, state, reference, release, stop, wave):
+def ic_lines(state, per_line=6):
+    """.ic lines for node voltages, a few to a line."""
+    items = [f"v({node})={value:.8f}" for node, value in state.items()]
+    return "\n".join(".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line))
+
+
+def ten_cycle_deck(bench, band, ip, state, reference, release, stop, wave, keep_state=None):
+    """The whole deck from a start state. release is the time at which the pumps are enabled,
+    or None where they run from the start. keep_state names the file that takes every node's
+    voltage at the end of the run."""
     with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
         ports = logical_lines(handle.read())[0].split()[2:]
     nets = core_nets(ports, band, ip, N_LOCK)
-    initial = " ".join(f"v({node})={value:.8f}" for node, value in state.items()) + " v(xcore.xclocks.p0)=0"
+    if release is None:
+        enable = f"pwl(0 {bench.vdd} 1 {bench.vdd})"
+    else:
+        enable = f"pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {bench.vdd})"
     return template("ten_cycle.sp").format(
         corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd,
-        reference=pwl_text(reference), release=f"{release:.6e}", release_end=f"{release + 100e-12:.6e}",
-        instance="xcore " + " ".join(nets) + " pll_core", initial=initial, options=TEN_CYCLE_OPTIONS,
-        saves=" ".join(TEN_CYCLE_SAVES), stop=f"{stop:.6e}", tmax=f"{TEN_CYCLE_TMAX:.4e}", wave=wave)
+        reference=pwl_text(reference), enable=enable,
+        instance="xcore " + " ".join(nets) + " pll_core", initial=ic_lines(state), options=TEN_CYCLE_OPTIONS,
+        saves=" ".join(TEN_CYCLE_SAVES), stop=f"{stop:.6e}", tmax=f"{TEN_CYCLE_TMAX:.4e}", wave=wave,
+        keep=f"wrnodev {keep_state}" if keep_state else "")
 
 
 def ten_cycle_edges(bench, wave):
@@ -647,6 +665,8 @@ def ten_cycle_edges(bench, wave):
     return (time, columns) + clock_edges(bench, time, columns)
 
 
+# The ring sits at its balanced point after an operating point, so one node starts low.
+RING_START = {"xcore.xclocks.p0": 0.0}
 DIVIDER_PREFIXES = ("xcore.xprescaler.", "xcore.xcounter.")
 DIVIDER_NETS = ("xcore.ring_clk", "xcore.mc", "xcore.prescaled", "div_clk")
 
@@ -718,6 +738,7 @@ def ten_cycle_run(bench, stand_in, ip, state, static_ps, name="ten_cycle"):
     target = static_ps * 1e-12 + START_OFFSET
 
     # TRIAL PASS
+    state = dict(state, **RING_START)
     edge, counters, trial_cpu = trial_pass(bench, band, ip, state, f"{name}_trial")
 
     # RUN
@@ -761,47 +782,128 @@ def ten_cycle_run(bench, stand_in, ip, state, static_ps, name="ten_cycle"):
 
 
 # WHOLE TRANSISTOR RUN
+# The first run holds the settling before the step and WHOLE_FIRST_CYCLES after it. Where the
+# loop has not held lock for HOLD_CYCLES by then, further runs of WHOLE_MORE_CYCLES each start
+# from every node of the run before, up to WHOLE_CAP_CYCLES after the step. Each run is one
+# transient, because a stop and resume inside one loses the reference's breakpoints. A run ends
+# 0.6 of a period after a rising reference edge, clear of every edge of either clock.
 
 WHOLE_SETTLE_CYCLES = 30
-WHOLE_AFTER_CYCLES = 80
+WHOLE_FIRST_CYCLES = 60
+WHOLE_MORE_CYCLES = 30
+WHOLE_CAP_CYCLES = 240
+STATE_SOURCES = ("ref_source", "en_source", "vdd")
+
+
+def read_node_state(path):
+    """Node voltages of a file that ngspice's wrnodev wrote, without the bench's own sources."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    state = {}
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        fields = stripped.replace("=", " = ").split()
+        if len(fields) != 4 or fields[0].lower() != ".ic" or fields[2] != "=" or not (
+                fields[1].lower().startswith("v(") and fields[1].endswith(")")):
+            raise SimulationError(f"{path}: unparsed line {line!r}")
+        node = fields[1][2:-1]
+        try:
+            value = float(fields[3])
+        except ValueError as error:
+            raise SimulationError(f"{path}: unparsed value in {line!r}") from error
+        if not np.isfinite(value):
+            raise SimulationError(f"{path}: {node} is {value}")
+        if node.lower() not in STATE_SOURCES:
+            state[node] = value
+    if not any(node.startswith("xcore.") for node in state):
+        raise SimulationError(f"{path} holds no node of the core")
+    return state
+
+
+def segment_cycles(done_after, first=WHOLE_FIRST_CYCLES, more=WHOLE_MORE_CYCLES, cap=WHOLE_CAP_CYCLES):
+    """Reference cycles after the step that the next run adds, or 0 at the cap."""
+    if done_after == 0:
+        return min(first, cap)
+    return max(min(more, cap - done_after), 0)
 
 
 def whole_run(bench, stand_in, ip, state, static_ps, name="whole"):
     """The whole deck on transistors from the settling run's locked state, with a phase error at
     the start and the 0.5 ns reference step after WHOLE_SETTLE_CYCLES. A trial pass with the
-    pumps held off places the first reference edge, as in the ten-cycle run."""
+    pumps held off places the first reference edge, as in the ten-cycle run. Runs follow each
+    other until lock has held HOLD_CYCLES, or up to WHOLE_CAP_CYCLES after the step."""
     band = stand_in["band"]
     target = static_ps * 1e-12 + START_OFFSET
+    state = dict(state, **RING_START)
     edge, counters, _ = trial_pass(bench, band, ip, state, f"{name}_trial")
     state = dict(state, **counters)
-    cycles = WHOLE_SETTLE_CYCLES + WHOLE_AFTER_CYCLES
     start = edge - target
-    delay = start - EDGE / 2
-    edges = reference_edges(delay, cycles + 1, WHOLE_SETTLE_CYCLES, PHASE_STEP)
-    stop = edges[-1] + 0.6 * PERIOD
     release = start + max(target, 0.0) + RELEASE_AFTER
-    reference = reference_pwl(bench.vdd, delay, cycles + 1, WHOLE_SETTLE_CYCLES, PHASE_STEP)
-    output, cpu = bench.run(name, ten_cycle_deck(bench, band, ip, state, reference, release, stop, f"{name}.txt"))
-    bench.note(f"{name}: {step_counts(output)}")
-    time, columns, reference, divider = ten_cycle_edges(bench, f"{name}.txt")
-    reference = reference[reference < stop - PERIOD / 2]
-    if reference.size != edges.size or np.max(np.abs(reference - edges)) > 20e-12:
-        raise SimulationError(f"{name}: the reference edges at the PFD are not those of the source")
-    count = check_edges(reference, divider, PERIOD, edges.size)
-    errors = measure.pair_in_turn(reference, divider, PERIOD)
-    after = errors[WHOLE_SETTLE_CYCLES:]
-    locked = measure.lock_time(reference[WHOLE_SETTLE_CYCLES:], after, LOCK_FRACTION / F_OUT, HOLD_CYCLES)
-    window = measure.final_window(reference, FIGURE_CYCLES, PERIOD)
-    bench.note(f"{name}: errors {', '.join(f'{value * 1e12:.1f}' for value in errors)} ps")
+    step_at = start + WHOLE_SETTLE_CYCLES * PERIOD + PHASE_STEP
+
+    reference, divider, cpu, runs, offset, after = [], [], 0.0, 0, 0.0, 0
+    next_edge = start
+    while True:
+        added = segment_cycles(after)
+        if added == 0:
+            break
+        label = f"{name}{runs}" if runs else name
+        if runs == 0:
+            cycles = WHOLE_SETTLE_CYCLES + added + 1
+            points = reference_pwl(bench.vdd, start - EDGE / 2, cycles, WHOLE_SETTLE_CYCLES, PHASE_STEP)
+            expected = reference_edges(start - EDGE / 2, cycles, WHOLE_SETTLE_CYCLES, PHASE_STEP)
+        else:
+            cycles = added
+            points = reference_pwl(bench.vdd, next_edge - offset - EDGE / 2, cycles)
+            expected = reference_edges(next_edge - offset - EDGE / 2, cycles)
+        stop = expected[-1] + 0.6 * PERIOD
+        output, run_cpu = bench.run(label, ten_cycle_deck(bench, band, ip, state, points,
+                                                          release if runs == 0 else None, stop,
+                                                          f"{label}.txt", f"{label}_state.ic"))
+        bench.note(f"{label}: {step_counts(output)}")
+        cpu += run_cpu
+        time, columns, seen, divided = ten_cycle_edges(bench, f"{label}.txt")
+        seen = seen[seen < stop - PERIOD / 2]
+        if seen.size != expected.size or np.max(np.abs(seen - expected)) > 20e-12:
+            raise SimulationError(f"{label}: the reference edges at the PFD are not those of the source")
+        reference += list(seen + offset)
+        divider += list(divided + offset)
+        after += added
+        runs += 1
+        next_edge = reference[-1] + PERIOD
+        settled = settle_after_step(reference, divider)
+        if settled["lock_us"] is not None:
+            break
+        state = read_node_state(os.path.join(bench.folder, f"{label}_state.ic"))
+        offset += stop
+
+    reference = np.array(reference)
+    count = check_edges(reference, np.array(divider), PERIOD, reference.size)
+    window = measure.final_window(seen, FIGURE_CYCLES, PERIOD)
+    bench.note(f"{name}: errors {', '.join(f'{value * 1e12:.1f}' for value in settled['errors'])} ps")
     return {
-        "reference": reference, "errors": errors, "cpu": cpu, "time": time, "columns": columns, "edges": count,
-        "step_at": edges[WHOLE_SETTLE_CYCLES],
-        "lock_us": None if locked is None else (locked - edges[WHOLE_SETTLE_CYCLES]) * 1e6,
-        "initial_error_ps": after[0] * 1e12,
-        "static_phase_ps": measure.static_phase_ps(errors, FIGURE_CYCLES),
+        "reference": reference, "errors": settled["errors"], "cpu": cpu, "edges": count, "runs": runs,
+        "cycles_after_step": after, "step_at": step_at, "lock_us": settled["lock_us"],
+        "initial_error_ps": settled["errors"][WHOLE_SETTLE_CYCLES] * 1e12,
+        "static_phase_ps": measure.static_phase_ps(settled["errors"], FIGURE_CYCLES),
         "spur50_dbc": measure.spur50_dbc(time, columns["v(xcore.vreg)"], stand_in["kv_vreg"], F_REF, *window),
         "power_mw": measure.power_mw(time, columns["i(vsupply)"], bench.vdd, *window),
     }
+
+
+def settle_after_step(reference, divider, settle_cycles=WHOLE_SETTLE_CYCLES):
+    """PFD errors of every cycle and the lock time after the step (None until lock has held
+    HOLD_CYCLES), with the tolerance taken from the output period."""
+    reference = np.asarray(reference, dtype=float)
+    errors = measure.pair_in_turn(reference, np.asarray(divider, dtype=float), PERIOD)
+    locked = measure.lock_time(reference[settle_cycles:], errors[settle_cycles:], LOCK_FRACTION / F_OUT,
+                               HOLD_CYCLES)
+    return {"errors": errors,
+            "lock_us": None if locked is None else (locked - reference[settle_cycles]) * 1e6}
 
 
 # BENCH
@@ -913,10 +1015,13 @@ def whole(bench):
     print(f"static_phase_ps = {abs(result['static_phase_ps']):.2f}")
     print(f"spur50_dbc = {result['spur50_dbc']:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
+    print(f"whole_runs = {result['runs']}")
+    print(f"cycles_after_step = {result['cycles_after_step']}")
     print(f"cpu_whole_min = {result['cpu'] / 60:.1f}")
     print(f"cpu_total_min = {bench.cpu_seconds / 60:.1f}")
     if result["lock_us"] is None:
-        raise SimulationError("the whole run did not hold lock for 20 reference cycles before it ended")
+        raise SimulationError(f"the whole run did not hold lock for {HOLD_CYCLES} reference cycles within "
+                              f"{WHOLE_CAP_CYCLES} cycles after the step")
     print(f"lock_us = {result['lock_us']:.3f}")
 
 

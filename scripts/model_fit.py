@@ -404,11 +404,10 @@ def pump_figures(found, voltages):
 
 
 # FILTER CAPACITANCE
-# Each node driven by the bench with the sampling switches still (reference held): with the
-# filter capacitors and without, so that C1 and C2 come apart from the sampling capacitor
-# and the pumps' and switches' own capacitance on each node. The regulator's input pair sits
-# on B with C1 and stays there through every swap, so the regulator, loaded by the ring's
-# current at the tap, is placed on the full side and counted in C1.
+# Each node's whole capacitance comes from the AC current of a source that holds it, with the
+# pumps disabled and the reference low, so that one sampling capacitor sits on each node. The
+# regulator's input pair sits on B and stays there through every swap, so the regulator,
+# loaded by the ring's current at the tap, is counted with B.
 CAP_DECK = """filter capacitance at {corner}
 {includes}
 vsupply vdd 0 {vdd}
@@ -428,55 +427,214 @@ xdelay ref a b vdd 0 delay_network
 xcaps a b 0 filter_caps
 xldo b vreg ib_ldo 0 vdd 0 ldo
 rring vreg 0 630
-va_bare a_bare 0 1.0 ac 0
-vb_bare b_bare 0 1.0 ac 0
-xcp1_bare up upb dn dnb b_bare ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
-xcp2_bare dn dnb up upb a_bare ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
-xdelay_bare ref a_bare b_bare vdd 0 delay_network
 .options method=trap
 .control
 set num_threads=1
+op
+let phase1 = v(xdelay.p1)
+let phase2 = v(xdelay.p2)
+echo cap phases $&phase1 $&phase2
 alter @va[acmag]=1
-alter @va_bare[acmag]=1
 ac lin 1 {hz} {hz}
-let full = imag(i(va))
-let bare = imag(i(va_bare))
-echo cap a $&full $&bare
+let whole = imag(i(va))
+echo cap a $&whole
 destroy all
 alter @va[acmag]=0
-alter @va_bare[acmag]=0
 alter @vb[acmag]=1
-alter @vb_bare[acmag]=1
 ac lin 1 {hz} {hz}
-let full = imag(i(vb))
-let bare = imag(i(vb_bare))
-echo cap b $&full $&bare
+let whole = imag(i(vb))
+echo cap b $&whole
 .endc
 .end
 """
+
+# MOVING CAPACITANCE AND SHARE
+# Only the capacitance of each sampling node moves at a swap; the pumps' outputs, the switches'
+# node-side junctions and the wires stay where they are. With A and B held apart, a node gives
+# each arriving sampling capacitor the charge to bring it from the other node's voltage to its
+# own, so the difference between runs with the two voltages exchanged is that capacitance times
+# twice the step, free of the switches' own charge. With both nodes floating apart, the
+# difference between a node and its arriving capacitor shows how far each exchange has gone by
+# the next rising reference edge. The pumps stay disabled throughout.
+MOVE_STEP = 0.05
+MOVE_DECK = """sampling capacitance and share at {corner}
+{includes}
+vsupply vdd 0 {vdd}
+xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
+vref_source ref_source 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
+rref ref_source ref 50
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+ven en 0 0
+{codes}
+xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
+xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
+xdelay ref a b vdd 0 delay_network
+xcaps a b 0 filter_caps
+xldo b vreg ib_ldo 0 vdd 0 ldo
+rring vreg 0 630
+rhold_a a hold_a 0.01
+rhold_b b hold_b 0.01
+vhold_a hold_a 0 {high:.5f}
+vhold_b hold_b 0 {low:.5f}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop}n 0 20p
+wrdata move_held_up.txt v(ref) v(xdelay.p1) i(vhold_a) i(vhold_b)
+destroy all
+alter vhold_a dc={low:.5f}
+alter vhold_b dc={high:.5f}
+tran 10p {stop}n 0 20p
+wrdata move_held_down.txt v(ref) v(xdelay.p1) i(vhold_a) i(vhold_b)
+destroy all
+alter vhold_a dc={high:.5f}
+alter vhold_b dc={low:.5f}
+alter rhold_a = 10meg
+alter rhold_b = 10meg
+tran 10p {stop}n 0 20p
+wrdata move_free.txt v(ref) v(xdelay.p1) v(a) v(b) v(xdelay.cs1) v(xdelay.cs2)
+.endc
+.end
+"""
+MOVE_STOP_NS = 82
+MOVE_FIRST_SWAP = 1
+MOVE_WINDOW_S = 15e-9
 
 
 def fit_caps(bench):
     deck = CAP_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
                            codes=CODES.format(**code_levels(bench.vdd)), hz=CAP_HZ)
     output, _ = bench.run("fit_caps", deck)
-    return cap_figures(values(output, "cap"))
+    # A and B straddle the lock voltages, where neither device of a switch is strong
+    vhold = SEARCH_FRACTION * bench.vdd - MOVE_STEP
+    deck = MOVE_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
+                            codes=CODES.format(**code_levels(bench.vdd)), high=vhold + MOVE_STEP,
+                            low=vhold - MOVE_STEP, stop=MOVE_STOP_NS)
+    bench.run("fit_move", deck)
+    held = []
+    for name in ("move_held_up.txt", "move_held_down.txt"):
+        held.append(measure.read_wrdata(os.path.join(bench.folder, name),
+                                        ["v(ref)", "v(xdelay.p1)", "i(vhold_a)", "i(vhold_b)"]))
+    moving = moving_capacitance(held[0], held[1], 2 * MOVE_STEP, bench.vdd)
+    free = measure.read_wrdata(os.path.join(bench.folder, "move_free.txt"),
+                               ["v(ref)", "v(xdelay.p1)", "v(a)", "v(b)", "v(xdelay.cs1)", "v(xdelay.cs2)"])
+    figures = cap_figures(values(output, "cap"), moving, bench.vdd)
+    figures.update(share_figures(*free, bench.vdd))
+    return figures
 
 
-def cap_figures(found):
-    """C1, C2 and the sampling capacitance on each node from the AC current of a 1 V source.
+def swap_windows(time, columns, vdd, first=MOVE_FIRST_SWAP, window=MOVE_WINDOW_S):
+    """Falling reference edges from the first'th on, each with the sampling capacitor that
+    arrives at A there (1 or 2) and a window of the given length from the edge."""
+    falls = measure.crossings(time, columns["v(ref)"], vdd / 2, "fall")
+    falls = falls[first:]
+    falls = falls[falls + window <= time[-1]]
+    if falls.size < 2:
+        raise SimulationError(f"{falls.size} swaps in the moving-capacitance run, two needed")
+    arriving = []
+    for fall in falls:
+        before = float(np.interp(fall - 1e-9, time, columns["v(xdelay.p1)"]))
+        after = float(np.interp(fall + window / 2, time, columns["v(xdelay.p1)"]))
+        if not (min(before, after) < vdd / 4 and max(before, after) > 3 * vdd / 4):
+            raise SimulationError(f"phase 1 does not change at the swap at {fall:.4e} s")
+        # phase 1 puts Cs1 on A, so Cs1 arrives at A where phase 1 rises
+        arriving.append(1 if after > before else 2)
+    if set(arriving) != {1, 2}:
+        raise SimulationError("the swaps do not alternate between the two sampling capacitors")
+    return falls, arriving
+
+
+def moving_capacitance(up, down, step, vdd):
+    """Capacitance of each sampling node, from the charge that the holders of A and B give at
+    each swap with A held step above B (up) and step below B (down).
+
+    A holder's source current is the charge that the circuit pushes into it, so a capacitor
+    that arrives below the node's voltage reads negative. Each capacitor is read at A and at
+    B, and the two readings must agree within 2 %. The divide-by-two may start in either
+    state, so the swaps of the two runs are matched by the capacitor that arrives at A."""
+    charges = []
+    for time, columns in (up, down):
+        falls, arriving = swap_windows(time, columns, vdd)
+        by_cap = {1: [], 2: []}
+        for fall, cap in zip(falls, arriving):
+            by_cap[cap].append((
+                measure.average(time, columns["i(vhold_a)"], fall, fall + MOVE_WINDOW_S) * MOVE_WINDOW_S,
+                measure.average(time, columns["i(vhold_b)"], fall, fall + MOVE_WINDOW_S) * MOVE_WINDOW_S))
+        charges.append({cap: np.mean(np.asarray(rows), axis=0) for cap, rows in by_cap.items()})
+    held_up, held_down = charges
+    readings = {1: [], 2: []}
+    for cap in (1, 2):
+        a_up, b_up = held_up[cap]
+        a_down, b_down = held_down[cap]
+        # with A above B, the capacitor arriving at A takes charge from A's holder, and the one
+        # arriving at B gives charge to B's
+        readings[cap].append((a_down - a_up) / (2 * step))
+        readings[3 - cap].append((b_up - b_down) / (2 * step))
+    moving = {}
+    for cap, values_ in readings.items():
+        values_ = np.asarray(values_, dtype=float)
+        if not np.all(values_ > 0):
+            raise SimulationError(f"Cs{cap} reads {values_.tolist()} F as it moves")
+        if np.ptp(values_) > 0.02 * np.mean(values_):
+            raise SimulationError(f"Cs{cap} reads {values_.min():.4e} to {values_.max():.4e} F at A and B")
+        moving[cap] = float(np.mean(values_))
+    return moving
+
+
+def cap_figures(found, moving, vdd):
+    """C1 and C2 are each node's whole capacitance less the sampling capacitor on it.
 
     ngspice's source current flows into the source from the node, so a capacitor gives a
-    negative imaginary part."""
-    caps = {}
+    negative imaginary part. The operating point leaves exactly one phase high: phase 1 puts
+    Cs1 on A and Cs2 on B."""
+    if len(found.get("phases", [])) != 2:
+        raise SimulationError("fit_caps printed no phases")
+    phase1, phase2 = found["phases"]
+    if (phase1 > vdd / 2) == (phase2 > vdd / 2):
+        raise SimulationError(f"fit_caps: phase 1 at {phase1:.3f} V and phase 2 at {phase2:.3f} V, not one high")
+    on_a, on_b = (1, 2) if phase1 > vdd / 2 else (2, 1)
+    whole = {}
     for node in ("a", "b"):
-        if len(found.get(node, [])) != 2:
-            raise SimulationError(f"fit_caps printed no currents for {node}")
-        full, bare = (-value / (2 * math.pi * CAP_HZ) for value in found[node])
-        if not (full > bare > 0):
-            raise SimulationError(f"node {node}: {full:.3e} F with the filter capacitor, {bare:.3e} F without")
-        caps[node] = (full - bare, bare)
-    return {"c2_f": caps["a"][0], "cs1_f": caps["a"][1], "c1_f": caps["b"][0], "cs2_f": caps["b"][1]}
+        if len(found.get(node, [])) != 1:
+            raise SimulationError(f"fit_caps printed no current for {node}")
+        whole[node] = -found[node][0] / (2 * math.pi * CAP_HZ)
+    c2 = whole["a"] - moving[on_a]
+    c1 = whole["b"] - moving[on_b]
+    if not (c1 > 0 and c2 > 0):
+        raise SimulationError(f"C1 of {c1:.4e} F and C2 of {c2:.4e} F after the sampling capacitors")
+    return {"c2_f": c2, "c1_f": c1, "cs1_f": moving[1], "cs2_f": moving[2]}
+
+
+def share_figures(time, columns, vdd):
+    """How far each exchange has gone by the next rising reference edge, in percent.
+
+    After a swap, the difference between a node and the capacitor that has just arrived decays
+    as the two share through the switch. At the next rising edge, where the pumps' next pulse
+    comes, the part of that difference that is gone is the share. The smaller of the two
+    capacitors is taken at each node."""
+    falls, arriving = swap_windows(time, columns, vdd, window=10e-9)
+    rises = measure.crossings(time, columns["v(ref)"], vdd / 2, "rise")
+    shares = {"a": [], "b": []}
+    for fall, cap in zip(falls, arriving):
+        later = rises[rises > fall]
+        if later.size == 0:
+            raise SimulationError(f"no rising reference edge after the swap at {fall:.4e} s")
+        for node, node_cap in (("a", cap), ("b", 3 - cap)):
+            other = f"v(xdelay.cs{node_cap})"
+            before = (float(np.interp(fall - 0.2e-9, time, columns[f"v({node})"]))
+                      - float(np.interp(fall - 0.2e-9, time, columns[other])))
+            left = (float(np.interp(later[0], time, columns[f"v({node})"]))
+                    - float(np.interp(later[0], time, columns[other])))
+            if not abs(before) > 1e-3:
+                raise SimulationError(f"node {node} and Cs{node_cap} lie {before * 1e3:.3f} mV apart before "
+                                      f"the swap, too little to read a share")
+            shares[node].append(100 * (1 - left / before))
+    return {"share_a_pct": float(min(shares["a"])), "share_b_pct": float(min(shares["b"]))}
 
 
 # DETECTOR, FIXED CHARGE, PULSE CHARGE AND SWAP

@@ -278,10 +278,18 @@ def test_fit_refuses_a_point_off_the_curve():
 
 
 def test_fine_grid_spans_the_target_both_ways():
-    grid = loop.fine_grid(1.24, 2.5e9, 700e6)
+    # 2.5 % of 700 MHz at 0.5 GHz/V is 35 mV, past the least half span of 30 mV
+    grid = loop.fine_grid(1.24, 0.5e9, 700e6)
     assert grid.size == loop.FINE_POINTS
-    assert grid[0] == pytest.approx(1.24 - 0.025 * 700e6 / 2.5e9)
-    assert grid[-1] == pytest.approx(1.24 + 0.025 * 700e6 / 2.5e9)
+    assert grid[0] == pytest.approx(1.24 - 0.035, abs=1e-9)
+    assert grid[-1] == pytest.approx(1.24 + 0.035, abs=1e-9)
+
+
+def test_fine_grid_holds_the_least_span_at_a_high_gain():
+    # 2.5 % of 700 MHz at 2.5 GHz/V is 7 mV, under the least half span
+    grid = loop.fine_grid(1.24, 2.5e9, 700e6)
+    assert grid[0] == pytest.approx(1.24 - loop.FINE_LEAST_HALF_V, abs=1e-9)
+    assert grid[-1] == pytest.approx(1.24 + loop.FINE_LEAST_HALF_V, abs=1e-9)
 
 
 def test_brackets_needs_margin_on_each_side():
@@ -376,3 +384,60 @@ def test_step_counts_reads_the_last_rusage():
     assert "transient iterations not printed" in text
     text = loop.step_counts(output + "Transient iterations = 4490\nTransient iterations for the last time point = 0\n")
     assert "transient iterations 4490" in text
+
+
+# WHOLE RUN IN PIECES
+
+def test_node_state_reads_wrnodev_and_drops_the_bench_sources(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: x\n* Recorded at simulation time: 2e-06\n"
+                    ".ic v(xcore.b) = 1.07123\n.ic v(xcore.xclocks.p0) = 0.512\n.ic v(ref_source) = 0\n"
+                    ".ic v(vdd) = 1.8\n.ic v(div_clk) = 1.79\n")
+    state = loop.read_node_state(str(path))
+    assert state == {"xcore.b": pytest.approx(1.07123, abs=1e-9), "xcore.xclocks.p0": pytest.approx(0.512, abs=1e-9),
+                     "div_clk": pytest.approx(1.79, abs=1e-9)}
+
+
+@pytest.mark.parametrize("text", [
+    ".ic v(xcore.b) = 1.0x\n",
+    ".ic v(xcore.b) 1.0\n",
+    ".ic i(xcore.b) = 1.0\n",
+    ".ic v(vdd) = 1.8\n",
+    "",
+])
+def test_node_state_refuses_a_garbled_or_empty_file(tmp_path, text):
+    path = tmp_path / "state.ic"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        loop.read_node_state(str(path))
+
+
+def test_node_state_refuses_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.read_node_state(str(tmp_path / "none.ic"))
+
+
+def test_runs_stop_at_the_cap():
+    assert loop.segment_cycles(0, 60, 30, 240) == 60
+    assert loop.segment_cycles(60, 60, 30, 240) == 30
+    assert loop.segment_cycles(225, 60, 30, 240) == 15
+    assert loop.segment_cycles(240, 60, 30, 240) == 0
+    assert loop.segment_cycles(0, 60, 30, 40) == 40
+
+
+def test_lock_after_the_step_counts_from_the_step_with_the_output_period():
+    period = loop.PERIOD
+    settle = 5
+    reference = 1e-9 + period * np.arange(settle + 40)
+    # before the step the error sits at 0; after it, 500 ps decaying by half a cycle
+    errors = np.zeros(reference.size)
+    errors[settle:] = -500e-12 * 0.5 ** np.arange(40)
+    divider = reference + errors
+    result = loop.settle_after_step(reference, divider, settle)
+    tolerance = loop.LOCK_FRACTION / loop.F_OUT
+    assert tolerance == pytest.approx(14.29e-12, abs=0.01e-12)
+    # 500 ps / 2^k falls within 14.3 ps of its final value from k = 6 on (7.8 ps)
+    assert result["lock_us"] == pytest.approx(6 * period * 1e6, abs=1e-9)
+    assert np.allclose(result["errors"], errors, atol=1e-15)
+    short = loop.settle_after_step(reference[:settle + 20], divider[:settle + 20], settle)
+    assert short["lock_us"] is None

@@ -138,20 +138,121 @@ def test_a_pump_that_gives_no_current_fails():
 
 # CAPACITANCE
 
-def test_capacitance_from_the_source_currents():
+def cap_found(whole_a, whole_b, phase1=1.8, phase2=0.0):
     omega = 2 * math.pi * model_fit.CAP_HZ
-    found = {"a": [-omega * 23.1e-12, -omega * 3.1e-12], "b": [-omega * 7.2e-12, -omega * 3.2e-12]}
-    caps = model_fit.cap_figures(found)
-    assert caps["c2_f"] == pytest.approx(20e-12)
-    assert caps["cs1_f"] == pytest.approx(3.1e-12)
-    assert caps["c1_f"] == pytest.approx(4e-12)
-    assert caps["cs2_f"] == pytest.approx(3.2e-12)
+    return {"phases": [phase1, phase2], "a": [-omega * whole_a], "b": [-omega * whole_b]}
 
 
-def test_capacitance_with_the_cases_swapped_fails():
-    omega = 2 * math.pi * model_fit.CAP_HZ
+def test_capacitance_books_the_sampling_node_apart():
+    moving = {1: 3.05e-12, 2: 3.2e-12}
+    caps = model_fit.cap_figures(cap_found(23.1e-12, 7.4e-12), moving, 1.8)
+    # phase 1 high: Cs1 on A, Cs2 on B
+    assert caps["c2_f"] == pytest.approx(20.05e-12, abs=1e-16)
+    assert caps["c1_f"] == pytest.approx(4.2e-12, abs=1e-16)
+    assert caps["cs1_f"] == pytest.approx(3.05e-12, abs=1e-16)
+    assert caps["cs2_f"] == pytest.approx(3.2e-12, abs=1e-16)
+    caps = model_fit.cap_figures(cap_found(23.1e-12, 7.4e-12, 0.0, 1.8), moving, 1.8)
+    assert caps["c2_f"] == pytest.approx(19.9e-12, abs=1e-16)
+    assert caps["c1_f"] == pytest.approx(4.35e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("found", [
+    {"a": [-1e-6], "b": [-1e-6]},
+    dict(cap_found(23e-12, 7e-12), phases=[1.8, 1.8]),
+    dict(cap_found(23e-12, 7e-12), phases=[0.0, 0.0]),
+    dict(cap_found(23e-12, 7e-12), b=[]),
+    cap_found(2e-12, 7e-12),
+])
+def test_capacitance_refuses_a_bad_reading(found):
     with pytest.raises(SimulationError):
-        model_fit.cap_figures({"a": [-omega * 3e-12, -omega * 23e-12], "b": [-omega * 7e-12, -omega * 3e-12]})
+        model_fit.cap_figures(found, {1: 3e-12, 2: 3e-12}, 1.8)
+
+
+def swap_run(vdd, charges, shares=None, cycles=4, step=10e-12):
+    """Reference falling at 11.1 ns + 20 ns k, phase 1 toggling 0.3 ns later, and at each swap
+    a decaying holder current carrying the given charge at A and at B (charges(k, arriving)
+    returns them), or, with shares, node and capacitor voltages whose difference decays."""
+    time = np.arange(0, cycles * 20e-9 + 2e-9, step)
+    reference = np.where(((time - 1.1e-9) % 20e-9) < 10e-9, vdd, 0.0)
+    reference[time < 1.1e-9] = 0.0
+    falls = 11.1e-9 + 20e-9 * np.arange(cycles)
+    phase1 = np.zeros_like(time)
+    for k, fall in enumerate(falls):
+        phase1[time >= fall + 0.3e-9] = vdd if k % 2 == 0 else 0.0
+    columns = {"v(ref)": reference, "v(xdelay.p1)": phase1}
+    if shares is None:
+        current_a = np.zeros_like(time)
+        current_b = np.zeros_like(time)
+        tau = 1e-9
+        for k, fall in enumerate(falls):
+            arriving = 1 if k % 2 == 0 else 2
+            charge_a, charge_b = charges(k, arriving)
+            after = time >= fall + 0.3e-9
+            elapsed = np.where(after, time - fall - 0.3e-9, 0.0)
+            shape = elapsed / tau ** 2 * np.exp(-elapsed / tau)
+            current_a += charge_a * shape
+            current_b += charge_b * shape
+        columns.update({"i(vhold_a)": current_a, "i(vhold_b)": current_b})
+        return time, columns
+    tau_a, tau_b = shares
+    a = np.full_like(time, 1.05)
+    b = np.full_like(time, 0.95)
+    cs = {1: np.full_like(time, 1.05), 2: np.full_like(time, 0.95)}
+    for k, fall in enumerate(falls):
+        arriving = 1 if k % 2 == 0 else 2
+        after = time >= fall
+        cs[arriving][after] = 1.05 - 0.1 * np.exp(-(time[after] - fall) / tau_a)
+        cs[3 - arriving][after] = 0.95 + 0.1 * np.exp(-(time[after] - fall) / tau_b)
+    columns.update({"v(a)": a, "v(b)": b, "v(xdelay.cs1)": cs[1], "v(xdelay.cs2)": cs[2]})
+    return time, columns
+
+
+def test_moving_capacitance_from_exchanged_holds():
+    capacitance = {1: 3.0e-12, 2: 3.3e-12}
+    step = 0.1
+    switch_a, switch_b = 2e-15, -3e-15
+
+    def up(k, arriving):
+        return -capacitance[arriving] * step + switch_a, capacitance[3 - arriving] * step + switch_b
+
+    def down(k, arriving):
+        return capacitance[arriving] * step + switch_a, -capacitance[3 - arriving] * step + switch_b
+
+    moving = model_fit.moving_capacitance(swap_run(1.8, up), swap_run(1.8, down), step, 1.8)
+    assert moving[1] == pytest.approx(3.0e-12, abs=2e-15)
+    assert moving[2] == pytest.approx(3.3e-12, abs=2e-15)
+    with pytest.raises(SimulationError):
+        model_fit.moving_capacitance(swap_run(1.8, down), swap_run(1.8, up), step, 1.8)
+
+
+def test_moving_capacitance_needs_both_nodes_to_agree():
+    def up(k, arriving):
+        return -3e-12 * 0.1, 3.5e-12 * 0.1 if arriving == 2 else 3e-12 * 0.1
+
+    def down(k, arriving):
+        return 3e-12 * 0.1, -3.5e-12 * 0.1 if arriving == 2 else -3e-12 * 0.1
+
+    with pytest.raises(SimulationError):
+        model_fit.moving_capacitance(swap_run(1.8, up), swap_run(1.8, down), 0.1, 1.8)
+
+
+def test_share_by_the_next_rising_edge():
+    time, columns = swap_run(1.8, None, shares=(2.5e-9, 1.8e-9))
+    shares = model_fit.share_figures(time, columns, 1.8)
+    # the next rising edge comes 10 ns after each swap: 1 - exp(-10 / 2.5) and 1 - exp(-10 / 1.8)
+    assert shares["share_a_pct"] == pytest.approx(100 * (1 - math.exp(-4.0)), abs=0.02)
+    assert shares["share_b_pct"] == pytest.approx(100 * (1 - math.exp(-10 / 1.8)), abs=0.02)
+    time, columns = swap_run(1.8, None, shares=(1.8e-9, 2.5e-9))
+    shares = model_fit.share_figures(time, columns, 1.8)
+    assert shares["share_a_pct"] == pytest.approx(100 * (1 - math.exp(-10 / 1.8)), abs=0.02)
+    assert shares["share_b_pct"] == pytest.approx(100 * (1 - math.exp(-4.0)), abs=0.02)
+
+
+def test_share_refuses_a_run_without_swaps():
+    time, columns = swap_run(1.8, None, shares=(2.5e-9, 1.8e-9))
+    columns["v(xdelay.p1)"] = np.zeros_like(time)
+    with pytest.raises(SimulationError):
+        model_fit.share_figures(time, columns, 1.8)
 
 
 # FIXED CHARGE
