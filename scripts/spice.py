@@ -85,8 +85,11 @@ class Bench:
         output_path = os.path.join(self.folder, f"{name}.out")
         error_path = os.path.join(self.folder, f"{name}.err")
         with open(output_path, "w") as out, open(error_path, "w") as err:
-            child = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=out, stderr=err,
-                                     env=ngspice_environment())
+            try:
+                child = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=out, stderr=err,
+                                         env=ngspice_environment())
+            except OSError as error:
+                raise SimulationError(f"{name}: cannot run ngspice: {error}") from error
             _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime

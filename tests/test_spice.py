@@ -137,3 +137,65 @@ def test_ngspice_runs_in_the_kits_hspice_mode_outside_signoff(monkeypatch):
     assert "set ngbehavior=hsa" in open(os.path.join(folder, ".spiceinit")).read().splitlines()
     monkeypatch.setenv("SPICE_USERINIT_DIR", "/signoff/spice")
     assert spice.ngspice_environment()["SPICE_USERINIT_DIR"] == "/signoff/spice"
+
+
+# BENCH RUN
+# A stand-in ngspice, first on PATH, prints what a run would and exits as told.
+
+def fake_ngspice(folder, stdout, stderr, status):
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(f"""#!/bin/sh
+[ "$1" = "-b" ] && [ -f "$2" ] || exit 7
+printf '%b' '{stdout}'
+printf '%b' '{stderr}' >&2
+exit {status}
+""")
+    script.chmod(0o755)
+
+
+@pytest.fixture
+def bench_with(signoff_run, monkeypatch):
+    def make(stdout, stderr, status):
+        folder = signoff_run / "bin"
+        fake_ngspice(folder, stdout, stderr, status)
+        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+        return spice.Bench("probe")
+    return make
+
+
+def test_a_clean_run_returns_its_output_and_errors(bench_with, signoff_run):
+    bench = bench_with("point 0 1.25\\nNo. of Data Rows : 20\\n", "Warning: Dynamic gmin stepping failed\\n", 0)
+    output, cpu = bench.run("clean", "* deck\n.end\n")
+    assert output == "point 0 1.25\nNo. of Data Rows : 20\nWarning: Dynamic gmin stepping failed\n"
+    assert cpu >= 0
+    assert open(signoff_run / "clean.out").read() == output
+    assert open(signoff_run / "clean.sp").read() == "* deck\n.end\n"
+    assert not os.path.exists(signoff_run / "clean.err")
+
+
+def test_a_fatal_line_on_stderr_fails_a_run_that_exits_0(bench_with):
+    bench = bench_with("point 0 1.25\\n", "Error: measure  tr  when(WHEN) : out of interval\\n", 0)
+    with pytest.raises(SimulationError, match="out of interval"):
+        bench.run("fatal", "* deck\n.end\n")
+
+
+def test_an_abort_on_stdout_fails_a_run_that_exits_0(bench_with):
+    bench = bench_with("tran simulation(s) aborted\\n", "", 0)
+    with pytest.raises(SimulationError, match="aborted"):
+        bench.run("aborted", "* deck\n.end\n")
+
+
+def test_a_silent_exit_1_fails(bench_with, signoff_run):
+    bench = bench_with("", "", 1)
+    with pytest.raises(SimulationError, match="exited with 1"):
+        bench.run("silent", "* deck\n.end\n")
+    assert "silent: ngspice exit 1" in open(signoff_run / "probe.log").read()
+
+
+def test_a_missing_ngspice_fails(signoff_run, monkeypatch):
+    empty = signoff_run / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(SimulationError, match="cannot run ngspice"):
+        spice.Bench("probe").run("missing", "* deck\n.end\n")
