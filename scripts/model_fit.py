@@ -286,12 +286,18 @@ def fit_ldo(bench, load_current):
                            f3=PSRR_FREQUENCIES[2])
     output, _ = bench.run("fit_ldo", deck)
     found = values(output, "fit")
+    time, columns = measure.read_wrdata(os.path.join(bench.folder, "ldo_map.txt"), ["v(ref)", "v(vreg)"])
+    frequency, magnitude = measure.read_wrdata(os.path.join(bench.folder, "ldo_pole.txt"), ["vm(vreg)"])
+    return ldo_figures(found, time, columns, frequency, magnitude, vdd)
+
+
+def ldo_figures(found, time, columns, frequency, magnitude, vdd):
+    """Regulator parameters from the echoed fit lines, the map's ramp and the pole's sweep.
+    The rejection is in dB of voltage."""
     for key in ("vreg_tap", "vreg_supply_up", "psrr1", "psrr2", "psrr3"):
         if key not in found:
             raise SimulationError(f"fit_ldo printed no {key}")
-    time, columns = measure.read_wrdata(os.path.join(bench.folder, "ldo_map.txt"), ["v(ref)", "v(vreg)"])
     references, outputs = ldo_map(time, columns["v(ref)"], columns["v(vreg)"], LDO_RAMP_START_US * 1e-6, vdd)
-    frequency, magnitude = measure.read_wrdata(os.path.join(bench.folder, "ldo_pole.txt"), ["vm(vreg)"])
     psrr_db, psrr_deg = [], []
     for key in ("psrr1", "psrr2", "psrr3"):
         magnitude_b, phase = found[key][:2]
@@ -744,7 +750,12 @@ def fit_buffer(bench, vreg):
     deck = BUFFER_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=vdd, vreg=vreg,
                               points="".join(text))
     output, _ = bench.run("fit_buffer", deck)
-    found = values(output, "buffer")
+    return buffer_figures(values(output, "buffer"), cases)
+
+
+def buffer_figures(found, cases):
+    """Delay and supply sensitivities of the level buffer from the echoed (t_in, t_out) of each
+    case: nominal, VDD up and down, VREG up and down, each by SUPPLY_STEP."""
     delays = []
     for index in range(len(cases)):
         if len(found.get(str(index), [])) != 2:

@@ -50,6 +50,94 @@ def test_a_map_from_a_falling_or_short_ramp_fails():
         model_fit.ldo_map(time, references, references + 0.35, 0.0, 1.8)
 
 
+def ldo_inputs(vdd=1.8):
+    """Echoed lines and waveforms of the regulator deck: VREG = 0.35 + 0.7 B up to 0.25 V below
+    VDD, a 40 MHz pole, 1 mV more at VREG for 50 mV more supply, and a rejection of 55.7, 38.6
+    and 30.7 dB at 1, 5 and 20 MHz with the phases in radians."""
+    found = {"vreg_tap": [1.1373], "vreg_supply_up": [1.1383],
+             "psrr1": [10 ** (-55.7 / 20), 3.0], "psrr2": [10 ** (-38.6 / 20), -2.5],
+             "psrr3": [10 ** (-30.7 / 20), 1.2]}
+    time = np.linspace(0, 18e-6, 1801)
+    references = np.interp(time, [0, 1e-6, 3e-6, 4e-6, 18e-6], [1.07, 1.07, 0.4, 0.4, vdd])
+    columns = {"v(ref)": references, "v(vreg)": np.minimum(0.35 + 0.7 * references, vdd - 0.25)}
+    frequency = np.logspace(5, math.log10(500e6), 141)
+    magnitude = {"vm(vreg)": 0.5 / np.sqrt(1 + (frequency / 40e6) ** 2)}
+    return found, time, columns, frequency, magnitude, vdd
+
+
+def test_ldo_rejection_is_in_db_of_voltage():
+    # 20 log10, so 1.64e-3 of the ripple at VREG reads 55.7 dB (10 log10 would read 27.9)
+    figures = model_fit.ldo_figures(*ldo_inputs())
+    assert figures["ldo_psrr_hz"] == [1e6, 5e6, 20e6]
+    assert figures["ldo_psrr_db"] == pytest.approx([55.7, 38.6, 30.7], abs=1e-9)
+    assert figures["ldo_psrr_deg"] == pytest.approx([171.887, -143.239, 68.755], abs=1e-3)
+
+
+def test_ldo_figures_of_the_map_pole_and_line():
+    figures = model_fit.ldo_figures(*ldo_inputs())
+    assert figures["ldo_ref_grid_v"][0] == pytest.approx(0.4, abs=1e-9)
+    assert figures["ldo_ref_grid_v"][-1] == pytest.approx(1.8, abs=1e-9)
+    assert figures["ldo_out_grid_v"][0] == pytest.approx(0.63, abs=1e-6)
+    assert figures["ldo_out_grid_v"][-1] == pytest.approx(1.55, abs=1e-6)
+    assert figures["ldo_dropout_v"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["ldo_pole_hz"] == pytest.approx(40e6, abs=0.4e6)
+    assert figures["line_regulation"] == pytest.approx(0.02, abs=1e-9)
+
+
+def test_ldo_line_regulation_keeps_its_sign():
+    found, *rest = ldo_inputs()
+    found["vreg_supply_up"] = [1.1368]
+    assert model_fit.ldo_figures(found, *rest)["line_regulation"] == pytest.approx(-0.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("key, value", [("psrr2", None), ("vreg_tap", None), ("psrr3", [0.0, 0.0])])
+def test_ldo_figures_refuse_a_missing_line_or_no_ripple(key, value):
+    found, *rest = ldo_inputs()
+    if value is None:
+        del found[key]
+    else:
+        found[key] = value
+    with pytest.raises(SimulationError):
+        model_fit.ldo_figures(found, *rest)
+
+
+# LEVEL BUFFER
+
+BUFFER_CASES = [(1.8, 1.1), (1.85, 1.1), (1.75, 1.1), (1.8, 1.15), (1.8, 1.05)]
+
+
+def buffer_lines(delays_ps):
+    """t_in and t_out of each case as the buffer deck echoes them."""
+    return {str(index): [5.0e-9 + index * 1e-12, 5.0e-9 + index * 1e-12 + delay * 1e-12]
+            for index, delay in enumerate(delays_ps)}
+
+
+def test_buffer_delay_and_supply_sensitivities_with_their_signs():
+    # 100 ps nominal; 98 ps with VDD 50 mV up and 102.5 ps 50 mV down, so -45 ps/V;
+    # 101 ps with VREG 50 mV up and 99.4 ps down, so +16 ps/V
+    figures = model_fit.buffer_figures(buffer_lines([100, 98, 102.5, 101, 99.4]), BUFFER_CASES)
+    assert figures["buffer_delay_s"] == pytest.approx(100e-12, abs=0.01e-12)
+    assert figures["buffer_vdd_s_per_v"] == pytest.approx(-45e-12, abs=0.01e-12)
+    assert figures["buffer_vreg_s_per_v"] == pytest.approx(16e-12, abs=0.01e-12)
+
+
+def test_buffer_sensitivities_follow_the_cases_in_both_orders():
+    figures = model_fit.buffer_figures(buffer_lines([100, 102.5, 98, 99.4, 101]), BUFFER_CASES)
+    assert figures["buffer_vdd_s_per_v"] == pytest.approx(45e-12, abs=0.01e-12)
+    assert figures["buffer_vreg_s_per_v"] == pytest.approx(-16e-12, abs=0.01e-12)
+
+
+def test_buffer_figures_refuse_a_missing_or_garbled_case():
+    found = buffer_lines([100, 98, 102.5, 101, 99.4])
+    del found["3"]
+    with pytest.raises(SimulationError):
+        model_fit.buffer_figures(found, BUFFER_CASES)
+    found = buffer_lines([100, 98, 102.5, 101, 99.4])
+    found["0"] = [5.0e-9]
+    with pytest.raises(SimulationError):
+        model_fit.buffer_figures(found, BUFFER_CASES)
+
+
 # RING TABLE
 
 def square_clock(frequency_at, stop, step=1e-12):
@@ -134,6 +222,25 @@ def test_a_pump_that_gives_no_current_fails():
     del found["up_24_0"]
     with pytest.raises(SimulationError):
         model_fit.pump_figures(found, [0.9, 1.07, 1.2])
+
+
+def test_pump_mismatch_at_each_voltage_in_order():
+    # CP1 at code 24 (36.4 uA): 1.5 % more up than down at the first voltage, equal at the
+    # second, 1 % less at the third; CP2 4 % above alpha up and exact down
+    ip = 24 * 1.5e-6 + 0.4e-6
+    found = {}
+    for index, skew in enumerate((0.015, 0.0, -0.01)):
+        found[f"up_24_{index}"] = [ip * (1 + skew), -13 / 16 * ip * 1.04]
+        found[f"dn_24_{index}"] = [-ip * (1 - skew), 13 / 16 * ip]
+    for code in (12, 63):
+        found[f"up_{code}_1"] = [code * 1.5e-6 + 0.4e-6, 0.0]
+        found[f"dn_{code}_1"] = [-(code * 1.5e-6 + 0.4e-6), 0.0]
+    figures = model_fit.pump_figures(found, [0.95, 1.07, 1.21])
+    assert figures["pump_mismatch"] == pytest.approx([0.03, 0.0, -0.02], abs=1e-9)
+    assert figures["pump_grid_v"] == [0.95, 1.07, 1.21]
+    assert figures["ip1_step_a"] == pytest.approx(1.5e-6, abs=1e-12)
+    assert figures["ip1_offset_a"] == pytest.approx(0.4e-6, abs=1e-12)
+    assert figures["alpha_error"] == pytest.approx(0.02, abs=1e-9)
 
 
 # CAPACITANCE
@@ -248,6 +355,44 @@ def test_the_charge_table_holds_each_pumps_charge_beyond_its_steady_current():
     assert figures["cp2_extra_c"] == pytest.approx(extra_a, abs=0.05e-15)
 
 
+def test_the_fixed_charges_keep_their_signs_and_pumps():
+    time, columns = held_run(pump_a=-0.3e-15, pump_b=0.25e-15)
+    figures = model_fit.charge_figures(time, columns, 1.8, 36e-6, 29e-6)
+    assert figures["cp1_fixed_c"] == pytest.approx(0.25e-15, abs=0.05e-15)
+    assert figures["cp2_fixed_c"] == pytest.approx(-0.3e-15, abs=0.05e-15)
+
+
+PULSE_ERRORS = np.array([-490, -140, -40, 10, 60, 110, 160, 510]) * 1e-12
+
+
+def comparison_charges(errors, fixed, up, down):
+    return fixed + up * np.maximum(errors, 0.0) + down * np.minimum(errors, 0.0)
+
+
+@pytest.mark.parametrize("fixed", [-0.3e-15, 0.3e-15])
+def test_pulse_currents_give_the_fixed_charge_and_each_sides_current(fixed):
+    charges = comparison_charges(PULSE_ERRORS, fixed, 40e-6, 35e-6)
+    found = model_fit.pulse_currents(PULSE_ERRORS, charges)
+    assert found[0] == pytest.approx(fixed, abs=0.001e-15)
+    assert found[1:] == pytest.approx((40e-6, 35e-6), abs=1e-12)
+
+
+def test_pulse_currents_in_any_order_of_the_comparisons():
+    order = [5, 0, 7, 2, 6, 1, 4, 3]
+    charges = comparison_charges(PULSE_ERRORS, -0.3e-15, 35e-6, 40e-6)
+    fixed, up, down = model_fit.pulse_currents(PULSE_ERRORS[order], charges[order])
+    assert fixed == pytest.approx(-0.3e-15, abs=0.001e-15)
+    assert (up, down) == pytest.approx((35e-6, 40e-6), abs=1e-12)
+
+
+def test_pulse_currents_need_net_pulses_of_both_signs():
+    errors = np.abs(PULSE_ERRORS)
+    with pytest.raises(SimulationError):
+        model_fit.pulse_currents(errors, comparison_charges(errors, 0.0, 40e-6, 35e-6))
+    with pytest.raises(SimulationError):
+        model_fit.pulse_currents(PULSE_ERRORS[2:5], comparison_charges(PULSE_ERRORS[2:5], 0.0, 40e-6, 35e-6))
+
+
 def test_a_charge_table_needs_three_errors_of_both_signs():
     with pytest.raises(SimulationError):
         model_fit.charge_table([10e-12, 10.5e-12, -490e-12, -489e-12], [0.0] * 4, [0.0] * 4)
@@ -303,7 +448,7 @@ def test_written_parameters_read_back(tmp_path):
     again = model_run.read_params(str(path))
     assert again.keys() == params.keys()
     for name, value in params.items():
-        assert again[name] == pytest.approx(value, rel=1e-8)
+        assert again[name] == pytest.approx(value, rel=1e-8, abs=0)
 
 
 def test_write_params_refuses_a_missing_or_nan_value(tmp_path):
