@@ -527,6 +527,24 @@ def span_pct(tap, bands):
     return 100 * min(spans)
 
 
+def range_figures(bands):
+    """Printed figures of the window's ends as (name, value) pairs, from each band's (bottom,
+    top) frequencies in band order: the ends of every band, the bands that reach lowest and
+    highest and their frequencies in MHz, and the least overlap."""
+    overlap = measure.least_overlap_pct(bands)
+    figures = []
+    for band, (f_low, f_high) in enumerate(bands):
+        figures += [(f"f_band{band}_bottom_mhz", f_low / 1e6), (f"f_band{band}_top_mhz", f_high / 1e6)]
+    figures += [
+        ("band_bottom", int(np.argmin([f for f, _ in bands]))),
+        ("band_top", int(np.argmax([f for _, f in bands]))),
+        ("f_low_mhz", min(f for f, _ in bands) / 1e6),
+        ("f_high_mhz", max(f for _, f in bands) / 1e6),
+        ("overlap_pct", overlap),
+    ]
+    return figures
+
+
 def step_room_pct(tap, bands):
     """Room left under the top of the worst band for an N step of 13/12, in percent.
 
@@ -757,14 +775,8 @@ def main():
     print(f"vreg_tap_v = {ring.tap_level:.4f}")
 
     bands = [(bottom[band]["frequency"], top[band]["frequency"]) for band in BANDS]
-    for band, (f_low, f_high) in zip(BANDS, bands):
-        print(f"f_band{band}_bottom_mhz = {f_low / 1e6:.2f}")
-        print(f"f_band{band}_top_mhz = {f_high / 1e6:.2f}")
-    print(f"band_bottom = {int(np.argmin([f for f, _ in bands]))}")
-    print(f"band_top = {int(np.argmax([f for _, f in bands]))}")
-    print(f"f_low_mhz = {min(f for f, _ in bands) / 1e6:.2f}")
-    print(f"f_high_mhz = {max(f for _, f in bands) / 1e6:.2f}")
-    print(f"overlap_pct = {measure.least_overlap_pct(bands):.2f}")
+    for name, value in range_figures(bands):
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"span_min_pct = {span_pct(tap_frequencies, bands):.2f}")
     print(f"n_step_room_pct = {step_room_pct(tap_frequencies, bands):.2f}")
 
