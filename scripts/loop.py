@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 
@@ -496,6 +497,14 @@ def pfd_errors(bench, time, columns):
     return reference, divider, measure.pair_in_turn(reference, divider, PERIOD)
 
 
+def lock_after_step(reference, errors, step_cycle, step_at, f_out):
+    """Microseconds from the step to lock, or None when the run ends first. Lock holds when
+    every later error stays within LOCK_FRACTION of the output period of the final one for
+    HOLD_CYCLES reference cycles."""
+    locked = measure.lock_time(reference[step_cycle:], errors[step_cycle:], LOCK_FRACTION / f_out, HOLD_CYCLES)
+    return None if locked is None else (locked - step_at) * 1e6
+
+
 def settling_run(bench, stand_in, ip, kind="phase", settle_cycles=SETTLE_CYCLES, after_cycles=AFTER_CYCLES,
                  n_before=N_LOCK, n_after=None, name="settling"):
     """The settling run with a 0.5 ns reference step (kind "phase") or a step of N from
@@ -552,7 +561,6 @@ def settling_run(bench, stand_in, ip, kind="phase", settle_cycles=SETTLE_CYCLES,
 
     before = errors[settle_cycles - HOLD_CYCLES // 2:settle_cycles]
     after = errors[settle_cycles:]
-    tolerance = LOCK_FRACTION / f_after
     result = {"reference": reference_times, "errors": errors, "step_cycle": settle_cycles, "step_at": step_at,
               "cpu": cpu, "time": time, "columns": columns,
               "settled_before_ps": float(np.mean(before)) * 1e12,
@@ -565,8 +573,7 @@ def settling_run(bench, stand_in, ip, kind="phase", settle_cycles=SETTLE_CYCLES,
         if abs(seen / -PHASE_STEP - 1) > STEP_TOLERANCE:
             raise SimulationError(f"{name}: the step reached the PFD as {seen * 1e12:.1f} ps, not "
                                   f"{-PHASE_STEP * 1e12:.0f} ps")
-    locked = measure.lock_time(reference_times[settle_cycles:], after, tolerance, HOLD_CYCLES)
-    result["lock_us"] = None if locked is None else (locked - step_at) * 1e6
+    result["lock_us"] = lock_after_step(reference_times, errors, settle_cycles, step_at, f_after)
     result["static_phase_ps"] = measure.static_phase_ps(errors, HOLD_CYCLES)
     result["state"] = parse_state(output, state_nodes(bench))
     result["sample_at"] = sample_at
@@ -754,7 +761,7 @@ def ten_cycle_run(bench, stand_in, ip, state, static_ps, name="ten_cycle"):
         "last_offset_ps": (errors[-1] - static_ps * 1e-12) * 1e12,
         "ring_mhz": measure.clock_frequency(time, columns["v(clk0)"], bench.vdd / 2, window[0], 10) / 1e6,
         "static_phase_ps": measure.static_phase_ps(errors, FIGURE_CYCLES),
-        "spur50_dbc": measure.spur50_dbc(time, columns["v(xcore.vreg)"], stand_in["kv_vreg"], F_REF, *window),
+        "vreg_ripple_v": measure.fourier_amplitude(time, columns["v(xcore.vreg)"], F_REF, *window),
         "power_mw": measure.power_mw(time, columns["i(vsupply)"], bench.vdd, *window),
         "trial_cpu": trial_cpu, "cpu": cpu, "time": time, "columns": columns,
     }
@@ -790,13 +797,12 @@ def whole_run(bench, stand_in, ip, state, static_ps, name="whole"):
     count = check_edges(reference, divider, PERIOD, edges.size)
     errors = measure.pair_in_turn(reference, divider, PERIOD)
     after = errors[WHOLE_SETTLE_CYCLES:]
-    locked = measure.lock_time(reference[WHOLE_SETTLE_CYCLES:], after, LOCK_FRACTION / F_OUT, HOLD_CYCLES)
     window = measure.final_window(reference, FIGURE_CYCLES, PERIOD)
     bench.note(f"{name}: errors {', '.join(f'{value * 1e12:.1f}' for value in errors)} ps")
     return {
         "reference": reference, "errors": errors, "cpu": cpu, "time": time, "columns": columns, "edges": count,
         "step_at": edges[WHOLE_SETTLE_CYCLES],
-        "lock_us": None if locked is None else (locked - edges[WHOLE_SETTLE_CYCLES]) * 1e6,
+        "lock_us": lock_after_step(reference, errors, WHOLE_SETTLE_CYCLES, edges[WHOLE_SETTLE_CYCLES], F_OUT),
         "initial_error_ps": after[0] * 1e12,
         "static_phase_ps": measure.static_phase_ps(errors, FIGURE_CYCLES),
         "spur50_dbc": measure.spur50_dbc(time, columns["v(xcore.vreg)"], stand_in["kv_vreg"], F_REF, *window),
@@ -830,17 +836,55 @@ def agreement(bench, params, path, band, ip, settled):
     return parts
 
 
-def two_runs(bench):
-    figures = []
+def loop_figures(band, ip, stand_in, settled, parts, ten, cpu):
+    """Printed figures of the loop bench, in order, as (name, value) pairs. cpu holds the
+    seconds of the model fit, of the stand-in and of the whole bench.
 
+    lock_us, initial_error_ps and agree_pct come from the settling run, spur50_dbc,
+    static_phase_ps and power_mw from the ten-cycle run on transistors. The spur reaches
+    the output through the ring's gain from VREG, where the ripple is measured.
+    """
+    fit_cpu, stand_in_cpu, total_cpu = cpu
+    figures = [
+        ("lock_band", band),
+        ("ip_code", ip),
+        ("kv_vreg_ghz_per_v", stand_in["kv_vreg"] / 1e9),
+        ("kv_filter_ghz_per_v", stand_in["kv_filter"] / 1e9),
+        ("lock_us", settled["lock_us"]),
+        ("initial_error_ps", settled["initial_error_ps"]),
+        ("settling_static_phase_ps", settled["static_phase_ps"]),
+        ("agree_pct", parts["agree_pct"]),
+        ("ten_cycle_edges", ten["edges"]),
+        ("ten_cycle_start_error_ps", ten["start_error_ps"]),
+        ("ten_cycle_first_error_ps", ten["first_offset_ps"]),
+        ("ten_cycle_judged_error_ps", ten["judged_offset_ps"]),
+        ("ten_cycle_last_error_ps", ten["last_offset_ps"]),
+        ("ten_cycle_b_move_mv", (ten["b_end"] - ten["b_start"]) * 1e3),
+        ("ten_cycle_ring_mhz", ten["ring_mhz"]),
+        ("spur50_dbc", measure.spur_dbc(ten["vreg_ripple_v"], stand_in["kv_vreg"], F_REF)),
+        ("static_phase_ps", abs(ten["static_phase_ps"])),
+        ("static_phase_signed_ps", ten["static_phase_ps"]),
+        ("power_mw", ten["power_mw"]),
+        ("cpu_model_fit_s", fit_cpu),
+        ("cpu_stand_in_s", stand_in_cpu),
+        ("cpu_settling_s", settled["cpu"]),
+        ("cpu_ten_cycle_trial_s", ten["trial_cpu"]),
+        ("cpu_ten_cycle_s", ten["cpu"]),
+        ("cpu_total_s", total_cpu),
+    ]
+    for name, value in figures:
+        if value is None or not math.isfinite(value):
+            raise SimulationError(f"the loop bench has no value for {name}: {value}")
+    return figures
+
+
+def two_runs(bench):
     # CALIBRATION ON THE MODEL
     params, path, band, ip = calibration(bench)
-    figures += [("lock_band", band), ("ip_code", ip)]
     fit_cpu = bench.cpu_seconds
 
     # STAND-IN AT THIS CORNER
     stand_in = fit_stand_in(bench, params, band, F_OUT)
-    figures += [("kv_vreg_ghz_per_v", stand_in["kv_vreg"] / 1e9), ("kv_filter_ghz_per_v", stand_in["kv_filter"] / 1e9)]
     stand_in_cpu = bench.cpu_seconds - fit_cpu
 
     # SETTLING RUN
@@ -861,33 +905,8 @@ def two_runs(bench):
                f"{ten['first_offset_ps']:.2f} to {ten['last_offset_ps']:.2f} ps about the static phase, "
                f"B from {ten['b_start'] * 1e3:.3f} to {ten['b_end'] * 1e3:.3f} mV, ring at {ten['ring_mhz']:.3f} MHz")
 
-    # FIGURES
-    # lock_us, initial_error_ps and agree_pct come from the settling run, spur50_dbc,
-    # static_phase_ps and power_mw from the ten-cycle run on transistors.
-    figures += [
-        ("lock_us", settled["lock_us"]),
-        ("initial_error_ps", settled["initial_error_ps"]),
-        ("settling_static_phase_ps", settled["static_phase_ps"]),
-        ("agree_pct", parts["agree_pct"]),
-        ("ten_cycle_edges", ten["edges"]),
-        ("ten_cycle_start_error_ps", ten["start_error_ps"]),
-        ("ten_cycle_first_error_ps", ten["first_offset_ps"]),
-        ("ten_cycle_judged_error_ps", ten["judged_offset_ps"]),
-        ("ten_cycle_last_error_ps", ten["last_offset_ps"]),
-        ("ten_cycle_b_move_mv", (ten["b_end"] - ten["b_start"]) * 1e3),
-        ("ten_cycle_ring_mhz", ten["ring_mhz"]),
-        ("spur50_dbc", ten["spur50_dbc"]),
-        ("static_phase_ps", abs(ten["static_phase_ps"])),
-        ("static_phase_signed_ps", ten["static_phase_ps"]),
-        ("power_mw", ten["power_mw"]),
-        ("cpu_model_fit_s", fit_cpu),
-        ("cpu_stand_in_s", stand_in_cpu),
-        ("cpu_settling_s", settled["cpu"]),
-        ("cpu_ten_cycle_trial_s", ten["trial_cpu"]),
-        ("cpu_ten_cycle_s", ten["cpu"]),
-        ("cpu_total_s", bench.cpu_seconds),
-    ]
-    for name, value in figures:
+    for name, value in loop_figures(band, ip, stand_in, settled, parts, ten,
+                                    (fit_cpu, stand_in_cpu, bench.cpu_seconds)):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -157,7 +157,9 @@ def lock_time(times, errors, tolerance, hold):
     errors = np.asarray(errors, dtype=float)
     if times.shape != errors.shape or times.size == 0:
         raise MeasureError("times and errors must be equal, non-empty arrays")
-    if tolerance <= 0 or hold < 1:
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))) or np.any(np.diff(times) <= 0):
+        raise MeasureError("the times must rise and the times and errors be finite")
+    if not tolerance > 0 or hold < 1:
         raise MeasureError("tolerance must be positive and hold at least one cycle")
     final = errors[-1]
     outside = np.nonzero(np.abs(errors - final) > tolerance)[0]

@@ -98,8 +98,8 @@ def model_figures(model, params_path):
     # N STEP FROM 12 TO 13
     band, ip = codes[LOCK_FROM]
     times, errors = model_run.frequency_step(params_path, band, ip, LOCK_FROM, LOCK_TO, LOCK_CYCLES, model=model)
-    print(f"lock_peak_error{tag}_ns = {max(abs(errors)) * 1e9:.4f}")
-    print(f"lock{tag}_us = {model_run.lock_time(times, errors, PERIOD / LOCK_TO) * 1e6:.4f}")
+    for name, value in lock_figures(times, errors, tag):
+        print(f"{name} = {value:.4f}")
 
     # SUPPLY RIPPLE AT N = 14
     band, ip = codes[SUPPLY_N]
@@ -108,18 +108,33 @@ def model_figures(model, params_path):
         print(f"supply_pj_{megahertz}mhz{tag}_ps = {jitter * 1e12:.3f}")
 
     # FITTED PARAMETERS
-    print(f"alpha_ratio = {13 / 16 * (1 + params['alpha_error']):.5f}")
-    print(f"ip1_step_ua = {params['ip1_step_a'] * 1e6:.4f}")
-    for name in ("c1_f", "c2_f", "cs1_f", "cs2_f"):
-        print(f"{name[:-2]}_pf = {params[name] * 1e12:.4f}")
-    for hz, db in zip(params["ldo_psrr_hz"], params["ldo_psrr_db"]):
-        print(f"ldo_psrr_{hz / 1e6:.0f}mhz_db = {db:.3f}")
-    print(f"ldo_pole_mhz = {params['ldo_pole_hz'] / 1e6:.3f}")
-    print(f"ldo_dropout_v = {params['ldo_dropout_v']:.4f}")
-    print(f"buffer_vdd_ps_per_mv = {params['buffer_vdd_s_per_v'] * 1e9:.4f}")
-    print(f"ring_vdd_mhz_per_v = {params['ring_vdd_hz_per_v'] / 1e6:.3f}")
-    print(f"fixed_charge_fc = {fixed_charge(params) * 1e15:.4f}")
+    for name, value, digits in parameter_figures(params):
+        print(f"{name} = {value:.{digits}f}")
     return incomplete
+
+
+def lock_figures(times, errors, tag=""):
+    """Peak PFD error (ns) and lock time (us) of the N step, as (name, value) pairs. The lock
+    tolerance is 1 % of the output period after the step, and the time runs from the first
+    reference edge after the step, where times begin."""
+    return [(f"lock_peak_error{tag}_ns", max(abs(errors)) * 1e9),
+            (f"lock{tag}_us", model_run.lock_time(times, errors, PERIOD / LOCK_TO) * 1e6)]
+
+
+def parameter_figures(params):
+    """Printed figures of the fitted parameters as (name, value, decimals)."""
+    figures = [("alpha_ratio", 13 / 16 * (1 + params["alpha_error"]), 5),
+               ("ip1_step_ua", params["ip1_step_a"] * 1e6, 4)]
+    for name in ("c1_f", "c2_f", "cs1_f", "cs2_f"):
+        figures.append((f"{name[:-2]}_pf", params[name] * 1e12, 4))
+    for hz, db in zip(params["ldo_psrr_hz"], params["ldo_psrr_db"]):
+        figures.append((f"ldo_psrr_{hz / 1e6:.0f}mhz_db", db, 3))
+    figures += [("ldo_pole_mhz", params["ldo_pole_hz"] / 1e6, 3),
+                ("ldo_dropout_v", params["ldo_dropout_v"], 4),
+                ("buffer_vdd_ps_per_mv", params["buffer_vdd_s_per_v"] * 1e9, 4),
+                ("ring_vdd_mhz_per_v", params["ring_vdd_hz_per_v"] / 1e6, 3),
+                ("fixed_charge_fc", fixed_charge(params) * 1e15, 4)]
+    return figures
 
 
 def fixed_charge(params):

@@ -378,3 +378,134 @@ def test_step_counts_reads_the_last_rusage():
     assert "transient iterations not printed" in text
     text = loop.step_counts(output + "Transient iterations = 4490\nTransient iterations for the last time point = 0\n")
     assert "transient iterations 4490" in text
+
+
+# LOCK AFTER THE STEP
+# Reference edges every 20 ns from 9.93 ns, the 0.5 ns step at cycle 50 and 140 cycles in
+# all, errors 20 ps at rest. At 700 MHz the tolerance is 1 % of 1.4286 ns, 14.29 ps.
+
+STEP_CYCLE = 50
+EDGES = 9.93e-9 + 20e-9 * np.arange(140)
+
+
+def settling_errors():
+    errors = np.full(140, 20e-12)
+    errors[STEP_CYCLE:STEP_CYCLE + 5] += np.array([-500, -350, -210, -120, -50]) * 1e-12
+    errors[STEP_CYCLE + 30] += 25e-12  # outside 14.29 ps, inside twice that
+    errors[STEP_CYCLE + 45] += 10e-12  # inside 14.29 ps, outside half of it
+    return errors
+
+
+def test_lock_is_timed_from_the_step_to_1_pct_of_the_output_period():
+    # the last error outside 14.29 ps is 30 cycles after the step, so lock comes 31 cycles
+    # (0.62 us) after it; 1 % of the reference period (200 ps) would give 0.06 us, a tolerance
+    # twice as wide 0.10 us, half as wide 0.92 us, and the run's first edge as origin 1.62 us
+    lock = loop.lock_after_step(EDGES, settling_errors(), STEP_CYCLE, EDGES[STEP_CYCLE], 700e6)
+    assert lock == pytest.approx(0.62, abs=1e-6)
+
+
+def test_lock_follows_the_output_frequency_after_the_step():
+    # 15.5 ps, 60 cycles after the step, lies inside 1 % of a 600 MHz period (16.67 ps) and
+    # outside 1 % of a 700 MHz period (14.29 ps)
+    errors = settling_errors()
+    errors[STEP_CYCLE + 60] += 15.5e-12
+    assert loop.lock_after_step(EDGES, errors, STEP_CYCLE, EDGES[STEP_CYCLE], 600e6) == pytest.approx(0.62, abs=1e-6)
+    assert loop.lock_after_step(EDGES, errors, STEP_CYCLE, EDGES[STEP_CYCLE], 700e6) == pytest.approx(1.22, abs=1e-6)
+
+
+def test_a_run_that_ends_before_the_hold_has_no_lock():
+    errors = settling_errors()
+    errors[-15] += 50e-12
+    assert loop.lock_after_step(EDGES, errors, STEP_CYCLE, EDGES[STEP_CYCLE], 700e6) is None
+
+
+def test_lock_refuses_missing_or_garbled_errors():
+    with pytest.raises(measure.MeasureError):
+        loop.lock_after_step(EDGES, settling_errors()[:-1], STEP_CYCLE, EDGES[STEP_CYCLE], 700e6)
+    errors = settling_errors()
+    errors[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.lock_after_step(EDGES, errors, STEP_CYCLE, EDGES[STEP_CYCLE], 700e6)
+
+
+# FIGURES OF THE LOOP BENCH
+
+FIGURE_NAMES = [
+    "lock_band", "ip_code", "kv_vreg_ghz_per_v", "kv_filter_ghz_per_v", "lock_us", "initial_error_ps",
+    "settling_static_phase_ps", "agree_pct", "ten_cycle_edges", "ten_cycle_start_error_ps",
+    "ten_cycle_first_error_ps", "ten_cycle_judged_error_ps", "ten_cycle_last_error_ps", "ten_cycle_b_move_mv",
+    "ten_cycle_ring_mhz", "spur50_dbc", "static_phase_ps", "static_phase_signed_ps", "power_mw",
+    "cpu_model_fit_s", "cpu_stand_in_s", "cpu_settling_s", "cpu_ten_cycle_trial_s", "cpu_ten_cycle_s",
+    "cpu_total_s"]
+
+
+def loop_inputs():
+    stand_in = {"kv_vreg": 2.66e9, "kv_filter": 1.33e9}
+    settled = {"lock_us": 0.96, "initial_error_ps": -532.0, "static_phase_ps": 12.5, "cpu": 300.0}
+    parts = {"lock_pct": 12.0, "rms_pct": 3.0, "gain_pct": 38.2, "agree_pct": 38.2}
+    ten = {"edges": 10, "start_error_ps": 110.0, "first_offset_ps": 95.0, "judged_offset_ps": 40.0,
+           "last_offset_ps": -20.0, "b_start": 1.0753, "b_end": 1.0750, "ring_mhz": 700.7,
+           "vreg_ripple_v": 1e-3, "static_phase_ps": -161.1, "power_mw": 7.07, "trial_cpu": 50.0, "cpu": 400.0}
+    return [2, 23, stand_in, settled, parts, ten, (60.0, 20.0, 900.0)]
+
+
+def test_loop_figures_in_their_printed_order():
+    figures = loop.loop_figures(*loop_inputs())
+    assert [name for name, _ in figures] == FIGURE_NAMES
+    values = dict(figures)
+    for name in ("lock_band", "ip_code", "ten_cycle_edges"):
+        assert isinstance(values[name], int)
+    assert (values["lock_band"], values["ip_code"], values["ten_cycle_edges"]) == (2, 23, 10)
+    assert values["kv_vreg_ghz_per_v"] == pytest.approx(2.66, abs=1e-9)
+    assert values["kv_filter_ghz_per_v"] == pytest.approx(1.33, abs=1e-9)
+    assert values["lock_us"] == pytest.approx(0.96, abs=1e-9)
+    assert values["initial_error_ps"] == pytest.approx(-532.0, abs=1e-9)
+    assert values["ten_cycle_b_move_mv"] == pytest.approx(-0.3, abs=1e-6)
+    assert values["power_mw"] == pytest.approx(7.07, abs=1e-9)
+    assert [values[name] for name in FIGURE_NAMES[-6:]] == pytest.approx([60.0, 20.0, 300.0, 50.0, 400.0, 900.0])
+
+
+def test_the_printed_static_phase_is_its_size():
+    values = dict(loop.loop_figures(*loop_inputs()))
+    assert values["static_phase_ps"] == pytest.approx(161.1, abs=1e-9)
+    assert values["static_phase_signed_ps"] == pytest.approx(-161.1, abs=1e-9)
+    inputs = loop_inputs()
+    inputs[5]["static_phase_ps"] = 104.2
+    values = dict(loop.loop_figures(*inputs))
+    assert values["static_phase_ps"] == pytest.approx(104.2, abs=1e-9)
+    assert values["static_phase_signed_ps"] == pytest.approx(104.2, abs=1e-9)
+
+
+def test_the_spur_takes_the_rings_gain_from_vreg():
+    # 1 mV at 50 MHz on VREG through 2.66 GHz/V: 2.66 MHz of peak deviation, an index of
+    # 0.0532 and sidebands of 0.0266, 20 log10(0.0266) = -31.50 dBc; through the gain from
+    # B (1.33 GHz/V) it would read -37.5 dBc
+    values = dict(loop.loop_figures(*loop_inputs()))
+    assert values["spur50_dbc"] == pytest.approx(-31.50, abs=0.01)
+
+
+def test_the_agreement_is_the_largest_part():
+    values = dict(loop.loop_figures(*loop_inputs()))
+    assert values["agree_pct"] == pytest.approx(38.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("where, key, value", [(3, "lock_us", None), (5, "static_phase_ps", float("nan"))])
+def test_loop_figures_refuse_a_missing_or_garbled_value(where, key, value):
+    inputs = loop_inputs()
+    inputs[where][key] = value
+    with pytest.raises(SimulationError):
+        loop.loop_figures(*inputs)
+
+
+def test_loop_figures_refuse_parts_without_the_agreement():
+    inputs = loop_inputs()
+    del inputs[4]["agree_pct"]
+    with pytest.raises(KeyError):
+        loop.loop_figures(*inputs)
+
+
+def test_loop_figures_refuse_a_vreg_without_ripple():
+    inputs = loop_inputs()
+    inputs[5]["vreg_ripple_v"] = 0.0
+    with pytest.raises(measure.MeasureError):
+        loop.loop_figures(*inputs)

@@ -143,6 +143,15 @@ def test_lock_time_rejects_empty_input():
         measure.lock_time([], [], 1e-12, 20)
 
 
+def test_lock_time_rejects_garbled_input():
+    times = np.arange(40) * 20e-9
+    errors = np.zeros(40)
+    for bad_times, bad_errors, tolerance in ((times, np.where(times > 0.5e-6, np.nan, 0.0), 14e-12),
+                                             (times[::-1], errors, 14e-12), (times, errors, float("nan"))):
+        with pytest.raises(MeasureError):
+            measure.lock_time(bad_times, bad_errors, tolerance, 20)
+
+
 
 def test_static_phase_is_positive_when_the_divider_lags():
     reference = 20e-9 * np.arange(40)

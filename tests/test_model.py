@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
+import measure  # noqa: E402
 import model_run  # noqa: E402
 from model_run import ModelError  # noqa: E402
 
@@ -294,6 +295,35 @@ def agree(model_gain, transistor_gain, **kind):
                                13 / 16, GAIN)
 
 
+def test_first_cycles_of_the_per_cycle_equations_by_hand():
+    # C1 4 pF, C2 20 pF, Cs1 2 pF, Cs2 3 pF, Ip1 Kvco = 36 uA x 0.8 GHz/V = 28800 A Hz/V,
+    # alpha 13/16, N = 12 (600 MHz), first error 100 ps; Cs2 sits on B in the first cycle.
+    #   B pumped:  28800 x 100 ps / (4 + 3) pF                  = +411428.6 Hz
+    #   A pumped:  -13/16 x 28800 x 100 ps / (20 + 2) pF         = -106363.6 Hz
+    #   swap, A:   (20 x -106363.6 + 3 x 411428.6) / (20 + 3)    =  -38825.5 Hz
+    #   swap, B:   (4 x 411428.6 + 2 x -106363.6) / (4 + 2)      = +238831.2 Hz
+    #   ring:      600 MHz + (411428.6 + 238831.2) / 2           = 600.3251299 MHz
+    #   error:     100 ps + 12 / 600.3251299 MHz - 20 ns         = 89.1682 ps
+    # In the second cycle Cs1 sits on B:
+    #   B pumped:  238831.2 + 28800 x 89.1682 ps / (4 + 2) pF    = +666838.6 Hz
+    #   A pumped:  -38825.5 - 13/16 x 28800 x 89.1682 ps / 23 pF = -129544.5 Hz
+    #   swap, B:   (4 x 666838.6 + 3 x -129544.5) / (4 + 3)      = +325531.5 Hz
+    #   ring:      600 MHz + (666838.6 + 325531.5) / 2           = 600.4961851 MHz
+    #   error:     89.1682 ps + 12 / 600.4961851 MHz - 20 ns     = 72.6424 ps
+    params = {"c1_f": 4e-12, "c2_f": 20e-12, "cs1_f": 2e-12, "cs2_f": 3e-12}
+    errors = model_run.per_cycle_response(params, GAIN, 100e-12, 3, 12, 12, 13 / 16)
+    assert errors == pytest.approx([100e-12, 89.1682e-12, 72.6424e-12], abs=0.0002e-12)
+
+
+def test_first_cycle_of_an_n_step_by_hand():
+    # no error and no charge at first: the ring runs at N_from x 50 MHz for N_to cycles,
+    # 13 / 600 MHz - 20 ns = +1.66667 ns from 12 to 13 and 12 / 650 MHz - 20 ns = -1.53846 ns back
+    up = model_run.per_cycle_response(PARAMS, GAIN, 0.0, 2, 12, 13, 13 / 16)
+    down = model_run.per_cycle_response(PARAMS, GAIN, 0.0, 2, 13, 12, 13 / 16)
+    assert up == pytest.approx([0.0, 1.66667e-9], abs=0.01e-12)
+    assert down == pytest.approx([0.0, -1.53846e-9], abs=0.01e-12)
+
+
 def test_per_cycle_response_settles_from_a_phase_step():
     _, errors = response(GAIN)
     assert abs(errors[-1]) < 1e-14
@@ -321,6 +351,30 @@ def test_a_frequency_step_gain_error_is_found():
     assert parts["agree_pct"] > 20
 
 
+def test_agreement_times_each_lock_from_its_own_step_at_1_pct_of_the_output_period():
+    # One response with 30 ps added 119 cycles on, against the same response clean. At N = 12
+    # the tolerance is 16.67 ps, so they lock after 120 and 58 cycles. The model's run starts
+    # at 2 us and the transistors' at 1 us, and each lock is timed from its own first edge.
+    # 1 % of the reference period, or twice the tolerance, would not see the 30 ps.
+    _, clean = response(GAIN)
+    bumped = clean.copy()
+    bumped[119] += 30e-12
+    cycles = np.arange(clean.size) * model_run.PERIOD
+    parts = model_run.agreement(PARAMS, 2e-6 + cycles, bumped, 1e-6 + cycles, clean, 12, 12, 13 / 16, GAIN)
+    assert parts["lock_pct"] == pytest.approx(100 * (120 - 58) / 58, abs=0.01)
+    assert parts["agree_pct"] == pytest.approx(parts["lock_pct"], abs=1e-9)
+    assert parts["gain_pct"] < 1 and parts["rms_pct"] < 1
+    parts = model_run.agreement(PARAMS, 2e-6 + cycles, clean, 1e-6 + cycles, bumped, 12, 12, 13 / 16, GAIN)
+    assert parts["lock_pct"] == pytest.approx(100 * (120 - 58) / 120, abs=0.01)
+
+
+def test_agreement_takes_the_largest_part():
+    parts = agree(0.7 * GAIN, GAIN)
+    assert parts["gain_pct"] == pytest.approx(30, abs=1)
+    assert parts["lock_pct"] < parts["gain_pct"] and parts["rms_pct"] < parts["gain_pct"]
+    assert parts["agree_pct"] == pytest.approx(parts["gain_pct"], abs=1e-9)
+
+
 def test_agreement_needs_enough_cycles():
     times, errors = response(GAIN, cycles=20)
     with pytest.raises(ModelError):
@@ -345,13 +399,77 @@ def test_a_slipped_cycle_fails():
         model_run.errors_from({"r": reference, "d": divider, "o": np.array([])}, 0.0, 10)
 
 
+# LOCK TIME OF THE MODEL
+# Edges every 20 ns from 2 us, where the step acts; final error 5 ps. After a step to
+# N = 13 the tolerance is 1 % of 1.5385 ns, 15.38 ps.
+
+def step_errors(cycles=100):
+    errors = np.full(cycles, 5e-12)
+    errors[:10] += 300e-12
+    errors[30] += 20e-12  # outside 15.38 ps, inside twice that and 16.67 ps at N = 12
+    errors[45] += 10e-12  # inside 15.38 ps, outside half of it
+    return 2e-6 + np.arange(cycles) * model_run.PERIOD, errors
+
+
+def test_model_lock_time_from_the_first_edge_after_the_step():
+    # 31 cycles after the step: 0.62 us (0.2 us with 1 % of the reference period or twice the
+    # tolerance, 0.92 us with half, 2.62 us from time zero)
+    times, errors = step_errors()
+    assert model_run.lock_time(times, errors, model_run.PERIOD / 13) == pytest.approx(0.62e-6, abs=1e-12)
+
+
+def test_model_lock_time_needs_the_hold_and_clean_errors():
+    times, errors = step_errors()
+    errors[85] += 50e-12
+    with pytest.raises(ModelError):
+        model_run.lock_time(times, errors, model_run.PERIOD / 13)
+    times, errors = step_errors()
+    errors[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        model_run.lock_time(times, errors, model_run.PERIOD / 13)
+
+
 # FIGURES OF THE MODEL BENCH
+
+def test_model_bench_lock_figures_of_the_n_step():
+    import model_bench
+
+    # peak error 1.9 ns at the third cycle, whichever its sign; lock 0.62 us after the step
+    # at 1 % of the period at N = 13; at N = 12 (16.67 ps) the 20 ps would still count, but 16 ps
+    # at cycle 60 would not
+    times, errors = step_errors()
+    errors[1:4] = [1.2e-9, 1.9e-9, -1.5e-9]
+    assert model_bench.lock_figures(times, errors, "") == [
+        ("lock_peak_error_ns", pytest.approx(1.9, abs=1e-9)), ("lock_us", pytest.approx(0.62, abs=1e-6))]
+    errors[60] += 16e-12
+    figures = dict(model_bench.lock_figures(times, -errors, "_clamped"))
+    assert figures["lock_peak_error_clamped_ns"] == pytest.approx(1.9, abs=1e-9)
+    assert figures["lock_clamped_us"] == pytest.approx(1.22, abs=1e-6)
+
+
+def test_model_bench_parameter_figures_in_their_units():
+    import model_bench
+
+    params = {"alpha_error": 0.02, "ip1_step_a": 1.52e-6, "c1_f": 4.1e-12, "c2_f": 20.3e-12, "cs1_f": 3.05e-12,
+              "cs2_f": 3.15e-12, "ldo_psrr_hz": [1e6, 5e6, 20e6], "ldo_psrr_db": [55.7, 38.6, 30.7],
+              "ldo_pole_hz": 41e6, "ldo_dropout_v": 0.25, "buffer_vdd_s_per_v": -45e-12,
+              "ring_vdd_hz_per_v": 120e6, "cp1_fixed_c": -0.4e-15, "cp2_fixed_c": 0.1e-15}
+    figures = model_bench.parameter_figures(params)
+    # -45 ps/V is -0.045 ps/mV; 13/16 x 1.02 = 0.82875
+    expected = [("alpha_ratio", 0.82875, 5), ("ip1_step_ua", 1.52, 4), ("c1_pf", 4.1, 4), ("c2_pf", 20.3, 4),
+                ("cs1_pf", 3.05, 4), ("cs2_pf", 3.15, 4), ("ldo_psrr_1mhz_db", 55.7, 3),
+                ("ldo_psrr_5mhz_db", 38.6, 3), ("ldo_psrr_20mhz_db", 30.7, 3), ("ldo_pole_mhz", 41.0, 3),
+                ("ldo_dropout_v", 0.25, 4), ("buffer_vdd_ps_per_mv", -0.045, 4), ("ring_vdd_mhz_per_v", 120.0, 3),
+                ("fixed_charge_fc", -0.3, 4)]
+    assert [(name, digits) for name, _, digits in figures] == [(name, digits) for name, _, digits in expected]
+    for (name, value, _), (_, known, _) in zip(figures, expected):
+        assert value == pytest.approx(known, abs=1e-9), name
 
 def test_the_fixed_charge_comes_from_the_table_at_zero_error():
     import model_bench
 
     params = {"cp1_fixed_c": -0.4e-15, "cp2_fixed_c": 0.1e-15}
-    assert model_bench.fixed_charge(params) == pytest.approx(-0.3e-15)
+    assert model_bench.fixed_charge(params) == pytest.approx(-0.3e-15, abs=0.001e-15)
     params.update({"charge_error_grid_s": [-100e-12, 100e-12], "cp1_extra_c": [-0.4e-15, 0.2e-15],
                    "cp2_extra_c": [0.1e-15, 0.3e-15]})
-    assert model_bench.fixed_charge(params) == pytest.approx(0.1e-15)
+    assert model_bench.fixed_charge(params) == pytest.approx(0.1e-15, abs=0.001e-15)
