@@ -368,6 +368,18 @@ def test_agreement_times_each_lock_from_its_own_step_at_1_pct_of_the_output_peri
     assert parts["lock_pct"] == pytest.approx(100 * (120 - 58) / 120, abs=0.01)
 
 
+def test_agreement_of_an_n_step_takes_the_tolerance_after_the_step():
+    # From N = 12 to 13 the tolerance is 1 % of the period at 650 MHz, 15.38 ps. 16 ps added
+    # 249 cycles on moves that response's lock from 153 cycles to 250: 100 x 97 / 153 = 63.40 %.
+    # At 600 MHz (16.67 ps) both would lock after 151 cycles.
+    _, clean = response(GAIN, n_to=13, initial=0.0)
+    bumped = clean.copy()
+    bumped[249] += 16e-12
+    cycles = np.arange(clean.size) * model_run.PERIOD
+    parts = model_run.agreement(PARAMS, 2e-6 + cycles, bumped, 1e-6 + cycles, clean, 12, 13, 13 / 16, GAIN)
+    assert parts["lock_pct"] == pytest.approx(100 * 97 / 153, abs=0.01)
+
+
 def test_agreement_takes_the_largest_part():
     parts = agree(0.7 * GAIN, GAIN)
     assert parts["gain_pct"] == pytest.approx(30, abs=1)

@@ -261,31 +261,31 @@ RANGE_NAMES = ["f_band0_bottom_mhz", "f_band0_top_mhz", "f_band1_bottom_mhz", "f
 
 
 def test_range_figures_take_the_lowest_bottom_and_the_highest_top():
-    # band 1 reaches lowest at the window's bottom and band 2 highest at its top, and the
-    # lowest top (band 0, 900 MHz) and highest bottom (band 2, 480 MHz) are neither
-    bands = [(450e6, 900e6), (296e6, 1000e6), (480e6, 1495e6)]
+    # band 1 reaches lowest at the window's bottom and band 0 highest at its top; band 2 has
+    # both the lowest top (900 MHz) and the highest bottom (480 MHz)
+    bands = [(450e6, 1495e6), (296e6, 1000e6), (480e6, 900e6)]
     figures = ring_bench.range_figures(bands)
     assert [name for name, _ in figures] == RANGE_NAMES
     values = dict(figures)
     assert values["f_low_mhz"] == pytest.approx(296.0, abs=1e-9)
     assert values["f_high_mhz"] == pytest.approx(1495.0, abs=1e-9)
-    assert (values["band_bottom"], values["band_top"]) == (1, 2)
+    assert (values["band_bottom"], values["band_top"]) == (1, 0)
     assert isinstance(values["band_bottom"], int) and isinstance(values["band_top"], int)
     assert values["f_band1_bottom_mhz"] == pytest.approx(296.0, abs=1e-9)
     assert values["f_band1_top_mhz"] == pytest.approx(1000.0, abs=1e-9)
-    # sorted by centre: (296, 1000) / (450, 900) / (480, 1495); 100 x (900 - 480) / 480 = 87.5 %
-    assert values["overlap_pct"] == pytest.approx(87.5, abs=1e-9)
+    # sorted by centre: (296, 1000) / (480, 900) / (450, 1495); 100 x (900 - 450) / 450 = 100 %
+    assert values["overlap_pct"] == pytest.approx(100.0, abs=1e-9)
 
 
 def test_range_figures_in_the_other_order():
-    bands = [(480e6, 1495e6), (296e6, 1000e6), (450e6, 900e6)]
+    bands = [(480e6, 900e6), (296e6, 1000e6), (450e6, 1495e6)]
     values = dict(ring_bench.range_figures(bands))
     assert values["f_low_mhz"] == pytest.approx(296.0, abs=1e-9)
     assert values["f_high_mhz"] == pytest.approx(1495.0, abs=1e-9)
-    assert (values["band_bottom"], values["band_top"]) == (1, 0)
+    assert (values["band_bottom"], values["band_top"]) == (1, 2)
     assert values["f_band0_bottom_mhz"] == pytest.approx(480.0, abs=1e-9)
-    assert values["f_band2_top_mhz"] == pytest.approx(900.0, abs=1e-9)
-    assert values["overlap_pct"] == pytest.approx(87.5, abs=1e-9)
+    assert values["f_band2_top_mhz"] == pytest.approx(1495.0, abs=1e-9)
+    assert values["overlap_pct"] == pytest.approx(100.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("bands", [[], [(450e6, 900e6)], [(450e6, 900e6), (1000e6, 296e6)],
