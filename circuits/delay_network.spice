@@ -24,13 +24,13 @@ xtoggle half toggle vdd vss delay_network_inverter
 * NON-OVERLAPPING PHASES
 * Each phase waits for the other one to have fallen through its own driver and a delay line.
 xphase1_nor half late2 phase1_n vdd vss delay_network_nor
-xphase1_buffer0 phase1_n p1b vdd vss delay_network_driver
-xphase1_buffer1 p1b p1 vdd vss delay_network_driver  $ drives eight switch gates
+xphase1_buffer0 phase1_n p1b vdd vss delay_network_phase_driver  $ two pfet switch gates and the next driver
+xphase1_buffer1 p1b p1 vdd vss delay_network_phase_driver  $ two nfet switch gates and the delay line
 xphase1_delay0 p1 phase1_d0 vdd vss delay_network_slow_inverter  $ l = 0.5 sets the non-overlap
 xphase1_delay1 phase1_d0 late1 vdd vss delay_network_slow_inverter
 xphase2_nor toggle late1 phase2_n vdd vss delay_network_nor
-xphase2_buffer0 phase2_n p2b vdd vss delay_network_driver
-xphase2_buffer1 p2b p2 vdd vss delay_network_driver  $ drives eight switch gates
+xphase2_buffer0 phase2_n p2b vdd vss delay_network_phase_driver  $ as phase 1
+xphase2_buffer1 p2b p2 vdd vss delay_network_phase_driver  $ as phase 1
 xphase2_delay0 p2 phase2_d0 vdd vss delay_network_slow_inverter  $ l = 0.5 sets the non-overlap
 xphase2_delay1 phase2_d0 late2 vdd vss delay_network_slow_inverter
 cwire_p1 p1 vss 5f $ wire estimate
@@ -51,15 +51,16 @@ cwire_b b vss 15f $ wire estimate
 
 * SAMPLING SWITCHES
 * Phase 1 puts Cs1 on a and Cs2 on b, phase 2 swaps them.
-* Sized for about 1 kOhm at 1.0 V, where neither device of the pair is strong.
-xcs1_a_n cs1 p1 a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 1 kohm with the pfet at 1.0 V
-xcs1_a_p cs1 p1b a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ twice the nfet width
-xcs2_b_n cs2 p1 b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as the other switches
-xcs2_b_p cs2 p1b b vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
-xcs1_b_n cs1 p2 b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as the other switches
-xcs1_b_p cs1 p2b b vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
-xcs2_a_n cs2 p2 a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as the other switches
-xcs2_a_p cs2 p2b a vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
+* Sized for about 0.5 kOhm at 1.0 V, where neither device of the pair is strong, so that each
+* exchange is 99.5 % complete by the next rising reference edge at ss.
+xcs1_a_n cs1 p1 a vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 0.5 kohm with the pfet at 1.0 V
+xcs1_a_p cs1 p1b a vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twice the nfet width
+xcs2_b_n cs2 p1 b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
+xcs2_b_p cs2 p1b b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
+xcs1_b_n cs1 p2 b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
+xcs1_b_p cs1 p2b b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
+xcs2_a_n cs2 p2 a vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
+xcs2_a_p cs2 p2b a vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
 
 * HELPER CELLS
 .subckt delay_network_inverter in out vdd vss
@@ -71,6 +72,11 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends delay_network_driver
+
+.subckt delay_network_phase_driver in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 120 fF of switch gates and wire within 100 ps
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends delay_network_phase_driver
 
 .subckt delay_network_slow_inverter in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -930,7 +930,8 @@ def agreement(bench, params, path, band, ip, settled):
     step = settled["step_cycle"]
     times = settled["reference"][step:]
     errors = settled["errors"][step:]
-    model_times, model_errors = model_run.phase_step(path, band, ip, N_LOCK, PHASE_STEP, times.size)
+    model_times, model_errors = model_run.phase_step(path, band, ip, N_LOCK, PHASE_STEP,
+                                                     times.size + model_run.AGREEMENT_EXTRA_CYCLES)
     parts = model_run.agreement(params, model_times, model_errors, times, errors, N_LOCK, N_LOCK,
                                 ALPHA_CODE / 16, model_run.gain_estimate(params, band, ip, N_LOCK))
     bench.note("agreement with the model: " + ", ".join(f"{key} {value:.2f}" for key, value in parts.items()))

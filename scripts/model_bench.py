@@ -47,6 +47,9 @@ def main():
                                                 f"{bench.vdd} V, {bench.temp} C")
     model = model_run.Model(os.path.join(bench.folder, "model_runs"))
     incomplete = model_figures(model, params_path)
+    # The model takes each swap as complete; these say how far it has gone by the next edge.
+    print(f"swap_share_a_pct = {params['share_a_pct']:.3f}")
+    print(f"swap_share_b_pct = {params['share_b_pct']:.3f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
     print(f"model_cpu_s = {model.cpu_seconds:.1f}")
     if incomplete:

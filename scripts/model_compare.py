@@ -50,9 +50,10 @@ def compare(bench, params, params_path, kind, band, ip, n_from, n_to, model):
 
     if kind == "phase":
         model_times, model_errors = model_run.phase_step(params_path, band, ip, n_from, loop.PHASE_STEP,
-                                                         times.size, model=model)
+                                                         times.size + model_run.AGREEMENT_EXTRA_CYCLES, model=model)
     else:
-        model_times, model_errors = model_run.frequency_step(params_path, band, ip, n_from, n_to, times.size,
+        model_times, model_errors = model_run.frequency_step(params_path, band, ip, n_from, n_to,
+                                                             times.size + model_run.AGREEMENT_EXTRA_CYCLES,
                                                              model=model)
     np.savetxt(os.path.join(bench.folder, f"{kind}_model.txt"), np.column_stack((model_times, model_errors)),
                header="reference_edge_s pfd_error_s")

@@ -689,19 +689,21 @@ wrdata charge.txt v(ref) v(div) v(up) v(dn) i(va) i(vb) v(late_t) v(dn_t)
 """
 # The detector settles into its reset state during the first period, so the third and
 # fourth are measured. The later ones carry the net pulses, closer together near zero error,
-# where the charge bends most.
+# where the charge bends most. A comparison's charge differs by up to 0.2 fC between odd and
+# even cycles (at ff, ip 19), so each small pulse comes in two cycles in a row and the table
+# takes their mean; the static phase lies among them.
 REFERENCE_PERIOD_S = 20e-9
 CHARGE_CYCLES = 5
 FIRST_CYCLE = 2
 DIV_AT_NS = 0.95
-PULSE_SHIFT_NS = {4: -0.5, 5: 0.5, 6: -0.15, 7: 0.15, 8: -0.05, 9: 0.05, 10: 0.1}
+PULSE_SHIFT_NS = {4: -0.5, 5: 0.5, 6: -0.15, 7: 0.15, 8: -0.05, 9: -0.05, 10: 0.05, 11: 0.05, 12: 0.1, 13: 0.1}
 # The run ends just after the last comparison's reference falls, because at ss ngspice stopped
-# with too small a time step at the divided clock's next return edge (230.95 ns).
-CHARGE_STOP_NS = 213
+# with too small a time step at the divided clock's next return edge.
+CHARGE_STOP_NS = 20 * max(PULSE_SHIFT_NS) + 13
 SAME_ERROR_S = 5e-12
 
 
-def divider_points(vdd, cycles=12, shifts=PULSE_SHIFT_NS, start=DIV_AT_NS):
+def divider_points(vdd, cycles=max(PULSE_SHIFT_NS) + 2, shifts=PULSE_SHIFT_NS, start=DIV_AT_NS):
     """PWL of the divided clock's source, inverted by its driver: low for 10 ns from each
     edge, cycle k shifted by shifts[k] ns (negative is early). Cycles count from one."""
     points = [(0.0, vdd)]

@@ -24,6 +24,7 @@ SETTLE_CYCLES = 100                # reference cycles in lock before a step
 LOCK_HOLD = 20
 LOCK_FRACTION = 0.01               # of the output period
 CAL_LIMIT_CYCLES = 20000
+AGREEMENT_EXTRA_CYCLES = 200       # the model runs past the transistor run to settle on its own
 
 
 class ModelError(Exception):
@@ -422,22 +423,27 @@ def agreement(params, model_times, model_errors, transistor_times, transistor_er
     """agree_pct and its three parts, each in percent.
 
     Errors are taken against each run's own final value, so that a static phase offset is
-    left to its own row. The rms difference is over the transistor run's cycles and is given
-    against the largest deviation of the transistor response (the initial error of a phase step).
+    left to its own row. The model may run longer than the transistor run, so that its own
+    final value and lock time come from a settled run; the rms difference and the gain are
+    taken over the transistor run's cycles, the rms against the largest deviation of the
+    transistor response (the initial error of a phase step).
     """
     model_errors = np.asarray(model_errors, dtype=float)
     transistor_errors = np.asarray(transistor_errors, dtype=float)
-    cycles = min(model_errors.size, transistor_errors.size)
+    cycles = transistor_errors.size
     if cycles < LOCK_HOLD + 10:
         raise ModelError(f"{cycles} cycles are too few to compare the responses")
-    m = model_errors[:cycles] - model_errors[cycles - 1]
-    t = transistor_errors[:cycles] - transistor_errors[cycles - 1]
+    if model_errors.size < cycles or len(model_times) != model_errors.size:
+        raise ModelError(f"the model's {model_errors.size} cycles do not cover the transistor run's {cycles}")
+    model_full = model_errors - model_errors[-1]
+    m = model_full[:cycles]
+    t = transistor_errors - transistor_errors[-1]
     scale = np.max(np.abs(t))
     if scale <= 0:
         raise ModelError("the transistor response does not move")
     output_period = PERIOD / n_to
-    lock_model = lock_time(np.asarray(model_times[:cycles]), m, output_period)
-    lock_transistor = lock_time(np.asarray(transistor_times[:cycles]), t, output_period)
+    lock_model = lock_time(np.asarray(model_times), model_full, output_period)
+    lock_transistor = lock_time(np.asarray(transistor_times), t, output_period)
     if lock_transistor <= 0:
         raise ModelError("the transistor response locks at its first cycle, so it has no lock time")
     parts = {

@@ -485,3 +485,20 @@ def test_the_fixed_charge_comes_from_the_table_at_zero_error():
     params.update({"charge_error_grid_s": [-100e-12, 100e-12], "cp1_extra_c": [-0.4e-15, 0.2e-15],
                    "cp2_extra_c": [0.1e-15, 0.3e-15]})
     assert model_bench.fixed_charge(params) == pytest.approx(0.1e-15, abs=0.001e-15)
+
+
+def test_agreement_takes_the_model_to_its_own_settled_value():
+    # The same response, but the model's copy runs 50 cycles longer and creeps by 0.2 ps a cycle
+    # from cycle 60 on: against its value at cycle 60 it never holds lock, against its own end
+    # it locks later than the transistor run.
+    cycles = np.arange(60)
+    times = 1e-6 + cycles * model_run.PERIOD
+    clean = 400e-12 * 0.8 ** cycles
+    longer = np.concatenate((clean, clean[-1] - 0.6e-12 * np.arange(1, 51)))
+    model_times = 1e-6 + np.arange(110) * model_run.PERIOD
+    parts = model_run.agreement(PARAMS, model_times, longer, times, clean, 12, 12, 13 / 16, GAIN)
+    # tolerance 1 % of 1.667 ns: the transistor run locks at cycle 15 (400 ps * 0.8^15 = 14.1 ps),
+    # the model 30 ps above its end until it has crept 23 cycles past cycle 59, at cycle 82
+    assert parts["lock_pct"] == pytest.approx(100 * (82 - 15) / 15, abs=0.01)
+    with pytest.raises(model_run.ModelError):
+        model_run.agreement(PARAMS, model_times[:50], longer[:50], times, clean, 12, 12, 13 / 16, GAIN)
