@@ -21,6 +21,12 @@ CORNERS = ("ss", "ff")
 GAIN_ENDS = {"low": 0.6e9, "high": 1.25e9}     # d f_out / d V(B) at the lock point, Hz/V
 SCALE_STEPS = 20
 
+# The bias current at the crossings runs from -39 % to +71 % of nominal (doc/crossings.md).
+PUMP_CROSSINGS = {"low": 0.62, "high": 1.70}
+
+# Long enough for two lock time-outs of 4096 cycles after a failed calibration.
+FAILED_HOLD_CYCLES = 10000
+
 
 class BenchError(Exception):
     """A simulation could not run, or its output cannot be read."""
@@ -149,18 +155,30 @@ def kvco_scale(params, n, gain):
 def cases(params):
     """Name, bench case and plusargs of every case at one corner."""
     found = []
-    for n in (10, 14):
-        for end, gain in GAIN_ENDS.items():
-            found.append((f"n{n}_gain_{end}", "calibrate", [f"n={n}", f"kvco_scale={kvco_scale(params, n, gain):.5f}"]))
+    scales = {(n, end): kvco_scale(params, n, gain) for n in (10, 14) for end, gain in GAIN_ENDS.items()}
+    for (n, end), scale in scales.items():
+        found.append((f"n{n}_gain_{end}", "calibrate", [f"n={n}", f"kvco_scale={scale:.5f}"]))
     found += [
         ("pump_high", "calibrate", ["n=12", "ip_scale=1.3"]),
         ("pump_low", "calibrate", ["n=12", "ip_scale=0.7"]),
+        ("pump_crossing_high", "calibrate", ["n=12", f"ip_scale={PUMP_CROSSINGS['high']}"]),
+        ("pump_crossing_low", "calibrate", ["n=12", f"ip_scale={PUMP_CROSSINGS['low']}"]),
+        # The fewest and the most codes that the trim can be asked for.
+        ("n10_gain_high_pump_crossing_high", "calibrate",
+         ["n=10", f"kvco_scale={scales[10, 'high']:.5f}", f"ip_scale={PUMP_CROSSINGS['high']}"]),
+        ("n14_gain_low_pump_crossing_low", "calibrate",
+         ["n=14", f"kvco_scale={scales[14, 'low']:.5f}", f"ip_scale={PUMP_CROSSINGS['low']}"]),
         # The model takes no zero scale; a millionth leaves the trim a step of no count.
         ("pumps_off", "cannot_calibrate", ["n=12", "ip_scale=1e-6"]),
+        ("pumps_off_auto_restart", "cannot_calibrate",
+         ["n=12", "ip_scale=1e-6", "auto_restart=1", f"hold_cycles={FAILED_HOLD_CYCLES}"]),
         ("watchdog_stop", "watchdog_stop", ["n=12"]),
         ("dn_late_stop", "dn_late_stop", ["n=12"]),
+        ("trim_stop", "trim_stop", ["n=12"]),
         ("slow_slip", "slow_slip", ["n=12"]),
+        ("never_locks", "never_locks", ["n=12"]),
         ("n_step", "n_step", ["n=13", "n_to=14"]),
+        ("n_write_trim", "n_write_trim", ["n=13", "n_to=12"]),
         ("registers", "registers", ["n=12"]),
     ]
     return found

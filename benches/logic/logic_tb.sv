@@ -110,16 +110,41 @@ module logic_tb;
     if (phase_error_ns > ref_period_ns / 2) phase_error_ns -= ref_period_ns;
   end
 
+  // Extremes of A and B while the preset is off.
+  real node_low = 0.0;
+  real node_high = 0.0;
+
+  task automatic reset_node_range;
+    node_low = pll_model.va < pll_model.vb ? pll_model.va : pll_model.vb;
+    node_high = pll_model.va > pll_model.vb ? pll_model.va : pll_model.vb;
+  endtask
+
+  always @(pll_model.va or pll_model.vb) begin
+    if (!pll_model.filter.preset_on) begin
+      if (pll_model.va < node_low) node_low = pll_model.va;
+      if (pll_model.vb < node_low) node_low = pll_model.vb;
+      if (pll_model.va > node_high) node_high = pll_model.va;
+      if (pll_model.vb > node_high) node_high = pll_model.vb;
+    end
+  end
+
   // Where the sequencer failed, for the report.
   string state_before = "";
   string fail_reason = "none";
+
+  // Band searches begun, for the cases that write n during a calibration.
+  int searches = 0;
 
   always @(dut.sequencer.state) begin
     if (dut.sequencer.state.name() == "FAIL")
       fail_reason = $sformatf("failed after %s with count %0d, previous %0d, quotient %0d", state_before,
                               dut.sequencer.count, dut.sequencer.previous, dut.sequencer.quotient);
+    if (dut.sequencer.state.name() == "SEARCH_STEP" && state_before != "SEARCH_JUDGE") searches++;
     state_before = dut.sequencer.state.name();
   end
+
+  int ref_cycles = 0;
+  always @(posedge ref_clk) ref_cycles++;
 
   // CHECKS
   string case_name = "none";
@@ -261,11 +286,16 @@ module logic_tb;
 
   // Calibrates at N and checks the outcome; ok is clear when the loop did not lock.
   task automatic calibrate(input int n, input logic [7:0] control, output bit ok);
+    write_register(N_ADDR, n);
+    write_register(CONTROL_ADDR, control | 8'd1);
+    calibration_result(n, ok);
+  endtask
+
+  // Waits for the end of a calibration already running at N and checks it.
+  task automatic calibration_result(input int n, output bit ok);
     int taken;
     logic [7:0] status;
     ok = 1'b0;
-    write_register(N_ADDR, n);
-    write_register(CONTROL_ADDR, control | 8'd1);
     wait_calibration(taken);
     status = reg_rdata;
     check(taken >= 0, "calibration ends", $sformatf("within %0d cycles", CAL_CYCLES),
@@ -285,7 +315,27 @@ module logic_tb;
     if (taken < 0) return;
     check(!reg_rdata[LOL] && !reg_rdata[REF_LOST], "no loss of lock", "lol 0, ref_lost 0",
           $sformatf("lol %b, ref_lost %b", reg_rdata[LOL], reg_rdata[REF_LOST]));
+    check_phase("phase settled at lock", n);
     ok = 1'b1;
+  endtask
+
+  // The PFD's error over 32 divided cycles must stay within 1 % of the output period.
+  task automatic check_phase(input string what, input int n);
+    real low, high, sum, spread, settled;
+    low = 1e9;
+    high = -1e9;
+    sum = 0.0;
+    for (int k = 0; k < 32; k++) begin
+      @(posedge div_clk);
+      #1;
+      sum += phase_error_ns;
+      if (phase_error_ns < low) low = phase_error_ns;
+      if (phase_error_ns > high) high = phase_error_ns;
+    end
+    spread = high - low;
+    settled = 0.01 * ref_period_ns / n;
+    check(spread < settled, what, $sformatf("spread under %.1f ps over 32 cycles", settled * 1e3),
+          $sformatf("%.1f ps about a mean of %.1f ps", spread * 1e3, sum / 32.0 * 1e3));
   endtask
 
   // The chosen band is the one nearest the target at the search tap, and the loop
@@ -326,6 +376,8 @@ module logic_tb;
   string scenario;
   int    n = 12;
   int    n_to = 13;
+  int    auto_restart = 0;
+  int    hold_cycles = 512;
 
   initial begin
     if (!$value$plusargs("case=%s", scenario)) $fatal(1, "no case: give +case=NAME");
@@ -333,6 +385,8 @@ module logic_tb;
     void'($value$plusargs("name=%s", case_name));
     void'($value$plusargs("n=%d", n));
     void'($value$plusargs("n_to=%d", n_to));
+    void'($value$plusargs("auto_restart=%d", auto_restart));
+    void'($value$plusargs("hold_cycles=%d", hold_cycles));
     reset_logic();
     if (scenario == "calibrate") run_calibrate();
     else if (scenario == "cannot_calibrate") run_cannot_calibrate();
@@ -341,6 +395,9 @@ module logic_tb;
     else if (scenario == "slow_slip") run_slow_slip();
     else if (scenario == "n_step") run_n_step();
     else if (scenario == "registers") run_registers();
+    else if (scenario == "trim_stop") run_trim_stop();
+    else if (scenario == "n_write_trim") run_n_write_trim();
+    else if (scenario == "never_locks") run_never_locks();
     else $fatal(1, "unknown case %s", scenario);
     finish_case();
   end
@@ -354,24 +411,27 @@ module logic_tb;
   endtask
 
   // Pumps that give no current: the trim sees no step, so cal_fail rises and the
-  // pumps stay off with B held.
+  // pumps stay off with B held, with auto-restart set or not.
   task automatic run_cannot_calibrate;
     int taken;
     bit pumps_quiet;
     write_register(N_ADDR, n);
-    write_register(CONTROL_ADDR, 8'd1);
+    write_register(CONTROL_ADDR, auto_restart ? 8'd5 : 8'd1);
     wait_calibration(taken);
     check(taken >= 0, "calibration ends", $sformatf("within %0d cycles", CAL_CYCLES),
           pick(taken >= 0, $sformatf("%0d cycles", taken), "no end"));
     check(reg_rdata[CAL_FAIL] && !reg_rdata[CAL_DONE], "cal_fail without cal_done", "cal_fail 1, cal_done 0",
           $sformatf("cal_fail %b, cal_done %b, %s", reg_rdata[CAL_FAIL], reg_rdata[CAL_DONE], fail_reason));
     pumps_quiet = 1'b1;
-    for (int k = 0; k < 512; k++) begin
+    for (int k = 0; k < hold_cycles; k++) begin
       @(negedge ref_clk);
-      if (en !== 1'b0 || force_up !== 1'b0 || preset_en !== 1'b1 || sel !== 2'b10) pumps_quiet = 1'b0;
+      if (en !== 1'b0 || force_up !== 1'b0 || preset_en !== 1'b1 || sel !== 2'b10 || reg_rdata[CAL_FAIL] !== 1'b1)
+        pumps_quiet = 1'b0;
     end
-    check(pumps_quiet, "pumps off and B held after cal_fail", "en 0, force_up 0, preset_en 1, sel 10",
-          $sformatf("en %b, force_up %b, preset_en %b, sel %b", en, force_up, preset_en, sel));
+    check(pumps_quiet, $sformatf("pumps off and B held for %0d cycles after cal_fail", hold_cycles),
+          "en 0, force_up 0, preset_en 1, sel 10, cal_fail 1 throughout",
+          $sformatf("en %b, force_up %b, preset_en %b, sel %b, cal_fail %b at the end", en, force_up, preset_en,
+                    sel, reg_rdata[CAL_FAIL]));
     check(!reg_rdata[LOCKED], "not locked after cal_fail", "locked 0", $sformatf("locked %b", reg_rdata[LOCKED]));
   endtask
 
@@ -382,12 +442,14 @@ module logic_tb;
     dn_late_hidden = 1'b0;
   endtask
 
-  // The reference stops in lock: the pumps must go off, ref_lost and lol rise, and B is
-  // held at the search tap until the reference returns. by_dn_late tells which of the
-  // two paths is left to act. The watchdog must act within three divided cycles of the
-  // missing edge, and dn_late one DN time-out after the first divider edge that finds
-  // no reference edge.
-  task automatic stop_reference(input string label, input bit stop_high, input bit by_dn_late);
+  // The reference stops in lock, or at the first reference edge of the trim's force_up
+  // pulse: the pumps must go off, ref_lost and lol rise, and B is held at the search tap
+  // until the reference returns. by_dn_late tells which of the two paths is left to act;
+  // under force_up the PFD masks DN, so the watchdog must act there with both paths left
+  // on. The watchdog must act within three divided cycles of the missing edge, and
+  // dn_late one DN time-out after the first divider edge that finds no reference edge.
+  task automatic stop_reference(input string label, input bit stop_high, input bit by_dn_late,
+                                input bit at_force_up);
     real missing, pumps_off_at, divided_period, bound;
     string allowed;
     bit held, dn_late_at_off, watchdog_at_off;
@@ -400,13 +462,18 @@ module logic_tb;
       bound = 3.0 * divided_period;
       allowed = "within three divided cycles";
     end
-    watchdog_masked = by_dn_late;
-    dn_late_hidden = !by_dn_late;
-    @(posedge ref_clk);
+    if (at_force_up) begin
+      @(posedge force_up);
+    end else begin
+      watchdog_masked = by_dn_late;
+      dn_late_hidden = !by_dn_late;
+      @(posedge ref_clk);
+    end
     ref_stop_high = stop_high;
     ref_running = 1'b0;
     missing = last_ref_rise + ref_period_ns;
     pumps_off_at = -1.0;
+    reset_node_range();
     fork
       begin
         @(negedge en);
@@ -421,8 +488,11 @@ module logic_tb;
     disable fork;
     check(pumps_off_at >= 0 && pumps_off_at <= missing + bound,
           {label, ": pumps off after the missing edge"}, allowed,
-          pick(pumps_off_at >= 0, $sformatf("%.1f ns after it", pumps_off_at - missing), "pumps still on"));
+          pick(pumps_off_at >= 0, $sformatf("%.1f ns after it", pumps_off_at - missing),
+               $sformatf("pumps still on, en %b, force_up %b, dn_late %b, watchdog %b", en, force_up, dn_late,
+                         dut.div_domain.ref_missing)));
     if (pumps_off_at < 0) begin
+      check_node_range(label);
       restart_reference();
       return;
     end
@@ -448,7 +518,13 @@ module logic_tb;
           $sformatf("status %b", reg_rdata));
     check(distance(pll_model.vb, tap_volts(2)) < 0.02, {label, ": B at the search tap"},
           $sformatf("%.3f V within 20 mV", tap_volts(2)), $sformatf("%.3f V", pll_model.vb));
+    check_node_range(label);
     restart_reference();
+  endtask
+
+  task automatic check_node_range(input string label);
+    check(node_low >= 0.0 && node_high <= pll_model.params.vdd_v, {label, ": A and B within the supply"},
+          $sformatf("0 to %.2f V", pll_model.params.vdd_v), $sformatf("%.3f to %.3f V", node_low, node_high));
   endtask
 
   task automatic check_stays_off(input string label);
@@ -470,7 +546,7 @@ module logic_tb;
     int taken;
     calibrate(n, 8'd4, ok);
     if (!ok) return;
-    stop_reference("stopped high, auto-restart", 1'b1, 1'b0);
+    stop_reference("stopped high, auto-restart", 1'b1, 1'b0, 1'b0);
     wait_cycles(8);
     check(reg_rdata[CAL_DONE] === 1'b0, "auto-restart: calibration runs again", "cal_done 0 after the return",
           $sformatf("cal_done %b", reg_rdata[CAL_DONE]));
@@ -483,7 +559,7 @@ module logic_tb;
     check(reg_rdata[REF_LOST] === 1'b1, "auto-restart: ref_lost kept until a start", "ref_lost 1",
           $sformatf("ref_lost %b", reg_rdata[REF_LOST]));
     write_register(CONTROL_ADDR, 8'd0);
-    stop_reference("stopped low, no restart", 1'b0, 1'b0);
+    stop_reference("stopped low, no restart", 1'b0, 1'b0, 1'b0);
     check_stays_off("stopped low, no restart");
   endtask
 
@@ -493,7 +569,7 @@ module logic_tb;
     bit ok;
     calibrate(n, 8'd0, ok);
     if (!ok) return;
-    stop_reference("dn_late", 1'b0, 1'b1);
+    stop_reference("dn_late", 1'b0, 1'b1, 1'b0);
     check_stays_off("dn_late");
     calibrate(n, 8'd0, ok);
     check(reg_rdata[REF_LOST] === 1'b0 && reg_rdata[LOL] === 1'b0, "start clears ref_lost and lol",
@@ -522,8 +598,7 @@ module logic_tb;
   // N steps in lock: no division may be short, s must follow n, and the loop settles.
   task automatic run_n_step;
     bit ok;
-    int taken;
-    real low, high, spread, settled;
+    real low, high;
     calibrate(n, 8'd0, ok);
     if (!ok) return;
     reset_period_range();
@@ -536,20 +611,139 @@ module logic_tb;
     check(low > 0.95 * n / n_to && high < 1.05 * n_to / n, "no short or long division",
           $sformatf("periods %.3f to %.3f of the reference", 0.95 * n / n_to, 1.05 * n_to / n),
           $sformatf("%.3f to %.3f", low, high));
-    low = 1e9;
-    high = -1e9;
-    for (int k = 0; k < 32; k++) begin
-      @(posedge div_clk);
-      #1;
-      if (phase_error_ns < low) low = phase_error_ns;
-      if (phase_error_ns > high) high = phase_error_ns;
-    end
-    spread = high - low;
-    settled = 0.01 * ref_period_ns / n_to;
-    check(spread < settled, "phase settled after the step",
-          $sformatf("spread under %.1f ps over 32 cycles", settled * 1e3), $sformatf("%.1f ps", spread * 1e3));
+    check_phase("phase settled after the step", n_to);
     check(reg_rdata[LOCKED] === 1'b1 && reg_rdata[LOL] === 1'b0, "locked after the step", "locked 1, lol 0",
           $sformatf("locked %b, lol %b", reg_rdata[LOCKED], reg_rdata[LOL]));
+  endtask
+
+  // The reference stops at the first edge of the trim's force_up pulse, with auto-restart
+  // set. When it returns, the logic must calibrate again and lock, with ref_lost kept.
+  task automatic run_trim_stop;
+    bit ok;
+    write_register(N_ADDR, n);
+    write_register(CONTROL_ADDR, 8'd5);
+    stop_reference("stopped under force_up", 1'b1, 1'b0, 1'b1);
+    wait_cycles(8);
+    check(reg_rdata[CAL_DONE] === 1'b0 && reg_rdata[CAL_FAIL] === 1'b0 && reg_rdata[REF_LOST] === 1'b1,
+          "return: calibration runs again", "cal_done 0, cal_fail 0, ref_lost 1",
+          $sformatf("cal_done %b, cal_fail %b, ref_lost %b", reg_rdata[CAL_DONE], reg_rdata[CAL_FAIL],
+                    reg_rdata[REF_LOST]));
+    calibration_result_after_loss("return", n, ok);
+    if (!ok) return;
+    check_gain(n);
+  endtask
+
+  // Calibration that the logic runs on its own after a loss: lol and ref_lost stay set.
+  task automatic calibration_result_after_loss(input string label, input int n, output bit ok);
+    int taken;
+    ok = 1'b0;
+    wait_calibration(taken);
+    check(taken >= 0 && reg_rdata[CAL_DONE] === 1'b1 && reg_rdata[CAL_FAIL] === 1'b0,
+          {label, ": calibrated again"}, "cal_done 1, cal_fail 0",
+          $sformatf("%0d cycles, cal_done %b, cal_fail %b, ref_lost %b, band %0d, ip %0d%s", taken,
+                    reg_rdata[CAL_DONE], reg_rdata[CAL_FAIL], reg_rdata[REF_LOST], band, ip,
+                    pick(reg_rdata[CAL_FAIL], {", ", fail_reason}, "")));
+    if (reg_rdata[CAL_DONE] !== 1'b1) return;
+    wait_status(LOCKED, 1'b1, LOCK_CYCLES, taken);
+    check(taken >= 0, {label, ": locked again"}, $sformatf("within %0d cycles", LOCK_CYCLES),
+          pick(taken >= 0, $sformatf("%0d cycles", taken), "not locked"));
+    if (taken < 0) return;
+    check_phase({label, ": phase settled at lock"}, n);
+    ok = 1'b1;
+  endtask
+
+  // The trim's last count is the one after the second pass's force_up pulse.
+  task automatic wait_last_trim_count(input string label);
+    bit found;
+    found = 1'b0;
+    for (int k = 0; k < CAL_CYCLES && !found; k++) begin
+      @(negedge ref_clk);
+      found = dut.sequencer.pass === 1'b1 && dut.sequencer.state.name() == "MEASURE_COUNT"
+              && dut.sequencer.resume.name() == "TRIM_DIVIDE";
+    end
+    check(found, {label, ": trim reached its last count"}, "within the calibration", pick(found, "yes", "no"));
+  endtask
+
+  // n is written a hundred cycles into the trim's last count. The write must be kept and
+  // the band search must run again, so that the loop is trimmed at the new N.
+  task automatic write_during_trim(input string label, input int n_new, input bit on_its_own,
+                                   output bit ok);
+    logic [7:0] value;
+    int searches_before;
+    ok = 1'b0;
+    wait_last_trim_count(label);
+    wait_cycles(100);
+    searches_before = searches;
+    write_register(N_ADDR, n_new);
+    read_register(N_ADDR, value);
+    check(value == n_new, {label, ": n written during the trim"}, $sformatf("%0d", n_new), $sformatf("%0d", value));
+    if (on_its_own) calibration_result_after_loss(label, n_new, ok);
+    else calibration_result(n_new, ok);
+    check(searches > searches_before, {label, ": band search run again after the write"}, "at least one search",
+          $sformatf("%0d", searches - searches_before));
+    check(s == n_new - 10, {label, ": s follows n"}, $sformatf("%0d", n_new - 10), $sformatf("%0d", s));
+    if (ok) check_gain(n_new);
+  endtask
+
+  // First after a start, then while the logic calibrates on its own after the reference
+  // has stopped in lock with auto-restart set.
+  task automatic run_n_write_trim;
+    bit ok;
+    write_register(N_ADDR, n);
+    write_register(CONTROL_ADDR, 8'd1);
+    write_during_trim("after a start", n_to, 1'b0, ok);
+    if (!ok) return;
+    write_register(CONTROL_ADDR, 8'd4);
+    stop_reference("stopped in lock", 1'b1, 1'b0, 1'b0);
+    write_during_trim("during an automatic restart", n, 1'b1, ok);
+  endtask
+
+  // The pumps are held off from cal_done, so the loop can't lock. lol must rise 4096
+  // cycles after cal_done, without ref_lost.
+  task automatic hold_loop_open(input string label, output bit ok);
+    int taken, start;
+    real hz;
+    ok = 1'b0;
+    wait_calibration(taken);
+    pumps_stuck = 1'b1;
+    start = ref_cycles;
+    check(taken >= 0 && reg_rdata[CAL_DONE] === 1'b1, {label, ": cal_done"}, "cal_done 1",
+          $sformatf("cal_done %b, cal_fail %b", reg_rdata[CAL_DONE], reg_rdata[CAL_FAIL]));
+    if (reg_rdata[CAL_DONE] !== 1'b1) return;
+    divided_frequency(SEARCH_WINDOW, hz);
+    check(distance(hz, REF_HZ) > 1e-3 * REF_HZ, {label, ": loop held off its lock"},
+          "divided clock more than 0.1 % off the reference", $sformatf("%.3f %%", (hz / REF_HZ - 1.0) * 100.0));
+    wait_status(LOL, 1'b1, 8192, taken);
+    taken = ref_cycles - start;
+    check(reg_rdata[LOL] === 1'b1 && taken >= 4080 && taken <= 4112, {label, ": lol without lock"},
+          "lol 4096 cycles after cal_done, within 16", pick(reg_rdata[LOL] === 1'b1,
+          $sformatf("lol after %0d cycles", taken), $sformatf("no lol in %0d cycles", taken)));
+    check(reg_rdata[REF_LOST] === 1'b0 && reg_rdata[LOCKED] === 1'b0, {label, ": not a lost reference"},
+          "ref_lost 0, locked 0", $sformatf("ref_lost %b, locked %b", reg_rdata[REF_LOST], reg_rdata[LOCKED]));
+    ok = reg_rdata[LOL] === 1'b1;
+  endtask
+
+  // Without auto-restart the loop is left running; with it the logic calibrates again,
+  // locks, and keeps lol until the next start.
+  task automatic run_never_locks;
+    bit ok;
+    write_register(N_ADDR, n);
+    write_register(CONTROL_ADDR, 8'd1);
+    hold_loop_open("no restart", ok);
+    wait_cycles(8);
+    check(reg_rdata[CAL_DONE] === 1'b1 && en === 1'b1, "no restart: loop left running", "cal_done 1, en 1",
+          $sformatf("cal_done %b, en %b", reg_rdata[CAL_DONE], en));
+    pumps_stuck = 1'b0;
+    write_register(CONTROL_ADDR, 8'd5);
+    hold_loop_open("auto-restart", ok);
+    wait_cycles(8);
+    pumps_stuck = 1'b0;
+    check(reg_rdata[CAL_DONE] === 1'b0 && reg_rdata[CAL_FAIL] === 1'b0, "auto-restart: calibration runs again",
+          "cal_done 0, cal_fail 0", $sformatf("cal_done %b, cal_fail %b", reg_rdata[CAL_DONE], reg_rdata[CAL_FAIL]));
+    if (!ok) return;
+    calibration_result_after_loss("auto-restart", n, ok);
+    check(reg_rdata[LOL] === 1'b1 && reg_rdata[REF_LOST] === 1'b0, "auto-restart: lol kept until a start",
+          "lol 1, ref_lost 0", $sformatf("lol %b, ref_lost %b", reg_rdata[LOL], reg_rdata[REF_LOST]));
   endtask
 
   // Out-of-range writes are refused and keep the old value; manual mode uses the
