@@ -122,4 +122,15 @@ module model_filter;
   function automatic real abs_real(input real x);
     return x < 0 ? -x : x;
   endfunction
+
+  // RAILS
+  // Charge that would carry a node past a rail is not delivered, as a pump gives none there.
+  task automatic clip;
+    real a, b;
+    a = va < 0 ? 0 : (va > pll_model.params.vdd_v ? pll_model.params.vdd_v : va);
+    b = vb < 0 ? 0 : (vb > pll_model.params.vdd_v ? pll_model.params.vdd_v : vb);
+    delivered += (a - va) * cap_a() + (b - vb) * cap_b();
+    va = a;
+    vb = b;
+  endtask
 endmodule

@@ -44,6 +44,11 @@ module model_pump;
       up2 += pll_model.params.cp2_pulse_up_a * cp2_scale;
       dn2 += pll_model.params.cp2_pulse_dn_a * cp2_scale;
     end
+    // Beyond its output range a pump gives no current.
+    if (vb >= pll_model.params.vdd_v) up1 = 0;
+    if (vb <= 0) dn1 = 0;
+    if (va <= 0) up2 = 0;
+    if (va >= pll_model.params.vdd_v) dn2 = 0;
     into_b = 0;
     into_a = 0;
     if (enabled) begin

@@ -62,6 +62,7 @@ module pll_model (
       duration = end_time - integrated_to;
       if (duration > step_limit) duration = step_limit;
       filter.step(duration, pump.into_a, pump.into_b);
+      filter.clip();
       ldo.prepare(duration, filter.vb_start, filter.vb);
       ring.step(integrated_to, duration);
       ldo.finish(duration);
@@ -71,6 +72,9 @@ module pll_model (
     va = filter.va;
     vb = filter.vb;
     vreg = ldo.vreg_at(integrated_to, ldo.level);
+    if (!filter.preset_on)
+      assert (va >= 0 && va <= params.vdd_v && vb >= 0 && vb <= params.vdd_v)
+        else $fatal(1, "A at %g V or B at %g V outside the supply with the preset off", va, vb);
   endtask
 
   // An unknown control pin counts as low until the logic leaves reset.
@@ -78,13 +82,20 @@ module pll_model (
     return pin === 1'b1;
   endfunction
 
-  // The loop runs while the pumps are enabled and not forced, so the trim may gate alpha
-  // while it pumps.
   task automatic update_pumps;
     pump.update(high(up), high(dn), high(en) && !high(pd), !high(force_up), ip, alpha, filter.va, filter.vb);
-    if (high(en) && !high(pd) && !high(force_up))
-      assert (alpha >= 12 && alpha <= 14) else $fatal(1, "alpha = %0d outside 12 to 14 while the loop runs", alpha);
   endtask
+
+  // The loop runs while the pumps are enabled and not forced, so the trim may gate alpha
+  // while it pumps. en and force_up can fall in one time step in either order, so alpha
+  // is checked a resolution step later, once the pins have settled.
+  always @(en or pd or force_up or alpha) begin
+    if (started) begin
+      #(EDGE_RESOLUTION_S * 1e9);
+      if (high(en) && !high(pd) && !high(force_up))
+        assert (alpha >= 12 && alpha <= 14) else $fatal(1, "alpha = %0d outside 12 to 14 while the loop runs", alpha);
+    end
+  end
 
   // START
   initial begin
@@ -211,6 +222,7 @@ module pll_model (
     if (started) begin
       advance(now());
       filter.swap();
+      filter.clip();
     end
   end
 
@@ -232,6 +244,7 @@ module pll_model (
                       params.extra_charge(1, pfd.error_s) * pump.cp1_scale);
       else
         filter.inject(params.cp2_fixed_c * pump.cp2_scale, params.cp1_fixed_c * pump.cp1_scale);
+      filter.clip();
       update_pumps();
     end
   end

@@ -21,6 +21,14 @@ module arlet_cal (
 
   localparam int COUNT_BITS = 13;
 
+  // CP1 CODES
+  // The trim asks CP1 for 13.2 to 38.5 uA (90 counts on 30 pF at N = 10 and 1.25 GHz/V,
+  // and at N = 14 and 0.6 GHz/V). With the bias at -39 % to +71 % of nominal, as at the
+  // crossings, the 1.07 uA step puts that on codes 7.2 to 58.9, so a floor of 7 leaves
+  // 10 % below and 8 % above. Rounding at code 7 moves the loop gain by at most 7 %.
+  localparam int IP_MIN = 7;
+  localparam int IP_MAX = 63;
+
   localparam logic [2:0] ADDR_N       = 3'd0;
   localparam logic [2:0] ADDR_BAND    = 3'd1;
   localparam logic [2:0] ADDR_IP      = 3'd2;
@@ -50,6 +58,10 @@ module arlet_cal (
   logic       ip_load;
   logic [5:0] ip_value;
   logic       busy;
+  logic       n_legal;
+  logic       n_changed;
+
+  assign n_legal = reg_write && reg_addr == ADDR_N && reg_wdata >= 8'd10 && reg_wdata <= 8'd14;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
@@ -60,18 +72,20 @@ module arlet_cal (
       manual       <= 1'b0;
       auto_restart <= 1'b0;
       start        <= 1'b0;
+      n_changed    <= 1'b0;
     end else begin
-      start <= 1'b0;
+      start     <= 1'b0;
+      n_changed <= n_legal && reg_wdata[3:0] != n_reg;
       if (band_load) band_reg <= band_value;
       if (ip_load) ip_reg <= ip_value;
       if (reg_write) begin
         case (reg_addr)
           ADDR_N:
-            if (reg_wdata >= 8'd10 && reg_wdata <= 8'd14) n_reg <= reg_wdata[3:0];
+            if (n_legal) n_reg <= reg_wdata[3:0];
           ADDR_BAND:
             if (reg_wdata <= 8'd7 && !busy) band_reg <= reg_wdata[2:0];
           ADDR_IP:
-            if (reg_wdata >= 8'd10 && reg_wdata <= 8'd63 && !busy) ip_reg <= reg_wdata[5:0];
+            if (reg_wdata >= 8'(IP_MIN) && reg_wdata <= 8'(IP_MAX) && !busy) ip_reg <= reg_wdata[5:0];
           ADDR_ALPHA:
             if (reg_wdata >= 8'd12 && reg_wdata <= 8'd14) alpha_reg <= reg_wdata[3:0];
           ADDR_CONTROL:
@@ -99,14 +113,14 @@ module arlet_cal (
   // DIVIDED-CLOCK DOMAIN
   logic [COUNT_BITS-1:0] div_gray;
   logic                  ref_missing;
-  logic                  pumps_on;
+  logic                  watchdog_arm;
 
   arlet_cal_div_domain #(.COUNT_BITS(COUNT_BITS)) div_domain (
     .div_clk     (div_clk),
     .ref_clk     (ref_clk),
     .rst_n       (rst_div_n),
     .s_ref       (s_ref),
-    .arm_ref     (pumps_on),
+    .arm_ref     (watchdog_arm),
     .div_gray    (div_gray),
     .s           (s),
     .ref_missing (ref_missing)
@@ -142,7 +156,8 @@ module arlet_cal (
   // REFERENCE LOSS
   // dn_late and the watchdog act while the reference may be stopped, so a loss is
   // caught by flip-flops clocked by the loss itself. The hold clears four reference
-  // cycles after both have gone, and the loss flag on the next start.
+  // cycles after both have gone, and the loss flag on the next start. dn_late counts
+  // whenever the sequencer watches, which covers every state with a pump enabled.
   logic       watch;
   logic       pd_seq;
   logic       lost_async;
@@ -202,33 +217,38 @@ module arlet_cal (
   // STATUS FLAGS
   logic locked;
   logic slipped;
-  logic slip_flag;
+  logic lock_late;
+  logic lock_lost;
+  logic unlock_flag;
   logic lol;
   logic ref_lost;
   logic cal_done;
   logic cal_fail;
 
+  assign lock_lost = slipped || lock_late;
+
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
-    if (!rst_ref_n)   slip_flag <= 1'b0;
-    else if (start)   slip_flag <= 1'b0;
-    else if (slipped) slip_flag <= 1'b1;
+    if (!rst_ref_n)     unlock_flag <= 1'b0;
+    else if (start)     unlock_flag <= 1'b0;
+    else if (lock_lost) unlock_flag <= 1'b1;
   end
 
   assign ref_lost = loss_flag || hold;
-  assign lol      = ref_lost || slip_flag;
+  assign lol      = ref_lost || unlock_flag;
 
   // SEQUENCER AND LOCK
   logic en_seq, force_seq, preset_seq, trim, running;
   logic [1:0] sel_seq;
 
-  arlet_cal_sequencer #(.COUNT_BITS(COUNT_BITS)) sequencer (
+  arlet_cal_sequencer #(.COUNT_BITS(COUNT_BITS), .IP_MIN(IP_MIN), .IP_MAX(IP_MAX)) sequencer (
     .ref_clk      (ref_clk),
     .rst_n        (rst_ref_n),
     .start        (start),
     .manual       (manual),
     .auto_restart (auto_restart),
     .lost         (hold_sync),
-    .slipped      (slipped),
+    .lock_lost    (lock_lost),
+    .n_changed    (n_changed),
     .div_count    (div_count),
     .ip_reg       (ip_reg),
     .band_load    (band_load),
@@ -249,16 +269,22 @@ module arlet_cal (
   );
 
   arlet_cal_lock #(.COUNT_BITS(COUNT_BITS)) lock (
-    .ref_clk (ref_clk),
-    .rst_n   (rst_ref_n),
-    .enable  (running && !hold_sync),
-    .phase   (ref_count - div_count),
-    .locked  (locked),
-    .slipped (slipped)
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_ref_n),
+    .enable    (running && !hold_sync),
+    .phase     (ref_count - div_count),
+    .locked    (locked),
+    .slipped   (slipped),
+    .timed_out (lock_late)
   );
 
+  // WATCHDOG ARMING
+  // The PFD masks DN under force_up, so during the trim only the watchdog can see a
+  // stopped reference. It is armed from the start of the trim, where the chosen band
+  // runs near the reference, so that it is ready before the first force_up pulse.
+  assign watchdog_arm = en_seq || trim;
+
   // OUTPUTS
-  assign pumps_on  = en_seq && running;
   assign en        = en_seq && !hold;
   assign force_up  = force_seq && !hold;
   assign preset_en = preset_seq || hold;

@@ -1,6 +1,8 @@
 // Start-up, band search and loop-gain trim of the PLL, in the reference clock domain.
 module arlet_cal_sequencer #(
-  parameter int COUNT_BITS = 13
+  parameter int COUNT_BITS = 13,
+  parameter int IP_MIN,                        // CP1 codes that the trim may set
+  parameter int IP_MAX
 ) (
   input  logic                  ref_clk,
   input  logic                  rst_n,
@@ -8,7 +10,8 @@ module arlet_cal_sequencer #(
   input  logic                  manual,
   input  logic                  auto_restart,
   input  logic                  lost,          // reference lost, synchronised
-  input  logic                  slipped,
+  input  logic                  lock_lost,     // one cycle, a slip or no lock in time
+  input  logic                  n_changed,     // one cycle, a new divide ratio
   input  logic [COUNT_BITS-1:0] div_count,     // divider edges seen so far
   input  logic [5:0]            ip_reg,
   output logic                  band_load,
@@ -44,22 +47,13 @@ module arlet_cal_sequencer #(
   // At lock div_clk runs at the reference's frequency for every N, so a search window
   // of 256 reference cycles counts 256 divider edges.
   //
-  // Four periods of CP1 alone put Q = 4 * Ip1 / fref on C = C1 + C2 + Cs1 + Cs2, once the
-  // sample-and-hold has shared it. That moves div_clk by Kvco * Q / (C * N), and over
-  // 1024 reference cycles the count by
-  //   dcount = 4096 * Ip1 * Kvco / (N * C * fref^2)
-  //          = 4096 * 35 uA * 0.8 GHz/V / (12 * 30 pF * (50 MHz)^2) = 127.4
-  // for the nominal loop. That count comes from the steady current of force_up. Near
-  // lock the PFD and pumps give about 1.3 times as much charge per unit of phase error
-  // (the model's charge table, fitted at tt, ss and ff), so a trim to 127 left the loop
-  // about 30 % fast: the model gave 2.92 dB of peaking at tt and 3.45 dB at ss. The trim
-  // aims at 90 = 127 / 1.41, which puts the small-error gain near 0.92 of the nominal
-  // loop and leaves margin at ss. With the pump DAC's 1.07 uA step the model gives 1.54,
-  // 2.33 and 0.86 dB at tt, ss and ff (CI run on commit e271f6f).
+  // Four periods of CP1 alone on C = C1 + C2 + Cs1 + Cs2 move the count of 1024 cycles by
+  //   dcount = 4096 * Ip1 * Kvco / (N * C * fref^2),
+  // 127 for the nominal loop. The trim aims lower, at 90, because near lock the PFD and
+  // pumps give about 1.3 times the charge per unit of error that force_up's steady
+  // current gives, and a trim to 127 left the loop's peaking above its limit.
   localparam int SEARCH_TARGET = SEARCH_WINDOW;
   localparam int TRIM_TARGET   = 90;
-  localparam int IP_MIN        = 10;
-  localparam int IP_MAX        = 63;
 
   localparam logic [1:0] SEL_BRACKET_LOW  = 2'b00;
   localparam logic [1:0] SEL_TRIM_LOW     = 2'b01;
@@ -87,6 +81,7 @@ module arlet_cal_sequencer #(
     TRIM_DIVIDE,
     TRIM_APPLY,
     FINISH_HOLD,
+    SEARCH_HOLD,
     RUN,
     LOST,
     FAIL,
@@ -103,6 +98,7 @@ module arlet_cal_sequencer #(
   logic [COUNT_BITS-1:0] count;
   logic [COUNT_BITS-1:0] previous;
   logic                  have_previous;
+  logic                  searching;     // past the stability check of this calibration
   logic [3:0]            tries;
   logic [2:0]            search_bit;
   logic [2:0]            result;
@@ -133,11 +129,16 @@ module arlet_cal_sequencer #(
   assign delta             = $signed({1'b0, count}) - $signed({1'b0, previous});
 
   // RESTART
+  // A new N during the search or the trim sends the sequence back to the band search.
+  // Before it the stability check reads the new N anyway, and after it the loop takes
+  // the step in lock.
   logic restart;
+  logic search_again;
 
-  assign restart = start
-                || (auto_restart && state == LOST && !lost)
-                || (auto_restart && state == RUN && slipped);
+  assign restart      = start
+                     || (auto_restart && state == LOST && !lost)
+                     || (auto_restart && state == RUN && lock_lost);
+  assign search_again = n_changed && searching;
 
   assign busy = !(state == IDLE || state == RUN || state == FAIL || state == HALT);
 
@@ -152,6 +153,7 @@ module arlet_cal_sequencer #(
       count         <= '0;
       previous      <= '0;
       have_previous <= 1'b0;
+      searching     <= 1'b0;
       tries         <= '0;
       search_bit    <= '0;
       result        <= '0;
@@ -190,6 +192,7 @@ module arlet_cal_sequencer #(
         trim      <= 1'b0;
         running   <= 1'b0;
         watch     <= 1'b0;
+        searching <= 1'b0;
         cal_done  <= 1'b0;
         cal_fail  <= 1'b0;
       end else if (lost && watch && state != LOST) begin
@@ -200,7 +203,16 @@ module arlet_cal_sequencer #(
         sel       <= SEL_SEARCH;
         trim      <= 1'b0;
         running   <= 1'b0;
+        searching <= 1'b0;
         cal_done  <= 1'b0;
+      end else if (search_again) begin
+        state     <= SEARCH_HOLD;
+        timer     <= 10'(TAP_SETTLE - 1);
+        en        <= 1'b0;
+        force_up  <= 1'b0;
+        preset_en <= 1'b1;
+        sel       <= SEL_SEARCH;
+        trim      <= 1'b0;
       end else begin
         case (state)
           IDLE: ;
@@ -228,6 +240,7 @@ module arlet_cal_sequencer #(
           // Two successive counts must agree within one before the search reads the ring.
           STABLE:
             if (have_previous && count_close) begin
+              searching  <= 1'b1;
               search_bit <= 3'b100;
               result     <= '0;
               state      <= SEARCH_STEP;
@@ -246,6 +259,13 @@ module arlet_cal_sequencer #(
           // BAND SEARCH
           // Band 0 is the fastest. The search keeps the slowest band that still counts
           // the target or more, then picks the nearer of it and the next slower band.
+          SEARCH_HOLD:
+            if (timer == '0) begin
+              search_bit <= 3'b100;
+              result     <= '0;
+              state      <= SEARCH_STEP;
+            end
+
           SEARCH_STEP: begin
             band_load  <= 1'b1;
             band_value <= result | search_bit;
@@ -394,6 +414,7 @@ module arlet_cal_sequencer #(
               preset_en <= 1'b0;
               en        <= 1'b1;
               running   <= 1'b1;
+              searching <= 1'b0;
               cal_done  <= 1'b1;
             end
 
@@ -405,6 +426,7 @@ module arlet_cal_sequencer #(
               watch <= 1'b0;
             end
 
+          // No restart leaves this state but a start.
           FAIL: begin
             en        <= 1'b0;
             force_up  <= 1'b0;
@@ -413,6 +435,7 @@ module arlet_cal_sequencer #(
             trim      <= 1'b0;
             watch     <= 1'b0;
             running   <= 1'b0;
+            searching <= 1'b0;
             cal_fail  <= 1'b1;
           end
 

@@ -6,6 +6,8 @@ module logic_tb;
   localparam real REF_HZ = 50e6;
   localparam real GAIN_TARGET = 90.0;         // count step that the trim aims at, see the sequencer
   localparam real GAIN_TOLERANCE = 0.10;
+  localparam int  IP_MIN = 7;                 // CP1 codes of the logic
+  localparam int  IP_MAX = 63;
   localparam int  CAL_CYCLES = 16384;         // bound on a calibration
   localparam int  LOCK_CYCLES = 8192;         // bound on lock after cal_done
   localparam int  SEARCH_WINDOW = 256;
@@ -305,7 +307,8 @@ module logic_tb;
           $sformatf("cal_done %b, cal_fail %b, band %0d, ip %0d%s", status[CAL_DONE], status[CAL_FAIL], band, ip,
                     pick(status[CAL_FAIL], {", ", fail_reason}, "")));
     if (!status[CAL_DONE]) return;
-    check(ip >= 10 && ip <= 63, "ip code in range", "10 to 63", $sformatf("%0d", ip));
+    check(ip >= IP_MIN && ip <= IP_MAX, "ip code in range", $sformatf("%0d to %0d", IP_MIN, IP_MAX),
+          $sformatf("%0d", ip));
     check(en && !preset_en && alpha >= 12 && alpha <= 14, "loop closed after calibration",
           "en 1, preset_en 0, alpha from its register",
           $sformatf("en %b, preset_en %b, alpha %0d", en, preset_en, alpha));
@@ -779,10 +782,10 @@ module logic_tb;
     expect_register(N_ADDR, 14, 14, "n");
     expect_register(BAND_ADDR, 8, 4, "band");
     expect_register(BAND_ADDR, 3, 3, "band");
-    expect_register(IP_ADDR, 9, 24, "ip");
+    expect_register(IP_ADDR, IP_MIN - 1, 24, "ip");
     expect_register(IP_ADDR, 64, 24, "ip");
     expect_register(IP_ADDR, 8'd74, 24, "ip");
-    expect_register(IP_ADDR, 10, 10, "ip");
+    expect_register(IP_ADDR, IP_MIN, IP_MIN, "ip");
     expect_register(IP_ADDR, 63, 63, "ip");
     expect_register(IP_ADDR, 30, 30, "ip");
     expect_register(ALPHA_ADDR, 11, 13, "alpha");
