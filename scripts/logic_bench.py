@@ -21,7 +21,8 @@ CORNERS = ("ss", "ff")
 GAIN_ENDS = {"low": 0.6e9, "high": 1.25e9}     # d f_out / d V(B) at the lock point, Hz/V
 SCALE_STEPS = 20
 
-# The bias current at the crossings runs from -39 % to +71 % of nominal (doc/crossings.md).
+# The bias current at the crossings runs from -39 % to +71 % of nominal ("Crossings of the
+# corners", "Bias current").
 PUMP_CROSSINGS = {"low": 0.62, "high": 1.70}
 
 # Long enough for two lock time-outs of 4096 cycles after a failed calibration.

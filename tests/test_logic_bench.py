@@ -242,3 +242,81 @@ def test_the_trim_target_is_the_same_in_the_logic_the_bench_and_the_model_script
     sequencer = _declared("rtl/arlet_cal_sequencer.sv", r"^\s*localparam int TRIM_TARGET\s*=\s*(\d+);")
     bench = _declared("benches/logic/logic_tb.sv", r"^\s*localparam real GAIN_TARGET\s*=\s*([\d.]+);")
     assert sequencer == bench == model_run.TRIM_TARGET
+
+
+def test_the_cp1_codes_are_the_same_in_the_logic_and_its_bench():
+    for name in ("IP_MIN", "IP_MAX"):
+        logic = _declared("rtl/arlet_cal.sv", rf"^\s*localparam int {name}\s*=\s*(\d+);")
+        bench = _declared("benches/logic/logic_tb.sv", rf"^\s*localparam int\s+{name}\s*=\s*(\d+);")
+        assert logic == bench
+
+
+def test_the_lock_time_out_is_the_same_in_the_logic_and_its_bench():
+    logic = _declared("rtl/arlet_cal_lock.sv", r"^\s*parameter int TIMEOUT_CYCLES\s*=\s*(\d+)")
+    bench = _declared("benches/logic/logic_tb.sv", r"^\s*localparam int\s+LOCK_TIMEOUT\s*=\s*(\d+);")
+    assert logic == bench == 4096
+    # A failed calibration is watched for longer than two time-outs, the period of a restart loop.
+    assert logic_bench.FAILED_HOLD_CYCLES > 2 * logic
+
+
+# TRIM FLOOR
+
+DAC_STEP = 1.07e-6           # CP1 code step at nominal bias, 28 reference units
+FILTER_C = 30e-12            # C1 + C2 + Cs1 + Cs2
+
+
+def trim_codes(n, gain, pump_scale):
+    """Code that the trim aims for: CP1 alone for four periods on the whole filter capacitance
+    moves the count of 1024 cycles by the target."""
+    current = model_run.TRIM_TARGET * n * FILTER_C * 50e6 ** 2 / (model_run.TRIM_WINDOW * model_run.TRIM_PERIODS * gain)
+    return current / (DAC_STEP * pump_scale)
+
+
+def test_the_crossings_bias_stays_inside_the_trim_codes():
+    low = _declared("rtl/arlet_cal.sv", r"^\s*localparam int IP_MIN\s*=\s*(\d+);")
+    high = _declared("rtl/arlet_cal.sv", r"^\s*localparam int IP_MAX\s*=\s*(\d+);")
+    fewest = trim_codes(10, logic_bench.GAIN_ENDS["high"], logic_bench.PUMP_CROSSINGS["high"])
+    most = trim_codes(14, logic_bench.GAIN_ENDS["low"], logic_bench.PUMP_CROSSINGS["low"])
+    # 13.2 uA on a 1.07 uA step at +70 %, and 38.5 uA on it at -38 %.
+    assert fewest == pytest.approx(7.25, abs=0.01)
+    assert most == pytest.approx(58.0, abs=0.1)
+    # The trim rounds, so a code half a step below the floor still lands on it.
+    assert low - 0.5 <= fewest and most <= high + 0.5
+
+
+def test_the_trim_floor_keeps_the_rounding_within_the_bench_tolerance():
+    low = _declared("rtl/arlet_cal.sv", r"^\s*localparam int IP_MIN\s*=\s*(\d+);")
+    tolerance = _declared("benches/logic/logic_tb.sv", r"^\s*localparam real GAIN_TOLERANCE\s*=\s*([\d.]+);")
+    assert 0.5 / low < tolerance
+
+
+# CASE LIST
+
+def test_cases_cover_the_guards_and_the_crossings_bias():
+    params = linear_params([1e9] * 8, [900e6, 820e6, 750e6, 680e6, 600e6, 560e6, 515e6, 470e6])
+    found = logic_bench.cases(params)
+    names = [name for name, _, _ in found]
+    assert len(names) == len(set(names))
+    by_name = {name: (scenario, arguments) for name, scenario, arguments in found}
+    for name in ("trim_stop", "never_locks", "n_write_trim", "pumps_off_auto_restart"):
+        assert name in by_name
+    assert by_name["n_write_trim"][1] == ["n=13", "n_to=12"]
+    assert "auto_restart=1" in by_name["pumps_off_auto_restart"][1]
+    assert "ip_scale=0.62" in by_name["pump_crossing_low"][1]
+    assert "ip_scale=1.7" in by_name["pump_crossing_high"][1]
+    # The fewest codes come with the highest pump current, at N = 10 and the gain at its top.
+    fewest = by_name["n10_gain_high_pump_crossing_high"][1]
+    assert fewest[0] == "n=10" and fewest[2] == "ip_scale=1.7"
+    assert fewest[1] == next(a for a in by_name["n10_gain_high"][1] if a.startswith("kvco_scale="))
+    most = by_name["n14_gain_low_pump_crossing_low"][1]
+    assert most[0] == "n=14" and most[2] == "ip_scale=0.62"
+    assert most[1] == next(a for a in by_name["n14_gain_low"][1] if a.startswith("kvco_scale="))
+
+
+def test_every_case_runs_a_scenario_of_the_bench():
+    params = linear_params([1e9] * 8, [900e6, 820e6, 750e6, 680e6, 600e6, 560e6, 515e6, 470e6])
+    with open(logic_bench.BENCH) as handle:
+        dispatched = set(re.findall(r'scenario == "(\w+)"', handle.read()))
+    assert {"calibrate", "trim_stop", "never_locks", "n_write_trim"} <= dispatched
+    for name, scenario, _ in logic_bench.cases(params):
+        assert scenario in dispatched, name

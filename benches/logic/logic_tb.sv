@@ -10,6 +10,7 @@ module logic_tb;
   localparam int  IP_MAX = 63;
   localparam int  CAL_CYCLES = 16384;         // bound on a calibration
   localparam int  LOCK_CYCLES = 8192;         // bound on lock after cal_done
+  localparam int  LOCK_TIMEOUT = 4096;        // lol after cal_done without lock, as in the logic
   localparam int  SEARCH_WINDOW = 256;
 
   // REFERENCE
@@ -418,6 +419,7 @@ module logic_tb;
   task automatic run_cannot_calibrate;
     int taken;
     bit pumps_quiet;
+    string seen;
     write_register(N_ADDR, n);
     write_register(CONTROL_ADDR, auto_restart ? 8'd5 : 8'd1);
     wait_calibration(taken);
@@ -426,15 +428,18 @@ module logic_tb;
     check(reg_rdata[CAL_FAIL] && !reg_rdata[CAL_DONE], "cal_fail without cal_done", "cal_fail 1, cal_done 0",
           $sformatf("cal_fail %b, cal_done %b, %s", reg_rdata[CAL_FAIL], reg_rdata[CAL_DONE], fail_reason));
     pumps_quiet = 1'b1;
-    for (int k = 0; k < hold_cycles; k++) begin
+    seen = "";
+    for (int k = 0; k < hold_cycles && pumps_quiet; k++) begin
       @(negedge ref_clk);
-      if (en !== 1'b0 || force_up !== 1'b0 || preset_en !== 1'b1 || sel !== 2'b10 || reg_rdata[CAL_FAIL] !== 1'b1)
+      seen = $sformatf("en %b, force_up %b, preset_en %b, sel %b, cal_fail %b", en, force_up, preset_en, sel,
+                       reg_rdata[CAL_FAIL]);
+      if (en !== 1'b0 || force_up !== 1'b0 || preset_en !== 1'b1 || sel !== 2'b10 || reg_rdata[CAL_FAIL] !== 1'b1) begin
         pumps_quiet = 1'b0;
+        seen = $sformatf("%s after %0d cycles", seen, k);
+      end
     end
     check(pumps_quiet, $sformatf("pumps off and B held for %0d cycles after cal_fail", hold_cycles),
-          "en 0, force_up 0, preset_en 1, sel 10, cal_fail 1 throughout",
-          $sformatf("en %b, force_up %b, preset_en %b, sel %b, cal_fail %b at the end", en, force_up, preset_en,
-                    sel, reg_rdata[CAL_FAIL]));
+          "en 0, force_up 0, preset_en 1, sel 10, cal_fail 1 throughout", seen);
     check(!reg_rdata[LOCKED], "not locked after cal_fail", "locked 0", $sformatf("locked %b", reg_rdata[LOCKED]));
   endtask
 
@@ -701,8 +706,8 @@ module logic_tb;
     write_during_trim("during an automatic restart", n, 1'b1, ok);
   endtask
 
-  // The pumps are held off from cal_done, so the loop can't lock. lol must rise 4096
-  // cycles after cal_done, without ref_lost.
+  // The pumps are held off from cal_done, so the loop can't lock. lol must rise
+  // LOCK_TIMEOUT cycles after cal_done, without ref_lost.
   task automatic hold_loop_open(input string label, output bit ok);
     int taken, start;
     real hz;
@@ -718,8 +723,9 @@ module logic_tb;
           "divided clock more than 0.1 % off the reference", $sformatf("%.3f %%", (hz / REF_HZ - 1.0) * 100.0));
     wait_status(LOL, 1'b1, 8192, taken);
     taken = ref_cycles - start;
-    check(reg_rdata[LOL] === 1'b1 && taken >= 4080 && taken <= 4112, {label, ": lol without lock"},
-          "lol 4096 cycles after cal_done, within 16", pick(reg_rdata[LOL] === 1'b1,
+    check(reg_rdata[LOL] === 1'b1 && taken >= LOCK_TIMEOUT - 16 && taken <= LOCK_TIMEOUT + 16,
+          {label, ": lol without lock"}, $sformatf("lol %0d cycles after cal_done, within 16", LOCK_TIMEOUT),
+          pick(reg_rdata[LOL] === 1'b1,
           $sformatf("lol after %0d cycles", taken), $sformatf("no lol in %0d cycles", taken)));
     check(reg_rdata[REF_LOST] === 1'b0 && reg_rdata[LOCKED] === 1'b0, {label, ": not a lost reference"},
           "ref_lost 0, locked 0", $sformatf("ref_lost %b, locked %b", reg_rdata[REF_LOST], reg_rdata[LOCKED]));
