@@ -12,7 +12,7 @@ Every figure here is from schematic simulation in ngspice with the kit's models,
 | clk0, clk90, clk180, clk270 | out | quadrature outputs, each for 150 fF of clock spine |
 | div_clk | out | divided clock, to the PFD and the logic |
 | dn_late | out | high while DN has been high for longer than about 30 ns (the reference has stopped), to the logic |
-| ip[5:0] | in | CP1 current, 1.07 µA a step at nominal bias, codes 10 to 63 |
+| ip[5:0] | in | CP1 current, 1.07 µA a step at nominal bias, codes 7 to 63 |
 | alpha[3:0] | in | CP2 ratio α = code/16, codes 12 to 14 |
 | band[2:0] | in | ring band, 0 is the fastest |
 | s[2:0] | in | S = N − 10, taken at the counters' terminal count |
@@ -51,9 +51,9 @@ The logic (rtl/, top arlet_cal) runs from the reference and drives the code pins
 
 | Register | Address | Bits | Reset | Function |
 |---|---|---|---|---|
-| n | 0 | 4 | 12 | divide ratio, 10 to 14; other values are refused and the old one is kept |
+| n | 0 | 4 | 12 | divide ratio, 10 to 14; other values are refused and the old one is kept. A new value written during the band search or the trim sends the sequence back to the band search |
 | band | 1 | 3 | 4 | ring band, written by the search or by a register write; refused while calibrating |
-| ip | 2 | 6 | 24 | CP1 current, codes 10 to 63, written by the trim or by a register write; refused while calibrating |
+| ip | 2 | 6 | 24 | CP1 current, codes 7 to 63, written by the trim or by a register write; refused while calibrating |
 | alpha | 3 | 4 | 13 | CP2 ratio α = code/16, 12 to 14; other values are refused |
 | control | 4 | 3 | 0 | bit 0 start (reads back 0), bit 1 manual (skip search and trim), bit 2 auto-restart |
 | status | 5 | 5 | 0 | bit 0 cal_done, 1 cal_fail, 2 locked, 3 lol, 4 ref_lost (read only) |
@@ -67,10 +67,14 @@ A start runs the following sequence. Every count is in reference cycles.
 5. The loop-gain trim runs twice with alpha driven to 0, so that CP1 pumps alone. It counts 1024 cycles at the trim tap (sel 01), releases the preset, pumps B up with force_up for four cycles, waits 16 cycles and counts 1024 cycles again. The difference is proportional to Ip1·Kvco/(N·C), and ip is set to round(ip·90/difference). A count step of 127 is the plan's nominal loop of Ip1 = 35 µA, 0.8 GHz/V and N = 12 on 30 pF, measured with the steady current of force_up. Near lock the PFD and pumps give about 1.3 times that charge per unit of phase error, so the trim aims at 90 counts, which keeps the peaking under 2.5 dB at ss (doc/failures.md, "Peaking above its limit").
 6. The search tap is preset for 128 cycles, then released, alpha returns to its register, both pumps are enabled and cal_done is set.
 
-cal_fail is set, with the pumps off and B held at the search tap, when the counts never agree, the bracket test fails, the trim's difference is zero or less, or ip would leave 10 to 63. Manual mode goes from step 1 straight to step 6 with the band and ip registers.
+cal_fail is set, with the pumps off and B held at the search tap, when the counts never agree, the bracket test fails, the trim's difference is zero or less, or ip would leave 7 to 63. Only a start leaves cal_fail, even with auto-restart set. Manual mode goes from step 1 straight to step 6 with the band and ip registers.
 
-Lock comes from a running count of reference minus divider edges that is never cleared. locked is set after 1024 cycles in which the count has not moved, and lol when it moves by 2 or more. lol and ref_lost stay set until the next start.
+The floor of code 7 keeps the trim inside the codes for a bias current of −39 % to +71 % of nominal ("Crossings of the corners", "Bias current") at N = 10 to 14 and a loop gain of 0.6 to 1.25 GHz/V. Rounding at code 7 moves the loop gain by at most 7 %.
 
-A missing reference is caught two ways. A watchdog clocked by div_clk turns both pumps off within three divided cycles of a missing reference edge. When the ring stops as well, dn_late from the PFD (DN held high for longer than a delay in the PFD itself, 33 ns at tt, 48 ns at ss and 23 ns at ff) does the same without any clock. At ss the watchdog usually acts first. Both set ref_lost and lol, turn the pumps off and hold B at the search tap. When the reference has been back for four cycles, the sequence restarts if auto-restart is set, and otherwise the pumps stay off with B held.
+A legal n written after the stability check and before cal_done is kept, and the sequence goes back to the band search with it: both pumps are turned off, A and B are preset to the search tap for 128 cycles, and steps 3 to 6 run at the new N. This holds as well for a calibration that the logic runs on its own after a loss. A write before the stability check needs no restart, because the check then reads the new N.
+
+Lock comes from a running count of reference minus divider edges that is never cleared. locked is set after 1024 cycles in which the count has not moved. lol is set when the count moves by 2 or more while locked, and when the loop has not locked 4096 cycles after cal_done. With auto-restart set, either restarts the sequence. lol and ref_lost stay set until the next start.
+
+A missing reference is caught two ways. A watchdog clocked by div_clk turns both pumps off within three divided cycles of a missing reference edge. It is armed whenever a pump is enabled and through the whole trim, because the PFD masks DN while force_up holds UP. When the ring stops as well, dn_late from the PFD (DN held high for longer than a delay in the PFD itself, 33 ns at tt, 48 ns at ss and 23 ns at ff) does the same without any clock. dn_late acts from the end of the start-up hold until cal_fail or a loss, which covers every state with a pump enabled. At ss the watchdog usually acts first. Both set ref_lost and lol, turn the pumps off and hold B at the search tap. When the reference has been back for four cycles, the sequence restarts if auto-restart is set, and otherwise the pumps stay off with B held.
 
 A new n is retimed into the div_clk domain as s = n − 10, and the counters take it at their terminal count, so a step of N makes no short cycle.

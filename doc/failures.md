@@ -125,6 +125,7 @@ The model fitted at ss gave 3.14 dB of closed-loop peaking against 2.5 dB (2.38 
 - Fix: each switch pair of CP1 is driven by two cross-coupled gates (a NAND pair for the sink, a NOR pair for the source), so one switch turns off only once the other is on. CP1's excess is now +0.04 and −0.22 µA at ss. The PFD's DN-complement pull-down went from 2.35 to 3.5 µm to bring the net fixed charge back to +0.17 fC at ss. With the previous model code this gave 2.44 dB at ss, but 6.4 µs of lock at ff, where the loop locks on the up side against CP2's unchanged sink.
 - Second cause: with the model's charge table the model gave 2.92, 3.45 and 0.59 dB at tt, ss and ff, and 3.07 MHz of bandwidth at tt. Near zero error the PFD and pumps give about 1.3 times the charge per unit of error that the steady current of force_up gives, and the gain trim measures that steady current, so a trim to the plan's 127 counts left the loop about 30 % fast. A faster regulator alone did not help: on the model, its pole at 4.4 MHz instead of 3.3 MHz gave 2.50 dB at ss but 3.13 MHz.
 - Second fix: the trim aims at 90 counts (127 / 1.41: the 1.3 of the pumps and a margin at ss). On the model with the old pump DAC this gave 2.09, 2.34 and 0.0 dB at tt, ss and ff, but the ff case at N = 10 with the gain at the top of its range trimmed to code 8, below the range of 10 to 63, and failed. The DAC reference of both pumps now has 28 units instead of 20, so a code step is 1.07 µA instead of 1.5 µA and the codes come back to 11 to 39 over the logic bench's cases. The model bench (`signoff sim` on commit 08045b1, build/coord/model-CORNER) gives 1.54, 2.33 and 0.86 dB of peaking, 2.14 to 2.31 MHz of bandwidth and 2.56 to 3.18 µs of lock at tt, ss and ff; the logic bench gives 24 cases and 0 failures. CP2's sink still gives about 2 µA more during a pulse than in steady state; the trim's target takes it in with the rest of the small-error gain.
+- Where 90 comes from: four periods of CP1 alone on the whole filter capacitance move the trim's count of 1024 cycles by 4096·Ip1·Kvco/(N·C·fref²), which is 127.4 for the plan's nominal loop (35 µA, 0.8 GHz/V, N = 12, 30 pF). Near lock the PFD and pumps give about 1.3 times the charge per unit of error that this steady current gives (the model's charge table, fitted at tt, ss and ff), so a trim to 127 left the loop about 30 % fast. Aiming at 90 = 127 / 1.41 puts the small-error gain near 0.92 of the nominal loop and leaves the rest as margin at ss. The CI run of 21 December 2026 on commit e271f6f gives the same 1.54, 2.33 and 0.86 dB at tt, ss and ff as the model bench above.
 
 ## Model's tail slower than the settling run's
 
@@ -141,3 +142,11 @@ With the trim aimed at 90 counts, the model's agree_pct against the settling run
 ngspice's `meas avg` over a window that runs past the end of the data returns the average of what is there, or 0, without an error.
 
 - Fix: the benches write waveforms and take their averages and Fourier amplitudes in scripts/measure.py, which refuses a window outside the record, weights by time on a non-uniform grid, and refuses nan or inf.
+
+## Trim's floor above the crossings' codes
+
+With the nominal parameter file, the logic bench's case at N = 10 with the loop gain at 1.25 GHz/V trimmed to a quotient of 9 against the floor of code 10 and ended in cal_fail (logic bench on the nominal file, commit 6d4629f).
+
+- Cause: over N = 10 to 14 and 0.6 to 1.25 GHz/V the trim asks CP1 for 13.2 to 38.5 µA, worked by hand from the trim's count on 30 pF. The bias current runs from −39 % to +71 % of nominal at the crossings, so with the DAC's step of 1.07 µA the trim needs codes 7.2 to 58.9. The nominal file still holds the old DAC's 1.5 µA, on which the quotient is 9 already at nominal bias.
+- Fix: the trim's floor is code 7, which leaves 10 % below and 8 % above that range. Rounding at code 7 moves the loop gain by at most 7 %, inside the 10 % that the logic bench allows after the trim. On a copy of the nominal file with only the step set to 1.07 µA (commit 6809ed9), the cases at 1.70 of the pump current with N = 10 and 1.25 GHz/V and at 0.62 with N = 14 and 0.6 GHz/V trim to codes 7 and 58, with 0.966 and 1.001 of the target gain, and all 20 cases pass. With the floor at 10 the first of them ends in cal_fail with quotient 7.
+- Open: the nominal file keeps the 1.5 µA step, on which the model's tests are built, and there the case at N = 10 with 1.70 of the pump current ends in cal_fail with quotient 5. Codes below 10 have not been run on the charge-pump deck or in the fit. With the passives' corner added (about ±10 % on the code, after "Crossings of the corners", "Bias current") the range would reach about 6.4 to 65, past both ends of the codes.
