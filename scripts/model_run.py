@@ -204,7 +204,7 @@ TRIM_TARGET = 90                   # the logic's count step, TRIM_TARGET in rtl/
 TRIM_WINDOW = 1024
 TRIM_PERIODS = 4
 TRIM_TAP = 1
-IP_CODES = (10, 63)
+IP_CODES = (7, 63)                 # IP_MIN and IP_MAX of rtl/arlet_cal.sv
 
 
 def trim_code(params, band, n):

@@ -244,11 +244,11 @@ def test_the_trim_target_is_the_same_in_the_logic_the_bench_and_the_model_script
     assert sequencer == bench == model_run.TRIM_TARGET
 
 
-def test_the_cp1_codes_are_the_same_in_the_logic_and_its_bench():
-    for name in ("IP_MIN", "IP_MAX"):
+def test_the_cp1_codes_are_the_same_in_the_logic_its_bench_and_the_model_script():
+    for index, name in enumerate(("IP_MIN", "IP_MAX")):
         logic = _declared("rtl/arlet_cal.sv", rf"^\s*localparam int {name}\s*=\s*(\d+);")
         bench = _declared("benches/logic/logic_tb.sv", rf"^\s*localparam int\s+{name}\s*=\s*(\d+);")
-        assert logic == bench
+        assert logic == bench == model_run.IP_CODES[index]
 
 
 def test_the_lock_time_out_is_the_same_in_the_logic_and_its_bench():
