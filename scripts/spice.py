@@ -32,15 +32,26 @@ class Bench:
             self.vdd = float(_need("SIGNOFF_VDD"))
             self.temp = float(_need("SIGNOFF_TEMP"))
         else:
+            # VDD, TEMP and RESCAP move a corner to a crossing of the specification's ranges.
             self.corner = os.environ.get("CORNER", "tt")
-            self.folder = os.path.join(RUNS, f"{name}-{self.corner}")
-            os.makedirs(self.folder, exist_ok=True)
-            process, _, _, vdd, temp = corner_header.CORNERS[self.corner]
+            if self.corner not in corner_header.CORNERS:
+                raise SimulationError(f"unknown corner {self.corner!r}")
+            _, _, _, vdd, temp = corner_header.CORNERS[self.corner]
             self.vdd = float(os.environ.get("VDD", vdd))
             self.temp = float(os.environ.get("TEMP", temp))
+            rescap = os.environ.get("RESCAP") or None
+            folder = f"{name}-{self.corner}"
+            if "VDD" in os.environ or "TEMP" in os.environ or rescap:
+                folder += f"-{self.vdd:g}v-{self.temp:g}c" + (f"-rescap-{rescap}" if rescap else "")
+            self.folder = os.path.join(RUNS, folder)
+            os.makedirs(self.folder, exist_ok=True)
             self.header = os.path.join(self.folder, "corner.spice")
+            try:
+                text = corner_header.header(self.corner, self.vdd, self.temp, rescap)
+            except ValueError as error:
+                raise SimulationError(str(error)) from error
             with open(self.header, "w") as out:
-                out.write(corner_header.header(self.corner, self.vdd, self.temp))
+                out.write(text)
             self.netlist = _write_cells(self.folder)
         for path in (self.header, self.netlist):
             if not os.path.isfile(path):

@@ -125,6 +125,24 @@ def test_a_bench_at_ff_on_its_own(tmp_path, monkeypatch):
     assert "corners/ff.spice" in open(bench.header).read()
 
 
+def test_a_bench_at_a_crossing_on_its_own(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(spice, "RUNS", str(tmp_path))
+    for name, value in (("CORNER", "ss"), ("VDD", "1.71"), ("TEMP", "105"), ("RESCAP", "low")):
+        monkeypatch.setenv(name, value)
+    bench = spice.Bench("probe")
+    assert (bench.corner, bench.vdd, bench.temp) == ("ss", 1.71, 105.0)
+    assert bench.folder == str(tmp_path / "probe-ss-1.71v-105c-rescap-low")
+    header = open(bench.header).read()
+    for text in ("corners/ss.spice", "res_low__cap_low.spice", ".param vdd=1.71", ".temp 105"):
+        assert text in header
+    assert "res_high" not in header
+    monkeypatch.setenv("RESCAP", "lowest")
+    with pytest.raises(SimulationError):
+        spice.Bench("probe")
+
+
 def test_an_unknown_corner_fails(signoff_run):
     with pytest.raises(SimulationError):
         spice.Bench("probe", corner="sf")
