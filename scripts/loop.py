@@ -418,7 +418,9 @@ def step_counts(output):
 # SETTLING RUN
 
 SETTLE_CYCLES = 50
-AFTER_CYCLES = 90
+# The run goes on well past lock, because the error keeps creeping towards its static phase for
+# about 100 cycles after the step, and lock is judged against the final value.
+AFTER_CYCLES = 200
 RELEASE_AFTER = 3e-9
 DRIVE_OHMS = 2000
 DRIVE_EDGE = 60e-12
