@@ -13,7 +13,7 @@ import model_run  # noqa: E402
 from model_run import ModelError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-NOMINAL = os.path.join(CASES, "model_params_nominal.txt")
+PLAN = os.path.join(CASES, "model_params_plan.txt")
 IP1 = 24 * 1.5e-6
 TOTAL_C = 4e-12 + 20e-12 + 3e-12 + 3e-12
 
@@ -35,7 +35,7 @@ def final_voltages(output):
 
 
 def pumped(model, name, alpha, force_at_us, force_ns):
-    output = model.run("model_tb", name, NOMINAL,
+    output = model.run("model_tb", name, PLAN,
                        [f"alpha={alpha}", "va0=1.0", "vb0=1.0", f"force_at_us={force_at_us}",
                         f"force_ns={force_ns}", "stop_us=3", "ref_delay_ns=5"])
     return final_voltages(output)
@@ -69,7 +69,7 @@ def test_a_pulse_across_the_swap_keeps_its_charge(model):
 # LOOP
 
 def test_lock_from_a_near_start_settles_at_the_static_offset(model):
-    times, errors = model_run.phase_step(NOMINAL, 4, 24, 12, 0.5e-9, 300, model=model, name="phase_step")
+    times, errors = model_run.phase_step(PLAN, 4, 24, 12, 0.5e-9, 300, model=model, name="phase_step")
     # 0.5 ns later reference edges give a divided edge 0.5 ns early before the loop acts
     assert errors[0] == pytest.approx(-0.5e-9 + errors[-1], abs=5e-12)
     # fixed charge of -0.4 fC a cycle on (1 - alpha) Ip1 leaves the divided edge late
@@ -126,7 +126,7 @@ def test_a_bad_charge_table_fails(model, tmp_path, rows, message):
 def test_a_run_started_in_lock_divides_by_its_own_n_from_the_first_edge(model, band, n):
     # the testbench sets s after time 0; two divisions at the default N = 12 would put the
     # first divided edges about 2.9 and 5.7 ns off at N = 14 and the other way at N = 10
-    edges = model_run.locked_run(model, NOMINAL, band, 24, n, f"start_n{n}", 10)
+    edges = model_run.locked_run(model, PLAN, band, 24, n, f"start_n{n}", 10)
     _, errors = model_run.errors_from(edges, edges["r"][0], 10)
     assert abs(errors[0]) < 1e-12
     assert np.max(np.abs(errors)) < 20e-12
@@ -138,11 +138,11 @@ def bandwidth_of(model, name, band, ip, n, arguments=()):
 
 
 def step(model, name, band, ip, n, arguments):
-    params = model_run.read_params(NOMINAL)
+    params = model_run.read_params(PLAN)
     at = model_run.step_time(params, n)
     runs = []
     for tag, extra in (("still", []), ("step", [f"step_at_us={(at - 5e-9) * 1e6:.6f}", "step_ps=20"])):
-        runs.append(model_run.locked_run(model, NOMINAL, band, ip, n, f"{name}_{tag}", 600,
+        runs.append(model_run.locked_run(model, PLAN, band, ip, n, f"{name}_{tag}", 600,
                                          list(arguments) + extra))
     reference, _ = model_run.errors_from(runs[0], at, 600)
     response = []
@@ -184,7 +184,7 @@ def test_bandwidth_follows_ip1_over_n(model, base_bandwidth):
 # PARAMETER FILES
 
 def edited(tmp_path, name, change):
-    lines = open(NOMINAL).read().splitlines()
+    lines = open(PLAN).read().splitlines()
     path = tmp_path / name
     path.write_text("\n".join(change(lines)) + "\n")
     return str(path)
@@ -195,7 +195,7 @@ def run_with(model, path):
 
 
 def test_the_nominal_file_runs(model):
-    run_with(model, NOMINAL)
+    run_with(model, PLAN)
 
 
 def test_a_missing_file_fails(model, tmp_path):

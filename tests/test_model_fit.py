@@ -543,7 +543,7 @@ def test_a_preset_faster_than_its_ladder_fails():
 # PARAMETER FILE
 
 def test_written_parameters_read_back(tmp_path):
-    params = model_run.read_params(os.path.join(CASES, "model_params_nominal.txt"))
+    params = model_run.read_params(os.path.join(CASES, "model_params_plan.txt"))
     path = tmp_path / "params.txt"
     model_fit.write_params(params, str(path), "round trip")
     again = model_run.read_params(str(path))
@@ -553,7 +553,7 @@ def test_written_parameters_read_back(tmp_path):
 
 
 def test_write_params_refuses_a_missing_or_nan_value(tmp_path):
-    params = model_run.read_params(os.path.join(CASES, "model_params_nominal.txt"))
+    params = model_run.read_params(os.path.join(CASES, "model_params_plan.txt"))
     with pytest.raises(ValueError):
         model_fit.write_params({k: v for k, v in params.items() if k != "c1_f"}, str(tmp_path / "a.txt"))
     params["c1_f"] = float("nan")
@@ -562,7 +562,7 @@ def test_write_params_refuses_a_missing_or_nan_value(tmp_path):
 
 
 def test_write_params_refuses_half_a_charge_table(tmp_path):
-    params = model_run.read_params(os.path.join(CASES, "model_params_nominal.txt"))
+    params = model_run.read_params(os.path.join(CASES, "model_params_plan.txt"))
     params.update({"charge_error_grid_s": [-1e-10, 1e-10], "cp1_extra_c": [0.0, 0.0]})
     with pytest.raises(ValueError, match="charge table"):
         model_fit.write_params(params, str(tmp_path / "half.txt"))
