@@ -884,7 +884,7 @@ def whole_run(bench, stand_in, ip, state, static_ps, name="whole"):
         after += added
         runs += 1
         next_edge = reference[-1] + PERIOD
-        settled = settle_after_step(reference, divider)
+        settled = settle_after_step(reference, divider, WHOLE_SETTLE_CYCLES)
         if settled["lock_us"] is not None:
             break
         state = read_node_state(os.path.join(bench.folder, f"{label}_state.ic"))

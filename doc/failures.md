@@ -38,7 +38,8 @@ The first delay-network deck drove the pumps from stand-in inverters and gave �
 The free-running rise of A and B in the delay-network deck, with a net up pulse every cycle, was 15 to 17 % below what its held-node charges predicted (0.155 against 0.188 mV a cycle at tt), and nothing flagged it.
 
 - Cause: with the output free, each pulse moves it by a few millivolts, and the pump's matching amplifier moves the source's gate within the pulse. The held runs pin the output and can't show this. Filtering the gate removed most of the gap, which supports this reading.
-- Fix: a 200 kΩ and 0.85 pF filter on each source's gate (gap −3.9 %), and a source of w = 8 µm, l = 0.5 µm in place of 16 and 1 µm with a half-size enable switch (gap −1.9 %). The deck now prints an error line and no figures when the two disagree by more than 3 %. It gives 2.5, 1.9 and 1.5 % at tt, ss and ff (runs of `scripts/deck.sh delay_network CORNER`, about 20 minutes of CPU each).
+- Fix: a 200 kΩ and 0.85 pF filter on each source's gate (gap −3.9 %), and a source of w = 8 µm, l = 0.5 µm in place of 16 and 1 µm with a half-size enable switch (gap −1.9 %). The deck now prints an error line and no figures when the two disagree by more than 3 %. It gave 2.5, 1.9 and 1.5 % at tt, ss and ff (runs of `scripts/deck.sh delay_network CORNER`, about 20 minutes of CPU each).
+- Later, with CP1's new switch drivers and the 28-unit DAC, the deck at tt voided its run at 3.47 %. With CP2 made a second instance of the pump cell and the wider sampling switches it gives 2.24, 1.00 and 1.96 % at tt, ss and ff, a net fixed charge of +0.39, +0.37 and +0.13 fC a cycle and α within 1.14, 1.97 and 0.33 % over codes 12 to 14 (`scripts/deck.sh delay_network CORNER` on commit fa710fd).
 
 ## DN time-out at a false operating point
 
@@ -124,18 +125,35 @@ The model fitted at ss gave 3.14 dB of closed-loop peaking against 2.5 dB (2.38 
 - Tried: local inverters with fast-on, slow-off sizing (Miller kick on the slow gate, −1.7 to −4.8 µA), a cascode on the sink's enable device (2 to 6 % of the sink current lost), a delay buffer on the dump gates (overshoot, −1 to −9 µA) and slower PFD falls (the sinks stayed at +2.3 and +3.8 µA).
 - Fix: each switch pair of CP1 is driven by two cross-coupled gates (a NAND pair for the sink, a NOR pair for the source), so one switch turns off only once the other is on. CP1's excess is now +0.04 and −0.22 µA at ss. The PFD's DN-complement pull-down went from 2.35 to 3.5 µm to bring the net fixed charge back to +0.17 fC at ss. With the previous model code this gave 2.44 dB at ss, but 6.4 µs of lock at ff, where the loop locks on the up side against CP2's unchanged sink.
 - Second cause: with the model's charge table the model gave 2.92, 3.45 and 0.59 dB at tt, ss and ff, and 3.07 MHz of bandwidth at tt. Near zero error the PFD and pumps give about 1.3 times the charge per unit of error that the steady current of force_up gives, and the gain trim measures that steady current, so a trim to the plan's 127 counts left the loop about 30 % fast. A faster regulator alone did not help: on the model, its pole at 4.4 MHz instead of 3.3 MHz gave 2.50 dB at ss but 3.13 MHz.
-- Second fix: the trim aims at 90 counts (127 / 1.41: the 1.3 of the pumps and a margin at ss). On the model with the old pump DAC this gave 2.09, 2.34 and 0.0 dB at tt, ss and ff, but the ff case at N = 10 with the gain at the top of its range trimmed to code 8, below the range of 10 to 63, and failed. The DAC reference of both pumps now has 28 units instead of 20, so a code step is 1.07 µA instead of 1.5 µA and the codes come back to 11 to 39 over the logic bench's cases. The model bench (`signoff sim` on commit 08045b1, build/coord/model-CORNER) gives 1.54, 2.33 and 0.86 dB of peaking, 2.14 to 2.31 MHz of bandwidth and 2.56 to 3.18 µs of lock at tt, ss and ff; the logic bench gives 24 cases and 0 failures. CP2's sink still gives about 2 µA more during a pulse than in steady state; the trim's target takes it in with the rest of the small-error gain.
+- Second fix: the trim aims at 90 counts (127 / 1.41: the 1.3 of the pumps and a margin at ss). On the model with the old pump DAC this gave 2.09, 2.34 and 0.0 dB at tt, ss and ff, but the ff case at N = 10 with the gain at the top of its range trimmed to code 8, below the range of 10 to 63, and failed. The DAC reference of both pumps now has 28 units instead of 20, so a code step is 1.07 µA instead of 1.5 µA and the codes come back to 11 to 39 over the logic bench's cases. The model bench (`signoff sim` on commit 08045b1, build/coord/model-CORNER) gives 1.54, 2.33 and 0.86 dB of peaking, 2.14 to 2.31 MHz of bandwidth and 2.56 to 3.18 µs of lock at tt, ss and ff; the logic bench gives 24 cases and 0 failures. CP2's sink still gave about 2 µA more during a pulse than in steady state, because CP2 was a separate copy without the new drivers. CP2 is now a second instance of the same pump cell ("Model's tail slower than the settling run's").
 - Where 90 comes from: four periods of CP1 alone on the whole filter capacitance move the trim's count of 1024 cycles by 4096·Ip1·Kvco/(N·C·fref²), which is 127.4 for the plan's nominal loop (35 µA, 0.8 GHz/V, N = 12, 30 pF). Near lock the PFD and pumps give about 1.3 times the charge per unit of error that this steady current gives (the model's charge table, fitted at tt, ss and ff), so a trim to 127 left the loop about 30 % fast. Aiming at 90 = 127 / 1.41 puts the small-error gain near 0.92 of the nominal loop and leaves the rest as margin at ss. The CI run of 21 December 2026 on commit e271f6f gives the same 1.54, 2.33 and 0.86 dB at tt, ss and ff as the model bench above.
 
 ## Model's tail slower than the settling run's
 
-With the trim aimed at 90 counts, the model's agree_pct against the settling run came out 16.7, 8.6 and 38.2 % at tt, ss and ff (loop bench, `signoff sim` on commit 08045b1, build/coord/loop-CORNER), against 20. With the trim at 127 it had been 8.9, 14.9 and 3.3 %.
+With the trim aimed at 90 counts, the model's agree_pct against the settling run came out 16.7, 8.6 and 38.2 % at tt, ss and ff (loop bench, `signoff sim` on commit 08045b1), against 20. Every part of the figure was the lock-time difference: after the overshoot the model's error decayed about 2.5 times slower than the settling run's, and at ff it locked 13 cycles later.
 
-- Cause, as far as it is known: every part of the figure is the lock-time difference (the rms part is 2.8 to 3.6 % and the gain part 1.3 to 5.1 %). Both responses overshoot by about 100 ps after the 0.5 ns step, but after the overshoot the model's error decays with a time constant of about 12 cycles and the settling run's with about 5, after which the settling run holds a plateau of about 15 ps for some 20 cycles. At the lower gain of the new trim, both tails cross the lock tolerance (1 % of the output period, 14.3 ps) slowly, so a small difference in the tail moves the lock time by many cycles: at ff the model locks 13 cycles after the settling run.
-- Tried, on the model at tt with the loop bench's fit (phase step from lock, band 2, ip 23): the charge table's point at +16 ps taken from its neighbours; a straight line through the table's five central points for both pumps; alpha 3, 6 and 10 % below the fit. The model locked 1.18, 1.28 and 1.12 to 1.04 µs after the step against the settling run's 0.96 µs, and its tail stayed about twice as slow. The table near zero and alpha are therefore not what makes the tail slow.
-- Seen at tt, with A and B of the model printed at each reference edge next to the settling run's: over the first ten cycles after the step both nodes agree within 4 %. Between cycles 10 and 20, B of the settling run climbs about 15 % faster (by 1.05 mV against 0.90 mV) and overshoots its value before the step by 0.11 mV at cycle 22, which ends the error's decay early; the model's B approaches that value from below without overshoot, so its error keeps a larger tail. From cycle 30 on, the settling run's A stays 0.27 mV below B, held there by the 15 ps plateau of up pulses, while the model's A relaxes to B.
-- Measured in the same settling run at tt, cycle by cycle: during a pulse of 50 to 100 ps B gains 3 to 10 % and A loses 10 to 11 % more charge than the fitted table gives; and the swap's charge sharing, which the model takes as complete at the falling reference edge, is 94 to 99 % complete by the next reference edge, because each branch shares through about 1 kΩ of switch (2 to 2.7 ns). On the model at tt, 5 % less Cs moved the tail about a third of the way to the settling run's (lock 1.08 µs), and 20 % less matched the tail (0.98 µs) but not the first ten cycles. Further model variants at tt (C1 of 4.5, 6.5 and 8 pF, C2 of 17 and 23 pF) left the tail as it was.
-- Open: the model's swap as a settling exchange through the switches' resistance instead of an instant share, with that resistance fitted, and the pumps' charge on the moving nodes of the loop against the held nodes of the fit. The delay-network deck's free rise, 3.5 % below its held charge at tt, may come from the same unfinished sharing. model_agreement stands in signoff/pending.
+- First cause: CP2 was a copy of CP1 in the delay network that had drifted from it. CP1's switches had got their cross-coupled drivers ("Peaking above its limit"), CP2's were still driven straight from the PFD, and CP2's sink gave about 2 µA more during a pulse than in steady state. Against CP2's 20 to 28 µA that is 7 to 10 % of α, and at α = 13/16 it moves the loop's integral path, (1 − α)·Ip1, by 30 to 45 %. The fit takes its charges on held nodes with a charge table that the model scales with each pump's current, so that excess reached the model only in part.
+- First fix: one pump cell, circuits/charge_pump.spice, instantiated twice in pll_core. CP2 is the same cell with up and dn exchanged and its output on A. Its DAC reference comes from a ratio mirror of five segments (3, 6, 12, 24 and 3 subunits, each with a switch sized to its current) that CP1 ties fully on (16/16) and CP2 sets to alpha with the fifth off. The charge-pump deck now drives a CP2 beside CP1 and compares each pump's current during 1 and 2 ns pulses with its steady current at 1.1 V: the excess is within ±0.08 µA for both pumps at tt, ss and ff (`scripts/deck.sh charge_pump CORNER` on the pump of commit fa710fd).
+- The swap, measured again: the earlier note here gave a share of 94 to 99 % by the next reference edge. The fit now reads it at every corner, with A and B floating 0.1 V apart about the lock voltage and the pumps off, as the part of each node's difference to its arriving sampling capacitor that is gone by the next rising edge. With the switches of about 1 kΩ it was 97.6 and 98.7 % at tt, 95.8 and 97.9 % at ss and 98.8 and 99.4 % at ff for A and B (run on commit fa710fd before the switches changed). A late share loses no charge, because the capacitor stays on its node until the next swap, but what has not moved by the next pump pulse lags the model's instant share by a cycle, so the switches were widened to twice the width (about 0.5 kΩ) with phase drivers of twice the size. The share is now 99.79 and 99.72 % at ss and 99.93 and 99.84 % at tt, and the model bench prints it as swap_share_a_pct and swap_share_b_pct.
+- The fit's sampling capacitance: the fit took Cs1 and Cs2 as the whole bare capacitance of A and of B, pump outputs, node-side junctions and wire included (3.135 pF against 3.001 pF of kit Cs at tt), and moved all of it at every swap. It now takes each sampling node's own capacitance from the charge that the holders of A and B give at each swap with A and B held 0.1 V apart in both orders (3.105 pF at tt with the wider switches), and books the rest of each node into C1 and C2.
+- The settling run's end: with those repairs (loop bench on commit fa710fd) the figure came out 75.7, 70.6 and 56.9 % at tt, ss and ff. The model was now run on until it had settled, where before its error was taken against its value at the end of the transistor run, which at ff was still 19 ps from its final value and never held lock. The settling run, though, ended 90 cycles after the step while its own error was still creeping towards its static phase by about 0.2 ps a cycle, so its lock was judged against a value that was not final. Run for 200 cycles after the step, the same circuits gave 16.1, 2.3 and 30.0 % (three settling runs from the loop bench's fits of commit fa710fd, with the model's calibration). The settling run now lasts 200 cycles after the step.
+- Tried at ff, not kept: the charge table fitted at the loop's own code (ip 19) in place of the fit's code 24 scaled by the current. The model's static phase moved from 4 to 11 ps against the settling run's 49 ps, and the figure went from 30.0 to 47.1 %.
+- Open at ff: after the overshoot the model's error still decays about 1.8 times slower than the settling run's (a time constant of about 25 cycles against 14), and it settles at a static phase of 4 ps where the settling run settles at 49 ps. Near lock both tails run close to the lock tolerance, so the model locks about 20 cycles later. The charge table on held nodes gives a net charge of 0.15 to 0.4 fC a cycle more than the settling run's pumps deliver at the same error, at every corner, which moves the model's static phase by 30 to 50 ps. Each small comparison also differs by up to 0.2 fC between odd and even cycles; the table now takes the mean of two cycles in a row for its small pulses. model_agreement stands in signoff/pending with its figure and these attempts.
+
+## Ten-cycle run faster than its stand-in
+
+The ten-cycle run's error slides by 0.1 to 0.24 % of a cycle per cycle against the settling run's static phase, and the whole run of `make loop` at ss slid from +78 to −609 ps over the 30 cycles before its step.
+
+- Loads: the ring and its buffers were written six times with three different loads (the dummy buffer on 10 or 150 fF, the divider feed on 8, 12 or 20 fF). They are now one subcircuit, pll_clocks in circuits/pll_core.spice, which the core, the ring bench, the model's fit and the stand-in's fit all place, with a prescaler on the divider feed and the core's clock_spine on the outputs. With the same loads everywhere the ten-cycle run still slides: the ring ran at 700.93 MHz at tt and 701.69 MHz at ss against its stand-in's 700 MHz, with VREG's mean within 0.3 mV of the stand-in's lock point (loop bench on commit fa710fd). The loads were not the cause.
+- Cause: the ring's unused band segments are pfet gates over floating wells, whose level settles for microseconds after the ring starts. On an ideal supply at the lock point of tt the ring ran 700.01 MHz from 4 to 16 ns after its start, 700.68 MHz from 40 to 100 ns and 701.14 MHz from 450 to 600 ns, still rising. The stand-in is fitted from 4 to 16 ns after each start, and the ten-cycle and whole runs start their ring afresh.
+- Open: a defined level for the floating wells, which changes the ring's bands and is left for the ring's next revision. Until then the ten-cycle run's static phase, a stretch row, carries the slide.
+
+## Whole run at ss ends before lock holds
+
+`make loop CORNER=ss` on commit 29aaff6 ran 46 CPU-minutes and stopped with "the whole run did not hold lock for 20 reference cycles before it ended". After the step its error came back to −180 ps by cycle 50 and was still moving 2.5 ps a cycle at cycle 110, the end of its fixed run.
+
+- Cause: the slide of a freshly started ring ("Ten-cycle run faster than its stand-in"), the slow tail of the model's agreement note, and a run of fixed length.
+- Fix: the whole run continues from its saved state until lock has held 20 cycles, up to 240 cycles after the step. Each run is one transient, which ends 0.6 of a period after a rising reference edge and writes every node's voltage (ngspice's wrnodev); the next run starts from all of them with the reference continued, since a stop and resume inside one transient loses the reference's breakpoints. `make loop` prints the number of runs and the cycles after the step.
 
 ## Measurement windows past the data
 
@@ -149,4 +167,5 @@ With the nominal parameter file, the logic bench's case at N = 10 with the loop 
 
 - Cause: over N = 10 to 14 and 0.6 to 1.25 GHz/V the trim asks CP1 for 13.2 to 38.5 µA, worked by hand from the trim's count on 30 pF. The bias current runs from −39 % to +71 % of nominal at the crossings, so with the DAC's step of 1.07 µA the trim needs codes 7.2 to 58.9. The nominal file still holds the old DAC's 1.5 µA, on which the quotient is 9 already at nominal bias.
 - Fix: the trim's floor is code 7, which leaves 10 % below and 8 % above that range. Rounding at code 7 moves the loop gain by at most 7 %, inside the 10 % that the logic bench allows after the trim. On a copy of the nominal file with only the step set to 1.07 µA (commit 6809ed9), the cases at 1.70 of the pump current with N = 10 and 1.25 GHz/V and at 0.62 with N = 14 and 0.6 GHz/V trim to codes 7 and 58, with 0.966 and 1.001 of the target gain, and all 20 cases pass. With the floor at 10 the first of them ends in cal_fail with quotient 7.
-- Open: the nominal file keeps the 1.5 µA step, on which the model's tests are built, and there the case at N = 10 with 1.70 of the pump current ends in cal_fail with quotient 5. Codes below 10 have not been run on the charge-pump deck or in the fit. With the passives' corner added (about ±10 % on the code, after "Crossings of the corners", "Bias current") the range would reach about 6.4 to 65, past both ends of the codes.
+- The nominal file now comes from the loop bench's fit at tt (commit fa710fd), with its 1.08 µA step, and all 20 cases pass on it with 0 failures (logic bench with `--params nominal`, 3 jobs). The plan's figures, on which the model's known-answer tests are built, moved to a file of their own.
+- Open: codes below 10 have not been run on the charge-pump deck or in the fit. With the passives' corner added (about ±10 % on the code, after "Crossings of the corners", "Bias current") the range would reach about 6.4 to 65, past both ends of the codes.
