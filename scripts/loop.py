@@ -834,10 +834,12 @@ def read_node_state(path):
 
 
 def segment_cycles(done_after, first=WHOLE_FIRST_CYCLES, more=WHOLE_MORE_CYCLES, cap=WHOLE_CAP_CYCLES):
-    """Reference cycles after the step that the next run adds, or 0 at the cap."""
+    """Reference cycles after the step that the next run adds, or 0 at the cap. A run shorter
+    than the figures' window is not started, because the figures come from the last run."""
     if done_after == 0:
         return min(first, cap)
-    return max(min(more, cap - done_after), 0)
+    added = min(more, cap - done_after)
+    return added if added > FIGURE_CYCLES else 0
 
 
 def whole_run(bench, stand_in, ip, state, static_ps, name="whole"):

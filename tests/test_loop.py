@@ -421,6 +421,7 @@ def test_runs_stop_at_the_cap():
     assert loop.segment_cycles(0, 60, 30, 240) == 60
     assert loop.segment_cycles(60, 60, 30, 240) == 30
     assert loop.segment_cycles(225, 60, 30, 240) == 15
+    assert loop.segment_cycles(232, 60, 30, 240) == 0
     assert loop.segment_cycles(240, 60, 30, 240) == 0
     assert loop.segment_cycles(0, 60, 30, 40) == 40
 
