@@ -32,16 +32,17 @@ class Bench:
             self.vdd = float(_need("SIGNOFF_VDD"))
             self.temp = float(_need("SIGNOFF_TEMP"))
         else:
-            # VDD, TEMP and RESCAP move a corner to a crossing of the specification's ranges.
+            # CORNER_VDD, CORNER_TEMP and CORNER_RESCAP move a corner to a crossing of the
+            # specification's ranges. TEMP and TMP name the temporary folder for other tools.
             self.corner = os.environ.get("CORNER", "tt")
             if self.corner not in corner_header.CORNERS:
                 raise SimulationError(f"unknown corner {self.corner!r}")
             _, _, _, vdd, temp = corner_header.CORNERS[self.corner]
-            self.vdd = float(os.environ.get("VDD", vdd))
-            self.temp = float(os.environ.get("TEMP", temp))
-            rescap = os.environ.get("RESCAP") or None
+            self.vdd = float(os.environ.get("CORNER_VDD", vdd))
+            self.temp = float(os.environ.get("CORNER_TEMP", temp))
+            rescap = os.environ.get("CORNER_RESCAP") or None
             folder = f"{name}-{self.corner}"
-            if "VDD" in os.environ or "TEMP" in os.environ or rescap:
+            if "CORNER_VDD" in os.environ or "CORNER_TEMP" in os.environ or rescap:
                 folder += f"-{self.vdd:g}v-{self.temp:g}c" + (f"-rescap-{rescap}" if rescap else "")
             self.folder = os.path.join(RUNS, folder)
             os.makedirs(self.folder, exist_ok=True)

@@ -129,7 +129,7 @@ def test_a_bench_at_a_crossing_on_its_own(tmp_path, monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setattr(spice, "RUNS", str(tmp_path))
-    for name, value in (("CORNER", "ss"), ("VDD", "1.71"), ("TEMP", "105"), ("RESCAP", "low")):
+    for name, value in (("CORNER", "ss"), ("CORNER_VDD", "1.71"), ("CORNER_TEMP", "105"), ("CORNER_RESCAP", "low")):
         monkeypatch.setenv(name, value)
     bench = spice.Bench("probe")
     assert (bench.corner, bench.vdd, bench.temp) == ("ss", 1.71, 105.0)
@@ -138,7 +138,7 @@ def test_a_bench_at_a_crossing_on_its_own(tmp_path, monkeypatch):
     for text in ("corners/ss.spice", "res_low__cap_low.spice", ".param vdd=1.71", ".temp 105"):
         assert text in header
     assert "res_high" not in header
-    monkeypatch.setenv("RESCAP", "lowest")
+    monkeypatch.setenv("CORNER_RESCAP", "lowest")
     with pytest.raises(SimulationError):
         spice.Bench("probe")
 
