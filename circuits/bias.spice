@@ -17,8 +17,8 @@ cnb nb vdd 20f  $ wire estimate
 * START-UP
 * A weak pull-up raises kick while the core is dead, so the kick device
 * pulls the PMOS gates down and current flows into M1. Once M1 conducts,
-* the sense device holds kick low. The kick device goes to vss, not to na,
-* because tying nb to na made a low-current state at ss and -40 C.
+* the sense device holds kick low. The kick device pulls nb to vss and not to
+* na, because a path from nb to na allows a low-current state at ss and -40 C.
 xsu1 kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up that the sense device overrides
 xsu2 kick na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sense device, strong against the pull-up
 xsu3 nb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -2,7 +2,7 @@
 
 * LADDER
 * High poly, 1 um wide, about 33 kOhm in all: 55 uA and 0.1 mW while enabled.
-* Lengths were set in the preset deck so that the taps land within 1 mV at tt.
+* Each length counts the segment's end resistance, so the taps land within 1 mV at tt.
 xheader top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 30 Ohm, below 0.1 % of the ladder
 xr_top top tap11 vss sky130_fd_pr__res_high_po w=1 l=32.5 ; 0.67 to 1.0 of VDD
 xr_11 tap11 tap10 vss sky130_fd_pr__res_high_po w=1 l=6.56 ; 0.597 to 0.67

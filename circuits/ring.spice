@@ -4,15 +4,14 @@
 .subckt ring_stage a b ya yb vreg vss
 * Every device stays at L = 0.15, and the pfets are cut into 1.4 um fingers, whose narrow-width bins
 * have a lower threshold. The pfets are 2.2 times the nfets, so the rising edges carry more of the
-* delay than in a balanced stage: the ring then spreads less between ss at 105 C and ff at -40 C
-* (1.62 times at the search tap, against 1.70 at 3 times). Weaker pfets spread less still, but
-* their gain at ss and -40 C rises past what the loop allows.
+* delay than in a balanced stage, and the ring spreads less between ss at 105 C and ff at -40 C.
+* Weaker pfets would raise the gain at ss and -40 C past what the loop allows.
 xmain_na ya a vss vss sky130_fd_pr__nfet_01v8 w=12.75 l=0.15 nf=2 ad=1.849 as=3.697 pd=13.33 ps=26.66 ; band 0 at ss reaches 735 MHz at the search tap, about 3 mW at tt and 700 MHz
 xmain_pa ya a vreg vreg sky130_fd_pr__pfet_01v8 w=28.05 l=0.15 nf=20 ad=4.067 as=4.474 pd=33.85 ps=37.23 ; 2.2 times the nfet, see above
 xmain_nb yb b vss vss sky130_fd_pr__nfet_01v8 w=12.75 l=0.15 nf=2 ad=1.849 as=3.697 pd=13.33 ps=26.66
 xmain_pb yb b vreg vreg sky130_fd_pr__pfet_01v8 w=28.05 l=0.15 nf=20 ad=4.067 as=4.474 pd=33.85 ps=37.23
-* The latch stays at half the main strength. With a latch at 0.3 and pfets 1.5 times the nfets the
-* ring stopped at ss and 105 C, and a weaker latch also raises the gain at ss and -40 C.
+* The latch stays at half the main strength, because a weaker latch can stop the ring at ss and
+* 105 C and raises the gain at ss and -40 C.
 xlatch_na ya yb vss vss sky130_fd_pr__nfet_01v8 w=6.375 l=0.15 ad=1.849 as=1.849 pd=13.33 ps=13.33 ; half the main nfet
 xlatch_pa ya yb vreg vreg sky130_fd_pr__pfet_01v8 w=14.025 l=0.15 nf=10 ad=2.034 as=2.440 pd=16.93 ps=20.31 ; half the main pfet
 xlatch_nb yb ya vss vss sky130_fd_pr__nfet_01v8 w=6.375 l=0.15 ad=1.849 as=1.849 pd=13.33 ps=13.33

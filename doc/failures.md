@@ -10,6 +10,7 @@ The first-cut ring, run in the ring bench at tt with its LDO and six level buffe
 - Analysis on the ring alone at five points: a pure shift between B and VREG (slope one) can't hold the gain at ss and −40 °C within 1.71 V, and a flat shift leaves 1.5 to 3.4 GHz/V there. A regulator of slope one half whose offset follows both thresholds gives 0.60 to 1.24 GHz/V at 500 and 700 MHz at all five points.
 - Fix: the LDO regulates VREG = (V(B) + w)/2, w being an nfet and a pfet diode in series at 10 µA, so the ring's overdrive follows the thresholds over process and temperature. The ring was resized for it (nfet 12.75 µm, pfet 28.05 µm, L = 0.15 µm, latch half size) with its bands as pfet accumulation loads, a fixed one and seven thermometer segments. With the final regulator the ring bench of the CI run gives 0.672, 0.635 and 0.657 GHz/V at 500 MHz and 0.874, 0.890 and 0.979 GHz/V at 700 MHz at tt, ss and ff, band 0 at 754 MHz at ss and band 7 at 470 MHz at ff at the search tap, and steps of at most 14.8 %.
 - Open: at ss and −40 °C the ring bench stops, because its regulation map loads the LDO with 240 Ω (4 to 5.4 mA), beyond what the pass device gives there. The short ring deck at that point covers the bands (doc/crossings.md).
+- Tried in the resize: pfets 3 times the nfets spread the ring 1.70 times in frequency between ss at 105 °C and ff at −40 °C at the search tap, against 1.62 times at 2.2, and weaker pfets spread less still but raised the gain at ss and −40 °C past what the loop allows. A latch at 0.3 of the main strength with pfets 1.5 times the nfets stopped the ring at ss and 105 °C, and a weaker latch also raised the gain at ss and −40 °C, so the latch stays at half. These figures came with commit d937056, which names no run for them.
 
 ## Ring bench stopped at its slowest points
 
@@ -141,3 +142,7 @@ With the trim aimed at 90 counts, the model's agree_pct against the settling run
 ngspice's `meas avg` over a window that runs past the end of the data returns the average of what is there, or 0, without an error.
 
 - Fix: the benches write waveforms and take their averages and Fourier amplitudes in scripts/measure.py, which refuses a window outside the record, weights by time on a non-uniform grid, and refuses nan or inf.
+
+## Bias start-up into a low-current state
+
+The first bias block's start-up kick device tied nb to na, and at ss and −40 °C the core could settle in a low-current state. The kick device now pulls nb to vss, and a sense device on na turns it off once M1 conducts. This came with the first-cut circuits (commit 96945fd), which name no run for it.
