@@ -1,15 +1,14 @@
-ldo testbench, reference floating on the loop filter and the ring as a resistive load
+ldo testbench, reference floating on the loop filter and the ring's fitted current on VREG
 .include circuits/bias.spice
 .include circuits/ldo.spice
+.include circuits/delay_network.spice
+.include circuits/filter_caps.spice
 
-* The search tap sits at 0.597 of vdd. The locked load is the ring's current there, about
-* 1.9 mA at 1.2 V, and the window is scanned with the same resistor.
+* The search tap sits at 0.597 of vdd.
 .param tapfrac=0.597
-.param rlock=630
 .param vtap={tapfrac*vdd}
 .csparam vddv={vdd}
 .csparam vtapv={tapfrac*vdd}
-.csparam rlockv={rlock}
 
 vdd vdd 0 {vdd}
 vsupply vdd ldo_vdd 0
@@ -17,24 +16,40 @@ vpd pd 0 pwl(0 0 1 0)
 xbias pd ib_cp ib_dn ib_ldo vdd 0 bias
 xldo b vreg ib_ldo pd ldo_vdd 0 ldo
 
-* LOOP FILTER ON B
-* C1 and one sampling capacitor. B takes its level through 100 Gohm, so it floats above a
-* few hertz and that resistor adds under 1 nV/rtHz at 10 kHz.
+* LOOP FILTER
+* The core's own filter capacitors and delay network. The reference is held low, so the
+* sampling phases stand still with one Cs on B and the other on A.
+vref ref_drive 0 0
+rref ref_drive ref 50
+xdelay ref a b vdd 0 delay_network
+xcaps a b 0 filter_caps
+
+* A and B are held at their level through 1 MH each, which stands for the loop at DC. A
+* resistor can't do it, because the sampling switches leak 1.4 pA at tt and 30 pA at ss. The
+* inductors add no noise, and both nodes float above about 60 Hz.
 vset set 0 {vtap}
-rset set b 100g
-xc1 b 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xcs b 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+lset set b 1meg
+lset_a set a 1meg
 
 * RING LOAD
+* The ring's supply current follows a power law in VREG, I = 6.577 mA (VREG - 0.700 V)^1.797,
+* fitted at tt within 0.35 % to the settling run's ring deck (the ring, its six level buffers,
+* the prescaler and the clock spine on a fixed VREG) in band 2 from 1.0 to 1.6 V. Bands 0 and
+* 7 draw within 2 % of band 2. The deck can't know its corner, so the tt law holds at every
+* corner. Over that range the ring at ss lies -9 to +14 % from it, about +4 % at its search
+* tap, and the ring at ff -12 to +15 %, about +10 % at its tap. The capacitor is the ring's
+* own on VREG, half its switched capacitance I/(VREG f) at 700 MHz in band 2 at tt. vshare
+* scales the current down for the light load.
+vshare share 0 1
 vmeas vreg load 0
-rload load 0 {rlock}
+bring load 0 i = v(share)*6.577e-3*pow(max(v(load) - 0.700, 0), 1.797)
+cring load 0 1.06p
 iload vreg 0 dc 0 pulse(0 0.5m 1.2u 100p 100p 1u 10u)
-cring vreg 0 20p
 
 * STEP OF B
 * 0.35 mA for 1 ns moves B by about 50 mV.
 ikick 0 b dc 0 pulse(0 0.35m 2.5u 100p 100p 0.9n 10u)
-.ic v(b)={vtap}
+.ic v(b)={vtap} v(a)={vtap}
 
 .options method=trap
 .control
@@ -47,12 +62,16 @@ let amp_ua = 1e6*(i(vsupply) - i(vmeas))
 let amp_uw = amp_ua*vddv
 let shift_tap_mv = 1000*(v(vreg) - v(b))
 let vreg_tap_v = v(vreg)
+let ring_tap_ma = 1000*i(vmeas)
+let light_share = 0.3m/i(vmeas)
+set light_share = "$&light_share"
 echo "amp_uw = $&amp_uw"
 echo "shift_tap_mv = $&shift_tap_mv"
 echo "vreg_tap_v = $&vreg_tap_v"
+echo "ring_tap_ma = $&ring_tap_ma"
 
 * REGULATION WINDOW
-* B is stepped in 10 mV steps with the locked load resistor. The window holds every B at
+* B is stepped in 10 mV steps with the ring's current. The window holds every B at
 * which dVREG/dB stays within 10 % of its value at the search tap and vdd - VREG stays at
 * 0.25 V or more.
 let lo = 0.3
@@ -113,26 +132,27 @@ destroy all
 * LOOP GAIN
 * T = H/(k - H), with H = VREG/B and k the DC slope at the tap. B enters the first pair
 * alone and VREG both pairs, so this is the broken-loop gain wherever T is not huge. The
-* highest ring current is taken 150 mV above the tap, where the window must still reach.
-* Every measure starts from a value it cannot return, and the run stops if one is left.
-let rl = vtapv/0.3m
-set rl_light = "$&rl"
-set rl_lock = "$&rlockv"
-let rl = rlockv*0.6
-set rl_top = "$&rl"
+* light load is the ring's current scaled to 0.3 mA at the tap, and the highest ring current
+* is taken 150 mV above the tap, where the window must still reach. Every measure starts
+* from a value it cannot return, and the run stops if one is left.
 let bhigh = vtapv + 0.15
 set btop = "$&bhigh"
 alter @vset[acmag]=1
-foreach r $rl_light $rl_lock $rl_top
-  set load = light
-  if $r = $rl_lock
-    set load = lock
+foreach case 0 1 2
+  set load = lock
+  alter vshare dc=1
+  if $case = 0
+    set load = light
+    alter vshare dc=$light_share
   end
-  if $r = $rl_top
+  if $case = 2
     set load = top
     alter vset dc=$btop
   end
-  alter rload resistance=$r
+  op
+  let load_ma = 1000*i(vmeas)
+  echo "load_{$load}_ma = $&load_ma"
+  destroy all
   ac dec 40 10k 2g
   let h = v(vreg)/v(b)
   let t = h/($kslope - h)
@@ -158,10 +178,11 @@ foreach r $rl_light $rl_lock $rl_top
 end
 alter @vset[acmag]=0
 alter vset dc=$&vtapv
-alter rload resistance=$rl_lock
+alter vshare dc=1
 
 * SUPPLY REJECTION
-* B floats on C1 and Cs, so the supply reaches VREG directly and through B.
+* B floats on the filter, so the supply reaches VREG directly and through B, which the
+* delay network couples to the supply.
 alter @vdd[acmag]=1
 ac dec 40 100k 100meg
 let rejection = -db(v(vreg))
@@ -185,7 +206,8 @@ end
 destroy all
 
 * OUTPUT NOISE
-* Every device of the bias block, the shift reference and the regulator, with B floating.
+* Every device of the bias block, the shift reference, the regulator and the delay network,
+* with B floating.
 noise v(vreg) vdd dec 1 10k 10meg
 setplot noise1
 if length(onoise_spectrum) <> 4
@@ -206,8 +228,7 @@ destroy all
 alter @vdd[acmag]=0
 
 * DROPOUT
-* B at vdd with the load of the highest ring current
-alter rload resistance=$rl_top
+* B at vdd, with the ring's current at the VREG that this gives
 alter vset dc=$&vddv
 op
 let dropout_v = v(vdd) - v(vreg)
@@ -216,7 +237,6 @@ echo "dropout_v = $&dropout_v"
 echo "dropout_ma = $&dropout_ma"
 destroy all
 alter vset dc=$&vtapv
-alter rload resistance=$rl_lock
 
 * LOAD STEP AND STEP OF B
 tran 50p 4u
