@@ -32,17 +32,19 @@ lset set b 1meg
 lset_a set a 1meg
 
 * RING LOAD
-* The ring's supply current follows a power law in VREG, I = 6.577 mA (VREG - 0.700 V)^1.797,
-* fitted at tt within 0.35 % to the settling run's ring deck (the ring, its six level buffers,
-* the prescaler and the clock spine on a fixed VREG) in band 2 from 1.0 to 1.6 V. Bands 0 and
-* 7 draw within 2 % of band 2. The deck can't know its corner, so the tt law holds at every
-* corner. Over that range the ring at ss lies -9 to +14 % from it, about +4 % at its search
-* tap, and the ring at ff -12 to +15 %, about +10 % at its tap. The capacitor is the ring's
-* own on VREG, half its switched capacitance I/(VREG f) at 700 MHz in band 2 at tt. vshare
-* scales the current down for the light load.
+* The ring's supply current is a power law in VREG, I = 6.791 mA u^1.725, with
+* u = 0.0775 V ln(1 + exp((VREG - 0.7225 V)/0.0775 V)), which turns into the ring's
+* subthreshold tail below about 0.75 V. It is fitted at tt to the settling run's ring deck (the
+* ring, its six level buffers, the prescaler and the clock spine on a fixed VREG) in band 2,
+* within 0.5 % from 1.0 to 1.6 V and 7 % from 0.6 to 0.9 V. Bands 0 and 7 draw within 2 % of
+* band 2. The deck can't know its corner, so the tt law holds at every corner. From 1.0 to
+* 1.6 V the ring at ss lies -9 to +14 % from it, about +3 % at its search tap, and the ring at
+* ff -11 to +16 %, about +10 % at its tap. The capacitor is the ring's own on VREG, half its
+* switched capacitance I/(VREG f) at 700 MHz in band 2 at tt. vshare scales the current down
+* for the light load.
 vshare share 0 1
 vmeas vreg load 0
-bring load 0 i = v(share)*6.577e-3*pow(max(v(load) - 0.700, 0), 1.797)
+bring load 0 i = v(share)*6.791e-3*pow(0.0775*ln(1 + exp((v(load) - 0.7225)/0.0775)), 1.725)
 cring load 0 1.06p
 iload vreg 0 dc 0 pulse(0 0.5m 1.2u 100p 100p 1u 10u)
 
