@@ -1,4 +1,4 @@
-divider testbench, prescaler and program counters at 700 MHz, N = 10 to 14
+divider testbench, prescaler and program counters at 700 MHz and 2 GHz, N = 10 to 14
 .include circuits/prescaler.spice
 .include circuits/program_counter.spice
 
@@ -29,6 +29,16 @@ cpfd div 0 10f
 
 xn10 raw low low low div10 vdd bench_divider
 xn12 raw low vdd low div12 vdd bench_divider
+
+* AT THE RING'S TOP
+* The ring reaches 1.9 GHz at ff in band 0 at the top of the regulator's window, so every
+* ratio is also run at 2 GHz.
+vpulse_top raw_top 0 pulse(0 {vdd} 0.2n 40p 40p {0.25n-40p} 0.5n)
+xtop10 raw_top low low low divtop10 vdd bench_divider
+xtop11 raw_top vdd low low divtop11 vdd bench_divider
+xtop12 raw_top low vdd low divtop12 vdd bench_divider
+xtop13 raw_top vdd vdd low divtop13 vdd bench_divider
+xtop14 raw_top low low vdd divtop14 vdd bench_divider
 
 * STEP FROM N = 13 TO 14
 * s changes from 011 to 100 with the bits 200 ps apart, so the code passes
@@ -83,6 +93,16 @@ let ratio_n10_first = p10_first*fin
 let ratio_n12_first = p12_first*fin
 let ratio_n10 = p10*fin/3
 let ratio_n12 = p12*fin/3
+meas tran ptop10 trig v(divtop10) val=0.9 rise=3 targ v(divtop10) val=0.9 rise=6
+meas tran ptop11 trig v(divtop11) val=0.9 rise=3 targ v(divtop11) val=0.9 rise=6
+meas tran ptop12 trig v(divtop12) val=0.9 rise=3 targ v(divtop12) val=0.9 rise=6
+meas tran ptop13 trig v(divtop13) val=0.9 rise=3 targ v(divtop13) val=0.9 rise=6
+meas tran ptop14 trig v(divtop14) val=0.9 rise=3 targ v(divtop14) val=0.9 rise=6
+let ratio_2ghz_n10 = ptop10*2e9/3
+let ratio_2ghz_n11 = ptop11*2e9/3
+let ratio_2ghz_n12 = ptop12*2e9/3
+let ratio_2ghz_n13 = ptop13*2e9/3
+let ratio_2ghz_n14 = ptop14*2e9/3
 meas tran r12 when v(div12)=0.9 rise=4
 meas tran f12 when v(div12)=0.9 fall=1 td=$&r12
 let duty_n12_pct = 100*(f12-r12)/(p12/3)
@@ -120,6 +140,7 @@ let power_counter_mw = icnt*supply*1e3
 
 print clk_rise_ps clk_fall_ps
 print ratio_n10_first ratio_n12_first ratio_n10 ratio_n12 ratio_n13 ratio_n14 duty_n12_pct
+print ratio_2ghz_n10 ratio_2ghz_n11 ratio_2ghz_n12 ratio_2ghz_n13 ratio_2ghz_n14
 print ratio_step_a_cycle1 ratio_step_a_cycle2 ratio_step_a_cycle3 ratio_step_a_cycle4
 print ratio_step_b_cycle1 ratio_step_b_cycle2 ratio_step_b_cycle3 ratio_step_b_cycle4
 print step_a_before_load_ns step_b_after_load_ns
