@@ -1,5 +1,6 @@
-level_buffer bench, one buffer on 150 fF driven by two complementary ring phases
+level_buffer bench, four buffers on the clock spine driven by two pairs of ring phases
 .include circuits/level_buffer.spice
+.include circuits/pll_core.spice
 
 .param vr=0.8
 .param period=1.4286n
@@ -8,14 +9,26 @@ level_buffer bench, one buffer on 150 fF driven by two complementary ring phases
 vdd vdd 0 {vdd}
 
 * RING PHASES
-* 700 MHz, 0 to vreg with 100 ps edges, through the output resistance of a ring stage
-vphase_p src_p 0 pulse(0 {vr} 0 {edge} {edge} {period/2-edge} {period})
-vphase_n src_n 0 pulse({vr} 0 0 {edge} {edge} {period/2-edge} {period})
-rsource_p src_p inp 400
-rsource_n src_n inn 400
+* 700 MHz, 0 to vreg with 100 ps edges, through the output resistance of a ring stage. p2
+* and p6 lag p0 and p4 by a quarter period.
+vphase0 src0 0 pulse(0 {vr} 0 {edge} {edge} {period/2-edge} {period})
+vphase4 src4 0 pulse({vr} 0 0 {edge} {edge} {period/2-edge} {period})
+vphase2 src2 0 pulse(0 {vr} {period/4} {edge} {edge} {period/2-edge} {period})
+vphase6 src6 0 pulse({vr} 0 {period/4} {edge} {edge} {period/2-edge} {period})
+rsource0 src0 p0 400
+rsource4 src4 p4 400
+rsource2 src2 p2 400
+rsource6 src6 p6 400
 
-xbuffer inp inn out vdd 0 level_buffer
-cspine out 0 150f
+* BUFFERS ON THE SPINE
+* Placed as in pll_clocks, two buffers on each pair of phases. The figures are those of
+* xbuf0, which has its own supply meter.
+vmeter vdd vdd0 0
+xbuf0 p0 p4 clk0 vdd0 0 level_buffer
+xbuf180 p4 p0 clk180 vdd 0 level_buffer
+xbuf90 p2 p6 clk90 vdd 0 level_buffer
+xbuf270 p6 p2 clk270 vdd 0 level_buffer
+xspine clk0 clk90 clk180 clk270 0 clock_spine
 
 .tran 5p 24n 0 5p
 
@@ -31,25 +44,25 @@ foreach tag v0p80 v1p10 v1p44
   reset
   run
   let half = level / 2
-  meas tran t_in_rise when v(inp)=half rise=13
-  meas tran t_out_rise when v(out)=0.9 rise=1 from=t_in_rise
-  meas tran t_in_fall when v(inp)=half fall=13
-  meas tran t_out_fall when v(out)=0.9 fall=1 from=t_in_fall
-  meas tran t_r20 when v(out)=0.36 rise=14
-  meas tran t_r80 when v(out)=1.44 rise=14
-  meas tran t_f80 when v(out)=1.44 fall=14
-  meas tran t_f20 when v(out)=0.36 fall=14
-  meas tran t_up1 when v(out)=0.9 rise=14
-  meas tran t_dn1 when v(out)=0.9 fall=1 from=t_up1
-  meas tran t_up2 when v(out)=0.9 rise=15
-  meas tran supply avg i(vdd) from=t_up1 to=t_up2
+  meas tran t_in_rise when v(p0)=half rise=13
+  meas tran t_out_rise when v(clk0)=0.9 rise=1 from=t_in_rise
+  meas tran t_in_fall when v(p0)=half fall=13
+  meas tran t_out_fall when v(clk0)=0.9 fall=1 from=t_in_fall
+  meas tran t_r20 when v(clk0)=0.36 rise=14
+  meas tran t_r80 when v(clk0)=1.44 rise=14
+  meas tran t_f80 when v(clk0)=1.44 fall=14
+  meas tran t_f20 when v(clk0)=0.36 fall=14
+  meas tran t_up1 when v(clk0)=0.9 rise=14
+  meas tran t_dn1 when v(clk0)=0.9 fall=1 from=t_up1
+  meas tran t_up2 when v(clk0)=0.9 rise=15
+  meas tran supply avg i(vmeter) from=t_up1 to=t_up2
   meas tran rail avg v(vdd) from=t_up1 to=t_up2
   let delay_rise = (t_out_rise - t_in_rise) * 1e12
   let delay_fall = (t_out_fall - t_in_fall) * 1e12
   let rise = (t_r80 - t_r20) * 1e12
   let fall = (t_f20 - t_f80) * 1e12
   let duty = 100 * (t_dn1 - t_up1) / (t_up2 - t_up1)
-  let power = -supply * rail * 1e3
+  let power = supply * rail * 1e3
   echo "delay_rise_ps_$tag = $&delay_rise"
   echo "delay_fall_ps_$tag = $&delay_fall"
   echo "rise_ps_$tag = $&rise"
