@@ -64,9 +64,11 @@ meas tran first_load_a when v(xstepa.xcnt.q2)=0.9 fall=2
 meas tran first_load_b when v(xstepb.xcnt.q2)=0.9 fall=2
 let ta = first_load_a + 13/fin - 1.3e-9
 let tb = first_load_b + 13/fin + 1e-9
+* The fixed ratios need the sixth divided edge at N = 12, which comes up to six divisions
+* after the start, so the run holds at least seven.
 let tend = tb + 64e-9
-if tend < 95e-9
-  let tend = 95e-9
+if tend < 7*12/fin
+  let tend = 7*12/fin
 end
 if ta + 64e-9 > tend
   let tend = ta + 64e-9
