@@ -26,7 +26,9 @@ xcaps a b 0 filter_caps
 
 * A and B are held at their level through 1 MH each, which stands for the loop at DC. A
 * resistor can't do it, because the sampling switches leak 1.4 pA at tt and 30 pA at ss. The
-* inductors add no noise, and both nodes float above about 60 Hz.
+* inductors add no noise, and both nodes float above about 60 Hz. No .ic may hold A or B:
+* it leaves a rounding error of the tap voltage across the inductors, which at ss started
+* the transient with 2.2 uA in each and drained B by 0.5 V within 2.5 us.
 vset set 0 {vtap}
 lset set b 1meg
 lset_a set a 1meg
@@ -51,7 +53,6 @@ iload vreg 0 dc 0 pulse(0 0.5m 1.2u 100p 100p 1u 10u)
 * STEP OF B
 * 0.35 mA for 1 ns moves B by about 50 mV.
 ikick 0 b dc 0 pulse(0 0.35m 2.5u 100p 100p 0.9n 10u)
-.ic v(b)={vtap} v(a)={vtap}
 
 .options method=trap
 .control
