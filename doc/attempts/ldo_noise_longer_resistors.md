@@ -11,4 +11,4 @@ The noise fell by 0.5 to 0.8 nV/√Hz against the regulator as committed (33.9, 
 
 ## Run
 
-The LDO deck on the schematic, with this change to the regulator, at tt, ss and ff and at ff transistors with 1.71 V and 105 °C. The run was made before commit ce4d992, which recorded these figures in the design failures ("Regulator rejection and noise"). The changed netlist and its run folders were not kept, so the run has no closer name.
+The LDO deck on the schematic, with this change to the regulator, at tt, ss and ff and at ff transistors with 1.71 V and 105 °C. The run was made before commit ce4d992, which recorded these figures in "Design failures", section "Regulator rejection and noise". At that commit the deck held B on C1 and one Cs and loaded VREG with a resistor. The changed netlist and its run folders were not kept, so the run has no closer name.
