@@ -42,11 +42,11 @@ lset_a set a 1meg
 * band 2. The deck can't know its corner, so the tt law holds at every corner. From 1.0 to
 * 1.6 V the ring at ss lies -9 to +14 % from it, about +3 % at its search tap, and the ring at
 * ff -11 to +16 %, about +10 % at its tap. The capacitor is the ring's own on VREG, half its
-* switched capacitance I/(VREG f) at 700 MHz in band 2 at tt. vshare scales the current down
-* for the light load.
+* switched capacitance I/(VREG f) at 700 MHz in band 2 at tt. The law's 8.5 pA at 0 V is taken
+* off, so that the load draws nothing at 0 V. vshare scales the current down for the light load.
 vshare share 0 1
 vmeas vreg load 0
-bring load 0 i = v(share)*6.791e-3*pow(0.0775*ln(1 + exp((v(load) - 0.7225)/0.0775)), 1.725)
+bring load 0 i = v(share)*(6.791e-3*pow(0.0775*ln(1 + exp((v(load) - 0.7225)/0.0775)), 1.725) - 8.548e-12)
 cring load 0 1.06p
 iload vreg 0 dc 0 pulse(0 0.5m 1.2u 100p 100p 1u 10u)
 
@@ -54,7 +54,12 @@ iload vreg 0 dc 0 pulse(0 0.5m 1.2u 100p 100p 1u 10u)
 * 0.35 mA for 1 ns moves B by about 50 mV.
 ikick 0 b dc 0 pulse(0 0.35m 2.5u 100p 100p 0.9n 10u)
 
-.options method=trap
+* OPERATING POINT
+* With ref held low the delay network's divider keeps whatever state the operating point gives
+* it. Gmin stepping left its latch at mid-rail at ff, where its noise reached VREG (228 against
+* 30 nV/rtHz at 10 kHz), and a nodeset does not survive gmin stepping. Source stepping brings
+* the latch up from zero onto a rail.
+.options method=trap gminsteps=0
 .control
 set num_threads=1
 
