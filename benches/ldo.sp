@@ -24,6 +24,12 @@ rref ref_drive ref 50
 xdelay ref a b vdd 0 delay_network
 xcaps a b 0 filter_caps
 
+* With ref held, the divider's master latch has a mid-rail solution besides its two states, and
+* the operating point fell on it at ff, where its noise reached VREG (228 against 30 nV/rtHz at
+* 10 kHz). A nodeset does not survive the gmin stepping that this deck needs. The tie holds the
+* latch low, the state that its own leakage device favours, and carries only leakage there.
+rtie xdelay.master 0 1k
+
 * A and B are held at their level through 1 MH each, which stands for the loop at DC. A
 * resistor can't do it, because the sampling switches leak 1.4 pA at tt and 30 pA at ss. The
 * inductors add no noise, and both nodes float above about 60 Hz. No .ic may hold A or B:
@@ -54,12 +60,7 @@ iload vreg 0 dc 0 pulse(0 0.5m 1.2u 100p 100p 1u 10u)
 * 0.35 mA for 1 ns moves B by about 50 mV.
 ikick 0 b dc 0 pulse(0 0.35m 2.5u 100p 100p 0.9n 10u)
 
-* OPERATING POINT
-* With ref held low the delay network's divider keeps whatever state the operating point gives
-* it. Gmin stepping left its latch at mid-rail at ff, where its noise reached VREG (228 against
-* 30 nV/rtHz at 10 kHz), and a nodeset does not survive gmin stepping. Source stepping brings
-* the latch up from zero onto a rail.
-.options method=trap gminsteps=0
+.options method=trap
 .control
 set num_threads=1
 
