@@ -24,17 +24,15 @@ rref ref_drive ref 50
 xdelay ref a b vdd 0 delay_network
 xcaps a b 0 filter_caps
 
-* With ref held, the divider's master latch has a mid-rail solution besides its two states, and
-* the operating point fell on it at ff, where its noise reached VREG (228 against 30 nV/rtHz at
-* 10 kHz). A nodeset does not survive the gmin stepping that this deck needs. The tie holds the
-* latch low, the state that its own leakage device favours, and carries only leakage there.
+* With ref held, the divider's master latch also has a mid-rail solution, on which the operating
+* point can fall, and a nodeset does not survive the gmin stepping that this deck needs. The tie
+* holds the latch low, the state that its own leakage device favours, and carries only leakage.
 rtie xdelay.master 0 1k
 
-* A and B are held at their level through 1 MH each, which stands for the loop at DC. A
-* resistor can't do it, because the sampling switches leak 1.4 pA at tt and 30 pA at ss. The
-* inductors add no noise, and both nodes float above about 60 Hz. No .ic may hold A or B:
-* it leaves a rounding error of the tap voltage across the inductors, which at ss started
-* the transient with 2.2 uA in each and drained B by 0.5 V within 2.5 us.
+* A and B are held at their level through 1 MH each, which stands for the loop at DC. A large
+* resistor would let the sampling switches' leakage move them. The inductors add no noise, and
+* both nodes float above about 60 Hz. No .ic may hold A or B, because it leaves a rounding
+* error of the tap voltage across the inductors as a current that drains B in the transient.
 vset set 0 {vtap}
 lset set b 1meg
 lset_a set a 1meg

@@ -146,3 +146,23 @@ ngspice's `meas avg` over a window that runs past the end of the data returns th
 ## Bias start-up into a low-current state
 
 The first bias block's start-up kick device tied nb to na, and at ss and −40 °C the core could settle in a low-current state. The kick device now pulls nb to vss, and a sense device on na turns it off once M1 conducts. This came with the first-cut circuits (commit 96945fd), which name no run for it.
+
+## Regulator rejection with the core's filter on B
+
+The LDO deck held B on a copy of C1 and one Cs and loaded VREG with 630 Ω and an ideal 20 pF. It now places the core's own filter capacitors and delay network on A and B, with the reference held low, and loads VREG with the ring's supply current, a power law in VREG fitted at tt, and the ring's 1.06 pF. The regulator is unchanged. With the new deck the rejection at 1 MHz misses the specification's 48 dB at ss, where the old deck met it.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Rejection at 1 / 5 / 20 MHz (dB) | 55.7 / 38.6 / 30.7 | 48.3 / 40.7 / 33.5 | 52.0 / 39.1 / 30.4 | **47.5** / 42.6 / 34.5 | 57.8 / 40.3 / 32.3 | 47.8 / 42.0 / 34.3 |
+| Supply into B at 1 MHz (dB) | −53.8 | −42.3 | −55.2 | −42.9 | −52.4 | −41.5 |
+| Noise at 10 k / 100 k / 1 M / 10 MHz (nV/√Hz) | 33.9 / 28.2 / 34.3 / 36.7 | 33.9 / 28.2 / 33.8 / 29.9 | 40.0 / 35.1 / 43.3 / 44.5 | 40.0 / 35.0 / 41.4 / 33.3 | 29.5 / 23.0 / 26.9 / 31.0 | 29.5 / 23.1 / 26.9 / 27.0 |
+| Phase margin, light / locked / top load (°) | 72.1 / 80.8 / 79.9 | 76.0 / 82.2 / 80.3 | 76.1 / 86.7 / 85.6 | 81.4 / 87.8 / 85.8 | 69.2 / 75.9 / 75.3 | 72.1 / 77.1 / 76.1 |
+| Window top above the search tap (mV) | 695 | 695 | 689 | 689 | 752 | 702 |
+| Amplifier power (µW) | 486 | 486 | 455 | 443 | 519 | 529 |
+
+The figures come from `signoff sim signoff/arlet.toml ldo --corner C` on the schematic, on commit 79c1ee2 (before) and on commit ca205dd (after). The 1 MHz row gates at ss alone.
+
+- Cause: the supply now reaches B at −41 to −43 dB through the delay network, against −52 to −55 dB with C1 and Cs alone, and VREG follows B at one half, so at 1 MHz this path sets the rejection at every corner. At 5 and 20 MHz the rejection rose by 1.7 to 4.1 dB, and the noise at 10 MHz fell by 4 to 11 nV/√Hz.
+- The ring's current at the locked load is 1.91, 1.35 and 2.33 mA at tt, ss and ff, and 2.45, 1.82 and 2.91 mA 150 mV above the tap, where the old deck's 378 Ω drew about 3.1 to 3.5 mA (from the resistor and the window's slope). With B at VDD the ring draws 5.0, 4.0 and 5.6 mA, and at ff the window's top falls by 50 mV, from 1.88 to 1.83 V of B.
+- Met while building the deck: B could not take its level through 100 GΩ as before, because the sampling switches leak 1.4 pA at tt and 30 pA at ss, so A and B are held through 1 MH. An .ic on B then left a current of 2.2 µA in each inductor at ss, which drained B by 0.56 V within 2.5 µs of the transient. The held divider of the delay network settled at mid-rail in the operating point at ff, which gave 228 nV/√Hz at 10 kHz against 29.5, and a nodeset did not survive gmin stepping. Source stepping put the latch on a rail but moved the window's top at ss to 1.32 V, so the deck ties the master latch low through 1 kΩ instead.
+- Open: `ldo_rejection_1mhz` at ss (47.5 dB against 48). In power-down VREG now rests at 0.15, 0.33 and 0.01 V at tt, ss and ff on the ring's fitted subthreshold current, against 0 V with the resistor.
