@@ -17,6 +17,10 @@ with the per-cycle equations. M1 came from the model once its pump charge was
 fitted against the PFD's input error. The ``Covered by`` column names the bench or
 test and, where one was run, its figures. Model figures come from the model
 fitted to the schematic at that corner, and the others from schematic simulation.
+Unless another run is named, a figure in that column comes from the CI run of
+21 December 2026 on commit e271f6f. A figure marked as one of an earlier circuit
+has no run that can still be named. The figures in the failing cases of R1 to
+R13, C1 to C4 and V1 to V4 come from the review's own arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +41,8 @@ fitted to the schematic at that corner, and the others from schematic simulation
        differ by at most 15 % there.
      - Ring bench rows ``ring_band0_slow``, ``ring_band7_fast`` and
        ``ring_band_step``: band 0 at 754 MHz at ss, band 7 at 470 MHz at ff, steps
-       of at most 14.8 %. Logic bench: calibration at N = 10 and 14 on the model
-       fitted at ss and at ff.
+       of at most 14.8 % (CI run). Logic bench: calibration at N = 10 and 14 on the
+       model fitted at ss and at ff.
    * - R2
      - A trim that counts the divided clock scales the pump current as N²/Kvco, so
        it hits its clamp at N = 14 with a slow ring and leaves the loop gain 17 %
@@ -48,7 +52,8 @@ fitted to the schematic at that corner, and the others from schematic simulation
        second voltage reached by pumping CP1 alone for four periods.
      - Logic bench cases ``n10_gain_low``, ``n10_gain_high``, ``n14_gain_low`` and
        ``n14_gain_high`` (ring gain scaled to 0.6 and 1.25 GHz/V) at ss and ff:
-       each trims to within 4 % of its target.
+       each must trim within 10 % of its target, and none fails in the CI run
+       (24 cases). On an earlier circuit each trimmed within 4 %.
    * - R3
      - The beta multiplier's ±30 % goes straight into the loop gain, and at −30 %
        the loop peaks 2.83 dB.
@@ -74,7 +79,7 @@ fitted to the schematic at that corner, and the others from schematic simulation
      - LDO rejection of at least 46, 32 and 20 dB at 1, 5 and 20 MHz, with the ring
        and buffer terms added in phase.
      - LDO deck rows ``ldo_rejection_*`` at ss, and the model's supply-jitter rows
-       at ss (37.8, 26.9 and 10.6 ps).
+       at ss (40.4, 26.5 and 10.6 ps in the CI run).
    * - R6
      - An LDO with a 1 MHz flicker corner adds 10.6 ps and takes the random jitter
        to 12.9 ps.
@@ -140,7 +145,9 @@ fitted to the schematic at that corner, and the others from schematic simulation
        0.56 for the gain trim's low tap and 0.597 for the search. The bracket test
        of the logic must use 0.53 and 0.67.
      - Preset deck prints the four taps: 0.530, 0.560, 0.597 and 0.670 of VDD at
-       tt, within 0.001 at ss and ff. The logic brackets with sel 00 and 11.
+       tt, within 0.001 at ss and ff, in the runs of the crossings table
+       ("Crossings of the corners", Results). The logic brackets with sel 00 and
+       11.
    * - C2
      - In lock the divided-clock and reference edges coincide, so a synchroniser
        that captures the Gray count on the reference's rising edge can take the old
@@ -169,28 +176,34 @@ fitted to the schematic at that corner, and the others from schematic simulation
        lol asynchronously, and B must be held at the search tap until the
        reference returns.
      - PFD deck rows ``dn_late_delay`` and ``dn_late_quiet`` (33.3, 47.7 and
-       23.1 ns at tt, ss and ff), and the logic bench's ``dn_late_stop`` case.
+       23.1 ns at tt, ss and ff in the CI run), and the logic bench's
+       ``dn_late_stop`` case.
    * - R14
      - The ring measured 2.27, 2.66 and 2.97 GHz/V near 700 MHz at ss, tt and ff.
        The trim clamps at its lowest code, which puts the bandwidth at 3.1 MHz at
        tt with N = 14 and 4.9 MHz at ff with N = 10, and with 33 dB of LDO
-       rejection at 5 MHz the 5 MHz supply row fails.
+       rejection at 5 MHz the 5 MHz supply row fails. These are figures of an
+       earlier circuit, the first-cut ring and LDO.
      - fatal
      - The LDO regulates VREG = (V(B) + w)/2, w being two diodes that follow
        the ring's thresholds, and the ring is resized for it. Loop gain 0.6 to
        1.25 GHz/V at 500 and 700 MHz at every corner, ip codes 10 to 63.
      - Ring bench rows ``ring_gain_500`` and ``ring_gain_700``: 0.672, 0.635 and
        0.657 GHz/V at 500 MHz and 0.874, 0.890 and 0.979 GHz/V at 700 MHz at tt,
-       ss and ff. Model bench: ip 18 to 29 over N = 10 to 14, bandwidth 2.42 to
-       2.60 MHz. Crossings table in doc/crossings.md.
+       ss and ff (CI run). Model bench: bandwidth 2.14 to 2.26, 2.24 to 2.31 and
+       2.10 to 2.21 MHz over N = 10 to 14 at tt, ss and ff (CI run). On an
+       earlier circuit the model bench gave ip 18 to 29. Crossings table in
+       doc/crossings.md.
    * - V1
      - With a 0.35 V shift, regulation at 1.71 V ends 89 mV above the search tap,
        so an N step in a slow band drives the LDO out of regulation.
      - fatal
      - The window is budgeted in VREG, and its top must lie at least 150 mV above
        the search tap at every corner. The model's LDO has its dropout limit.
-     - LDO deck row ``ldo_window_top``: 695, 689 and 752 mV at tt, ss and ff,
-       319 mV at ss and −40 °C. Model's ``lock_time`` row: 3.92, 3.56 and 4.90 µs.
+     - LDO deck row ``ldo_window_top``: 695, 689 and 752 mV at tt, ss and ff (CI
+       run), and 319 mV at ss and −40 °C in the runs of the crossings table.
+       Model's ``lock_time`` row: 2.88, 3.18 and 2.56 µs at tt, ss and ff (CI
+       run).
    * - V2
      - A shift filtered for noise with a 26 µs time constant has not settled when
        the band search starts, so the search reads every band slow and the trim
@@ -198,9 +211,10 @@ fitted to the schematic at that corner, and the others from schematic simulation
      - fatal
      - No filter slower than about 100 ns in the shift. The search starts only when
        two 256-cycle counts at the search tap agree within one.
-     - LDO deck's start-up settling (1.82, 2.23 and 1.17 µs at tt, ss and ff,
-       within the 2.56 µs wait). rtl/arlet_cal_sequencer.sv repeats the counts
-       until two agree, and every logic bench case starts from reset.
+     - LDO deck's start-up settling, within the 2.56 µs wait (1.82, 2.23 and
+       1.17 µs at tt, ss and ff, figures of an earlier circuit).
+       rtl/arlet_cal_sequencer.sv repeats the counts until two agree, and every
+       logic bench case starts from reset.
    * - V3
      - A shift from a poly resistor fed by the beta multiplier goes as 1/(μR):
        0.42 V hot and 0.22 V cold at ss, so the window closes when hot and the
@@ -218,31 +232,34 @@ fitted to the schematic at that corner, and the others from schematic simulation
        fixed maximum step. Ten reference cycles follow on the whole deck.
      - Loop bench (build/coord/loop-C): its log gives the CPU and step count of
        each part. Beside other runs, the settling run took 244, 232 and 322 s of
-       CPU at tt, ss and ff, and the ten-cycle run 499, 400 and 1288 s.
-       It locks 0.90, 0.94 and 0.58 µs after the step at tt, ss and ff. Each run
-       is one transient, because a stop and resume loses the reference's
-       breakpoints (doc/failures.md).
+       CPU at tt, ss and ff, and the ten-cycle run 499, 400 and 1288 s (figures
+       of an earlier circuit). The settling run locks 0.96, 1.16 and 0.68 µs
+       after the step at tt, ss and ff (CI run). Each run is one transient,
+       because a stop and resume loses the reference's breakpoints
+       (doc/failures.md).
    * - R15
      - The LDO deck drove B from an ideal source. With B floating on C1 and Cs the
        rejection at tt fell from 58 to 43 dB at 1 MHz, through the input device's
-       gate-drain capacitance.
+       gate-drain capacitance (figures of an earlier circuit, the first LDO).
      - serious
      - Rejection is measured with B floating on C1 and one Cs, and the folding
        nodes are referenced to vss.
      - LDO deck rows ``ldo_rejection_1mhz``, ``_5mhz`` and ``_20mhz`` at ss: 52.0,
-       39.1 and 30.4 dB. Supply into B stays below −49 dB at every corner.
+       39.1 and 30.4 dB (CI run). Supply into B stays below −49 dB at every corner
+       (a figure of an earlier circuit, with B on C1 and one Cs).
    * - R16
-     - The LDO gave 62 nV/√Hz at 10 kHz, 38 of it from the nfet mirror load.
+     - The LDO gave 62 nV/√Hz at 10 kHz, 38 of it from the nfet mirror load
+       (figures of an earlier circuit).
      - serious
      - Large-area input pairs and w devices, degenerated loads, and a noise limit of
        24 nV/√Hz from 10 kHz that counts every device.
      - LDO deck rows ``ldo_noise_*``: 33.9, 40.0 and 29.5 nV/√Hz at 10 kHz at tt,
-       ss and ff. Not met, with three attempts in doc/failures.md, and listed in
-       ``signoff/pending``.
+       ss and ff (CI run). Not met, with three attempts in doc/failures.md, and
+       listed in ``signoff/pending``.
    * - R17
      - The delay-network deck's −210 ps of static offset came from its stand-in
        drivers, and its free-running rise was 15 % below its held-node charges,
-       unflagged.
+       unflagged (figures of an earlier circuit, the first delay-network deck).
      - minor
      - The deck drives both pumps from the PFD netlist and fails when the two
        disagree by more than 3 %. The failure note and pending line are
@@ -256,12 +273,15 @@ fitted to the schematic at that corner, and the others from schematic simulation
      - The trim measures the loop gain with the steady current of force_up, but
        near lock the PFD and pumps give about 1.3 times that charge per unit of
        phase error. Trimmed to the plan's 127 counts, the model peaked 2.92 and
-       3.45 dB at tt and ss, and its bandwidth reached 3.07 MHz at tt.
+       3.45 dB at tt and ss, and its bandwidth reached 3.07 MHz at tt (figures of
+       an earlier circuit).
      - serious
      - The trim aims at 90 counts, and the pump DAC's unit falls from 1.5 to
        1.07 µA a code (28 reference units instead of 20), so the codes stay
        within 10 to 63.
      - The model's ``peaking`` and ``bandwidth_*`` rows: 1.54, 2.33 and 0.86 dB,
-       2.14 to 2.31 MHz at tt, ss and ff. Logic bench, 24 cases on the fits at ss
-       and ff, codes 11 to 39. A unit test holds the target equal in the
-       sequencer, the logic bench and the model script.
+       2.10 to 2.31 MHz at tt, ss and ff (CI run). Logic bench, 24 cases on the
+       fits at ss and ff with no failure (CI run), codes 11 to 39 (logic bench on
+       commit 08045b1, "Design failures", "Peaking above its limit"). A unit test
+       holds the target equal in the sequencer, the logic bench and the model
+       script.
