@@ -267,8 +267,10 @@ R13, C1 to C4 and V1 to V4 come from the review's own arithmetic.
      - Delay-network deck (19 to 20 minutes a corner, outside CI), run on commit
        08045b1: at ss and ff the rise lies 2.27 % below and 0.72 % above the held
        charges, net fixed charge +0.14 and −0.25 fC, α within 0.27 and 1.26 %. At
-       tt the deck voids its run, because the rise lies 3.47 % below the held
-       charges (listed in ``signoff/pending``).
+       tt the deck voided its run, because the rise lay 3.47 % below the held
+       charges. With one pump cell (W2) the deck on commit fa710fd gives 2.24,
+       1.00 and 1.96 % at tt, ss and ff, net fixed charge +0.39, +0.37 and
+       +0.13 fC.
    * - M1
      - The trim measures the loop gain with the steady current of force_up, but
        near lock the PFD and pumps give about 1.3 times that charge per unit of
@@ -278,7 +280,7 @@ R13, C1 to C4 and V1 to V4 come from the review's own arithmetic.
      - serious
      - The trim aims at 90 counts, and the pump DAC's unit falls from 1.5 to
        1.07 µA a code (28 reference units instead of 20), so the codes stay
-       within 10 to 63.
+       within 10 to 63 (the floor later moved to 7, W8).
      - The model's ``peaking`` and ``bandwidth_*`` rows: 1.54, 2.33 and 0.86 dB,
        2.10 to 2.31 MHz at tt, ss and ff (CI run). Logic bench, 24 cases on the
        fits at ss and ff with no failure (CI run), codes 11 to 39 (logic bench on

@@ -178,14 +178,19 @@ xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 xldo ref vreg ib_ldo 0 vdd 0 ldo
 rload vreg 0 {rload:.3f}
 
-* B floating on its filter capacitance (C1 and one sampling capacitor): supply rejection
+* B floating on the core's filter capacitors and delay network, with the reference held low so
+* that one sampling capacitor sits on B: supply rejection. The delay network shares the rippled
+* supply, and its switches' wells carry part of the ripple onto A and B. Its divider's master
+* latch also has a mid-rail solution at the operating point, so it is tied low.
 vsupply_b vdd_b 0 {vdd} ac 1
 xbias_b 0 ib_cp_b ib_dn_b ib_ldo_b vdd_b 0 bias
 xldo_b b vreg_b ib_ldo_b 0 vdd_b 0 ldo
 rload_b vreg_b 0 {rload:.3f}
+vref_b ref_drive_b 0 0
+rref_b ref_drive_b ref_b 50
+xdelay_b ref_b a_b b vdd_b 0 delay_network
+rtie_b xdelay_b.master 0 1k
 xcaps a_b b 0 filter_caps
-xcs_0 b 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xcs_1 b 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 rhold b hold 10meg
 vhold hold 0 {vtap:.5f}
 rhold_a a_b hold 10meg
