@@ -52,15 +52,19 @@ cwire_b b vss 15f $ wire estimate
 * SAMPLING SWITCHES
 * Phase 1 puts Cs1 on a and Cs2 on b, phase 2 swaps them.
 * Sized for about 0.5 kOhm at 1.0 V, where neither device of the pair is strong, so that each
-* exchange is 99.5 % complete by the next rising reference edge at ss.
+* exchange is 99.5 % complete by the next rising reference edge at ss. Each pair of pfets sits in
+* a well of its own tied to its sampling node. A well on vdd coupled the supply into A and B, and
+* its body effect left both devices of a switch nearly off at 1.0 V at ss and -40 C.
 xcs1_a_n cs1 p1 a vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 0.5 kohm with the pfet at 1.0 V
-xcs1_a_p cs1 p1b a vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twice the nfet width
+xcs1_a_p cs1 p1b a cs1 sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twice the nfet width
 xcs2_b_n cs2 p1 b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
-xcs2_b_p cs2 p1b b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
+xcs2_b_p cs2 p1b b cs2 sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
 xcs1_b_n cs1 p2 b vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
-xcs1_b_p cs1 p2b b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
+xcs1_b_p cs1 p2b b cs1 sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
 xcs2_a_n cs2 p2 a vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as the other switches
-xcs2_a_p cs2 p2b a vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
+xcs2_a_p cs2 p2b a cs2 sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the other switches
+cwell_cs1 cs1 vss 30f $ estimate of the switch well to the substrate, the models have no well diode
+cwell_cs2 cs2 vss 30f $ estimate of the switch well to the substrate
 
 * HELPER CELLS
 .subckt delay_network_inverter in out vdd vss
