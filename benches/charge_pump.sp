@@ -45,11 +45,11 @@ vpump_meter vdd vdd_pump 0
 xdut up upb dn dnb out ib ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd_pump vss charge_pump
 
 * SECOND PUMP
-* The same cell wired as CP2 in pll_core: up and dn exchanged and the ratio at alpha = 14,
+* The same cell wired as CP2 in pll_core: up and dn exchanged and the ratio at alpha = 13,
 * on its own held output.
 vout2 out2 0 1.1
 cout2_wire out2 0 20f
-xcp2 dn dnb up upb out2 ib_dn ip0 ip1 ip2 ip3 ip4 ip5 0 vdd vdd vdd 0 en vdd vss charge_pump
+xcp2 dn dnb up upb out2 ib_dn ip0 ip1 ip2 ip3 ip4 ip5 vdd 0 vdd vdd 0 en vdd vss charge_pump
 
 .options method=trap
 .control

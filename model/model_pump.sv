@@ -3,7 +3,7 @@
 
 module model_pump;
   localparam int FIT_IP = 24;                 // codes of the fit's charge deck
-  localparam int FIT_ALPHA = 14;
+  localparam int FIT_ALPHA = 13;
 
   real ip1;                                   // CP1 current at the present code, A
   real ip2;                                   // CP2 current, A

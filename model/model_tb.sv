@@ -6,7 +6,7 @@ module model_tb;
 
   logic       ref_clk = 1'b0;
   logic [5:0] ip = 6'd24;
-  logic [3:0] alpha = 4'd14;
+  logic [3:0] alpha = 4'd13;
   logic [2:0] band = 3'd4;
   logic [2:0] s = 3'd2;
   logic       en = 1'b0;

@@ -68,7 +68,7 @@ module arlet_cal (
       n_reg        <= 4'd12;
       band_reg     <= 3'd4;
       ip_reg       <= 6'd24;
-      alpha_reg    <= 4'd14;
+      alpha_reg    <= 4'd13;
       manual       <= 1'b0;
       auto_restart <= 1'b0;
       start        <= 1'b0;

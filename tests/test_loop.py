@@ -194,7 +194,7 @@ def test_core_nets_put_the_codes_on_the_rails():
     assert [nets[f"ip{bit}"] for bit in range(6)] == ["0", "0", "0", "vdd", "vdd", "0"]
     assert [nets[f"band{bit}"] for bit in range(3)] == ["vdd", "0", "vdd"]
     assert [nets[f"s{bit}"] for bit in range(3)] == ["0", "0", "vdd"]
-    assert [nets[f"alpha{bit}"] for bit in range(4)] == ["0", "vdd", "vdd", "vdd"]  # 14
+    assert [nets[f"alpha{bit}"] for bit in range(4)] == ["vdd", "0", "vdd", "vdd"]
     assert nets["vss"] == "0" and nets["en"] == "en" and nets["pd"] == "0"
 
 

@@ -73,7 +73,7 @@ def test_lock_from_a_near_start_settles_at_the_static_offset(model):
     # 0.5 ns later reference edges give a divided edge 0.5 ns early before the loop acts
     assert errors[0] == pytest.approx(-0.5e-9 + errors[-1], abs=5e-12)
     # fixed charge of -0.4 fC a cycle on (1 - alpha) Ip1 leaves the divided edge late
-    assert errors[-1] == pytest.approx(0.4e-15 / ((1 - 14 / 16) * IP1), rel=0.05)
+    assert errors[-1] == pytest.approx(0.4e-15 / ((1 - 13 / 16) * IP1), rel=0.05)
     assert model_run.lock_time(times, errors, model_run.PERIOD / 12) < 3e-6
 
 
@@ -85,7 +85,7 @@ def test_the_pumps_fitted_charges_follow_the_code(model, tmp_path):
     for ip in (24, 12):
         edges = model_run.locked_run(model, excess, 4, ip, 12, f"scaled_ip{ip}", 500)
         _, errors = model_run.errors_from(edges, edges["r"][0], 500)
-        assert np.mean(errors[-20:]) == pytest.approx(0.4e-15 / ((1 - 14 / 16) * IP1 + 6e-6), rel=0.05)
+        assert np.mean(errors[-20:]) == pytest.approx(0.4e-15 / ((1 - 13 / 16) * IP1 + 6e-6), rel=0.05)
 
 
 def with_table(tmp_path, rows):
@@ -100,7 +100,7 @@ def test_a_charge_table_replaces_the_fixed_charge(model, tmp_path):
     for ip in (24, 12):
         edges = model_run.locked_run(model, table, 4, ip, 12, f"table_ip{ip}", 500)
         _, errors = model_run.errors_from(edges, edges["r"][0], 500)
-        assert np.mean(errors[-20:]) == pytest.approx(0.1e-15 / ((1 - 14 / 16) * IP1 + 3e-6), rel=0.05)
+        assert np.mean(errors[-20:]) == pytest.approx(0.1e-15 / ((1 - 13 / 16) * IP1 + 3e-6), rel=0.05)
 
 
 def test_a_charge_table_is_held_beyond_its_ends(model, tmp_path):
@@ -109,7 +109,7 @@ def test_a_charge_table_is_held_beyond_its_ends(model, tmp_path):
                                   "cp2_extra_c 0 0 0"])
     edges = model_run.locked_run(model, table, 4, 24, 12, "table_held", 500)
     _, errors = model_run.errors_from(edges, edges["r"][0], 500)
-    assert np.mean(errors[-20:]) == pytest.approx(0.4e-15 / ((1 - 14 / 16) * IP1), rel=0.05)
+    assert np.mean(errors[-20:]) == pytest.approx(0.4e-15 / ((1 - 13 / 16) * IP1), rel=0.05)
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -468,7 +468,7 @@ def test_model_bench_parameter_figures_in_their_units():
               "ring_vdd_hz_per_v": 120e6, "cp1_fixed_c": -0.4e-15, "cp2_fixed_c": 0.1e-15}
     figures = model_bench.parameter_figures(params)
     # -45 ps/V is -0.045 ps/mV; 13/16 x 1.02 = 0.82875
-    expected = [("alpha_ratio", 0.8925, 5), ("ip1_step_ua", 1.52, 4), ("c1_pf", 4.1, 4), ("c2_pf", 20.3, 4),
+    expected = [("alpha_ratio", 0.82875, 5), ("ip1_step_ua", 1.52, 4), ("c1_pf", 4.1, 4), ("c2_pf", 20.3, 4),
                 ("cs1_pf", 3.05, 4), ("cs2_pf", 3.15, 4), ("ldo_psrr_1mhz_db", 55.7, 3),
                 ("ldo_psrr_5mhz_db", 38.6, 3), ("ldo_psrr_20mhz_db", 30.7, 3), ("ldo_pole_mhz", 41.0, 3),
                 ("ldo_dropout_v", 0.25, 4), ("buffer_vdd_ps_per_mv", -0.045, 4), ("ring_vdd_mhz_per_v", 120.0, 3),

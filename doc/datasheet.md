@@ -54,7 +54,7 @@ The logic (rtl/, top arlet_cal) runs from the reference and drives the code pins
 | n | 0 | 4 | 12 | divide ratio, 10 to 14; other values are refused and the old one is kept. A new value written during the band search or the trim sends the sequence back to the band search |
 | band | 1 | 3 | 4 | ring band, written by the search or by a register write; refused while calibrating |
 | ip | 2 | 6 | 24 | CP1 current, codes 7 to 63, written by the trim or by a register write; refused while calibrating |
-| alpha | 3 | 4 | 14 | CP2 ratio α = code/16, 12 to 14; other values are refused |
+| alpha | 3 | 4 | 13 | CP2 ratio α = code/16, 12 to 14; other values are refused |
 | control | 4 | 3 | 0 | bit 0 start (reads back 0), bit 1 manual (skip search and trim), bit 2 auto-restart |
 | status | 5 | 5 | 0 | bit 0 cal_done, 1 cal_fail, 2 locked, 3 lol, 4 ref_lost (read only) |
 
