@@ -126,7 +126,7 @@ def lock_figures(times, errors, tag=""):
 
 def parameter_figures(params):
     """Printed figures of the fitted parameters as (name, value, decimals)."""
-    figures = [("alpha_ratio", 13 / 16 * (1 + params["alpha_error"]), 5),
+    figures = [("alpha_ratio", model_fit.ALPHA_RATIO * (1 + params["alpha_error"]), 5),
                ("ip1_step_ua", params["ip1_step_a"] * 1e6, 4)]
     for name in ("c1_f", "c2_f", "cs1_f", "cs2_f"):
         figures.append((f"{name[:-2]}_pf", params[name] * 1e12, 4))

@@ -7,6 +7,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
 import logic_bench  # noqa: E402
+import loop  # noqa: E402
+import model_fit  # noqa: E402
 import model_run  # noqa: E402
 from logic_bench import BenchError  # noqa: E402
 
@@ -249,6 +251,13 @@ def test_the_cp1_codes_are_the_same_in_the_logic_its_bench_and_the_model_script(
         logic = _declared("rtl/arlet_cal.sv", rf"^\s*localparam int {name}\s*=\s*(\d+);")
         bench = _declared("benches/logic/logic_tb.sv", rf"^\s*localparam int\s+{name}\s*=\s*(\d+);")
         assert logic == bench == model_run.IP_CODES[index]
+
+
+def test_the_nominal_alpha_is_the_same_in_the_logic_the_model_and_the_scripts():
+    logic = _declared("rtl/arlet_cal.sv", r"^\s*alpha_reg\s*<=\s*4'd(\d+);")
+    model = _declared("model/model_tb.sv", r"^\s*logic \[3:0\] alpha = 4'd(\d+);")
+    fitted = _declared("model/model_pump.sv", r"^\s*localparam int FIT_ALPHA = (\d+);")
+    assert logic == model == fitted == loop.ALPHA_CODE == model_fit.ALPHA_NOMINAL == 13
 
 
 def test_the_lock_time_out_is_the_same_in_the_logic_and_its_bench():

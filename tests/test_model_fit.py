@@ -201,7 +201,7 @@ def pump_lines(up, down, step, offset, up2, down2, voltages=3):
 def test_pump_currents_give_the_step_offset_mismatch_and_alpha():
     step, offset = 1.5e-6, 0.4e-6
     ip = 24 * step + offset
-    found = pump_lines(1.01, 0.99, step, offset, 13 / 16 * ip * 1.03, 13 / 16 * ip * 1.01)
+    found = pump_lines(1.01, 0.99, step, offset, model_fit.ALPHA_RATIO * ip * 1.03, model_fit.ALPHA_RATIO * ip * 1.01)
     figures = model_fit.pump_figures(found, [0.9, 1.07, 1.2])
     assert figures["ip1_step_a"] == pytest.approx(step, rel=1e-6)
     assert figures["ip1_offset_a"] == pytest.approx(offset, rel=1e-6)
@@ -230,8 +230,8 @@ def test_pump_mismatch_at_each_voltage_in_order():
     ip = 24 * 1.5e-6 + 0.4e-6
     found = {}
     for index, skew in enumerate((0.015, 0.0, -0.01)):
-        found[f"up_24_{index}"] = [ip * (1 + skew), -13 / 16 * ip * 1.04]
-        found[f"dn_24_{index}"] = [-ip * (1 - skew), 13 / 16 * ip]
+        found[f"up_24_{index}"] = [ip * (1 + skew), -model_fit.ALPHA_RATIO * ip * 1.04]
+        found[f"dn_24_{index}"] = [-ip * (1 - skew), model_fit.ALPHA_RATIO * ip]
     for code in (12, 63):
         found[f"up_{code}_1"] = [code * 1.5e-6 + 0.4e-6, 0.0]
         found[f"dn_{code}_1"] = [-(code * 1.5e-6 + 0.4e-6), 0.0]

@@ -193,4 +193,23 @@ The figures come from `signoff sim signoff/arlet.toml ldo --corner C` on the sch
 - Cause: the supply now reaches B at −41 to −43 dB through the delay network, against −52 to −55 dB with C1 and Cs alone, and VREG follows B at one half, so at 1 MHz this path sets the rejection at every corner. At 5 and 20 MHz the rejection rose by 1.7 to 4.1 dB, and the noise at 10 MHz fell by 4 to 11 nV/√Hz.
 - The ring's current at the locked load is 1.91, 1.35 and 2.33 mA at tt, ss and ff, and 2.45, 1.82 and 2.91 mA 150 mV above the tap, where the old deck's 378 Ω drew about 3.1 to 3.5 mA (from the resistor and the window's slope). With B at VDD the ring draws 5.0, 4.0 and 5.6 mA, and at ff the window's top falls by 50 mV, from 1.88 to 1.83 V of B.
 - Met while building the deck: B could not take its level through 100 GΩ as before, because the sampling switches leak 1.4 pA at tt and 30 pA at ss, so A and B are held through 1 MH. An .ic on B then left a current of 2.2 µA in each inductor at ss, which drained B by 0.56 V within 2.5 µs of the transient. The held divider of the delay network settled at mid-rail in the operating point at ff, which gave 228 nV/√Hz at 10 kHz against 29.5, and a nodeset did not survive gmin stepping. Source stepping put the latch on a rail but moved the window's top at ss to 1.32 V, so the deck ties the master latch low through 1 kΩ instead.
-- Open: `ldo_rejection_1mhz` at ss (47.5 dB against 48). In power-down VREG now rests at 0.15, 0.33 and 0.01 V at tt, ss and ff on the ring's fitted subthreshold current, against 0 V with the resistor.
+- Then the sampling switches doubled ("Model's tail slower than the settling run's"), and the deck gave 43.7 dB at 1 MHz at ss (`signoff sim … ldo --corner ss` on commit 43e3740). On the model fit's regulator deck at ss, with the delay network on B, two paths were parted by moving them to a quiet supply in a copy of the netlist: the wells of the switch pfets, on vdd, carried about 4.7 dB of the loss (42.4 to 47.1 dB), and the phase drivers of the switch gates about 1.5 dB more (48.6 dB).
+- Fix for the first path: each pair of switch pfets sits in a well of its own tied to its sampling node, which also removes their body effect ("Sampling switches nearly off at ss and −40 °C"). The model fit's deck then gives 47.0, 45.4 and 46.1 dB at 1 MHz at tt, ss and ff, and the LDO deck @LDO1MHZ@.
+- Open: `ldo_rejection_1mhz` at ss, through the nfet switch gates, which swing to the rippled supply, and the rest of the delay network. It goes with the regulator's noise and rejection. In power-down VREG now rests at 0.15, 0.33 and 0.01 V at tt, ss and ff on the ring's fitted subthreshold current, against 0 V with the resistor.
+
+## Sampling switches nearly off at ss and −40 °C
+
+At the crossing of ss transistors with −40 °C and 1.71 V the loop bench stopped in the model's fit: with A and B held 0.1 V apart, each swap moved 46 to 92 fC in 15 ns where a sampling capacitor of 3 pF needs about 300 fC, and the two readings of each capacitor disagreed (loop bench at X1, "Crossings of the corners", commit 5692953).
+
+- Cause: near 1.0 V and with 1.71 V of supply at −40 °C, both devices of each switch have little overdrive, and their body effect takes the rest: the nfet's source sits 1 V above the substrate, and the pfet's well sat at vdd, 0.7 V above its source. This is the cause that the delay-network deck at that crossing could not find earlier.
+- Fix: the switch pfets' wells are tied to their sampling nodes, so the pfet sees no body effect. At the same crossing the swap now moves the whole capacitor (2.66 pF read at A and at B), with 82 and 84 % of each exchange done by the next rising edge, against 99.9 % and more at tt, ss and ff (model fit's decks on commit 7e1b94e).
+- Open: the share at that crossing is below the 99.5 % that the corners reach, so the model, which takes each swap as complete, agrees with the settling run there only within 54 % ("Crossings of the corners").
+
+## Peaking above its limit at ss with one pump cell
+
+With CP2 made the same cell as CP1, the model bench at ss gave 2.74 dB of peaking against 2.5 dB (CI run on commit 7e1b94e), where it had given 2.33 dB.
+
+- Cause: the pump change itself. The model fitted to the circuits with only the pump changed (loop bench on commit 79c1ee2) gives 2.72 to 2.76 dB at ss on today's model code, so none of the later repairs moved it. The old CP2's pulse excess had reached the model through its charge table, and so had given it a different charge per cycle near lock.
+- Tried, on the model fitted at ss in that CI run: the trimmed loop gain scaled by 0.75 to 1.3 (2.55 to 3.62 dB, never below the limit); α = 12/16 (3.5 dB); α = 14/16 (1.55 dB at ss and 1.78 dB at ff).
+- α = 14/16 was then taken as the nominal ratio for a CI run (commit c7e2427). Peaking came out 1.57 to 1.82 dB at every corner, but the model's lock after the N step took 5.08 and 5.64 µs at tt and ff against 5 µs, and its agreement with the settling run fell to 121 to 180 %: the settling run locked in 0.66 to 0.96 µs, while the model's error crept to a static phase 60 ps from the settling run's for about 100 cycles. With (1 − α) a third smaller, the 0.15 to 0.4 fC a cycle by which the held-node charge table misses the loop's pumps ("Model's tail slower than the settling run's") moves the model's static phase half as far again and slows its approach. The nominal ratio stays at 13/16.
+- Open: `peaking` at ss (2.74 dB), with these three attempts. The model's charge near lock, taken from held nodes, is the suspect, and a charge table taken on the floating filter is the next step.
