@@ -287,3 +287,118 @@ R13, C1 to C4 and V1 to V4 come from the review's own arithmetic.
        commit 08045b1, "Design failures", "Peaking above its limit"). A unit test
        holds the target equal in the sequencer, the logic bench and the model
        script.
+
+A third round read the model, the calibration logic and the loop at every corner
+(W2 to W9, W11 and W12). It read the netlists and the model against the per-cycle
+equations, drove the logic through stop, write and no-lock sequences in Icarus,
+and planted 45 slips in the figure code one at a time. W1 and W10, the
+regulator's noise and its rejection budget taken from the ring's gain from VREG,
+belong with the jitter budget and are not in this table yet. Unless another run
+is named, a figure in the ``Covered by`` column below comes from @CIRUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W2
+     - CP2 was a copy of CP1 that had not got CP1's cross-coupled switch
+       drivers. Its sink gave about 2 µA more during a pulse than in steady
+       state, 7 to 10 % of α, and after the overshoot the model decayed about
+       2.5 times slower than the settling run (agree_pct 38.2 % at ff).
+     - serious
+     - One pump cell, instantiated twice in pll_core. CP2 exchanges up and dn
+       and sets its ratio mirror of five segments to alpha, where CP1 ties all
+       five on.
+     - Charge-pump deck: each pump's current during a pulse lies within
+       ±0.08 µA of its steady current at tt, ss and ff (``cp1_pulse_excess_*``,
+       ``cp2_pulse_excess_*``). Loop bench ``model_agreement``: @AGREE@, not met
+       at ff and listed in ``signoff/pending`` with its attempts.
+   * - W3
+     - The recorded share of 94 to 99 % did not hold at tt. The fit moved
+       3.135 pF at every swap against 3.001 pF of kit Cs. The ring's loads were
+       written six times with three values, and the ten-cycle run slid 0.1 to
+       0.24 % of a cycle a cycle from its stand-in.
+     - serious
+     - The fit reads how far each exchange has gone by the next edge, and books
+       only the sampling nodes' own capacitance as Cs. The switches are twice as
+       wide, with their pfet wells on the sampling nodes. One subcircuit,
+       pll_clocks, holds the ring, its buffers and their loads for the core, the
+       ring bench, the fit and the stand-in.
+     - Model bench ``swap_share_a_pct`` and ``swap_share_b_pct``: @SHARE@.
+       Unit tests of the capacitance and share readers. Ten-cycle run: the slide
+       remains with one set of loads, and comes from the ring's floating band
+       wells ("Design failures", "Ten-cycle run faster than its stand-in").
+   * - W4
+     - The reference stops at the first edge of the trim's force_up pulse: the
+       pumps stay on, dn_late and the watchdog stay quiet, and the model's B
+       runs to 26.7 V.
+     - serious
+     - The watchdog and dn_late act whenever either pump is enabled, through the
+       whole trim.
+     - Logic bench case ``trim_stop``, which failed 4 of 4 checks on the logic
+       before the repair and passes after it.
+   * - W5
+     - A write of n = 12 during the second trim count at N = 13 is taken, and
+       calibration ends at ip 10 with 53.1 counts of loop gain against 90.
+     - serious
+     - A write of n during calibration is held, and the sequence restarts from
+       the band search with it.
+     - Logic bench case ``n_write_trim``, which failed 4 of 24 checks before the
+       repair; after it the loop gain comes out 91.9 and 88.1 counts.
+   * - W6
+     - After cal_done a loop that never locks raises nothing.
+     - minor
+     - lol rises when the loop has not locked within 4096 reference cycles of a
+       calibration that ended without cal_fail.
+     - Logic bench case ``never_locks``: lol after 4097 cycles, with and without
+       auto-restart.
+   * - W7
+     - The model's pumps had no compliance limit, so A and B ran past the
+       supply, and its alpha assertion fired on event order when en and
+       force_up fell in one time step.
+     - minor
+     - The pumps give no current beyond 0 V and VDD, A and B are held within
+       them with an assertion while the preset is off, and the alpha check waits
+       for the time step to settle.
+     - Logic bench ``trim_stop`` (A and B within 1.008 to 1.158 V) and the
+       model's unit tests.
+   * - W8
+     - With the nominal parameter file n10_gain_high trimmed to quotient 9
+       below the floor of 10; the crossings' bias of −39 to +71 % needs codes of
+       about 7 to 59.
+     - serious
+     - The trim's floor is code 7, and the nominal file comes from a fit of the
+       current blocks at tt.
+     - Logic bench cases at 0.62 and 1.70 of the nominal pump current, all
+       passing on the nominal file (20 cases). On the fit at ff, the case that
+       stacks 1.70 of the current on N = 10 with the gain at its top asks for
+       code 6 and fails (@LOGIC@), listed in ``signoff/pending``.
+   * - W9
+     - Of 45 slips planted in the figure code, 28 survived, 21 of them in code
+       that no test called.
+     - serious
+     - Known-answer tests of the lock time's tolerance and origin, the loop
+       bench's figure assembly, Bench.run's failures, the fit readers with
+       absolute tolerances, the per-cycle equations and the ring bench's range.
+     - Unit tests (``make unit``). A fresh set of ten slips, one at a time on a
+       scratch copy: 7 caught by the tests as first written, 9 after two tests
+       were strengthened; the one left is in plot code that no test calls.
+   * - W11
+     - With auto-restart, a legal n written while the logic recalibrates on its
+       own is refused and lost.
+     - minor
+     - As W5: the write is held and the sequence restarts with it.
+     - Logic bench case ``n_write_trim`` during an automatic restart.
+   * - W12
+     - With auto-restart, the lock time-out after a failed calibration would
+       restart it about every 190 µs forever.
+     - minor
+     - The time-out runs only after a calibration without cal_fail, and no
+       automatic restart follows cal_fail.
+     - Logic bench case ``pumps_off_auto_restart``, which fails on a variant of
+       the logic whose time-out also follows cal_fail.

@@ -415,6 +415,15 @@ def pump_figures(found, voltages):
 
 
 # FILTER CAPACITANCE
+# The pumps on A and B, the delay network, the filter capacitors and the regulator on B,
+# loaded by the ring's current at the tap, as the capacitance and sharing decks place them.
+FILTER = """xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
+xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
+xdelay ref a b vdd 0 delay_network
+xcaps a b 0 filter_caps
+xldo b vreg ib_ldo 0 vdd 0 ldo
+rring vreg 0 630"""
+
 # Each node's whole capacitance comes from the AC current of a source that holds it, with the
 # pumps disabled and the reference low, so that one sampling capacitor sits on each node. The
 # regulator's input pair sits on B and stays there through every swap, so the regulator,
@@ -432,12 +441,7 @@ ven en 0 0
 {codes}
 va a 0 1.0 ac 0
 vb b 0 1.0 ac 0
-xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
-xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
-xdelay ref a b vdd 0 delay_network
-xcaps a b 0 filter_caps
-xldo b vreg ib_ldo 0 vdd 0 ldo
-rring vreg 0 630
+{filter}
 .options method=trap
 .control
 set num_threads=1
@@ -480,12 +484,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 ven en 0 0
 {codes}
-xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
-xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
-xdelay ref a b vdd 0 delay_network
-xcaps a b 0 filter_caps
-xldo b vreg ib_ldo 0 vdd 0 ldo
-rring vreg 0 630
+{filter}
 rhold_a a hold_a 0.01
 rhold_b b hold_b 0.01
 vhold_a hold_a 0 {high:.5f}
@@ -519,13 +518,13 @@ MOVE_WINDOW_S = 15e-9
 
 def fit_caps(bench):
     deck = CAP_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
-                           codes=CODES.format(**code_levels(bench.vdd)), hz=CAP_HZ)
+                           codes=CODES.format(**code_levels(bench.vdd)), hz=CAP_HZ, filter=FILTER)
     output, _ = bench.run("fit_caps", deck)
     # A and B straddle the lock voltages, where neither device of a switch is strong
     vhold = SEARCH_FRACTION * bench.vdd - MOVE_STEP
     deck = MOVE_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd,
                             codes=CODES.format(**code_levels(bench.vdd)), high=vhold + MOVE_STEP,
-                            low=vhold - MOVE_STEP, stop=MOVE_STOP_NS)
+                            low=vhold - MOVE_STEP, stop=MOVE_STOP_NS, filter=FILTER)
     bench.run("fit_move", deck)
     held = []
     for name in ("move_held_up.txt", "move_held_down.txt"):
