@@ -90,6 +90,25 @@ Figures are from the schematic with the kit's models, junction areas and estimat
 
 The corner columns of the charge pump, the LDO and the PFD come from runs/BLOCK-CORNER (for example runs/ldo-ss), and the divider's tt column from runs/divider-tt. These were made by `scripts/deck.sh BLOCK CORNER` on the same circuit files as the crossings. The delay-network deck voided its runs at X1 and X3 (below) and printed no figure there. The X1 and X3 figures of that block are computed from the measures in those runs' run.log with the deck's own formulas, and the rise error is the one that the deck printed in its error line.
 
+## Loop bench at the crossings
+
+The loop bench runs outside signoff at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench` (X1, run folder runs/loop-ss-1.71v--40c-rescap-high), and so on for the others. It fits the model at the crossing, calibrates it, fits the stand-in, runs the settling run with its 0.5 ns step and 200 cycles after it, compares the model with it, and runs the ten cycles on the whole deck. The figures below come from one run at each crossing on commit 009ab77, on the schematic.
+
+| Figure (unit) | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| band, ip code chosen on the model | 1, 35 | 2, 12 | 1, 13 | 3, 35 |
+| ring's gain from VREG at 700 MHz (GHz/V) | 2.36 | 1.97 | 1.85 | 2.26 |
+| first PFD error after the step (ps) | −624 | −475 | −545 | −500 |
+| lock after the step, settling run (µs) | 2.80 | 1.20 | 1.54 | 1.46 |
+| agree_pct, model against the settling run (%) | **56.4** | 7.3 | 19.5 | **35.6** |
+| static phase, settling run (ps) | −123.5 | 42.9 | −41.0 | 18.9 |
+| divider edges in ten cycles on the whole deck | 10 | 10 | 10 | 10 |
+| 50 MHz spur, ten-cycle run (dBc) | −71.1 | −65.9 | −59.3 | −78.4 |
+| static phase, ten-cycle run (ps) | 71.4 | 83.7 | 203.7 | 25.5 |
+| power, ten-cycle run (mW) | 6.33 | 6.60 | 6.50 | 8.07 |
+
+The loop locks at every crossing, with the right count and sign on the whole deck. The model misses its agreement at X1 and X4, the two cold crossings. At X1 the sampling switches complete only 82 and 84 % of each exchange by the next rising edge (the model fit's share at that point, commit 7e1b94e), where the model takes each swap as complete; at X4 the model's tail decays more slowly than the settling run's, as at ff. A first run at X1, before the switch pfets got wells of their own, stopped in the model's fit, because the swap there moved only 46 to 92 fC of the 300 fC that a 3 pF capacitor takes for 0.1 V ("Design failures", "Sampling switches nearly off at ss and −40 °C"). The ten-cycle run's static phase carries the slide of a freshly started ring ("Ten-cycle run faster than its stand-in"), most of all at X3.
+
 ## What failed and why
 
 ### Bias current
@@ -98,13 +117,13 @@ The bias block is a beta multiplier, so its current goes as 1/(µR²), with µ t
 
 The loop-gain trim sets ip in proportion to N·C/(Ip1 per code · Kvco). From ip = 24 at tt, the bias alone moves the code to about 14 at X3 and 39 at X4, and with the passives' corner to about 12.5 and 43. Both lie inside codes 10 to 63. The margin left for N and Kvco is smaller than planned: with N = 10 and 1.25 GHz/V at X3 the estimate falls to 6.7, and with N = 14 and 0.6 GHz/V at X4 it rises to 67. These are estimates from the figures above, not runs of the trim. The ring deck gives no gain, so whether those combinations occur at the crossings is open.
 
-Not mended. The case is listed below, and the logic bench's pump-current cases (0.7 and 1.3 of nominal) should be widened to 0.62 and 1.70.
+The trim's floor has since moved to code 7, and the logic bench runs its pump-current cases at 0.62 and 1.70 of nominal on the models fitted at ss and ff. They pass at N = 12; the case that stacks 1.70 on N = 10 with the gain at 1.25 GHz/V on the fit at ff trims to quotient 6 and fails (listed in signoff/pending).
 
 ### Delay network agreement check at X1 and X3
 
 The deck compares the free-running rise of A and B over cycles 8 to 20 with the held charge over the total capacitance, and voids the run when they differ by more than 3%.
 
-- At X1, A rises 0.1068 mV a cycle, within 0.3% of the held charge, and B rises 0.1013 mV (−4.9%). A and B must rise at the same rate in steady state, so B − A is still settling over the counted cycles (it falls by 67 µV). X4 runs the pumps at the same current and passes with 0.4%. A run on the PFD before its last change gave the same figures to four digits.
+- At X1, A rises 0.1068 mV a cycle, within 0.3% of the held charge, and B rises 0.1013 mV (−4.9%). A and B must rise at the same rate in steady state, so B − A is still settling over the counted cycles (it falls by 67 µV). X4 runs the pumps at the same current and passes with 0.4%. A run on the PFD before its last change gave the same figures to four digits. The cause was found later: near 1.0 V at X1 both devices of each sampling switch were nearly off, the pfet held back by the body effect of its well on vdd, so the exchanges did not finish within a cycle. The switch pfets now sit in wells tied to their sampling nodes; the deck itself has not been rerun at X1 since.
 - At X3, A and B agree with each other (0.3671 and 0.3675 mV) but fall 6.9% short of the held charge (0.3944 mV). The shortfall grows with the pump current at code 24: 0.4% at X4 (22.7 µA), 2.6% at X2 (58.4 µA) and 6.9% at X3 (62.0 µA).
 
 After the freeze the deck was changed to read the capacitance with both pumps off, because the operating point at ss can settle with UP asserted and CP1 then takes about 1.7 pF off B. With that reading (runs/crossings/dn_cap, the deck's operating point and AC analysis alone) C_total at X3 is 26.85 pF instead of 25.60 pF, the held charge gives 0.3761 mV a cycle, and the X3 rise falls 2.4% short, inside the 3% check. This is computed from the X3 run, not a rerun of the deck. At X1 the reading does not change (33.95 pF), so the X1 failure stands and its cause has not been found. The held figures themselves stay inside their budgets at every crossing (fixed charge at most 0.37 fC, α within 1.22%). At X3 the trim would run the pumps near code 14, about 36 µA, but the deck fixes code 24 and no run at the trimmed code was made.
@@ -125,8 +144,9 @@ The LDO's noise misses its 24 nV/√Hz budget at every corner and crossing that 
 
 No crossing can be a row of its own in CI, because the locked corners tie the passives to the process. The cases below stand in signoff/pending until they are mended or shown harmless.
 
-- Bias current at the crossings, −39% to +71% of 10 µA, against the ±30% that the trim was sized for. The logic bench needs pump-current cases at 0.62 and 1.70 of nominal.
-- Delay-network agreement check at X1 (B 4.9% slow), cause not found. X3 needs a rerun of the changed deck.
+- Bias current at the crossings, −39% to +71% of 10 µA, against the ±30% that the trim was first sized for. With the passives' corner the codes would reach about 6.4 to 65.
+- Delay network at X1: the sampling switches complete 82 and 84 % of each exchange by the next edge. The deck has not been rerun at X1 and X3 since the switches changed.
+- The model's agreement with the settling run at X1 (56.4 %) and X4 (35.6 %).
 - LDO rejection, 45.8 dB at X1 and 40.4 dB at X2 at 1 MHz against 48 dB, and 35.2, 22.9 and 18.0 dB at X3 against 48, 34 and 22 dB.
 - Ring gain at X2 on the final regulator, and the ring bench at X1, which stops because its regulation map loads the LDO with 240 Ω (4 to 5.4 mA), beyond what the pass device gives at ss and −40 °C (its dropout is reached at 3.79 mA there). The short ring deck at X1 covers the bands (800 and 309 MHz at the tap).
 - Charge-pump mismatch at B = VDD − 0.36 V, 11.2 to 17.3% at the crossings, already missed at the corners.
