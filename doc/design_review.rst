@@ -294,7 +294,7 @@ equations, drove the logic through stop, write and no-lock sequences in Icarus,
 and planted 45 slips in the figure code one at a time. W1 and W10, the
 regulator's noise and its rejection budget taken from the ring's gain from VREG,
 belong with the jitter budget and are not in this table yet. Unless another run
-is named, a figure in the ``Covered by`` column below comes from @CIRUN@.
+is named, a figure in the ``Covered by`` column below comes from the CI run of 21 December 2026 on commit 83641fb.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +316,8 @@ is named, a figure in the ``Covered by`` column below comes from @CIRUN@.
        five on.
      - Charge-pump deck: each pump's current during a pulse lies within
        ±0.08 µA of its steady current at tt, ss and ff (``cp1_pulse_excess_*``,
-       ``cp2_pulse_excess_*``). Loop bench ``model_agreement``: @AGREE@, not met
+       ``cp2_pulse_excess_*``). Loop bench ``model_agreement``: 3.4, 9.4 and 28.2 % at tt, ss and ff, with the settling run
+       now 200 cycles long after the step, not met
        at ff and listed in ``signoff/pending`` with its attempts.
    * - W3
      - The recorded share of 94 to 99 % did not hold at tt. The fit moved
@@ -329,7 +330,8 @@ is named, a figure in the ``Covered by`` column below comes from @CIRUN@.
        wide, with their pfet wells on the sampling nodes. One subcircuit,
        pll_clocks, holds the ring, its buffers and their loads for the core, the
        ring bench, the fit and the stand-in.
-     - Model bench ``swap_share_a_pct`` and ``swap_share_b_pct``: @SHARE@.
+     - Model bench ``swap_share_a_pct`` and ``swap_share_b_pct``: 100.00 and 99.93 % at tt, 99.99 and 99.88 %
+       at ss, 100.00 and 99.98 % at ff.
        Unit tests of the capacitance and share readers. Ten-cycle run: the slide
        remains with one set of loads, and comes from the ring's floating band
        wells ("Design failures", "Ten-cycle run faster than its stand-in").
@@ -377,7 +379,7 @@ is named, a figure in the ``Covered by`` column below comes from @CIRUN@.
      - Logic bench cases at 0.62 and 1.70 of the nominal pump current, all
        passing on the nominal file (20 cases). On the fit at ff, the case that
        stacks 1.70 of the current on N = 10 with the gain at its top asks for
-       code 6 and fails (@LOGIC@), listed in ``signoff/pending``.
+       code 6 and fails (logic bench: 40 cases, 1 failure), listed in ``signoff/pending``.
    * - W9
      - Of 45 slips planted in the figure code, 28 survived, 21 of them in code
        that no test called.

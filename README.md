@@ -15,41 +15,58 @@ The calibration and lock logic (rtl/, top arlet_cal), clocked by the reference, 
 
 ## Results
 
-Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner), or its ten-cycle run on the whole transistor deck started in lock. Every row except one comes from the CI run of 21 December 2026 on commit e271f6f (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER). The delay-network row comes from `scripts/deck.sh delay_network CORNER` on commit 08045b1. A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing.
+Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner, 200 cycles after the step), or its ten-cycle run on the whole transistor deck started in lock. Every row comes from the CI run of 21 December 2026 on commit 83641fb (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER). A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing. Rows marked (own) are the project's, not the specification's.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 7 at the window's bottom (MHz) | 296 | 256 | 321 | ≤ 500 | ring bench |
-| Highest frequency, band 0 at the window's top (MHz) | 1495 | 1221 | 1914 | ≥ 700 | ring bench |
+| Highest frequency, band 0 at the window's top (MHz) | 1496 | 1220 | 1911 | ≥ 700 | ring bench |
 | Least overlap of adjacent bands (%) | 82 | 88 | 97 | ≥ 5 | ring bench |
-| Band 0 / band 7 at the search tap (MHz) | 965 / 395 | 754 / 333 | 1217 / 470 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
+| Band 0 / band 7 at the search tap (MHz) | 965 / 395 | 754 / 333 | 1217 / 471 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
 | Largest band step at the search tap (%) | 13.8 | 12.9 | 14.8 | ≤ 15 | ring bench |
-| Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.672 / 0.874 | 0.635 / 0.890 | 0.657 / 0.979 | 0.6 to 1.25 | ring bench |
-| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.14 to 2.26 | 2.24 to 2.31 | 2.10 to 2.21 | 1 to 3 | model |
-| Peaking over N = 10 to 14 (dB) | 1.54 | 2.33 | 0.86 | ≤ 2.5 | model |
-| Lock time, N = 12 to 13 (µs) | 2.88 | 3.18 | 2.56 | ≤ 5 | model |
-| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 47.9 / 29.2 / 13.4 | 40.4 / 26.5 / 10.6 | 54.5 / 32.3 / 17.4 | ≤ 50 at ss | model |
-| Lock after the 0.5 ns reference step (µs) | 0.96 | 1.16 | 0.68 | ≤ 5 | settling run |
-| First PFD error after the step (ps) | −532 | −558 | −484 | 500 intended | settling run |
-| Model against the settling run, agree_pct (%) | 16.7 | 8.6 | **38.2** | ≤ 20 | model and settling run |
+| Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.671 / 0.874 | 0.634 / 0.890 | 0.657 / 0.976 | 0.6 to 1.25 | ring bench |
+| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.10 to 2.22 | 2.24 to 2.32 | 2.41 to 2.52 | 1 to 3 | model |
+| Peaking over N = 10 to 14 (dB) | 1.64 | **2.75** | 2.39 | ≤ 2.5 | model |
+| Lock time, N = 12 to 13 (µs) | 2.20 | 2.28 | 1.72 | ≤ 5 | model |
+| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 27.1 / 25.7 / 12.9 | 23.0 / 24.7 / 10.4 | 31.4 / 21.8 / 10.6 | ≤ 50 at ss | model |
+| Swap done by the next rising edge, A / B (%) | 100.00 / 99.93 | 99.99 / 99.88 | 100.00 / 99.98 | ≥ 99.5 at ss (own) | model's fit |
+| Lock after the 0.5 ns reference step (µs) | 1.18 | 1.28 | 1.42 | ≤ 5 | settling run |
+| First PFD error after the step (ps) | −543 | −543 | −487 | 500 intended | settling run |
+| Model against the settling run, agree_pct (%) | 3.4 | 9.4 | **28.2** | ≤ 20 | model and settling run |
 | Divider edges in ten cycles, sign of the correction | 10, right | 10, right | 10, right | 10, right | ten-cycle run |
-| 50 MHz spur (dBc) | −74.4 | −62.8 | −58.7 | ≤ −35 | ten-cycle run |
-| Static phase error, last 8 periods (ps) | −17.9 | **−161.1** | **104.2** | ≤ 100 (stretch) | ten-cycle run |
-| Power at 700 MHz (mW) | 7.07 | 6.16 | 9.10 | ≤ 14 at tt | ten-cycle run |
-| Calibration cases / failures, reset unknowns | 24 / 0, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
-| LDO rejection at 1 / 5 / 20 MHz, B floating (dB) | 55.7 / 38.6 / 30.7 | 52.0 / 39.1 / 30.4 | 57.8 / 40.3 / 32.3 | 48 / 34 / 22 at ss | LDO deck |
-| LDO noise at 10 kHz / 10 MHz (nV/√Hz) | **33.9 / 36.7** | **40.0 / 44.5** | **29.5 / 31.0** | ≤ 24 | LDO deck |
-| LDO window top above the search tap (mV) | 695 | 689 | 752 | ≥ 150 | LDO deck |
+| 50 MHz spur (dBc) | −85.1 | −61.3 | −61.1 | ≤ −35 | ten-cycle run |
+| Static phase error, last 8 periods (ps) | −48.5 | **−162.3** | 53.4 | ≤ 100 (stretch) | ten-cycle run |
+| Power at 700 MHz (mW) | 7.07 | 6.17 | 9.10 | ≤ 14 at tt | ten-cycle run |
+| LDO rejection at 1 / 5 / 20 MHz, B on the core's filter (dB) | 47.8 / 40.8 / 33.5 | **47.7** / 42.6 / 34.5 | 46.3 / 42.3 / 34.3 | 48 / 34 / 22 at ss | LDO deck |
+| LDO noise at 10 kHz / 10 MHz (nV/√Hz) | **33.8 / 29.9** | **40.0 / 33.3** | **29.5 / 27.0** | ≤ 24 | LDO deck |
+| LDO window top above the search tap (mV) | 695 | 689 | 702 | ≥ 150 | LDO deck |
 | DN time-out of the PFD (ns) | 33.3 | 47.7 | 23.1 | ≥ 20 | PFD deck |
 | CP1 up/down mismatch at 1.1 V (%) | 0.12 | 0.27 | −0.12 | ±2 | charge-pump deck |
-| Net fixed charge of both pumps (fC a cycle) | **deck void** | +0.14 | −0.25 | ≤ 0.5 in size (plan) | delay-network deck, `scripts/deck.sh` |
+| Largest pulse-current excess of CP1 / CP2 over steady (µA) | 0.06 / 0.05 | 0.08 / 0.07 | 0.04 / 0.04 | small against 20 µA (own) | charge-pump deck |
+| Calibration cases / failures, reset unknowns | 40 / **1**, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
+| Net fixed charge of both pumps (fC a cycle) | +0.39 | +0.37 | deck void | ≤ 0.5 in size (plan) | delay-network deck, commit 7e1b94e |
 | Random jitter, 25 MHz spur, quadrature, flow | | | | | not built yet |
 
-The ring's gain sits inside what the trim can correct, because the LDO regulates VREG = (V(B) + w)/2 with w two diodes that follow the ring's thresholds (doc/failures.md). The loop locks on transistors at every corner. The gain trim aims at 90 counts rather than the plan's 127, because near lock the PFD and pumps give about 1.3 times the charge per unit of error that the trim's steady current measures; with it the model's peaking and bandwidth are met at every corner (doc/failures.md, "Peaking above its limit"). The model agrees with the settling run within 20 % at tt and ss, but not at ff, where its error decays about 2.5 times slower after the overshoot and it locks 13 cycles later (38.2 %). The LDO's noise is out of reach within its power (three attempts in doc/failures.md). The static phase of the ten-cycle run at ss and ff is not a true static error: the transistor ring runs 0.1 to 0.24 % faster than its stand-in and the error still slides over the ten cycles (at ss from +89 to −314 ps about the settling run's static phase).
+CP1 and CP2 are two instances of one pump cell; CP2 exchanges up and dn and sets its ratio mirror to α, which is 13/16. Each pump's current during a pulse lies within 0.08 µA of its steady current, and the sampling switches finish 99.88 % or more of each exchange by the next rising edge at every corner. The model's fit books only the sampling nodes' own capacitance as Cs. The ring, its six buffers and their loads are one subcircuit that the core, the ring bench, the model's fit and the stand-in share (doc/failures.md).
 
-The whole transistor loop at tt (`make loop CORNER=tt` on a fresh clone of commit 08045b1, 44 minutes, exit 0) calibrated to band 2 and ip 23 on the model and locked 0.56 µs after the step, from a first error of −690 ps, with 78.3 ps of static phase, a 50 MHz spur of −64.2 dBc and 7.05 mW.
+Four rows miss. The model peaks 2.75 dB at ss: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model agrees with the settling run within 3.4 and 9.4 % at tt and ss but 28.2 % at ff, where its tail decays about 1.8 times slower and settles at a static phase about 45 ps from the settling run's. Both misses point at the model's charge per cycle near lock, taken from held nodes, which gives 0.15 to 0.4 fC a cycle more than the loop's pumps. The logic bench fails one of its 40 cases: on the model fitted at ff, 1.70 of the nominal pump current stacked on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7. The LDO deck, which now floats B on the core's own filter and delay network, rejects the supply by 47.7 dB at 1 MHz at ss against 48, because the supply reaches B through the sampling switches' gates and drivers. The LDO's noise is out of reach within its power (three attempts in doc/attempts/). The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
 
-The crossings of the specification's ranges (ss at −40 °C, ff at 105 °C and 1.71 V, and the passives against the transistors) were run once outside CI on each block's short deck; the table and what fails there are in doc/crossings.md.
+The whole transistor loop (`make loop` on fresh clones of commit 009ab77) exits 0 at tt and ss. It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles:
+
+| Figure | tt | ss |
+|---|---|---|
+| band, ip on the model | 2, 23 | 1, 29 |
+| whole runs, cycles after the step | 1, 60 | 3, 120 |
+| first PFD error after the step (ps) | −752 | −1085 |
+| lock after the step (µs) | 0.74 | 1.58 |
+| static phase, last 8 periods (ps) | 92.0 | 87.1 |
+| 50 MHz spur (dBc) | −61.6 | −62.5 |
+| power (mW) | 7.05 | 6.13 |
+| CPU of the whole runs, of everything (min) | 17.7, 25.3 | 23.4, 30.6 |
+
+The first error exceeds the 0.5 ns step by the ring's own slide over the 30 cycles before it. The loop bench also ran once at the four crossings of the specification's ranges (doc/crossings.md): it locks at each, and its model agrees within 7.3 and 19.5 % at the hot crossings but 56.4 and 35.6 % at the cold ones.
+
+![Settling run and ten-cycle run at tt](doc/plots/lock_tt.png)
 
 ## Commands
 
@@ -60,9 +77,9 @@ make loop CORNER=tt      # the whole transistor loop at the typical corner, with
 make test                # unit tests, then signoff run on every row at every corner
 ```
 
-`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run and prints the lock time, PFD errors and CPU time. It takes 50 to 140 minutes of CPU a corner, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at tt) from the last `make test`.
+`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 24.4 minutes (1464 s) in the CI run of 21 December 2026 on commit e271f6f, with an empty HOME on a clean clone: 13 s of unit tests, 19.4 minutes for the benches, bounded by the loop bench at ff, and 4.7 minutes for the faults. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 23.8 minutes (1430 s) in the CI run of 21 December 2026 on commit 83641fb, with an empty HOME on a clean clone, and used 119.9 minutes of CPU (user and system time of `.ci/run`): 13 s of unit tests, 18.7 minutes for the benches, bounded by the loop bench at ff, and 4.9 minutes for the faults. On 2 cores that CPU time alone comes to about an hour. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
 
 ## Tools
 

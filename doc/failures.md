@@ -137,7 +137,7 @@ With the trim aimed at 90 counts, the model's agree_pct against the settling run
 - First fix: one pump cell, circuits/charge_pump.spice, instantiated twice in pll_core. CP2 is the same cell with up and dn exchanged and its output on A. Its DAC reference comes from a ratio mirror of five segments (3, 6, 12, 24 and 3 subunits, each with a switch sized to its current) that CP1 ties fully on (16/16) and CP2 sets to alpha with the fifth off. The charge-pump deck now drives a CP2 beside CP1 and compares each pump's current during 1 and 2 ns pulses with its steady current at 1.1 V: the excess is within ±0.08 µA for both pumps at tt, ss and ff (`scripts/deck.sh charge_pump CORNER` on the pump of commit fa710fd).
 - The swap, measured again: the earlier note here gave a share of 94 to 99 % by the next reference edge. The fit now reads it at every corner, with A and B floating 0.1 V apart about the lock voltage and the pumps off, as the part of each node's difference to its arriving sampling capacitor that is gone by the next rising edge. With the switches of about 1 kΩ it was 97.6 and 98.7 % at tt, 95.8 and 97.9 % at ss and 98.8 and 99.4 % at ff for A and B (run on commit fa710fd before the switches changed). A late share loses no charge, because the capacitor stays on its node until the next swap, but what has not moved by the next pump pulse lags the model's instant share by a cycle, so the switches were widened to twice the width (about 0.5 kΩ) with phase drivers of twice the size. The share is now 99.79 and 99.72 % at ss and 99.93 and 99.84 % at tt, and the model bench prints it as swap_share_a_pct and swap_share_b_pct.
 - The fit's sampling capacitance: the fit took Cs1 and Cs2 as the whole bare capacitance of A and of B, pump outputs, node-side junctions and wire included (3.135 pF against 3.001 pF of kit Cs at tt), and moved all of it at every swap. It now takes each sampling node's own capacitance from the charge that the holders of A and B give at each swap with A and B held 0.1 V apart in both orders (3.105 pF at tt with the wider switches), and books the rest of each node into C1 and C2.
-- The settling run's end: with those repairs (loop bench on commit fa710fd) the figure came out 75.7, 70.6 and 56.9 % at tt, ss and ff. The model was now run on until it had settled, where before its error was taken against its value at the end of the transistor run, which at ff was still 19 ps from its final value and never held lock. The settling run, though, ended 90 cycles after the step while its own error was still creeping towards its static phase by about 0.2 ps a cycle, so its lock was judged against a value that was not final. Run for 200 cycles after the step, the same circuits gave 16.1, 2.3 and 30.0 % (three settling runs from the loop bench's fits of commit fa710fd, with the model's calibration). The settling run now lasts 200 cycles after the step.
+- The settling run's end: with those repairs (loop bench on commit fa710fd) the figure came out 75.7, 70.6 and 56.9 % at tt, ss and ff. The model was now run on until it had settled, where before its error was taken against its value at the end of the transistor run, which at ff was still 19 ps from its final value and never held lock. The settling run, though, ended 90 cycles after the step while its own error was still creeping towards its static phase by about 0.2 ps a cycle, so its lock was judged against a value that was not final. Run for 200 cycles after the step, the same circuits gave 16.1, 2.3 and 30.0 % (three settling runs from the loop bench's fits of commit fa710fd, with the model's calibration). The settling run now lasts 200 cycles after the step. The CI run on commit 83641fb, with every repair here and the switch wells below, gives 3.4, 9.4 and 28.2 %.
 - Tried at ff, not kept: the charge table fitted at the loop's own code (ip 19) in place of the fit's code 24 scaled by the current. The model's static phase moved from 4 to 11 ps against the settling run's 49 ps, and the figure went from 30.0 to 47.1 %.
 - Open at ff: after the overshoot the model's error still decays about 1.8 times slower than the settling run's (a time constant of about 25 cycles against 14), and it settles at a static phase of 4 ps where the settling run settles at 49 ps. Near lock both tails run close to the lock tolerance, so the model locks about 20 cycles later. The charge table on held nodes gives a net charge of 0.15 to 0.4 fC a cycle more than the settling run's pumps deliver at the same error, at every corner, which moves the model's static phase by 30 to 50 ps. Each small comparison also differs by up to 0.2 fC between odd and even cycles; the table now takes the mean of two cycles in a row for its small pulses. model_agreement stands in signoff/pending with its figure and these attempts.
 
@@ -194,7 +194,7 @@ The figures come from `signoff sim signoff/arlet.toml ldo --corner C` on the sch
 - The ring's current at the locked load is 1.91, 1.35 and 2.33 mA at tt, ss and ff, and 2.45, 1.82 and 2.91 mA 150 mV above the tap, where the old deck's 378 Ω drew about 3.1 to 3.5 mA (from the resistor and the window's slope). With B at VDD the ring draws 5.0, 4.0 and 5.6 mA, and at ff the window's top falls by 50 mV, from 1.88 to 1.83 V of B.
 - Met while building the deck: B could not take its level through 100 GΩ as before, because the sampling switches leak 1.4 pA at tt and 30 pA at ss, so A and B are held through 1 MH. An .ic on B then left a current of 2.2 µA in each inductor at ss, which drained B by 0.56 V within 2.5 µs of the transient. The held divider of the delay network settled at mid-rail in the operating point at ff, which gave 228 nV/√Hz at 10 kHz against 29.5, and a nodeset did not survive gmin stepping. Source stepping put the latch on a rail but moved the window's top at ss to 1.32 V, so the deck ties the master latch low through 1 kΩ instead.
 - Then the sampling switches doubled ("Model's tail slower than the settling run's"), and the deck gave 43.7 dB at 1 MHz at ss (`signoff sim … ldo --corner ss` on commit 43e3740). On the model fit's regulator deck at ss, with the delay network on B, two paths were parted by moving them to a quiet supply in a copy of the netlist: the wells of the switch pfets, on vdd, carried about 4.7 dB of the loss (42.4 to 47.1 dB), and the phase drivers of the switch gates about 1.5 dB more (48.6 dB).
-- Fix for the first path: each pair of switch pfets sits in a well of its own tied to its sampling node, which also removes their body effect ("Sampling switches nearly off at ss and −40 °C"). The model fit's deck then gives 47.0, 45.4 and 46.1 dB at 1 MHz at tt, ss and ff, and the LDO deck @LDO1MHZ@.
+- Fix for the first path: each pair of switch pfets sits in a well of its own tied to its sampling node, which also removes their body effect ("Sampling switches nearly off at ss and −40 °C"). The model fit's deck then gives 47.0, 45.4 and 46.1 dB at 1 MHz at tt, ss and ff, and the LDO deck 47.8, 47.7 and 46.3 dB (CI run on commit 83641fb).
 - Open: `ldo_rejection_1mhz` at ss, through the nfet switch gates, which swing to the rippled supply, and the rest of the delay network. It goes with the regulator's noise and rejection. In power-down VREG now rests at 0.15, 0.33 and 0.01 V at tt, ss and ff on the ring's fitted subthreshold current, against 0 V with the resistor.
 
 ## Sampling switches nearly off at ss and −40 °C
@@ -212,4 +212,4 @@ With CP2 made the same cell as CP1, the model bench at ss gave 2.74 dB of peakin
 - Cause: the pump change itself. The model fitted to the circuits with only the pump changed (loop bench on commit 79c1ee2) gives 2.72 to 2.76 dB at ss on today's model code, so none of the later repairs moved it. The old CP2's pulse excess had reached the model through its charge table, and so had given it a different charge per cycle near lock.
 - Tried, on the model fitted at ss in that CI run: the trimmed loop gain scaled by 0.75 to 1.3 (2.55 to 3.62 dB, never below the limit); α = 12/16 (3.5 dB); α = 14/16 (1.55 dB at ss and 1.78 dB at ff).
 - α = 14/16 was then taken as the nominal ratio for a CI run (commit c7e2427). Peaking came out 1.57 to 1.82 dB at every corner, but the model's lock after the N step took 5.08 and 5.64 µs at tt and ff against 5 µs, and its agreement with the settling run fell to 121 to 180 %: the settling run locked in 0.66 to 0.96 µs, while the model's error crept to a static phase 60 ps from the settling run's for about 100 cycles. With (1 − α) a third smaller, the 0.15 to 0.4 fC a cycle by which the held-node charge table misses the loop's pumps ("Model's tail slower than the settling run's") moves the model's static phase half as far again and slows its approach. The nominal ratio stays at 13/16.
-- Open: `peaking` at ss (2.74 dB), with these three attempts. The model's charge near lock, taken from held nodes, is the suspect, and a charge table taken on the floating filter is the next step.
+- Open: `peaking` at ss (2.75 dB in the CI run on commit 83641fb), with these three attempts. The model's charge near lock, taken from held nodes, is the suspect, and a charge table taken on the floating filter is the next step.
