@@ -79,7 +79,7 @@ make test                # unit tests, then signoff run on every row at every co
 
 `make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 23.8 minutes (1430 s) in the CI run of 21 December 2026 on commit 83641fb, with an empty HOME on a clean clone, and used 119.9 minutes of CPU (user and system time of `.ci/run`): 13 s of unit tests, 18.7 minutes for the benches, bounded by the loop bench at ff, and 4.9 minutes for the faults. On 2 cores that CPU time alone comes to about an hour. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 23.8 minutes (1430 s) in the CI run of 21 December 2026 on commit 83641fb, with an empty HOME on a clean clone, and used 119.9 minutes of CPU (user and system time of `.ci/run`): 13 s of unit tests, 18.7 minutes for the benches, bounded by the loop bench at ff, and 4.9 minutes for the faults. A second run on commit b5dd2e1, after changes to documents and the pending list's text only, gave the same figures in 26.4 minutes and 129.3 minutes of CPU. On 2 cores that CPU time alone comes to about an hour. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
 
 ## Tools
 
