@@ -180,8 +180,8 @@ rload vreg 0 {rload:.3f}
 
 * B floating on the core's filter capacitors and delay network, with the reference held low so
 * that one sampling capacitor sits on B: supply rejection. The delay network shares the rippled
-* supply, and its switches' wells carry part of the ripple onto A and B. Its divider's master
-* latch also has a mid-rail solution at the operating point, so it is tied low.
+* supply, and its switches' gates and drivers carry part of the ripple onto A and B. Its
+* divider's master latch also has a mid-rail solution at the operating point, so it is tied low.
 vsupply_b vdd_b 0 {vdd} ac 1
 xbias_b 0 ib_cp_b ib_dn_b ib_ldo_b vdd_b 0 bias
 xldo_b b vreg_b ib_ldo_b 0 vdd_b 0 ldo
@@ -625,8 +625,8 @@ def share_figures(time, columns, vdd):
 
     After a swap, the difference between a node and the capacitor that has just arrived decays
     as the two share through the switch. At the next rising edge, where the pumps' next pulse
-    comes, the part of that difference that is gone is the share. The smaller of the two
-    capacitors is taken at each node."""
+    comes, the part of that difference that is gone is the share. The least share over the
+    swaps is taken at each node."""
     falls, arriving = swap_windows(time, columns, vdd, window=10e-9)
     rises = measure.crossings(time, columns["v(ref)"], vdd / 2, "rise")
     shares = {"a": [], "b": []}
