@@ -1,0 +1,740 @@
+#!/usr/bin/env python3
+import argparse
+from concurrent.futures import ThreadPoolExecutor
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+import model_fit  # noqa: E402
+import model_run  # noqa: E402
+from model_run import F_REF, PERIOD, ModelError  # noqa: E402
+from spice import ROOT, Bench, SimulationError  # noqa: E402
+
+# METHOD
+# ngspice has no periodic noise analysis, and its devices are silent in transient, so the
+# figure is an estimate. Charge kicks in one transient give the ring's impulse sensitivity h
+# (s/C) over the cycle; .noise with the ring's nodes held at points of that cycle gives the
+# current noise S_i that the devices put into each node. White noise gives a time error of
+# mean(h^2 S_i) / (2 pi f)^2 and flicker mean(h sqrt(S_i))^2 / (2 pi f)^2, summed over the
+# nodes. Sources on the oscillator's side are shaped by |1 - H|^2 and those at the PFD by
+# N^2 |H|^2, with H from the calibrated model's step response.
+
+BOLTZMANN = 1.380649e-23
+F_LOW, F_HIGH = 10e3, 25e6
+GRID_PER_DECADE = 100
+REPORT_HZ = (100e3, 1e6, 10e6)
+DIVIDERS = (14, 10)
+WORKERS = 2                        # ngspice runs at once, the model fit's included
+STEP_S = 20e-12
+RESPONSE_CYCLES = 600
+
+# REFERENCE
+# Assumed, not simulated: the white floor of a crystal reference at 50 MHz, which the loop
+# carries to the output as N^2 |H|^2.
+REFERENCE_FLOOR_DBC = -150.0
+
+# RING IMPULSE SENSITIVITY
+# Kicks go alternately into p0 and p1, which stand for the two node types of the ring: p0, p2,
+# p4 and p6 each drive two level buffers, p1, p3, p5 and p7 one. Each kick lands at its own
+# phase, stepped by the golden ratio, so the phases stay spread whatever the ring's true
+# period. The first slots hold pairs of a single and a double kick at one phase, a sixth of a
+# cycle apart, so one double kick falls near a crossing, where the shift is large enough to
+# compare.
+KICK_CHARGE = 3e-15
+KICK_WIDTH = 4e-12
+KICKS_PER_NODE = 24
+LINEARITY_PHASES = (0.0, 1 / 6, 2 / 6)
+SLOT_CYCLES = 3
+SETTLE_CYCLES = 8
+SAMPLE_FROM_CYCLES = 5
+SKIP_CYCLES = 1.5                  # crossings this close after a kick are still disturbed
+# The ring's period still drifts by about 0.1 % over the run, and the skew between its
+# crossings by a few hundred fs, while the buffers' input bias settles. A fixed period would
+# read that as kicks, so each crossing series is fitted with its own polynomial in the cycle
+# count.
+DRIFT_DEGREE = 8
+STEPS_PER_CYCLE = 200
+LINEARITY_LIMIT_PCT = 15.0          # includes the interpolation between single kicks
+NODE_TYPES = ((0, 4), (1, 4))      # kicked node and how many ring nodes share its type
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+# BIAS POINTS
+# White noise is read at WHITE_HZ, where the ring's flicker has fallen away; the flicker part
+# at each frequency is what the spectrum holds above it.
+BIAS_POINTS = 16
+WHITE_HZ = 1e9
+
+SOURCES = ("ring", "regulator", "pumps", "sampling", "buffer", "reference")
+
+
+class BudgetError(Exception):
+    """A run or an input that cannot give the budget."""
+
+
+# SPECTRA AND INTEGRATION
+
+def frequency_grid(low=F_LOW, high=F_HIGH, per_decade=GRID_PER_DECADE):
+    count = int(math.ceil(per_decade * math.log10(high / low))) + 1
+    return np.logspace(math.log10(low), math.log10(high), count)
+
+
+def integrate(frequencies, density):
+    """Integral of a density over frequency, by the trapezoid rule in log frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.shape != density.shape or frequencies.size < 2:
+        raise BudgetError("frequencies and density must be equal arrays of two points or more")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise BudgetError("frequencies must be positive and rising")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BudgetError("a density must be finite and not negative")
+    return float(np.trapezoid(density * frequencies, np.log(frequencies)))
+
+
+def on_grid(frequencies, density, grid):
+    """A measured density on the grid, interpolated in log-log; the grid must lie within it."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.shape != density.shape or frequencies.size < 2:
+        raise BudgetError("a spectrum needs two points or more")
+    if np.any(np.diff(frequencies) <= 0) or not np.all(density > 0) or not np.all(np.isfinite(density)):
+        raise BudgetError("a spectrum must rise in frequency and hold positive finite values")
+    if grid[0] < frequencies[0] * (1 - 1e-9) or grid[-1] > frequencies[-1] * (1 + 1e-9):
+        raise BudgetError(f"the spectrum spans {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz, "
+                          f"not {grid[0]:.4g} to {grid[-1]:.4g} Hz")
+    return np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(density)))
+
+
+def vco_side(phase_density, transfer):
+    return np.asarray(phase_density) * np.abs(1 - np.asarray(transfer)) ** 2
+
+
+def reference_side(time_density, transfer, f0):
+    """Output phase density of a time error at the PFD's input (s^2/Hz)."""
+    return (2 * math.pi * f0) ** 2 * np.abs(np.asarray(transfer)) ** 2 * np.asarray(time_density)
+
+
+def regulator_phase(voltage_density, gain_hz_per_v, frequencies):
+    """Ring phase density from noise at VREG (V^2/Hz), before the loop's shaping."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    return np.asarray(gain_hz_per_v) ** 2 * np.asarray(voltage_density) / frequencies ** 2
+
+
+def jitter(frequencies, phase_density, f0):
+    """rms time jitter (s) of a phase density integrated over the given frequencies."""
+    return math.sqrt(integrate(frequencies, phase_density)) / (2 * math.pi * f0)
+
+
+def dbc(phase_density):
+    """Single-sideband phase noise in dBc/Hz."""
+    return 10 * np.log10(np.asarray(phase_density) / 2)
+
+
+# RING: IMPULSE SENSITIVITY FROM KICKS
+
+def kick_shifts(series, kicks, period, skip):
+    """Lasting time shift of the crossings from each kick.
+
+    series holds arrays of crossing times, each one crossing a cycle of one edge. Every
+    crossing is fitted as a smooth function of its cycle, its series' own unkicked ring, plus
+    the shifts of the kicks before it; crossings within skip after a kick
+    are left out. Returns the shifts (s), the mean unkicked period and the rms residual.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size == 0 or np.any(np.diff(kicks) <= skip):
+        raise BudgetError("kicks must rise and lie further apart than the skipped window")
+    rows, times = [], []
+    terms = DRIFT_DEGREE + 1
+    base = len(series) * terms
+    longest = max(len(crossings) for crossings in series)
+    for number, crossings in enumerate(series):
+        crossings = np.asarray(crossings, dtype=float)
+        if crossings.size < 3 or np.any(np.diff(crossings) <= 0):
+            raise BudgetError(f"crossing series {number} has too few or unordered times")
+        gaps = np.diff(crossings)
+        if np.any(np.abs(gaps - period) > 0.25 * period):
+            raise BudgetError(f"crossing series {number} skips or doubles a cycle")
+        for cycle, time in enumerate(crossings):
+            since = time - kicks
+            if np.any((since > 0) & (since < skip)):
+                continue
+            row = np.zeros(base + kicks.size)
+            row[number * terms:(number + 1) * terms] = (cycle / longest) ** np.arange(terms)
+            row[base:] = since >= skip
+            rows.append(row)
+            times.append(time)
+    matrix = np.array(rows)
+    used = matrix[:, base:]
+    windows = used.sum(axis=1)
+    for index in range(kicks.size + 1):
+        if np.count_nonzero(windows == index) < 2:
+            raise BudgetError(f"window {index} between kicks holds fewer than two crossings")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, np.array(times), rcond=None)
+    if rank < matrix.shape[1]:
+        raise BudgetError("the kick fit is singular")
+    residual = float(np.sqrt(np.mean((matrix @ solution - np.array(times)) ** 2)))
+    drift = np.polynomial.Polynomial(solution[:terms])
+    period = float(drift(1.0) - drift(0.0)) / longest
+    return solution[base:], period, residual
+
+
+def kick_phases(kicks, reference, period):
+    """Phase of each kick in cycles after the last reference crossing before it."""
+    reference = np.asarray(reference, dtype=float)
+    phases = []
+    for kick in kicks:
+        before = reference[reference <= kick]
+        if before.size == 0:
+            raise BudgetError(f"no reference crossing before the kick at {kick:.4e} s")
+        phases.append(((kick - before[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def periodic_interpolation(phases, values, at):
+    """Values at phases `at` (cycles), interpolated linearly around the cycle."""
+    phases = np.asarray(phases, dtype=float) % 1.0
+    order = np.argsort(phases)
+    phases, values = phases[order], np.asarray(values, dtype=float)[order]
+    if phases.size < 4:
+        raise BudgetError("an impulse sensitivity needs four phases or more")
+    wrapped = np.concatenate((phases[-1:] - 1, phases, phases[:1] + 1))
+    extended = np.concatenate((values[-1:], values, values[:1]))
+    return np.interp(np.asarray(at, dtype=float) % 1.0, wrapped, extended)
+
+
+# RING: NOISE AT THE BIAS POINTS
+
+def split_flicker(frequencies, density, white_hz=WHITE_HZ):
+    """White level, taken at white_hz, and what lies above it at each frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    match = np.nonzero(np.isclose(frequencies, white_hz, rtol=1e-6))[0]
+    if match.size != 1:
+        raise BudgetError(f"the spectrum has no point at {white_hz:.3g} Hz")
+    white = float(density[match[0]])
+    if not white > 0:
+        raise BudgetError("the white level is not positive")
+    return white, np.maximum(density - white, 0.0)
+
+
+def ring_time_density(frequencies, sensitivity, white, flicker, multiplicity=1):
+    """Time-error density (s^2/Hz) of one node from cyclostationary current noise.
+
+    sensitivity (s/C) and white (A^2/Hz) are taken at equally spaced phases of the cycle, and
+    flicker (A^2/Hz) at those phases for each frequency (shape phases x frequencies). White
+    noise diffuses the phase by the mean of h^2 S; flicker, which is slow against the cycle,
+    by the square of the mean of h sqrt(S).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    if sensitivity.shape != white.shape or flicker.shape != (sensitivity.size, frequencies.size):
+        raise BudgetError("sensitivity, white and flicker do not match in phases and frequencies")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise BudgetError("a noise density is negative")
+    diffusion = np.mean(sensitivity ** 2 * white) + np.mean(sensitivity[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return multiplicity * diffusion / (2 * math.pi * frequencies) ** 2
+
+
+# PFD SIDE
+
+def gated_time_density(white, flicker, on_time, current, period=PERIOD):
+    """Time error at the PFD's input (s^2/Hz) from a pump's noise current while it is on.
+
+    White noise adds a fresh charge each comparison, with a variance of S on_time / 2; slow
+    noise adds its value times on_time. Either charge counts as on the net current.
+    """
+    if not (on_time > 0 and current > 0 and period > 0):
+        raise BudgetError("on-time, current and period must be positive")
+    return (np.asarray(white) * on_time * period + np.asarray(flicker) * on_time ** 2) / current ** 2
+
+
+def sampled_charge_density(charge_variance, current, period=PERIOD):
+    """Time error at the PFD's input (s^2/Hz) from a fresh random charge each comparison."""
+    if not (charge_variance >= 0 and current > 0):
+        raise BudgetError("a charge variance must not be negative and the current must be positive")
+    return 2 * charge_variance * period / current ** 2
+
+
+# SPICE DECKS
+
+def deck_circuit(path):
+    """The circuit part of a block deck: its lines after the title and before .options or
+    .control, without the .include lines, whose cells come from the bench's netlist."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise BudgetError(f"cannot read {path}: {error}") from error
+    body = []
+    for line in lines[1:]:
+        if re.match(r"\s*\.(options|control)\b", line, re.IGNORECASE):
+            return "\n".join(body)
+        if not re.match(r"\s*\.include\b", line, re.IGNORECASE):
+            body.append(line)
+    raise BudgetError(f"{path} has no .options or .control line after its circuit")
+
+
+RING = """vsupply vdd 0 {vdd} ac 1
+vreg_source vreg 0 {vreg:.5f}
+vband0 band0 0 {b0}
+vband1 band1 0 {b1}
+vband2 band2 0 {b2}
+xclocks vreg band0 band1 band2 clk0 clk90 clk180 clk270 ring_clk vdd 0 pll_clocks
+xprescaler ring_clk 0 prescaled vdd 0 prescaler
+xspine clk0 clk90 clk180 clk270 0 clock_spine
+"""
+
+KICK_DECK = """ring impulse sensitivity at {corner}, {megahertz} MHz
+{includes}
+{ring}
+ikick0 0 xclocks.p0 pwl({kicks0})
+ikick1 0 xclocks.p1 pwl({kicks1})
+.ic v(xclocks.p0)=0
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {step:.5g} {stop:.5g} 0 {step:.5g}
+wrdata kicks_{megahertz}.txt {saved}
+.endc
+.end
+"""
+
+HOLD_DECK = """ring noise at its bias points at {corner}, {megahertz} MHz
+{includes}
+{ring}
+{holds}
+hsense0 sense0 0 vhold0 1
+hsense1 sense1 0 vhold1 1
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{points}
+.endc
+.end
+"""
+
+NOISE = """noise v({output}) {source} dec {per_decade} {start} {stop}
+setplot noise1
+wrdata {file} onoise_spectrum
+setplot const
+destroy all
+"""
+
+LDO_DECK = """regulator noise at {corner}
+{includes}
+{circuit}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{points}
+.endc
+.end
+"""
+
+PUMP_DECK = """pump noise at {corner}
+{includes}
+{circuit}
+hsense1 sense1 0 vout 1
+hsense2 sense2 0 vout2 1
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* both pumps on, as during the PFD's reset pulse in lock
+alter vup_drive dc=0
+alter vupb_drive dc={vdd}
+alter vdn_drive dc=0
+alter vdnb_drive dc={vdd}
+{points}
+.endc
+.end
+"""
+
+RING_NODES = [f"v(xclocks.p{index})" for index in range(8)]
+BUFFER_NODES = ["v(xclocks.xbuf0.first_p)", "v(xclocks.xbuf0.first_n)"]
+
+
+def noise_lines(output, source, file, per_decade, start, stop):
+    return NOISE.format(output=output, source=source, file=file, per_decade=per_decade, start=start, stop=stop)
+
+
+def read_spectrum(folder, file):
+    frequencies, columns = measure.read_wrdata(os.path.join(folder, file), ["onoise_spectrum"])
+    return frequencies, columns["onoise_spectrum"] ** 2
+
+
+class Lock:
+    """One locked operating point of the loop, from the model."""
+
+    def __init__(self, params, n, band, ip, response):
+        self.n = n
+        self.band = band
+        self.ip = ip
+        self.f0 = n * F_REF
+        self.megahertz = int(round(self.f0 / 1e6))
+        self.vb = model_run.lock_voltage(params, band, self.f0)
+        self.vreg = min(model_run.ldo_out(params, self.vb), params["vdd_v"] - params["ldo_dropout_v"])
+        step = 0.005
+        self.kvreg = (model_run.ring_frequency(params, band, self.vreg + step)
+                      - model_run.ring_frequency(params, band, self.vreg - step)) / (2 * step)
+        self.ring_hz = model_run.ring_frequency(params, band, self.vreg)
+        self.ip1 = ip * params["ip1_step_a"] + params["ip1_offset_a"]
+        self.alpha = model_fit.ALPHA_RATIO * (1 + params["alpha_error"])
+        self.response = response
+        self.bandwidth, self.peaking = model_run.bandwidth(response)
+
+
+def band_levels(band, vdd):
+    return {f"b{bit}": vdd * ((band >> bit) & 1) for bit in range(3)}
+
+
+def ring_text(bench, lock):
+    return RING.format(vdd=bench.vdd, vreg=lock.vreg, **band_levels(lock.band, bench.vdd))
+
+
+# KICK RUN
+
+def kick_plan(period):
+    """Kicked node, charge and time of every kick, from the period expected at the lock point."""
+    slots = []
+    for phase in LINEARITY_PHASES:
+        slots += [(0, KICK_CHARGE, phase), (0, 2 * KICK_CHARGE, phase)]
+    for index in range(2 * KICKS_PER_NODE):
+        node = index % 2
+        slots.append((node, KICK_CHARGE, ((index // 2) * GOLDEN) % 1.0))
+    plan = []
+    for slot, (node, charge, phase) in enumerate(slots):
+        plan.append((node, charge, (SETTLE_CYCLES + slot * SLOT_CYCLES + phase) * period))
+    return plan
+
+
+def pulse_points(plan, node):
+    points = ["0 0"]
+    for kicked, charge, start in plan:
+        if kicked != node:
+            continue
+        peak = 2 * charge / KICK_WIDTH
+        points += [f"{start:.6e} 0", f"{start + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
+    return " ".join(points)
+
+
+def run_kicks(bench, lock):
+    period = 1 / lock.ring_hz
+    plan = kick_plan(period)
+    stop = plan[-1][2] + (SLOT_CYCLES + 1) * period
+    saved = " ".join(RING_NODES + BUFFER_NODES)
+    deck = KICK_DECK.format(corner=bench.corner, megahertz=lock.megahertz, includes=bench.includes(core=True),
+                            ring=ring_text(bench, lock), kicks0=pulse_points(plan, 0), kicks1=pulse_points(plan, 1),
+                            saved=saved, step=period / STEPS_PER_CYCLE, stop=stop)
+    bench.run(f"kicks_{lock.megahertz}", deck)
+    time, columns = measure.read_wrdata(os.path.join(bench.folder, f"kicks_{lock.megahertz}.txt"),
+                                        RING_NODES + BUFFER_NODES)
+    return plan, period, time, columns
+
+
+def read_kicks(plan, expected_period, time, columns):
+    """Impulse sensitivity of each node type, the run's period and the linearity figure."""
+    first = plan[0][2]
+    start = SAMPLE_FROM_CYCLES * expected_period
+    differences = [columns[RING_NODES[a]] - columns[RING_NODES[a + 4]] for a in (0, 2)]
+    series = []
+    for difference in differences:
+        for edge in ("rise", "fall"):
+            crossings = measure.crossings(time, difference, 0.0, edge)
+            series.append(crossings[crossings >= start])
+    kicks = np.array([start_time + KICK_WIDTH / 2 for _, _, start_time in plan])
+    shifts, period, residual = kick_shifts(series, kicks, expected_period, SKIP_CYCLES * expected_period)
+    if abs(period / expected_period - 1) > 0.05:
+        raise BudgetError(f"the ring ran at {1 / period / 1e6:.1f} MHz, not near the model's "
+                          f"{1 / expected_period / 1e6:.1f} MHz")
+    reference = series[0]
+    phases = kick_phases(kicks, reference, period)
+    nodes = np.array([node for node, _, _ in plan])
+    charges = np.array([charge for _, charge, _ in plan])
+    sensitivity = shifts / charges
+
+    # LINEARITY
+    # The ring's true period differs from the model's by up to a few tenths of a percent, so a
+    # double kick lands a little off its single's phase. It is compared with the single kicks'
+    # sensitivity at its own phase, where that is largest.
+    single = (nodes == 0) & (charges == KICK_CHARGE)
+    double = (nodes == 0) & (charges == 2 * KICK_CHARGE)
+    expected = periodic_interpolation(phases[single], sensitivity[single], phases[double])
+    best = int(np.argmax(np.abs(expected)))
+    if expected[best] == 0:
+        raise BudgetError("no single kick near the double kicks moved the crossings")
+    linearity = 100 * (sensitivity[double][best] / expected[best] - 1)
+
+    # BIAS POINTS
+    # One cycle before the first kick, from the first p0 - p4 rising crossing after the
+    # sampling start.
+    origin = reference[reference < first - period][-1]
+    if origin < start:
+        raise BudgetError("no whole unkicked cycle before the first kick")
+    at = origin + np.arange(BIAS_POINTS) * period / BIAS_POINTS
+    voltages = np.array([np.interp(at, time, columns[node]) for node in RING_NODES]).T
+    sensitivities = []
+    for node, _ in NODE_TYPES:
+        single = (nodes == node) & (charges == KICK_CHARGE)
+        sensitivities.append((phases[single], sensitivity[single]))
+    return {"sensitivities": sensitivities, "period": period, "residual": residual, "linearity_pct": linearity,
+            "voltages": voltages, "slews": buffer_slews(time, columns, start)}
+
+
+def buffer_slews(time, columns, start):
+    """Mean slope magnitude (V/s) of each buffer input inverter's output at its middle level."""
+    slews = []
+    keep = time >= start
+    for node in BUFFER_NODES:
+        value = columns[node][keep]
+        level = (value.max() + value.min()) / 2
+        slope = np.gradient(value, time[keep])
+        rises = measure.crossings(time[keep], value, level, "rise")
+        falls = measure.crossings(time[keep], value, level, "fall")
+        if rises.size < 3 or falls.size < 3:
+            raise BudgetError(f"{node} does not switch")
+        at = np.concatenate((rises, falls))
+        slews.append(float(np.mean(np.abs(np.interp(at, time[keep], slope)))))
+    return slews
+
+
+# HELD RUN
+
+def run_holds(bench, lock, voltages, with_buffer):
+    holds = "\n".join(f"vhold{index} xclocks.p{index} 0 {voltages[0][index]:.5f}" for index in range(8))
+    points = []
+    for point, levels in enumerate(voltages):
+        points += [f"alter vhold{index} dc={levels[index]:.5f}" for index in range(8)]
+        for type_index, (node, _) in enumerate(NODE_TYPES):
+            points.append(noise_lines(f"sense{type_index}", "vsupply", f"hold_{lock.megahertz}_{point}_{node}.txt",
+                                      5, "10k", "1g"))
+    if with_buffer:
+        for index, node in enumerate(BUFFER_NODES):
+            points.append(noise_lines(node[2:-1], "vsupply", f"buffer_{index}.txt", 10, "10k", "30meg"))
+    deck = HOLD_DECK.format(corner=bench.corner, megahertz=lock.megahertz, includes=bench.includes(core=True),
+                            ring=ring_text(bench, lock), holds=holds, points="\n".join(points))
+    bench.run(f"holds_{lock.megahertz}", deck)
+    spectra = {}
+    for point in range(len(voltages)):
+        for node, _ in NODE_TYPES:
+            spectra[point, node] = read_spectrum(bench.folder, f"hold_{lock.megahertz}_{point}_{node}.txt")
+    buffers = [read_spectrum(bench.folder, f"buffer_{index}.txt") for index in range(len(BUFFER_NODES))] \
+        if with_buffer else None
+    return spectra, buffers
+
+
+def ring_density(grid, kicks, spectra):
+    """Ring time-error density (s^2/Hz) from every node type."""
+    at = np.arange(BIAS_POINTS) / BIAS_POINTS
+    total = np.zeros_like(grid)
+    for type_index, (node, multiplicity) in enumerate(NODE_TYPES):
+        phases, values = kicks["sensitivities"][type_index]
+        sensitivity = periodic_interpolation(phases, values, at)
+        whites, flickers = [], []
+        for point in range(BIAS_POINTS):
+            frequencies, density = spectra[point, node]
+            white, flicker = split_flicker(frequencies, density)
+            whites.append(white)
+            flickers.append(np.interp(np.log(grid), np.log(frequencies), flicker))
+        total += ring_time_density(grid, sensitivity, np.array(whites), np.array(flickers), multiplicity)
+    return total
+
+
+# REGULATOR AND PUMPS
+
+def run_regulator(bench, locks):
+    points = []
+    for lock in locks:
+        points.append(f"alter vset dc={lock.vb:.5f}")
+        points.append(noise_lines("vreg", "vdd", f"ldo_{lock.megahertz}.txt", 10, "10k", "30meg"))
+    deck = LDO_DECK.format(corner=bench.corner, includes=bench.includes(), circuit=deck_circuit(os.path.join(ROOT, "benches", "ldo.sp")),
+                           points="alter @vdd[acmag]=1\n" + "\n".join(points))
+    bench.run("ldo_noise", deck)
+    return {lock.megahertz: read_spectrum(bench.folder, f"ldo_{lock.megahertz}.txt") for lock in locks}
+
+
+def run_pumps(bench, locks):
+    points = []
+    for lock in locks:
+        points += [f"alter vip{bit} dc={bench.vdd * ((lock.ip >> bit) & 1)}" for bit in range(6)]
+        points += [f"alter vout dc={lock.vb:.5f}", f"alter vout2 dc={lock.vb:.5f}"]
+        for pump in (1, 2):
+            points.append(noise_lines(f"sense{pump}", "vdd", f"pump{pump}_{lock.megahertz}.txt", 10, "10k", "1g"))
+    deck = PUMP_DECK.format(corner=bench.corner, includes=bench.includes(), circuit=deck_circuit(os.path.join(ROOT, "benches", "charge_pump.sp")),
+                            vdd=bench.vdd, points="alter @vdd[acmag]=1\n" + "\n".join(points))
+    bench.run("pump_noise", deck)
+    return {(lock.megahertz, pump): read_spectrum(bench.folder, f"pump{pump}_{lock.megahertz}.txt")
+            for lock in locks for pump in (1, 2)}
+
+
+# BUDGET
+
+def budget(grid, lock, params, temperature, kicks, ring_spectra, buffer_spectra, regulator, pumps):
+    """Output phase density (rad^2/Hz) of every source on the grid."""
+    transfer = model_run.transfer(lock.response, grid)
+    omega = 2 * math.pi * lock.f0
+    net_current = (1 - lock.alpha) * lock.ip1
+    densities = {}
+
+    densities["ring"] = vco_side(omega ** 2 * ring_density(grid, kicks, ring_spectra), transfer)
+
+    frequencies, density = regulator
+    densities["regulator"] = vco_side(regulator_phase(on_grid(frequencies, density, grid), lock.kvreg, grid), transfer)
+
+    # A pump's noise charge is net charge, which the loop cancels through the integral path,
+    # (1 - alpha) * Ip1. That holds below the loop's zero and overstates the pumps above it.
+    pump_time = np.zeros_like(grid)
+    for pump in (1, 2):
+        frequencies, density = pumps[pump]
+        white, flicker = split_flicker(frequencies, density)
+        pump_time += gated_time_density(white, np.interp(np.log(grid), np.log(frequencies), flicker),
+                                        params["pfd_reset_s"], net_current)
+    densities["pumps"] = reference_side(pump_time, transfer, lock.f0)
+
+    # A swap leaves a charge of sqrt(kT Cs) on each sampling capacitor. It moves charge between
+    # A and B and adds none, so it acts as the proportional part of a pump pulse, alpha * Ip1.
+    kelvin = temperature + 273.15
+    variance = BOLTZMANN * kelvin * (params["cs1_f"] + params["cs2_f"])
+    proportional_current = lock.alpha * lock.ip1
+    densities["sampling"] = reference_side(
+        np.full_like(grid, sampled_charge_density(variance, proportional_current)), transfer, lock.f0)
+
+    buffer_time = np.zeros_like(grid)
+    for (frequencies, density), slew in zip(buffer_spectra, kicks["slews"]):
+        buffer_time += on_grid(frequencies, density, grid) / slew ** 2
+    densities["buffer"] = omega ** 2 * buffer_time
+
+    reference_phase = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10)
+    densities["reference"] = lock.n ** 2 * np.abs(transfer) ** 2 * reference_phase * np.ones_like(grid)
+    return densities
+
+
+def figures(grid, densities, f0, tag):
+    """Printed figures of one lock point as (name, value, decimals), and its jitter in s."""
+    total = sum(densities.values())
+    rms = jitter(grid, total, f0)
+    lines = [(f"rj_{tag}_ps", rms * 1e12, 3)]
+    for source in SOURCES:
+        part = jitter(grid, densities[source], f0)
+        lines += [(f"{source}_{tag}_ps", part * 1e12, 3), (f"{source}_{tag}_pct", 100 * (part / rms) ** 2, 1)]
+    for hz in REPORT_HZ:
+        label = f"{hz / 1e6:g}mhz" if hz >= 1e6 else f"{hz / 1e3:g}khz"
+        lines.append((f"pn_{tag}_{label}_dbc", float(dbc(np.interp(hz, grid, total))), 1))
+        for source in SOURCES:
+            lines.append((f"{source}_{tag}_{label}_dbc", float(dbc(np.interp(hz, grid, densities[source]))), 1))
+    return lines, rms
+
+
+def write_spectra(path, grid, densities, lock):
+    with open(path, "w") as out:
+        out.write(f"# f0_hz {lock.f0:.6g} bandwidth_hz {lock.bandwidth:.6g}\n")
+        out.write("frequency_hz " + " ".join(SOURCES) + "\n")
+        for index, frequency in enumerate(grid):
+            out.write(f"{frequency:.6e} " + " ".join(f"{densities[source][index]:.6e}" for source in SOURCES) + "\n")
+
+
+def capped_pool(max_workers):
+    return ThreadPoolExecutor(max_workers=min(max_workers, WORKERS))
+
+
+def model_locks(bench, params_path):
+    params = model_run.read_params(params_path)
+    model = model_run.Model(os.path.join(bench.folder, "model_runs"))
+    locks = []
+    for n in DIVIDERS:
+        band, ip, failed = model_run.calibrate(params_path, n, model=model)
+        if failed:
+            raise BudgetError(f"the model's calibration failed at N = {n}")
+        response = model_run.step_response(model, params_path, band, ip, n, STEP_S, RESPONSE_CYCLES, f"step_n{n}")
+        locks.append(Lock(params, n, band, ip, response))
+    return params, locks, model
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", help="take the model's parameters from this file instead of fitting them")
+    options = parser.parse_args()
+    bench = Bench("budget")
+
+    # MODEL AND LOOP TRANSFER
+    if options.params:
+        params_path = os.path.abspath(options.params)
+    else:
+        # The fit runs its decks on its own pool, which is held to the bench's share of cores.
+        model_fit.ThreadPoolExecutor = capped_pool
+        params_path = os.path.join(bench.folder, "model_params.txt")
+        model_fit.write_params(model_fit.fit_corner(bench), params_path, f"model parameters fitted at {bench.corner}")
+    params, locks, model = model_locks(bench, params_path)
+
+    # SIMULATIONS
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        kick_jobs = [pool.submit(run_kicks, bench, lock) for lock in locks]
+        kick_runs = [job.result() for job in kick_jobs]
+    kicks = [read_kicks(plan, period, time, columns) for plan, period, time, columns in kick_runs]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        hold_jobs = [pool.submit(run_holds, bench, lock, found["voltages"], index == 0)
+                     for index, (lock, found) in enumerate(zip(locks, kicks))]
+        holds = [job.result() for job in hold_jobs]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        regulator_job = pool.submit(run_regulator, bench, locks)
+        pump_job = pool.submit(run_pumps, bench, locks)
+        regulator, pumps = regulator_job.result(), pump_job.result()
+
+    # FIGURES
+    grid = frequency_grid()
+    buffer_spectra = holds[0][1]
+    results = []
+    for lock, found, (ring_spectra, _) in zip(locks, kicks, holds):
+        densities = budget(grid, lock, params, bench.temp, found, ring_spectra, buffer_spectra,
+                           regulator[lock.megahertz], {pump: pumps[lock.megahertz, pump] for pump in (1, 2)})
+        write_spectra(os.path.join(bench.folder, f"phase_noise_{lock.megahertz}.txt"), grid, densities, lock)
+        lines, rms = figures(grid, densities, lock.f0, str(lock.megahertz))
+        results.append((lock, found, lines, rms))
+
+    worst = max(rms for _, _, _, rms in results)
+    print(f"rj_ps = {worst * 1e12:.3f}   estimate: .noise at the ring's bias points and its impulse "
+          f"sensitivity, as ngspice's devices are silent in transient")
+    print(f"reference_floor_dbc = {REFERENCE_FLOOR_DBC:.1f}   assumed white floor of the 50 MHz reference")
+    for lock, found, lines, _ in results:
+        tag = lock.megahertz
+        for name, value, digits in lines:
+            print(f"{name} = {value:.{digits}f}")
+        print(f"band_{tag} = {lock.band}")
+        print(f"ip_{tag} = {lock.ip}")
+        print(f"vreg_{tag}_v = {lock.vreg:.4f}")
+        print(f"kvreg_{tag}_ghz_per_v = {lock.kvreg / 1e9:.4f}")
+        print(f"bw_{tag}_mhz = {lock.bandwidth / 1e6:.4f}")
+        print(f"ring_period_{tag}_ps = {found['period'] * 1e12:.3f}")
+        print(f"isf_residual_{tag}_fs = {found['residual'] * 1e15:.2f}")
+        print(f"isf_linearity_{tag}_pct = {found['linearity_pct']:.2f}")
+        print(f"pump_net_{tag}_ua = {(1 - lock.alpha) * lock.ip1 * 1e6:.3f}")
+    print(f"pump_on_ps = {params['pfd_reset_s'] * 1e12:.1f}")
+    print(f"spice_cpu_s = {bench.cpu_seconds:.1f}")
+    print(f"model_cpu_s = {model.cpu_seconds:.1f}")
+    for lock, found, _, _ in results:
+        if abs(found["linearity_pct"]) > LINEARITY_LIMIT_PCT:
+            raise BudgetError(f"a double kick at {lock.megahertz} MHz moved the crossings "
+                              f"{found['linearity_pct']:.1f} % off twice a single kick's shift")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ModelError, BudgetError, measure.MeasureError, ValueError) as error:
+        print(f"budget bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,241 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import budget  # noqa: E402
+import measure  # noqa: E402
+
+F0 = 700e6
+
+
+# INTEGRATION AND SHAPING
+
+def first_order(frequencies, corner):
+    return 1 / (1 + 1j * frequencies / corner)
+
+
+def test_white_source_through_a_first_order_transfer():
+    grid = budget.frequency_grid()
+    corner = 1e6
+    time_density = 1e-30
+    phase = budget.reference_side(np.full_like(grid, time_density), first_order(grid, corner), F0)
+    expected = math.sqrt(time_density * corner * (math.atan(25e6 / corner) - math.atan(10e3 / corner)))
+    assert budget.jitter(grid, phase, F0) == pytest.approx(expected, rel=1e-3, abs=1e-18)
+
+
+def test_first_order_fails_with_the_error_transfer():
+    grid = budget.frequency_grid()
+    corner = 1e6
+    transfer = first_order(grid, corner)
+    right = budget.jitter(grid, budget.reference_side(np.full_like(grid, 1e-30), transfer, F0), F0)
+    wrong = budget.jitter(grid, budget.reference_side(np.full_like(grid, 1e-30), 1 - transfer, F0), F0)
+    assert wrong > 2 * right
+
+
+def type_two(frequencies, natural, damping=1.0):
+    """Closed-loop transfer of a second-order type-2 loop."""
+    s = 1j * frequencies / natural
+    return (2 * damping * s + 1) / (s ** 2 + 2 * damping * s + 1)
+
+
+def regulator_jitter(grid, transfer, gain=1.75e9, noise=1e-9):
+    density = budget.regulator_phase(np.full_like(grid, noise ** 2), gain, grid)
+    return budget.jitter(grid, budget.vco_side(density, transfer), F0)
+
+
+def test_regulator_white_noise_through_a_type_two_loop():
+    # zeta = 1 gives a -3 dB bandwidth of 2.482 fn. Then |1 - H|^2 = f^4 / (f^2 + fn^2)^2, and
+    # the phase density K^2 S / f^2 times it integrates as K^2 S f^2 / (f^2 + fn^2)^2: pi / (4 fn)
+    # over all f, less f1^3 / (3 fn^4) below f1 and 1 / f2 - 2 fn^2 / (3 f2^3) above f2.
+    natural = 2.2e6 / 2.482
+    f1, f2 = 10e3, 25e6
+    integral = math.pi / (4 * natural) - f1 ** 3 / (3 * natural ** 4) - (1 / f2 - 2 * natural ** 2 / (3 * f2 ** 3))
+    expected = math.sqrt(1.75e9 ** 2 * 1e-18 * integral) / (2 * math.pi * F0)
+    assert expected == pytest.approx(0.366e-12, abs=0.005e-12)
+    grid = budget.frequency_grid()
+    assert regulator_jitter(grid, type_two(grid, natural)) == pytest.approx(expected, rel=5e-3, abs=1e-16)
+
+
+def test_type_two_loop_catches_a_gain_error_and_a_swapped_transfer():
+    natural = 2.2e6 / 2.482
+    grid = budget.frequency_grid()
+    right = regulator_jitter(grid, type_two(grid, natural))
+    assert regulator_jitter(grid, type_two(grid, natural), gain=2 * 1.75e9) == pytest.approx(2 * right, rel=1e-9)
+    assert regulator_jitter(grid, type_two(grid, natural), noise=2e-9) == pytest.approx(2 * right, rel=1e-9)
+    swapped = regulator_jitter(grid, 1 - type_two(grid, natural))
+    assert abs(swapped / right - 1) > 0.5
+
+
+def test_dbc_is_single_sideband():
+    assert budget.dbc(2e-10) == pytest.approx(-100.0, abs=1e-9)
+
+
+def test_spectrum_on_the_grid_is_log_log():
+    frequencies = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+    density = 1e-12 / frequencies
+    grid = budget.frequency_grid()
+    assert budget.on_grid(frequencies, density, grid) == pytest.approx(1e-12 / grid, rel=1e-9, abs=1e-30)
+
+
+# PFD SIDE
+
+def test_gated_white_and_slow_noise():
+    on_time, current = 250e-12, 5e-6
+    white = budget.gated_time_density(1e-23, 0.0, on_time, current)
+    assert white == pytest.approx(1e-23 * on_time * budget.PERIOD / current ** 2, rel=1e-12, abs=1e-45)
+    slow = budget.gated_time_density(0.0, 1e-20, on_time, current)
+    assert slow == pytest.approx(1e-20 * on_time ** 2 / current ** 2, rel=1e-12, abs=1e-45)
+    assert budget.gated_time_density(1e-23, 0.0, on_time, 2 * current) == pytest.approx(white / 4, rel=1e-12,
+                                                                                         abs=1e-45)
+
+
+def test_sampled_charge_is_white_over_half_the_reference():
+    # a charge of 1 fC rms each comparison on 10 uA is 100 ps rms, spread over 25 MHz
+    density = budget.sampled_charge_density(1e-30, 10e-6)
+    assert density == pytest.approx((100e-12) ** 2 / 25e6, rel=1e-12, abs=1e-40)
+
+
+# IMPULSE SENSITIVITY
+
+def synthetic_series(period, shifts, kicks, cycles=60, offsets=(0.1, 0.6, 0.35, 0.85)):
+    series = []
+    for offset in offsets:
+        times = offset * period + np.arange(cycles) * period * (1 + 1e-4 * np.arange(cycles) / cycles)
+        for shift, kick in zip(shifts, kicks):
+            times = times + shift * (times > kick)
+        series.append(times)
+    return series
+
+
+@pytest.mark.parametrize("shifts", [(0.8e-12, -0.5e-12, 0.2e-12), (-0.5e-12, 0.8e-12, -1.1e-12)])
+def test_kick_shifts_read_both_signs(shifts):
+    period = 1.4e-9
+    kicks = np.array([10.3, 20.7, 31.1]) * period
+    found, fitted, residual = budget.kick_shifts(synthetic_series(period, shifts, kicks), kicks, period,
+                                                 1.5 * period)
+    assert found == pytest.approx(np.array(shifts), abs=2e-15)
+    assert fitted == pytest.approx(period, rel=2e-4)
+    assert residual < 1e-15
+
+
+def test_kick_phase_is_taken_after_the_last_reference_crossing():
+    period = 1e-9
+    reference = np.arange(10) * period
+    phases = budget.kick_phases(np.array([2.25e-9, 5.9e-9]), reference, period)
+    assert phases == pytest.approx([0.25, 0.9], abs=1e-9)
+
+
+def test_kick_shifts_refuse_a_skipped_cycle():
+    period = 1.4e-9
+    kicks = np.array([10.3, 20.7]) * period
+    series = synthetic_series(period, (1e-12, 1e-12), kicks)
+    series[0] = np.delete(series[0], 30)
+    with pytest.raises(budget.BudgetError):
+        budget.kick_shifts(series, kicks, period, 1.5 * period)
+
+
+def test_kick_shifts_refuse_a_window_without_crossings():
+    period = 1.4e-9
+    kicks = np.array([10.3, 11.9, 20.7]) * period
+    with pytest.raises(budget.BudgetError):
+        budget.kick_shifts(synthetic_series(period, (1e-12, 1e-12, 1e-12), kicks), kicks, period, 1.5 * period)
+
+
+def test_periodic_interpolation_wraps_the_cycle():
+    phases = np.array([0.1, 0.4, 0.6, 0.9])
+    values = np.array([1.0, 2.0, 3.0, 5.0])
+    assert budget.periodic_interpolation(phases, values, [0.0, 0.5, 0.95]) == pytest.approx([3.0, 2.5, 4.0])
+
+
+# NOISE AT THE BIAS POINTS
+
+def test_white_noise_takes_the_mean_of_h_squared_s():
+    phases = np.arange(16) / 16
+    sensitivity = 1e12 * np.cos(2 * math.pi * phases)
+    white = 1e-22 * (1 + 0.5 * np.cos(2 * math.pi * phases))
+    frequencies = np.array([1e5, 1e6])
+    density = budget.ring_time_density(frequencies, sensitivity, white, np.zeros((16, 2)))
+    # mean of cos^2 (1 + cos / 2) is 1/2
+    assert density == pytest.approx(1e24 * 1e-22 * 0.5 / (2 * math.pi * frequencies) ** 2, rel=1e-9, abs=1e-40)
+
+
+def test_flicker_takes_the_square_of_the_mean_of_h_sqrt_s():
+    phases = np.arange(16) / 16
+    sensitivity = 1e12 * (1 + np.cos(2 * math.pi * phases))
+    frequencies = np.array([1e5, 1e6])
+    flicker = np.outer(1 + np.cos(2 * math.pi * phases) ** 2, 1e-20 / frequencies)
+    density = budget.ring_time_density(frequencies, sensitivity, np.zeros(16), flicker, multiplicity=4)
+    mean = np.mean((1 + np.cos(2 * math.pi * phases)) * np.sqrt(1 + np.cos(2 * math.pi * phases) ** 2))
+    expected = 4 * 1e24 * mean ** 2 * 1e-20 / frequencies / (2 * math.pi * frequencies) ** 2
+    assert density == pytest.approx(expected, rel=1e-9, abs=1e-40)
+
+
+def test_flicker_cancels_where_h_averages_to_zero():
+    phases = np.arange(16) / 16
+    sensitivity = 1e12 * np.sin(2 * math.pi * phases)
+    flicker = np.full((16, 1), 1e-20)
+    density = budget.ring_time_density(np.array([1e5]), sensitivity, np.zeros(16), flicker)
+    assert density == pytest.approx([0.0], abs=1e-40)
+
+
+def test_split_takes_white_at_its_frequency():
+    frequencies = np.array([1e4, 1e6, 1e8, 1e9])
+    density = 2e-22 + 1e-16 / frequencies
+    white, flicker = budget.split_flicker(frequencies, density)
+    assert white == pytest.approx(2e-22 + 1e-25, rel=1e-12, abs=1e-30)
+    assert flicker[0] == pytest.approx(1e-20 - 1e-25, rel=1e-9, abs=1e-30)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        budget.read_spectrum(str(tmp_path), "absent.txt")
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    (tmp_path / "garbled.txt").write_text("frequency onoise_spectrum\n1e4 1e-9\n1e5 nan\n")
+    with pytest.raises(measure.MeasureError):
+        budget.read_spectrum(str(tmp_path), "garbled.txt")
+
+
+def test_spectrum_short_of_the_band_fails():
+    frequencies = np.array([1e4, 1e5, 1e6, 1e7])
+    with pytest.raises(budget.BudgetError):
+        budget.on_grid(frequencies, 1e-18 * np.ones(4), budget.frequency_grid())
+
+
+def test_split_without_a_white_point_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.split_flicker(np.array([1e4, 1e6]), np.array([1e-20, 1e-22]))
+
+
+def test_nan_density_fails():
+    grid = budget.frequency_grid()
+    density = np.full_like(grid, 1e-12)
+    density[5] = np.nan
+    with pytest.raises(budget.BudgetError):
+        budget.integrate(grid, density)
+
+
+def test_deck_without_a_control_section_fails(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text("title\n.include circuits/ldo.spice\nvdd vdd 0 1.8\n.end\n")
+    with pytest.raises(budget.BudgetError):
+        budget.deck_circuit(str(path))
+
+
+def test_deck_circuit_stops_at_its_options_and_drops_includes(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text("title\n.include circuits/ldo.spice\nvdd vdd 0 1.8\n.options method=trap\nrlate a 0 1\n")
+    assert budget.deck_circuit(str(path)) == "vdd vdd 0 1.8"
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.deck_circuit(str(tmp_path / "absent.sp"))
