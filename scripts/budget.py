@@ -43,9 +43,9 @@ REFERENCE_FLOOR_DBC = -150.0
 # Kicks go alternately into p0 and p1, which stand for the two node types of the ring: p0, p2,
 # p4 and p6 each drive two level buffers, p1, p3, p5 and p7 one. Each kick lands at its own
 # phase, stepped by the golden ratio, so the phases stay spread whatever the ring's true
-# period. The first slots hold pairs of a single and a double kick at one phase, a sixth of a
-# cycle apart, so one double kick falls near a crossing, where the shift is large enough to
-# compare.
+# period. The first slots hold a single, a double and a single kick at one phase, for three
+# phases a sixth of a cycle apart, so one double kick falls near a crossing, where the shift
+# is large enough to compare.
 KICK_CHARGE = 3e-15
 KICK_WIDTH = 4e-12
 KICKS_PER_NODE = 24
@@ -60,7 +60,7 @@ SKIP_CYCLES = 1.5                  # crossings this close after a kick are still
 # count.
 DRIFT_DEGREE = 8
 STEPS_PER_CYCLE = 200
-LINEARITY_LIMIT_PCT = 15.0          # includes the interpolation between single kicks
+LINEARITY_LIMIT_PCT = 10.0
 NODE_TYPES = ((0, 4), (1, 4))      # kicked node and how many ring nodes share its type
 GOLDEN = (math.sqrt(5) - 1) / 2
 
@@ -413,7 +413,7 @@ def kick_plan(period):
     """Kicked node, charge and time of every kick, from the period expected at the lock point."""
     slots = []
     for phase in LINEARITY_PHASES:
-        slots += [(0, KICK_CHARGE, phase), (0, 2 * KICK_CHARGE, phase)]
+        slots += [(0, KICK_CHARGE, phase), (0, 2 * KICK_CHARGE, phase), (0, KICK_CHARGE, phase)]
     for index in range(2 * KICKS_PER_NODE):
         node = index % 2
         slots.append((node, KICK_CHARGE, ((index // 2) * GOLDEN) % 1.0))
@@ -469,16 +469,15 @@ def read_kicks(plan, expected_period, time, columns):
     sensitivity = shifts / charges
 
     # LINEARITY
-    # The ring's true period differs from the model's by up to a few tenths of a percent, so a
-    # double kick lands a little off its single's phase. It is compared with the single kicks'
-    # sensitivity at its own phase, where that is largest.
-    single = (nodes == 0) & (charges == KICK_CHARGE)
-    double = (nodes == 0) & (charges == 2 * KICK_CHARGE)
-    expected = periodic_interpolation(phases[single], sensitivity[single], phases[double])
+    # The ring's true period differs from the model's by up to 2 %, so kicks a slot apart land
+    # up to 0.06 cycle apart in phase. Each double kick therefore sits between two single kicks
+    # at the same planned phase, and is compared with their mean, where that is largest.
+    triples = np.arange(len(LINEARITY_PHASES)) * 3
+    expected = (sensitivity[triples] + sensitivity[triples + 2]) / 2
     best = int(np.argmax(np.abs(expected)))
     if expected[best] == 0:
-        raise BudgetError("no single kick near the double kicks moved the crossings")
-    linearity = 100 * (sensitivity[double][best] / expected[best] - 1)
+        raise BudgetError("no single kick beside the double kicks moved the crossings")
+    linearity = 100 * (sensitivity[triples[best] + 1] / expected[best] - 1)
 
     # BIAS POINTS
     # One cycle before the first kick, from the first p0 - p4 rising crossing after the

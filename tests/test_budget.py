@@ -239,3 +239,15 @@ def test_deck_circuit_stops_at_its_options_and_drops_includes(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(budget.BudgetError):
         budget.deck_circuit(str(tmp_path / "absent.sp"))
+
+
+def test_kick_plan_spreads_each_node_over_the_cycle():
+    period = 1e-9
+    plan = budget.kick_plan(period)
+    for node in (0, 1):
+        starts = np.array([start for kicked, charge, start in plan if kicked == node and charge == budget.KICK_CHARGE])
+        assert 20 <= starts.size <= 50
+        phases = np.sort((starts / period) % 1.0)
+        assert np.max(np.diff(np.concatenate((phases, phases[:1] + 1)))) < 0.1
+    doubles = [index for index, (_, charge, _) in enumerate(plan) if charge == 2 * budget.KICK_CHARGE]
+    assert doubles == [1, 4, 7]
