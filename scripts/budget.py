@@ -291,7 +291,7 @@ xprescaler ring_clk 0 prescaled vdd 0 prescaler
 xspine clk0 clk90 clk180 clk270 0 clock_spine
 """
 
-KICK_DECK = """ring impulse sensitivity at {corner}, {megahertz} MHz
+KICK_DECK = """ring impulse sensitivity at {corner}, {name}
 {includes}
 {ring}
 ikick0 0 xclocks.p0 pwl({kicks0})
@@ -304,7 +304,7 @@ set wr_singlescale
 set wr_vecnames
 save {saved}
 tran {step:.5g} {stop:.5g} 0 {step:.5g}
-wrdata kicks_{megahertz}.txt {saved}
+wrdata {name}.txt {saved}
 .endc
 .end
 """
@@ -424,7 +424,7 @@ def kick_plan(period):
 
 
 def pulse_points(plan, node):
-    points = ["0 0"]
+    points = ["0 0", "1e-15 0"]
     for kicked, charge, start in plan:
         if kicked != node:
             continue
@@ -433,17 +433,28 @@ def pulse_points(plan, node):
     return " ".join(points)
 
 
+def ring_run(bench, lock, name, plan, step, stop):
+    saved = " ".join(RING_NODES + BUFFER_NODES)
+    deck = KICK_DECK.format(corner=bench.corner, name=name, includes=bench.includes(core=True),
+                            ring=ring_text(bench, lock), kicks0=pulse_points(plan, 0), kicks1=pulse_points(plan, 1),
+                            saved=saved, step=step, stop=stop)
+    bench.run(name, deck)
+    return measure.read_wrdata(os.path.join(bench.folder, f"{name}.txt"), RING_NODES + BUFFER_NODES)
+
+
 def run_kicks(bench, lock):
-    period = 1 / lock.ring_hz
+    # The model's tuning table misses the ring's period at this step by up to 2 %, which would
+    # move a kick 0.06 cycle off its planned phase in three cycles. An unkicked run as long as
+    # the settling gives the period that the kicks are planned on.
+    step = 1 / lock.ring_hz / STEPS_PER_CYCLE
+    time, columns = ring_run(bench, lock, f"period_{lock.megahertz}", [], step,
+                             (SETTLE_CYCLES + SLOT_CYCLES) / lock.ring_hz)
+    crossings = measure.crossings(time, columns[RING_NODES[0]] - columns[RING_NODES[4]], 0.0, "rise")
+    period = measure.mean_period(crossings, SAMPLE_FROM_CYCLES / lock.ring_hz)
+
     plan = kick_plan(period)
     stop = plan[-1][2] + (SLOT_CYCLES + 1) * period
-    saved = " ".join(RING_NODES + BUFFER_NODES)
-    deck = KICK_DECK.format(corner=bench.corner, megahertz=lock.megahertz, includes=bench.includes(core=True),
-                            ring=ring_text(bench, lock), kicks0=pulse_points(plan, 0), kicks1=pulse_points(plan, 1),
-                            saved=saved, step=period / STEPS_PER_CYCLE, stop=stop)
-    bench.run(f"kicks_{lock.megahertz}", deck)
-    time, columns = measure.read_wrdata(os.path.join(bench.folder, f"kicks_{lock.megahertz}.txt"),
-                                        RING_NODES + BUFFER_NODES)
+    time, columns = ring_run(bench, lock, f"kicks_{lock.megahertz}", plan, period / STEPS_PER_CYCLE, stop)
     return plan, period, time, columns
 
 
@@ -460,7 +471,7 @@ def read_kicks(plan, expected_period, time, columns):
     kicks = np.array([start_time + KICK_WIDTH / 2 for _, _, start_time in plan])
     shifts, period, residual = kick_shifts(series, kicks, expected_period, SKIP_CYCLES * expected_period)
     if abs(period / expected_period - 1) > 0.05:
-        raise BudgetError(f"the ring ran at {1 / period / 1e6:.1f} MHz, not near the model's "
+        raise BudgetError(f"the kicked ring ran at {1 / period / 1e6:.1f} MHz, not near the unkicked run's "
                           f"{1 / expected_period / 1e6:.1f} MHz")
     reference = series[0]
     phases = kick_phases(kicks, reference, period)
@@ -469,9 +480,8 @@ def read_kicks(plan, expected_period, time, columns):
     sensitivity = shifts / charges
 
     # LINEARITY
-    # The ring's true period differs from the model's by up to 2 %, so kicks a slot apart land
-    # up to 0.06 cycle apart in phase. Each double kick therefore sits between two single kicks
-    # at the same planned phase, and is compared with their mean, where that is largest.
+    # The ring's period still drifts a little, so each double kick sits between two single
+    # kicks at the same planned phase, and is compared with their mean, where that is largest.
     triples = np.arange(len(LINEARITY_PHASES)) * 3
     expected = (sensitivity[triples] + sensitivity[triples + 2]) / 2
     best = int(np.argmax(np.abs(expected)))

@@ -213,3 +213,11 @@ With CP2 made the same cell as CP1, the model bench at ss gave 2.74 dB of peakin
 - Tried, on the model fitted at ss in that CI run: the trimmed loop gain scaled by 0.75 to 1.3 (2.55 to 3.62 dB, never below the limit); α = 12/16 (3.5 dB); α = 14/16 (1.55 dB at ss and 1.78 dB at ff).
 - α = 14/16 was then taken as the nominal ratio for a CI run (commit c7e2427). Peaking came out 1.57 to 1.82 dB at every corner, but the model's lock after the N step took 5.08 and 5.64 µs at tt and ff against 5 µs, and its agreement with the settling run fell to 121 to 180 %: the settling run locked in 0.66 to 0.96 µs, while the model's error crept to a static phase 60 ps from the settling run's for about 100 cycles. With (1 − α) a third smaller, the 0.15 to 0.4 fC a cycle by which the held-node charge table misses the loop's pumps ("Model's tail slower than the settling run's") moves the model's static phase half as far again and slows its approach. The nominal ratio stays at 13/16.
 - Open: `peaking` at ss (2.75 dB in the CI run on commit 83641fb), with these three attempts. The model's charge near lock, taken from held nodes, is the suspect, and a charge table taken on the floating filter is the next step.
+
+## Kick fit read the ring's settling as kicks
+
+The first version of the budget bench fitted every crossing of its kicked ring with one fixed period and a step at each kick. In a trial run at tt on the model parameters stored for the logic bench, before commit c71121c, the fit left 273 fs rms of residual, neighbouring kicks gave shifts of opposite sign, and a double kick read 77 % off twice its single.
+
+- Cause: the unkicked ring's period still drifted from 1406.3 to 1404.2 ps over the 170 cycles while the level buffers' input bias settled, and the skew between the p0 − p4 and p2 − p6 crossings moved by a few hundred fs with it. A fixed period reads that drift as kicks.
+- Fix: each crossing series has its own polynomial of degree 8 in the cycle count, and the fit then leaves about 10 fs of residual on the same waveform.
+- The ring also ran 1.7 % faster than the model's tuning table says, so a single and a double kick planned at one phase three cycles apart landed 0.05 cycle apart, where the sensitivity is steep. An unkicked run of eleven cycles now gives the period that the kicks are planned on, and each double kick sits between two single kicks at the same planned phase and is compared with their mean. The three kicks of a group then land within 0.003 cycle of each other.
