@@ -3,7 +3,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 CONFIG = signoff/arlet.toml
 
-.PHONY: loop model logic bench test unit signoff plots clean
+.PHONY: loop model logic bench budget test unit signoff plots clean
 
 # MAIN JOB
 # The whole transistor loop at one corner, outside signoff: 50 to 140 minutes of CPU.
@@ -31,6 +31,13 @@ else
 	scripts/deck.sh $(BLOCK) $(CORNER)
 endif
 
+# RANDOM JITTER
+# The budget bench at tt: the model's fit and calibration, then about 170 kicked ring cycles
+# a lock point and .noise of the blocks. About 10 minutes of CPU.
+budget:
+	signoff sim $(CONFIG) budget --corner tt --out build/budget
+	$(PYTHON) scripts/budget_table.py build/budget
+
 # TESTS AND SIGN-OFF
 test: unit signoff
 	@echo "---- signoff/pending ----"
@@ -46,11 +53,14 @@ signoff:
 # Drawn from the runs of the last `make test`.
 RING_RUN ?= build/signoff/arlet/spec/ring/tt
 LOOP_RUN ?= build/signoff/arlet/spec/loop/tt
+BUDGET_RUN ?= build/signoff/arlet/spec/budget/tt
+COMMIT ?= $(shell git rev-parse --short HEAD)
 
 plots:
 	mkdir -p doc/plots
 	$(PYTHON) scripts/plot_ring.py $(RING_RUN) doc/plots/ring_tuning_tt.png
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+	$(PYTHON) scripts/plot_budget.py $(BUDGET_RUN) doc/plots/phase_noise_tt.png $(COMMIT)
 
 clean:
 	rm -rf build runs
