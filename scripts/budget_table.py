@@ -15,6 +15,8 @@ def read_figures(run):
         sys.exit(f"expected one command.log of the budget bench under {run}, found {len(paths)}")
     figures = {}
     for line in open(paths[0]):
+        if line.startswith("budget bench failed"):
+            sys.exit(f"{paths[0]}: {line.strip()}")
         match = FIGURE.match(line)
         if match:
             try:
