@@ -23,7 +23,9 @@ from spice import ROOT, Bench, SimulationError  # noqa: E402
 # current noise S_i that the devices put into each node. White noise gives a time error of
 # mean(h^2 S_i) / (2 pi f)^2 and flicker mean(h sqrt(S_i))^2 / (2 pi f)^2, summed over the
 # nodes. Sources on the oscillator's side are shaped by |1 - H|^2 and those at the PFD by
-# N^2 |H|^2, with H from the calibrated model's step response.
+# N^2 |H|^2, with H from the calibrated model's step response. Charges that the pumps and the
+# sampling switches leave on A and B are first referred to the PFD's input through the
+# per-cycle equations. The PFD's and the divider's own edge noise are not counted.
 
 BOLTZMANN = 1.380649e-23
 F_LOW, F_HIGH = 10e3, 25e6
@@ -245,22 +247,71 @@ def ring_time_density(frequencies, sensitivity, white, flicker, multiplicity=1):
 
 # PFD SIDE
 
-def gated_time_density(white, flicker, on_time, current, period=PERIOD):
-    """Time error at the PFD's input (s^2/Hz) from a pump's noise current while it is on.
+def gated_charge_density(white, flicker, on_time, period=PERIOD):
+    """Density (C^2/Hz) of the charge that a pump's noise current leaves each comparison.
 
     White noise adds a fresh charge each comparison, with a variance of S on_time / 2; slow
-    noise adds its value times on_time. Either charge counts as on the net current.
+    noise adds its value times on_time.
     """
-    if not (on_time > 0 and current > 0 and period > 0):
-        raise BudgetError("on-time, current and period must be positive")
-    return (np.asarray(white) * on_time * period + np.asarray(flicker) * on_time ** 2) / current ** 2
+    if not (on_time > 0 and period > 0):
+        raise BudgetError("on-time and period must be positive")
+    return np.asarray(white) * on_time * period + np.asarray(flicker) * on_time ** 2
 
 
-def sampled_charge_density(charge_variance, current, period=PERIOD):
-    """Time error at the PFD's input (s^2/Hz) from a fresh random charge each comparison."""
-    if not (charge_variance >= 0 and current > 0):
-        raise BudgetError("a charge variance must not be negative and the current must be positive")
-    return 2 * charge_variance * period / current ** 2
+def sampled_charge_density(charge_variance, period=PERIOD):
+    """Density (C^2/Hz) of a fresh random charge each comparison."""
+    if not charge_variance >= 0:
+        raise BudgetError("a charge variance must not be negative")
+    return 2 * charge_variance * period
+
+
+class PerCycle:
+    """Impulse responses of the loop's per-cycle equations, linearised about lock.
+
+    A charge on B or on A, or one moved from A to B at a swap, is referred to the PFD's input
+    as the reference time error that moves the divided edges alike. The ratio of the two
+    transfers carries the filter's own path for each charge, so the model's H shapes it.
+    """
+
+    INPUTS = ("reference", "b", "a", "swap")
+
+    def __init__(self, c1, c2, cs, alpha, ip1, kvco, n, f0, cycles=8192):
+        if not all(value > 0 for value in (c1, c2, cs[0], cs[1], alpha, ip1, kvco, n, f0)):
+            raise BudgetError("the per-cycle equations need positive capacitors, ratio, current, gain and N")
+        self.c1, self.c2, self.cs = c1, c2, cs
+        self.alpha, self.gain, self.kvco = alpha, ip1 * kvco, kvco
+        self.n, self.f0, self.cycles = n, f0, cycles
+
+    def response(self, source, first_on_b):
+        """Divided edge's move in each cycle after a unit input at cycle 0."""
+        c1, c2, cs = self.c1, self.c2, self.cs
+        on_a = on_b = divided = 0.0
+        moves = np.zeros(self.cycles)
+        for k in range(self.cycles):
+            unit = 1.0 if k == 0 else 0.0
+            error = divided - (unit if source == "reference" else 0.0)
+            cs_b, cs_a = cs[first_on_b], cs[1 - first_on_b]
+            pumped_b = on_b + (self.gain * error + self.kvco * unit * (source == "b")) / (c1 + cs_b)
+            pumped_a = on_a + (-self.alpha * self.gain * error + self.kvco * unit * (source == "a")) / (c2 + cs_a)
+            moved = self.kvco * unit * (source == "swap")
+            on_a = (c2 * pumped_a + cs_b * pumped_b - moved) / (c2 + cs_b)
+            on_b = (c1 * pumped_b + cs_a * pumped_a + moved) / (c1 + cs_a)
+            first_on_b = 1 - first_on_b
+            divided -= self.n * (pumped_b + on_b) / 2 / self.f0 ** 2
+            moves[k] = divided
+        if np.max(np.abs(moves[-self.cycles // 8:])) > 1e-6 * np.max(np.abs(moves)):
+            raise BudgetError(f"the per-cycle response to {source} has not died out in {self.cycles} cycles")
+        return moves
+
+    def transfer(self, source, frequencies):
+        """Transfer to the divided edge, averaged over which sampling capacitor sits on B."""
+        cycles = np.arange(1, self.cycles + 1)
+        rotation = np.exp(-2j * math.pi * np.outer(frequencies, cycles) / F_REF)
+        return sum(rotation @ self.response(source, first) for first in (0, 1)) / 2
+
+    def referral(self, source, frequencies):
+        """|reference time per charge|^2 (s^2/C^2) of a charge source."""
+        return np.abs(self.transfer(source, frequencies) / self.transfer("reference", frequencies)) ** 2
 
 
 # SPICE DECKS
@@ -394,6 +445,7 @@ class Lock:
                       - model_run.ring_frequency(params, band, self.vreg - step)) / (2 * step)
         self.ring_hz = model_run.ring_frequency(params, band, self.vreg)
         self.ip1 = ip * params["ip1_step_a"] + params["ip1_offset_a"]
+        self.kvco = model_run.loop_gain(params, band, self.vb)
         self.alpha = model_fit.ALPHA_RATIO * (1 + params["alpha_error"])
         self.response = response
         self.bandwidth, self.peaking = model_run.bandwidth(response)
@@ -597,7 +649,8 @@ def budget(grid, lock, params, temperature, kicks, ring_spectra, buffer_spectra,
     """Output phase density (rad^2/Hz) of every source on the grid."""
     transfer = model_run.transfer(lock.response, grid)
     omega = 2 * math.pi * lock.f0
-    net_current = (1 - lock.alpha) * lock.ip1
+    loop = PerCycle(params["c1_f"], params["c2_f"], (params["cs1_f"], params["cs2_f"]), lock.alpha, lock.ip1,
+                    lock.kvco, lock.n, lock.f0)
     densities = {}
 
     densities["ring"] = vco_side(omega ** 2 * ring_density(grid, kicks, ring_spectra), transfer)
@@ -605,23 +658,22 @@ def budget(grid, lock, params, temperature, kicks, ring_spectra, buffer_spectra,
     frequencies, density = regulator
     densities["regulator"] = vco_side(regulator_phase(on_grid(frequencies, density, grid), lock.kvreg, grid), transfer)
 
-    # A pump's noise charge is net charge, which the loop cancels through the integral path,
-    # (1 - alpha) * Ip1. That holds below the loop's zero and overstates the pumps above it.
+    # CP1 charges B and CP2 charges A, each during the PFD's reset pulse in lock.
     pump_time = np.zeros_like(grid)
-    for pump in (1, 2):
+    for pump, node in ((1, "b"), (2, "a")):
         frequencies, density = pumps[pump]
         white, flicker = split_flicker(frequencies, density)
-        pump_time += gated_time_density(white, np.interp(np.log(grid), np.log(frequencies), flicker),
-                                        params["pfd_reset_s"], net_current)
+        charge = gated_charge_density(white, np.interp(np.log(grid), np.log(frequencies), flicker),
+                                      params["pfd_reset_s"])
+        pump_time += charge * loop.referral(node, grid)
     densities["pumps"] = reference_side(pump_time, transfer, lock.f0)
 
-    # A swap leaves a charge of sqrt(kT Cs) on each sampling capacitor. It moves charge between
-    # A and B and adds none, so it acts as the proportional part of a pump pulse, alpha * Ip1.
+    # A swap leaves a charge of sqrt(kT Cs) on each sampling capacitor, which moves between A
+    # and B and adds none.
     kelvin = temperature + 273.15
     variance = BOLTZMANN * kelvin * (params["cs1_f"] + params["cs2_f"])
-    proportional_current = lock.alpha * lock.ip1
-    densities["sampling"] = reference_side(
-        np.full_like(grid, sampled_charge_density(variance, proportional_current)), transfer, lock.f0)
+    densities["sampling"] = reference_side(sampled_charge_density(variance) * loop.referral("swap", grid),
+                                           transfer, lock.f0)
 
     buffer_time = np.zeros_like(grid)
     for (frequencies, density), slew in zip(buffer_spectra, kicks["slews"]):

@@ -85,19 +85,46 @@ def test_spectrum_on_the_grid_is_log_log():
 # PFD SIDE
 
 def test_gated_white_and_slow_noise():
-    on_time, current = 250e-12, 5e-6
-    white = budget.gated_time_density(1e-23, 0.0, on_time, current)
-    assert white == pytest.approx(1e-23 * on_time * budget.PERIOD / current ** 2, rel=1e-12, abs=1e-45)
-    slow = budget.gated_time_density(0.0, 1e-20, on_time, current)
-    assert slow == pytest.approx(1e-20 * on_time ** 2 / current ** 2, rel=1e-12, abs=1e-45)
-    assert budget.gated_time_density(1e-23, 0.0, on_time, 2 * current) == pytest.approx(white / 4, rel=1e-12,
-                                                                                         abs=1e-45)
+    on_time = 250e-12
+    white = budget.gated_charge_density(1e-23, 0.0, on_time)
+    assert white == pytest.approx(1e-23 * on_time * budget.PERIOD, rel=1e-12, abs=1e-48)
+    slow = budget.gated_charge_density(0.0, 1e-20, on_time)
+    assert slow == pytest.approx(1e-20 * on_time ** 2, rel=1e-12, abs=1e-48)
 
 
 def test_sampled_charge_is_white_over_half_the_reference():
-    # a charge of 1 fC rms each comparison on 10 uA is 100 ps rms, spread over 25 MHz
-    density = budget.sampled_charge_density(1e-30, 10e-6)
-    assert density == pytest.approx((100e-12) ** 2 / 25e6, rel=1e-12, abs=1e-40)
+    # 1 fC rms each comparison spreads 1e-30 C^2 over 25 MHz
+    assert budget.sampled_charge_density(1e-30) == pytest.approx(1e-30 / 25e6, rel=1e-12, abs=1e-42)
+
+
+def per_cycle(ip1=25e-6):
+    return budget.PerCycle(4e-12, 20e-12, (3.1e-12, 3.2e-12), 13 / 16, ip1, 1e9, 14, 700e6)
+
+
+def test_charge_on_either_node_takes_the_net_current_at_low_frequency():
+    loop = per_cycle()
+    low = np.array([1e3])
+    net = (3 / 16) * 25e-6
+    assert np.sqrt(loop.referral("b", low)) == pytest.approx([1 / net], rel=0.01)
+    assert np.sqrt(loop.referral("a", low)) == pytest.approx([1 / net], rel=0.01)
+    assert np.sqrt(per_cycle(50e-6).referral("b", low)) == pytest.approx([0.5 / net], rel=0.01)
+
+
+def test_charge_on_b_takes_the_whole_pump_current_far_above_the_loop():
+    loop = per_cycle()
+    assert np.sqrt(loop.referral("b", np.array([25e6]))) == pytest.approx([1 / 25e-6], rel=0.01)
+
+
+def test_charge_moved_at_a_swap_fades_at_low_frequency():
+    loop = per_cycle()
+    low, middle = np.sqrt(loop.referral("swap", np.array([1e3, 2e6])))
+    assert low < 0.01 * middle
+    assert middle == pytest.approx(1 / (13 / 16 * 25e-6), rel=0.5)
+
+
+def test_per_cycle_refuses_a_missing_capacitor():
+    with pytest.raises(budget.BudgetError):
+        budget.PerCycle(0.0, 20e-12, (3.1e-12, 3.2e-12), 13 / 16, 25e-6, 1e9, 14, 700e6)
 
 
 # IMPULSE SENSITIVITY
