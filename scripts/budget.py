@@ -15,6 +15,7 @@ import model_fit  # noqa: E402
 import model_run  # noqa: E402
 from model_run import F_REF, PERIOD, ModelError  # noqa: E402
 from spice import ROOT, Bench, SimulationError  # noqa: E402
+from spice import values as spice_values  # noqa: E402
 
 # METHOD
 # ngspice has no periodic noise analysis, and its devices are silent in transient, so the
@@ -25,7 +26,11 @@ from spice import ROOT, Bench, SimulationError  # noqa: E402
 # nodes. Sources on the oscillator's side are shaped by |1 - H|^2 and those at the PFD by
 # N^2 |H|^2, with H from the calibrated model's step response. Charges that the pumps and the
 # sampling switches leave on A and B are first referred to the PFD's input through the
-# per-cycle equations. The PFD's and the divider's own edge noise are not counted.
+# per-cycle equations. The PFD, the divider and the output buffer are read edge by edge: each
+# node on the path of an edge is held at points of its transition, and the charge that its
+# noise current leaves there moves its crossing by that charge over the current that switches
+# the node. The PFD's and the divider's edges are sampled once a reference cycle and shaped by
+# N^2 |H|^2; clk0's edges are sampled once an output cycle and reach the output unshaped.
 
 BOLTZMANN = 1.380649e-23
 F_LOW, F_HIGH = 10e3, 25e6
@@ -72,7 +77,18 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 BIAS_POINTS = 16
 WHITE_HZ = 1e9
 
-SOURCES = ("ring", "regulator", "pumps", "sampling", "buffer", "reference")
+SOURCES = ("ring", "regulator", "pumps", "sampling", "pfd", "divider", "buffer", "reference")
+
+# EDGES
+# Each node is held at two levels of its transition, and its noise current is taken to stay
+# at the first level's value back to 10 % of the swing. Charge after a node's own middle
+# crossing is left to the stage it drives.
+EDGE_FRACTIONS = (0.1, 0.3, 0.5)
+EDGE_SETTLE_CYCLES = 8
+EDGE_DIVISIONS = 1.2               # the counter falls into its loop within two prescaler cycles
+EDGE_STEPS_PER_CYCLE = 100         # the run only places the held points; it measures no timing
+STAGE_DELAY_LIMIT = 1e-9
+EDGE_NOISE_PER_DECADE = 3
 
 
 class BudgetError(Exception):
@@ -265,6 +281,105 @@ def sampled_charge_density(charge_variance, period=PERIOD):
     return 2 * charge_variance * period
 
 
+def sampled_time_density(variance, rate):
+    """Density (s^2/Hz) of a fresh random time error on every edge of a clock at rate."""
+    if not (variance >= 0 and rate > 0):
+        raise BudgetError("an edge variance must not be negative and a rate must be positive")
+    return 2 * variance / rate
+
+
+# EDGES
+
+def edge_times(time, value, before, low, high, fractions=EDGE_FRACTIONS):
+    """Direction and times of the last transition through the middle before `before`.
+
+    The times are those at which the transition passed each fraction of the swing from low to
+    high, counted from the rail it left.
+    """
+    if not high > low:
+        raise BudgetError("a node must swing to give an edge")
+    middle = (low + high) / 2
+    rises = measure.crossings(time, value, middle, "rise")
+    falls = measure.crossings(time, value, middle, "fall")
+    rises, falls = rises[rises < before], falls[falls < before]
+    if rises.size == 0 and falls.size == 0:
+        raise BudgetError(f"no transition before {before:.4e} s")
+    rising = falls.size == 0 or (rises.size > 0 and rises[-1] > falls[-1])
+    crossing = rises[-1] if rising else falls[-1]
+    times = []
+    for fraction in fractions:
+        level = low + fraction * (high - low) if rising else high - fraction * (high - low)
+        found = measure.crossings(time, value, level, "rise" if rising else "fall")
+        found = found[found <= crossing + 1e-15]
+        if found.size == 0:
+            raise BudgetError(f"the transition at {crossing:.4e} s never left {fraction:.0%} of its swing")
+        times.append(found[-1])
+    return rising, np.array(times)
+
+
+def chain_edges(time, columns, chain, edge, start):
+    """Transition times of every node of a chain, walked back from the last edge of its output.
+
+    chain lists (node, driven node) from the input to the output, whose driven node is None.
+    Each node's transition is its last one before the middle crossing of the node it drives.
+    """
+    keep = time >= start
+    output = chain[-1][0]
+    if chain[-1][1] is not None or any(driven is None for _, driven in chain[:-1]):
+        raise BudgetError("a chain must end in its output, and only there")
+    windows = {}
+    for node, driven in reversed(chain):
+        value = columns[node]
+        low, high = float(value[keep].min()), float(value[keep].max())
+        if driven is None:
+            targets = measure.crossings(time[keep], value[keep], (low + high) / 2, edge)
+            if targets.size == 0:
+                raise BudgetError(f"{output} has no {edge} edge after {start:.4e} s")
+            before = targets[-1] + 1e-15
+        else:
+            if driven not in windows:
+                raise BudgetError(f"{node} drives {driven}, which is not later in the chain")
+            before = windows[driven][1][-1]
+        rising, times = edge_times(time, value, before, low, high)
+        if driven is None and rising != (edge == "rise"):
+            raise BudgetError(f"{output} did not end on a {edge} edge")
+        if before - times[-1] > STAGE_DELAY_LIMIT:
+            raise BudgetError(f"{node} crossed {(before - times[-1]) * 1e9:.2f} ns before {driven}")
+        if times[0] < start:
+            raise BudgetError(f"the edge of {node} starts before {start:.4e} s")
+        windows[node] = (rising, times)
+    return windows
+
+
+def edge_noise(times, currents, whites, flickers, rising):
+    """White variance (s^2) of a node's crossing and the flicker time density (s^2/Hz) it adds.
+
+    times holds the start of the window and the held points (the last at the middle crossing).
+    currents (A) switch the node at the held points, whites (A^2/Hz) and flickers (A^2/Hz,
+    points x frequencies) are its noise there. A charge q moves the crossing by q / I, white
+    noise leaves a charge variance of S dt / 2, and slow noise a charge of i dt.
+    """
+    times = np.asarray(times, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    whites = np.asarray(whites, dtype=float)
+    flickers = np.asarray(flickers, dtype=float)
+    if times.size != currents.size + 1 or whites.shape != currents.shape or flickers.shape[0] != currents.size:
+        raise BudgetError("times, currents and noise of an edge do not match")
+    if np.any(np.diff(times) < 0):
+        raise BudgetError("an edge's times must rise")
+    if not np.all(np.isfinite(currents)) or np.any((1 if rising else -1) * currents <= 0):
+        raise BudgetError("the held current does not drive the node towards its edge")
+    if np.any(whites < 0) or np.any(flickers < 0):
+        raise BudgetError("a noise density is negative")
+    magnitude = np.abs(np.concatenate((currents[:1], currents)))
+    white = np.concatenate((whites[:1], whites)) / (2 * magnitude ** 2)
+    slow = np.sqrt(np.concatenate((flickers[:1], flickers))) / magnitude[:, None]
+    steps = np.diff(times)
+    variance = float(np.sum(steps * (white[1:] + white[:-1]) / 2))
+    charge = np.sum(steps[:, None] * (slow[1:] + slow[:-1]) / 2, axis=0)
+    return variance, charge ** 2
+
+
 class PerCycle:
     """Impulse responses of the loop's per-cycle equations, linearised about lock.
 
@@ -417,7 +532,6 @@ alter vdnb_drive dc={vdd}
 """
 
 RING_NODES = [f"v(xclocks.p{index})" for index in range(8)]
-BUFFER_NODES = ["v(xclocks.xbuf0.first_p)", "v(xclocks.xbuf0.first_n)"]
 
 
 def noise_lines(output, source, file, per_decade, start, stop):
@@ -486,12 +600,12 @@ def pulse_points(plan, node):
 
 
 def ring_run(bench, lock, name, plan, step, stop):
-    saved = " ".join(RING_NODES + BUFFER_NODES)
+    saved = " ".join(RING_NODES)
     deck = KICK_DECK.format(corner=bench.corner, name=name, includes=bench.includes(core=True),
                             ring=ring_text(bench, lock), kicks0=pulse_points(plan, 0), kicks1=pulse_points(plan, 1),
                             saved=saved, step=step, stop=stop)
     bench.run(name, deck)
-    return measure.read_wrdata(os.path.join(bench.folder, f"{name}.txt"), RING_NODES + BUFFER_NODES)
+    return measure.read_wrdata(os.path.join(bench.folder, f"{name}.txt"), RING_NODES)
 
 
 def run_kicks(bench, lock):
@@ -554,29 +668,12 @@ def read_kicks(plan, expected_period, time, columns):
         single = (nodes == node) & (charges == KICK_CHARGE)
         sensitivities.append((phases[single], sensitivity[single]))
     return {"sensitivities": sensitivities, "period": period, "residual": residual, "linearity_pct": linearity,
-            "voltages": voltages, "slews": buffer_slews(time, columns, start)}
-
-
-def buffer_slews(time, columns, start):
-    """Mean slope magnitude (V/s) of each buffer input inverter's output at its middle level."""
-    slews = []
-    keep = time >= start
-    for node in BUFFER_NODES:
-        value = columns[node][keep]
-        level = (value.max() + value.min()) / 2
-        slope = np.gradient(value, time[keep])
-        rises = measure.crossings(time[keep], value, level, "rise")
-        falls = measure.crossings(time[keep], value, level, "fall")
-        if rises.size < 3 or falls.size < 3:
-            raise BudgetError(f"{node} does not switch")
-        at = np.concatenate((rises, falls))
-        slews.append(float(np.mean(np.abs(np.interp(at, time[keep], slope)))))
-    return slews
+            "voltages": voltages}
 
 
 # HELD RUN
 
-def run_holds(bench, lock, voltages, with_buffer):
+def run_holds(bench, lock, voltages):
     holds = "\n".join(f"vhold{index} xclocks.p{index} 0 {voltages[0][index]:.5f}" for index in range(8))
     points = []
     for point, levels in enumerate(voltages):
@@ -584,9 +681,6 @@ def run_holds(bench, lock, voltages, with_buffer):
         for type_index, (node, _) in enumerate(NODE_TYPES):
             points.append(noise_lines(f"sense{type_index}", "vsupply", f"hold_{lock.megahertz}_{point}_{node}.txt",
                                       5, "10k", "1g"))
-    if with_buffer:
-        for index, node in enumerate(BUFFER_NODES):
-            points.append(noise_lines(node[2:-1], "vsupply", f"buffer_{index}.txt", 10, "10k", "30meg"))
     deck = HOLD_DECK.format(corner=bench.corner, megahertz=lock.megahertz, includes=bench.includes(core=True),
                             ring=ring_text(bench, lock), holds=holds, points="\n".join(points))
     bench.run(f"holds_{lock.megahertz}", deck)
@@ -594,9 +688,7 @@ def run_holds(bench, lock, voltages, with_buffer):
     for point in range(len(voltages)):
         for node, _ in NODE_TYPES:
             spectra[point, node] = read_spectrum(bench.folder, f"hold_{lock.megahertz}_{point}_{node}.txt")
-    buffers = [read_spectrum(bench.folder, f"buffer_{index}.txt") for index in range(len(BUFFER_NODES))] \
-        if with_buffer else None
-    return spectra, buffers
+    return spectra
 
 
 def ring_density(grid, kicks, spectra):
@@ -643,9 +735,201 @@ def run_pumps(bench, locks):
             for lock in locks for pump in (1, 2)}
 
 
+# PFD, DIVIDER AND OUTPUT BUFFER EDGES
+
+EDGE_CIRCUIT = """vsupply vdd 0 {vdd} ac 1
+vreg_source vreg 0 {vreg:.5f}
+vband0 band0 0 {b0}
+vband1 band1 0 {b1}
+vband2 band2 0 {b2}
+{codes}
+ven en 0 {vdd}
+* filter nodes held at the lock point's B
+vfilter_a a 0 {vb:.5f}
+vfilter_b b 0 {vb:.5f}
+vref_source ref_source 0 {reference}
+rref ref_source ref 50
+cref ref 0 2f
+xpfd ref div_clk 0 up upb dn dnb dn_late vdd 0 pfd
+xclocks vreg band0 band1 band2 clk0 clk90 clk180 clk270 ring_clk vdd 0 pll_clocks
+xspine clk0 clk90 clk180 clk270 0 clock_spine
+xprescaler ring_clk mc prescaled vdd 0 prescaler
+xcounter prescaled s0 s1 s2 mc div_clk vdd 0 program_counter
+"""
+
+# The pumps meet the held nodes only at their gates, so the held decks leave them out.
+EDGE_PUMPS = """xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
+xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
+xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
+"""
+
+EDGE_DECK = """edges of the PFD, divider and clk0 buffer at {corner}, {megahertz} MHz
+{includes}
+{circuit}
+{pumps}
+.ic v(xclocks.p0)=0
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {step:.5g} {stop:.5g} 0 {step:.5g}
+wrdata edges_{megahertz}.txt {saved}
+.endc
+.end
+"""
+
+EDGE_HOLD_DECK = """edge noise at held points at {corner}, {megahertz} MHz
+{includes}
+{circuit}
+{holds}
+{senses}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{points}
+.endc
+.end
+"""
+
+HELD_POINT = """op
+let current = vhold{index}#branch
+echo "held {label} $&current"
+"""
+
+
+def buffer_chain(instance, output):
+    return ((f"{instance}.first_p", f"{instance}.mid_p"), (f"{instance}.first_n", f"{instance}.mid_n"),
+            (f"{instance}.mid_p", f"{instance}.pre"), (f"{instance}.mid_n", f"{instance}.pre"),
+            (f"{instance}.pre", output))
+
+
+def serial_chain(nodes):
+    return tuple(zip(nodes, nodes[1:] + (None,)))
+
+
+# Each edge: its chain, the edge of its output that is read, and the source it belongs to.
+EDGES = {
+    "up": (serial_chain(("xpfd.r1", "xpfd.r2", "xpfd.rx", "xpfd.g1", "xpfd.u", "xpfd.su", "xpfd.ua", "up")),
+           "rise", "pfd"),
+    "dn": (serial_chain(("xpfd.d1", "xpfd.d2", "xpfd.dx", "xpfd.g4", "xpfd.d", "xpfd.sd", "xpfd.da", "dn")),
+           "rise", "pfd"),
+    "div": (buffer_chain("xclocks.xbufdiv", "ring_clk")
+            + serial_chain(("ring_clk", "xprescaler.a", "prescaled", "xcounter.clkb", "xcounter.ck",
+                            "xcounter.xq0.ckn", "xcounter.xq0.ckp", "xcounter.xq0.s1", "xcounter.q0",
+                            "xcounter.q0d", "div_clk")), "rise", "divider"),
+    "clk0_rise": (buffer_chain("xclocks.xbuf0", "clk0") + (("clk0", None),), "rise", "buffer"),
+    "clk0_fall": (buffer_chain("xclocks.xbuf0", "clk0") + (("clk0", None),), "fall", "buffer"),
+}
+
+# Held with the chains so that no latch or dynamic node is left to the operating point.
+HELD_AROUND = (
+    [f"xclocks.p{index}" for index in range(8)]
+    + [f"{buffer}.{node}" for buffer in ("xclocks.xbuf0", "xclocks.xbufdiv") for node in ("gate_p", "gate_n", "pre_dummy")]
+    + [f"xprescaler.{node}" for node in ("x1", "y1", "ab", "x2", "y2", "c", "mcb")]
+    + [f"xcounter.{node}" for node in ("q1", "q2", "q0b", "q1b", "q2b", "d0")] + ["mc"]
+    + [f"xcounter.xq0.{node}" for node in ("m1", "m2")]
+    + [f"xcounter.xq{flop}.{node}" for flop in (1, 2) for node in ("ckn", "ckp", "m1", "m2", "s1")]
+    + ["ref"] + [f"xpfd.{node}" for node in ("g2", "g3", "g5", "g6", "rstn", "rd1", "rd2", "rd3", "rst",
+                                             "ut", "dt")] + ["upb", "dnb"])
+
+
+def held_nodes():
+    nodes = []
+    for chain, _, _ in EDGES.values():
+        nodes += [node for node, _ in chain]
+    nodes += HELD_AROUND
+    return list(dict.fromkeys(nodes))
+
+
+def edge_circuit(bench, lock, reference):
+    if not 10 <= lock.n <= 17:
+        raise BudgetError(f"the divider has no setting for N = {lock.n}")
+    swallow = lock.n - 10
+    codes = model_fit.CODES.format(**model_fit.code_levels(bench.vdd, lock.ip))
+    codes += "\n".join(f"vs{bit} s{bit} 0 {bench.vdd * ((swallow >> bit) & 1)}" for bit in range(3))
+    return EDGE_CIRCUIT.format(vdd=bench.vdd, vreg=lock.vreg, vb=lock.vb, codes=codes, reference=reference,
+                               **band_levels(lock.band, bench.vdd))
+
+
+def run_edges(bench, lock, period, names):
+    """Edge windows, held currents and noise spectra of the named edges at one lock point."""
+    # The reference runs at N ring periods, so the PFD sees one edge of each input a cycle
+    # whatever the ring's offset from the model's tuning.
+    nodes = held_nodes()
+    voltages = [f"v({node})" for node in nodes]
+    reference_period = lock.n * period
+    start = EDGE_SETTLE_CYCLES * period
+    reference = (f"pulse(0 {bench.vdd} {start:.6e} 200p 200p {reference_period / 2 - 200e-12:.6e} "
+                 f"{reference_period:.6e})")
+    stop = start + EDGE_DIVISIONS * reference_period
+    deck = EDGE_DECK.format(corner=bench.corner, megahertz=lock.megahertz, includes=bench.includes(core=True),
+                            circuit=edge_circuit(bench, lock, reference), pumps=EDGE_PUMPS, saved=" ".join(voltages),
+                            step=period / EDGE_STEPS_PER_CYCLE, stop=stop)
+    bench.run(f"edges_{lock.megahertz}", deck)
+    time, columns = measure.read_wrdata(os.path.join(bench.folder, f"edges_{lock.megahertz}.txt"), voltages)
+    columns = {node: columns[f"v({node})"] for node in nodes}
+    windows = {name: chain_edges(time, columns, EDGES[name][0], EDGES[name][1], start) for name in names}
+
+    holds = "\n".join(f"vhold{index} {node} 0 0" for index, node in enumerate(nodes))
+    sensed = list(dict.fromkeys(node for chain, _, _ in EDGES.values() for node, _ in chain))
+    senses = "\n".join(f"hsense{index} sense{index} 0 vhold{nodes.index(node)} 1" for index, node in enumerate(sensed))
+    points = []
+    for name, found in windows.items():
+        for node, (_, times) in found.items():
+            for point, at in enumerate(times[1:]):
+                label = f"{name}_{sensed.index(node)}_{point}"
+                points += [f"alter vhold{index} dc={np.interp(at, time, columns[held]):.5f}"
+                           for index, held in enumerate(nodes)]
+                points.append(HELD_POINT.format(index=nodes.index(node), label=label))
+                points.append(noise_lines(f"sense{sensed.index(node)}", "vsupply",
+                                          f"edge_{lock.megahertz}_{label}.txt", EDGE_NOISE_PER_DECADE, "10k", "1g"))
+    deck = EDGE_HOLD_DECK.format(corner=bench.corner, megahertz=lock.megahertz, includes=bench.includes(core=True),
+                                 circuit=edge_circuit(bench, lock, "0"), holds=holds, senses=senses,
+                                 points="\n".join(points))
+    output, _ = bench.run(f"edge_holds_{lock.megahertz}", deck)
+    try:
+        currents = {label: value[0] for label, value in spice_values(output, "held").items()}
+    except SimulationError as error:
+        raise BudgetError(f"edge_holds_{lock.megahertz}: {error}") from error
+    results = {}
+    for name, found in windows.items():
+        nodes_found = {}
+        for node, (rising, times) in found.items():
+            labels = [f"{name}_{sensed.index(node)}_{point}" for point in range(len(times) - 1)]
+            missing = [label for label in labels if label not in currents]
+            if missing:
+                raise BudgetError(f"edge_holds_{lock.megahertz} printed no current for {', '.join(missing)}")
+            spectra = [read_spectrum(bench.folder, f"edge_{lock.megahertz}_{label}.txt") for label in labels]
+            nodes_found[node] = (rising, times, [currents[label] for label in labels], spectra)
+        results[name] = nodes_found
+    return results
+
+
+def edge_density(grid, nodes):
+    """White variance (s^2) and flicker time density (s^2/Hz) of one edge, every node summed."""
+    variance, flicker = 0.0, np.zeros_like(grid)
+    for node, (rising, times, currents, spectra) in nodes.items():
+        whites, flickers = [], []
+        for frequencies, density in spectra:
+            white, slow = split_flicker(frequencies, density)
+            whites.append(white)
+            flickers.append(np.interp(np.log(grid), np.log(frequencies), slow))
+        try:
+            part, slow = edge_noise(times, currents, whites, np.array(flickers), rising)
+        except BudgetError as error:
+            raise BudgetError(f"{node}: {error}") from error
+        variance += part
+        flicker += slow
+    return variance, flicker
+
+
 # BUDGET
 
-def budget(grid, lock, params, temperature, kicks, ring_spectra, buffer_spectra, regulator, pumps):
+def budget(grid, lock, params, temperature, kicks, ring_spectra, edges, regulator, pumps):
     """Output phase density (rad^2/Hz) of every source on the grid."""
     transfer = model_run.transfer(lock.response, grid)
     omega = 2 * math.pi * lock.f0
@@ -675,9 +959,19 @@ def budget(grid, lock, params, temperature, kicks, ring_spectra, buffer_spectra,
     densities["sampling"] = reference_side(sampled_charge_density(variance) * loop.referral("swap", grid),
                                            transfer, lock.f0)
 
+    # The PFD and the divider are sampled once a reference cycle. clk0's time error a cycle is
+    # the mean of its rising and falling edges', which come from different devices.
+    for source in ("pfd", "divider"):
+        time_density = np.zeros_like(grid)
+        for name, (_, _, owner) in EDGES.items():
+            if owner == source:
+                variance, flicker = edge_density(grid, edges[name])
+                time_density += sampled_time_density(variance, F_REF) + flicker
+        densities[source] = reference_side(time_density, transfer, lock.f0)
     buffer_time = np.zeros_like(grid)
-    for (frequencies, density), slew in zip(buffer_spectra, kicks["slews"]):
-        buffer_time += on_grid(frequencies, density, grid) / slew ** 2
+    for name in ("clk0_rise", "clk0_fall"):
+        variance, flicker = edge_density(grid, edges[name])
+        buffer_time += (sampled_time_density(variance, lock.f0) + flicker) / 4
     densities["buffer"] = omega ** 2 * buffer_time
 
     reference_phase = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10)
@@ -748,9 +1042,16 @@ def main():
         kick_runs = [job.result() for job in kick_jobs]
     kicks = [read_kicks(plan, period, time, columns) for plan, period, time, columns in kick_runs]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        hold_jobs = [pool.submit(run_holds, bench, lock, found["voltages"], index == 0)
+        hold_jobs = [pool.submit(run_holds, bench, lock, found["voltages"]) for lock, found in zip(locks, kicks)]
+        # The PFD's inputs have the same edges at every N, so its edges are held at the first
+        # lock point only.
+        edge_jobs = [pool.submit(run_edges, bench, lock, found["period"],
+                                 [name for name in EDGES if index == 0 or EDGES[name][2] != "pfd"])
                      for index, (lock, found) in enumerate(zip(locks, kicks))]
         holds = [job.result() for job in hold_jobs]
+        edges = [job.result() for job in edge_jobs]
+    for found in edges[1:]:
+        found.update({name: edges[0][name] for name in EDGES if EDGES[name][2] == "pfd"})
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         regulator_job = pool.submit(run_regulator, bench, locks)
         pump_job = pool.submit(run_pumps, bench, locks)
@@ -758,18 +1059,20 @@ def main():
 
     # FIGURES
     grid = frequency_grid()
-    buffer_spectra = holds[0][1]
     results = []
-    for lock, found, (ring_spectra, _) in zip(locks, kicks, holds):
-        densities = budget(grid, lock, params, bench.temp, found, ring_spectra, buffer_spectra,
+    for lock, found, ring_spectra, edge_found in zip(locks, kicks, holds, edges):
+        densities = budget(grid, lock, params, bench.temp, found, ring_spectra, edge_found,
                            regulator[lock.megahertz], {pump: pumps[lock.megahertz, pump] for pump in (1, 2)})
         write_spectra(os.path.join(bench.folder, f"phase_noise_{lock.megahertz}.txt"), grid, densities, lock)
         lines, rms = figures(grid, densities, lock.f0, str(lock.megahertz))
+        for name in EDGES:
+            variance, _ = edge_density(grid, edge_found[name])
+            lines.append((f"edge_{name}_{lock.megahertz}_fs", math.sqrt(variance) * 1e15, 1))
         results.append((lock, found, lines, rms))
 
     worst = max(rms for _, _, _, rms in results)
-    print(f"rj_ps = {worst * 1e12:.3f}   estimate: .noise at the ring's bias points and its impulse "
-          f"sensitivity, as ngspice's devices are silent in transient")
+    print(f"rj_ps = {worst * 1e12:.3f}   estimate: .noise at held bias points of the ring's cycle and of "
+          f"each edge, as ngspice's devices are silent in transient")
     print(f"reference_floor_dbc = {REFERENCE_FLOOR_DBC:.1f}   assumed white floor of the 50 MHz reference")
     for lock, found, lines, _ in results:
         tag = lock.megahertz

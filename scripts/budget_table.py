@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-SOURCES = ("ring", "regulator", "pumps", "sampling", "buffer", "reference")
+SOURCES = ("ring", "regulator", "pumps", "sampling", "pfd", "divider", "buffer", "reference")
 OFFSETS = ("100khz", "1mhz", "10mhz")
 FIGURE = re.compile(r"^(\w+) = (\S+)")
 

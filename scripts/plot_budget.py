@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 COLOURS = {"ring": "tab:blue", "regulator": "tab:red", "pumps": "tab:green", "sampling": "tab:purple",
-           "buffer": "tab:brown", "reference": "tab:gray"}
+           "pfd": "tab:orange", "divider": "tab:olive", "buffer": "tab:brown", "reference": "tab:gray"}
 
 
 def read_spectra(path):

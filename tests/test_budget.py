@@ -278,3 +278,107 @@ def test_kick_plan_spreads_each_node_over_the_cycle():
         assert np.max(np.diff(np.concatenate((phases, phases[:1] + 1)))) < 0.1
     doubles = [index for index, (_, charge, _) in enumerate(plan) if charge == 2 * budget.KICK_CHARGE]
     assert doubles == [1, 4, 7]
+
+
+# EDGES
+
+def test_edge_noise_is_charge_over_switching_current():
+    # 1e-25 A^2/Hz over 20 ps leaves a charge variance of 1e-36 C^2, which is 10 fs rms at 100 uA
+    times = np.array([0.0, 5e-12, 12e-12, 20e-12])
+    currents = np.full(3, 100e-6)
+    whites = np.full(3, 1e-25)
+    variance, flicker = budget.edge_noise(times, currents, whites, np.zeros((3, 2)), rising=True)
+    assert math.sqrt(variance) == pytest.approx(10e-15, rel=1e-9, abs=1e-18)
+    assert flicker == pytest.approx([0.0, 0.0], abs=1e-40)
+
+
+def test_edge_noise_scales_with_current_and_noise():
+    times = np.array([0.0, 5e-12, 12e-12, 20e-12])
+    whites = np.full(3, 1e-22)
+    right, _ = budget.edge_noise(times, np.full(3, 100e-6), whites, np.zeros((3, 1)), rising=True)
+    doubled, _ = budget.edge_noise(times, np.full(3, 200e-6), whites, np.zeros((3, 1)), rising=True)
+    louder, _ = budget.edge_noise(times, np.full(3, 100e-6), 4 * whites, np.zeros((3, 1)), rising=True)
+    assert math.sqrt(doubled) == pytest.approx(math.sqrt(right) / 2, rel=1e-9, abs=1e-18)
+    assert math.sqrt(louder) == pytest.approx(2 * math.sqrt(right), rel=1e-9, abs=1e-18)
+
+
+def test_slow_edge_noise_moves_the_crossing_by_its_charge():
+    # a steady 1 nA/rtHz over 20 ps at 100 uA moves the crossing by 0.2 fs/rtHz
+    times = np.array([0.0, 5e-12, 12e-12, 20e-12])
+    flicker = np.full((3, 2), 1e-18) * np.array([1.0, 4.0])
+    _, density = budget.edge_noise(times, np.full(3, -100e-6), np.zeros(3), flicker, rising=False)
+    assert np.sqrt(density) == pytest.approx([0.2e-15, 0.4e-15], rel=1e-9, abs=1e-20)
+
+
+def test_edge_noise_weights_the_slow_part_of_the_edge():
+    times = np.array([0.0, 10e-12, 20e-12, 30e-12])
+    whites = np.full(3, 1e-22)
+    slow_first, _ = budget.edge_noise(times, np.array([50e-6, 100e-6, 100e-6]), whites, np.zeros((3, 1)), True)
+    slow_last, _ = budget.edge_noise(times, np.array([100e-6, 100e-6, 50e-6]), whites, np.zeros((3, 1)), True)
+    # 1/I^2 is 4e8 then 1e8: (4e8 * 15 + 1e8 * 15) ps against (1e8 * 25 + 4e8 * 5) ps
+    expected_first = 1e-22 / 2 * (4e8 * 15e-12 + 1e8 * 15e-12)
+    expected_last = 1e-22 / 2 * (1e8 * 25e-12 + 4e8 * 5e-12)
+    assert slow_first == pytest.approx(expected_first, rel=1e-9, abs=1e-34)
+    assert slow_last == pytest.approx(expected_last, rel=1e-9, abs=1e-34)
+
+
+def test_edge_noise_refuses_a_current_against_the_edge():
+    times = np.array([0.0, 5e-12, 12e-12, 20e-12])
+    with pytest.raises(budget.BudgetError):
+        budget.edge_noise(times, np.full(3, 100e-6), np.full(3, 1e-22), np.zeros((3, 1)), rising=False)
+
+
+def test_edge_noise_refuses_missing_points():
+    with pytest.raises(budget.BudgetError):
+        budget.edge_noise(np.array([0.0, 5e-12, 12e-12]), np.full(3, 100e-6), np.full(3, 1e-22),
+                          np.zeros((3, 1)), rising=True)
+
+
+def test_sampled_edges_fold_into_half_the_rate():
+    # 1 ps rms on every edge of 50 MHz spreads 1e-24 s^2 over 25 MHz
+    assert budget.sampled_time_density(1e-24, 50e6) == pytest.approx(1e-24 / 25e6, rel=1e-12, abs=1e-40)
+    with pytest.raises(budget.BudgetError):
+        budget.sampled_time_density(-1e-24, 50e6)
+
+
+def ramp(time, start, width, rising, low=0.0, high=1.8):
+    fraction = np.clip((time - start) / width, 0.0, 1.0)
+    return low + (high - low) * (fraction if rising else 1 - fraction)
+
+
+def test_edge_times_read_both_directions():
+    time = np.linspace(0, 1e-9, 10001)
+    value = ramp(time, 200e-12, 100e-12, True) - ramp(time, 600e-12, 50e-12, True) + 0.0
+    fractions = (0.1, 0.2, 0.35, 0.5)
+    rising, times = budget.edge_times(time, value, 500e-12, 0.0, 1.8, fractions)
+    assert rising
+    assert times == pytest.approx([210e-12, 220e-12, 235e-12, 250e-12], abs=0.2e-12)
+    rising, times = budget.edge_times(time, value, 1e-9, 0.0, 1.8, fractions)
+    assert not rising
+    assert times == pytest.approx([605e-12, 610e-12, 617.5e-12, 625e-12], abs=0.2e-12)
+
+
+def test_edge_times_refuse_a_node_that_never_switched():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(budget.BudgetError):
+        budget.edge_times(time, ramp(time, 700e-12, 50e-12, True), 500e-12, 0.0, 1.8)
+
+
+def test_chain_walks_back_from_its_output():
+    time = np.linspace(0, 4e-9, 40001)
+    columns = {"a": ramp(time, 1.0e-9, 100e-12, False), "b": ramp(time, 1.1e-9, 60e-12, True),
+               "c": ramp(time, 1.2e-9, 80e-12, False)}
+    columns["a"] = columns["a"] + ramp(time, 3e-9, 100e-12, True)
+    chain = budget.serial_chain(("a", "b", "c"))
+    windows = budget.chain_edges(time, columns, chain, "fall", 0.5e-9)
+    assert [windows[node][0] for node in ("a", "b", "c")] == [False, True, False]
+    assert windows["b"][1][-1] == pytest.approx(1.13e-9, abs=0.5e-12)
+    with pytest.raises(budget.BudgetError):
+        budget.chain_edges(time, columns, chain, "rise", 0.5e-9)
+
+
+def test_chain_refuses_a_missing_node():
+    time = np.linspace(0, 2e-9, 2001)
+    columns = {"a": ramp(time, 1.0e-9, 100e-12, False)}
+    with pytest.raises(KeyError):
+        budget.chain_edges(time, columns, budget.serial_chain(("a", "b")), "rise", 0.5e-9)
