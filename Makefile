@@ -33,7 +33,8 @@ endif
 
 # RANDOM JITTER
 # The budget bench at tt: the model's fit and calibration, then about 180 kicked ring cycles
-# a lock point and .noise of the blocks, about 7 minutes of CPU. signoff sim exits non-zero
+# a lock point, a short run of the PFD, divider and clk0 buffer for their edges, and .noise of
+# the blocks and of held points on those edges, about 7.5 minutes of CPU. signoff sim exits non-zero
 # while the row is unmet, so the table is read from the run's own figures, and a run that
 # printed none fails there.
 budget:
