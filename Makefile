@@ -3,7 +3,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 CONFIG = signoff/arlet.toml
 
-.PHONY: loop model logic bench test unit signoff plots clean
+.PHONY: loop model logic bench budget test unit signoff plots clean
 
 # MAIN JOB
 # The whole transistor loop at one corner, outside signoff: 50 to 140 minutes of CPU.
@@ -31,6 +31,17 @@ else
 	scripts/deck.sh $(BLOCK) $(CORNER)
 endif
 
+# RANDOM JITTER
+# The budget bench at tt: the model's fit and calibration, then about 180 kicked ring cycles
+# a lock point, a short run of the PFD, divider and clk0 buffer for their edges, and .noise of
+# the blocks and of held points on those edges, about 7.5 minutes of CPU. signoff sim exits non-zero
+# while the row is unmet, so the table is read from the run's own figures, and a run that
+# printed none fails there.
+budget:
+	rm -rf build/budget
+	-signoff sim $(CONFIG) budget --corner tt --out build/budget
+	$(PYTHON) scripts/budget_table.py build/budget
+
 # TESTS AND SIGN-OFF
 test: unit signoff
 	@echo "---- signoff/pending ----"
@@ -46,11 +57,14 @@ signoff:
 # Drawn from the runs of the last `make test`.
 RING_RUN ?= build/signoff/arlet/spec/ring/tt
 LOOP_RUN ?= build/signoff/arlet/spec/loop/tt
+BUDGET_RUN ?= build/signoff/arlet/spec/budget/tt
+COMMIT ?= $(shell git rev-parse --short HEAD)
 
 plots:
 	mkdir -p doc/plots
 	$(PYTHON) scripts/plot_ring.py $(RING_RUN) doc/plots/ring_tuning_tt.png
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+	$(PYTHON) scripts/plot_budget.py $(BUDGET_RUN) doc/plots/phase_noise_tt.png $(COMMIT)
 
 clean:
 	rm -rf build runs
