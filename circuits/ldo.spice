@@ -14,20 +14,21 @@ xbias_raw_off bias_raw pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * BIAS LINE FILTER
 * The nfet bias line is filtered near 0.6 kHz, because the bias block's flicker would
 * otherwise reach the output through the tails. The start-up timer shorts the filter, and a
-* fivefold copy of the diode and its current charges the line meanwhile.
+* tenfold copy of the diode and its current charges the line meanwhile, which carries about
+* 100 pF of gate.
 xbias_filter bias_raw bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=1400 ; 10 Mohm
 xbias_cap vss bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 10 pF
 xbias_bypass_n bias_raw bypass bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_bypass_p bias_raw bypass_b bias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboost_source boost_feed ib vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=161 ps=161
-xboost_switch bias_raw boost_b boost_feed vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xboost_diode boost_tail bias_raw vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=161 ps=161
-xboost_diode_switch bias_raw boost boost_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_source boost_feed ib vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 m=2 ad=23.2 as=23.2 pd=161 ps=161
+xboost_switch bias_raw boost_b boost_feed vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xboost_diode boost_tail bias_raw vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 m=2 ad=23.2 as=23.2 pd=161 ps=161
+xboost_diode_switch bias_raw boost boost_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * PFET BIAS LINES
 xfold_sink fold_gate bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.6 ps=64.6 ; 20 uA
-xfold_boost fold_gate boost fold_boost_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfold_boost_sink fold_boost_tail bias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.6 as=18.6 pd=129 ps=129
+xfold_boost fold_gate boost fold_boost_tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xfold_boost_sink fold_boost_tail bias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 m=3 ad=18.6 as=18.6 pd=129 ps=129 ; 120 uA while the boost lasts, for the folding sources' gates
 xfold_diode fold_gate fold_gate fold_source vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; 1/21 of a folding source
 xfold_resistor vdd fold_source vss sky130_fd_pr__res_high_po w=1 l=31 ; 0.2 V of degeneration, as in the folding sources
 xcascode_resistor vdd cascode_source vss sky130_fd_pr__res_high_po w=1 l=100 ; folding nodes about 0.4 V below vdd
@@ -142,7 +143,7 @@ xdrive_ref_source drive_ref fold_gate drive_ref_top vdd sky130_fd_pr__pfet_01v8 
 xdrive_ref_top_resistor vdd drive_ref_top vss sky130_fd_pr__res_high_po w=1 l=31
 xdrive_ref_diode drive_ref drive_ref drive_ref_source vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; the pull device's density at lock
 xdrive_ref_resistor drive_ref_source vss vss sky130_fd_pr__res_high_po w=1 l=31 ; 0.2 V for the driver's tail
-xdrive_ref_cap vss drive_ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 10 pF
+xdrive_ref_cap vss drive_ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xdrive_ref_filter drive_ref drive_ref_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=140 ; 1 Mohm
 xdrive_ref_slow_cap drive_ref_slow vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF
 xdrive_ref_bypass_n drive_ref bypass drive_ref_slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -152,15 +153,15 @@ xdrive_ref_bypass_p drive_ref bypass_b drive_ref_slow vdd sky130_fd_pr__pfet_01v
 * A pair steers its tail between the gate diode and vdd, so the stage inverts and the Miller
 * capacitor closes a negative loop. The gate current is copied back into the tail at 0.78,
 * so the stage reaches the top of the window at ss and -40 C, where the bias block gives
-* 64 % of its current. The copy is filtered near 50 kHz, because the copy devices' noise
+* 64 % of its current. The copy is filtered near 250 kHz, because the copy devices' noise
 * would otherwise reach the gate through the tail.
-xdrive_tail drive_tail bias vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=3 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; 90 uA
+xdrive_tail drive_tail bias vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=4 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; 120 uA, the gate current at lock without the copy
 xdrive_pull gate drive_ref_slow drive_tail vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; 1.2 mS at lock against the driver's noise
 xdrive_dump vdd stage_out drive_tail vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; matched to the pull device
 xcopy copy_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; 1/257 of the pass device
 xcopy_cascode copy pass_cascode_gate copy_mid vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xcopy_diode copy copy vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xcopy_filter copy copy_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=140 ; 1 Mohm
+xcopy_filter copy copy_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=28 ; 200 kohm
 xcopy_cap vss copy_slow vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 3 pF
 xcopy_bypass_n copy bypass copy_slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy_bypass_p copy bypass_b copy_slow vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
