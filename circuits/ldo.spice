@@ -14,8 +14,8 @@ xbias_raw_off bias_raw pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * BIAS LINE FILTER
 * The nfet bias line is filtered near 0.6 kHz, because the bias block's flicker would
 * otherwise reach the output through the tails. The start-up timer shorts the filter, and a
-* tenfold copy of the diode and its current charges the line meanwhile, which carries about
-* 100 pF of gate.
+* tenfold copy of the diode and its current charges the line meanwhile, because the tails
+* hang 3600 um2 of gate on it.
 xbias_filter bias_raw bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=1400 ; 10 Mohm
 xbias_cap vss bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 10 pF
 xbias_bypass_n bias_raw bypass bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
