@@ -127,10 +127,10 @@ xfold_source_2 fold_2 fold_gate fold_source_2 vdd sky130_fd_pr__pfet_01v8 w=1008
 xfold_resistor_2 vdd fold_source_2 vss sky130_fd_pr__res_high_po w=21 l=31
 xcascode_1 mirror cascode_gate fold_1 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 ad=46.4 as=46.4 pd=321 ps=321 ; low density, for the folding sources' headroom
 xcascode_2 stage_out cascode_gate fold_2 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 ad=46.4 as=46.4 pd=321 ps=321
-xmirror_in mirror mirror mirror_source_in vss sky130_fd_pr__nfet_01v8 w=40 l=3 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; small, so that the mirror stays fast beside the loop's crossover
-xmirror_in_resistor mirror_source_in vss vss sky130_fd_pr__res_high_po w=1 l=7 ; 2.2 kohm of degeneration against the mirror flicker
-xmirror_out stage_out mirror mirror_source_out vss sky130_fd_pr__nfet_01v8 w=40 l=3 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xmirror_out_resistor mirror_source_out vss vss sky130_fd_pr__res_high_po w=1 l=7
+xmirror_in mirror mirror mirror_source_in vss sky130_fd_pr__nfet_01v8 w=80 l=3 ad=23.2 as=23.2 pd=161 ps=161 ; takes twice its current at 0.3 V less than a 40/3, for the folding sources' spread against the tails at ff and 105 C
+xmirror_in_resistor mirror_source_in vss vss sky130_fd_pr__res_high_po w=2 l=7 ; 1.1 kohm of degeneration against the mirror flicker
+xmirror_out stage_out mirror mirror_source_out vss sky130_fd_pr__nfet_01v8 w=80 l=3 ad=23.2 as=23.2 pd=161 ps=161
+xmirror_out_resistor mirror_source_out vss vss sky130_fd_pr__res_high_po w=2 l=7
 xstage_off stage_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_fold_1 fold_1 vss 20f ; wire estimate, 100 um along the folding source
 cwire_fold_2 fold_2 vss 20f ; wire estimate
