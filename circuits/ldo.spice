@@ -14,35 +14,25 @@ xbias_raw_off bias_raw pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * BIAS LINE FILTER
 * The nfet bias line is filtered near 0.6 kHz, because the bias block's flicker would
 * otherwise reach the output through the tails. The start-up timer shorts the filter, and a
-* tenfold copy of the diode and its current charges the line meanwhile, because the tails
-* hang 3600 um2 of gate on it.
+* fivefold copy of the diode and its current charges the line meanwhile.
 xbias_filter bias_raw bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=1400 ; 10 Mohm
 xbias_cap vss bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 10 pF
 xbias_bypass_n bias_raw bypass bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_bypass_p bias_raw bypass_b bias vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboost_source boost_feed ib vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 m=2 ad=23.2 as=23.2 pd=161 ps=161
-xboost_switch bias_raw boost_b boost_feed vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xboost_diode boost_tail bias_raw vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 m=2 ad=23.2 as=23.2 pd=161 ps=161
-xboost_diode_switch bias_raw boost boost_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xboost_source boost_feed ib vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=161 ps=161
+xboost_switch bias_raw boost_b boost_feed vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_diode boost_tail bias_raw vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=161 ps=161
+xboost_diode_switch bias_raw boost boost_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PFET BIAS LINES
-xfold_sink fold_gate bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.6 ps=64.6 ; 20 uA
-xfold_boost fold_gate boost fold_boost_tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xfold_boost_sink fold_boost_tail bias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 m=3 ad=18.6 as=18.6 pd=129 ps=129 ; 120 uA while the boost lasts, for the folding sources' gates
-xfold_diode fold_gate fold_gate fold_source vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; 1/21 of a folding source
-xfold_resistor vdd fold_source vss sky130_fd_pr__res_high_po w=1 l=31 ; 0.2 V of degeneration, as in the folding sources
+xfold_sink fold_gate bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xfold_boost fold_gate boost fold_boost_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfold_boost_sink fold_boost_tail bias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.6 as=18.6 pd=129 ps=129
+xfold_diode fold_gate fold_gate fold_source vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=129 ps=129 ; one eighth of the folding sources
+xfold_resistor vdd fold_source vss sky130_fd_pr__res_high_po w=1 l=60 ; 0.2 V of degeneration, as in the folding sources
 xcascode_resistor vdd cascode_source vss sky130_fd_pr__res_high_po w=1 l=100 ; folding nodes about 0.4 V below vdd
-xcascode_diode cascode_bias cascode_bias cascode_source vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xcascode_sink cascode_bias bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
-
-* CASCODE GATE FILTER
-* The cascode gates are held to vss above 30 kHz, so the folding nodes stay still when vdd
-* moves. The input drains sit on them, and their gate-drain capacitance would otherwise put
-* the supply onto B. The start-up timer shorts the filter.
-xcascode_filter cascode_bias cascode_gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=140 ; 1 Mohm
-xcascode_cap cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
-xcascode_bypass_n cascode_bias bypass cascode_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode_bypass_p cascode_bias bypass_b cascode_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_diode cascode_gate cascode_gate cascode_source vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcascode_sink cascode_gate bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * SHIFT REFERENCE
 * The shift is an nfet and a pfet diode of the ring's length at 10 uA, so it follows both
@@ -109,83 +99,69 @@ xboost_inv_p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 
 * INPUT PAIRS
 * Two matched pairs, ref against vreg and shift against vreg, sum their currents, so the loop
-* settles at vreg = (ref + shift)/2. The pairs have no source resistors. Each sits (shift -
-* ref)/2 off balance, 0.13 V at the tap and 0.34 V at the bottom of the window at ss and
-* -40 C, and the slope stays one half there because the two pairs are driven by equal and
-* opposite amounts. The overdrive of 0.28 V keeps both pairs out of full steering.
-xtail_a tail_a bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 m=6 ad=17.4 as=17.4 pd=121 ps=121 ; 320 uA, shorter than the bias line so that the line charges within the start-up wait
-xref_input fold_2 ref tail_a vss sky130_fd_pr__nfet_01v8 w=128 l=10 ad=37.1 as=37.1 pd=257 ps=257 ; 1280 um2 for flicker, 1 mS at balance; B sees about 2 pF
-xref_feedback fold_1 vreg tail_a vss sky130_fd_pr__nfet_01v8 w=128 l=10 ad=37.1 as=37.1 pd=257 ps=257 ; matched to the input
-xtail_b tail_b bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 m=6 ad=17.4 as=17.4 pd=121 ps=121 ; matched to the first tail
-xshift_input fold_2 shift tail_b vss sky130_fd_pr__nfet_01v8 w=128 l=10 ad=37.1 as=37.1 pd=257 ps=257
-xshift_feedback fold_1 vreg tail_b vss sky130_fd_pr__nfet_01v8 w=128 l=10 ad=37.1 as=37.1 pd=257 ps=257 ; matched to the input
+* settles at vreg = (ref + shift)/2. At ss and -40 C each pair sits 0.34 V off balance at the
+* bottom of the window, so source resistors keep the pairs linear over 0.4 V.
+xtail_a tail_a bias vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 ad=27.8 as=27.8 pd=193 ps=193 ; 55 uA
+xref_input fold_2 ref source_ref vss sky130_fd_pr__nfet_01v8 w=56 l=11 ad=16.2 as=16.2 pd=113 ps=113 ; 616 um2 for flicker, narrow for the folding node's capacitance; B sees 1.3 pF
+xref_feedback fold_1 vreg source_ref_fb vss sky130_fd_pr__nfet_01v8 w=56 l=11 ad=16.2 as=16.2 pd=113 ps=113 ; matched to the input
+xref_degeneration source_ref tail_a vss sky130_fd_pr__res_high_po w=1 l=18 ; 6 kohm
+xref_fb_degeneration source_ref_fb tail_a vss sky130_fd_pr__res_high_po w=1 l=18
+xtail_b tail_b bias vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 ad=27.8 as=27.8 pd=193 ps=193 ; 55 uA, as the first tail
+xshift_input fold_2 shift source_shift vss sky130_fd_pr__nfet_01v8 w=56 l=11 ad=16.2 as=16.2 pd=113 ps=113
+xshift_feedback fold_1 vreg source_shift_fb vss sky130_fd_pr__nfet_01v8 w=56 l=11 ad=16.2 as=16.2 pd=113 ps=113 ; matched to the input
+xshift_degeneration source_shift tail_b vss sky130_fd_pr__res_high_po w=1 l=18
+xshift_fb_degeneration source_shift_fb tail_b vss sky130_fd_pr__res_high_po w=1 l=18
 
 * FOLDED CASCODE
-xfold_source_1 fold_1 fold_gate fold_source_1 vdd sky130_fd_pr__pfet_01v8 w=1008 l=1 ad=292 as=292 pd=2.02e+03 ps=2.02e+03 ; 410 uA, wide for 0.12 V of saturation voltage
-xfold_resistor_1 vdd fold_source_1 vss sky130_fd_pr__res_high_po w=21 l=31 ; 21 times the diode's resistor, 0.2 V
-xfold_source_2 fold_2 fold_gate fold_source_2 vdd sky130_fd_pr__pfet_01v8 w=1008 l=1 ad=292 as=292 pd=2.02e+03 ps=2.02e+03
-xfold_resistor_2 vdd fold_source_2 vss sky130_fd_pr__res_high_po w=21 l=31
-xcascode_1 mirror cascode_gate fold_1 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 ad=46.4 as=46.4 pd=321 ps=321 ; low density, for the folding sources' headroom
-xcascode_2 stage_out cascode_gate fold_2 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 ad=46.4 as=46.4 pd=321 ps=321
-xmirror_in mirror mirror mirror_source_in vss sky130_fd_pr__nfet_01v8 w=80 l=3 ad=23.2 as=23.2 pd=161 ps=161 ; takes twice its current at 0.3 V less than a 40/3, for the folding sources' spread against the tails at ff and 105 C
-xmirror_in_resistor mirror_source_in vss vss sky130_fd_pr__res_high_po w=2 l=7 ; 1.1 kohm of degeneration against the mirror flicker
-xmirror_out stage_out mirror mirror_source_out vss sky130_fd_pr__nfet_01v8 w=80 l=3 ad=23.2 as=23.2 pd=161 ps=161
-xmirror_out_resistor mirror_source_out vss vss sky130_fd_pr__res_high_po w=2 l=7
+xfold_source_1 fold_1 fold_gate fold_source_1 vdd sky130_fd_pr__pfet_01v8 w=512 l=2 ad=148 as=148 pd=1.02e+03 ps=1.02e+03 ; 71 uA, large for flicker
+xfold_resistor_1 vdd fold_source_1 vss sky130_fd_pr__res_high_po w=1 l=7.5 ; 2.4 kohm, 0.17 V at 71 uA
+xfold_source_2 fold_2 fold_gate fold_source_2 vdd sky130_fd_pr__pfet_01v8 w=512 l=2 ad=148 as=148 pd=1.02e+03 ps=1.02e+03
+xfold_resistor_2 vdd fold_source_2 vss sky130_fd_pr__res_high_po w=1 l=7.5
+xcascode_1 mirror cascode_gate fold_1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xcascode_2 stage_out cascode_gate fold_2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xmirror_in mirror mirror mirror_source_in vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=321 ps=321 ; 640 um2 for flicker
+xmirror_in_resistor mirror_source_in vss vss sky130_fd_pr__res_high_po w=1 l=25 ; 8 kohm of degeneration against the mirror flicker
+xmirror_out stage_out mirror mirror_source_out vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=321 ps=321
+xmirror_out_resistor mirror_source_out vss vss sky130_fd_pr__res_high_po w=1 l=25
 xstage_off stage_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_fold_1 fold_1 vss 20f ; wire estimate, 100 um along the folding source
-cwire_fold_2 fold_2 vss 20f ; wire estimate
 
 * DRIVER REFERENCE
-* The pull device's gate is filtered near 50 kHz to vss. The reference follows the folding
-* sources' current, and without the filter its supply ripple reaches the gate driver almost
-* unattenuated. The start-up timer shorts the filter.
-xdrive_ref_source drive_ref fold_gate drive_ref_top vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; copies the folding diode, 20 uA
-xdrive_ref_top_resistor vdd drive_ref_top vss sky130_fd_pr__res_high_po w=1 l=31
-xdrive_ref_diode drive_ref drive_ref drive_ref_source vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; the pull device's density at lock
-xdrive_ref_resistor drive_ref_source vss vss sky130_fd_pr__res_high_po w=1 l=31 ; 0.2 V for the driver's tail
+xdrive_ref_source drive_ref fold_gate drive_ref_top vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xdrive_ref_top_resistor vdd drive_ref_top vss sky130_fd_pr__res_high_po w=1 l=120
+xdrive_ref_diode drive_ref drive_ref drive_ref_source vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the pull device's density at lock
+xdrive_ref_resistor drive_ref_source vss vss sky130_fd_pr__res_high_po w=1 l=120 ; 0.2 V for the driver's tail
 xdrive_ref_cap vss drive_ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdrive_ref_filter drive_ref drive_ref_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=140 ; 1 Mohm
-xdrive_ref_slow_cap drive_ref_slow vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF
-xdrive_ref_bypass_n drive_ref bypass drive_ref_slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive_ref_bypass_p drive_ref bypass_b drive_ref_slow vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * GATE DRIVER
 * A pair steers its tail between the gate diode and vdd, so the stage inverts and the Miller
 * capacitor closes a negative loop. The gate current is copied back into the tail at 0.78,
 * so the stage reaches the top of the window at ss and -40 C, where the bias block gives
-* 64 % of its current. The copy is filtered near 250 kHz, because the copy devices' noise
-* would otherwise reach the gate through the tail.
-xdrive_tail drive_tail bias vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 m=4 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; 120 uA, the gate current at lock without the copy
-xdrive_pull gate drive_ref_slow drive_tail vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; 1.2 mS at lock against the driver's noise
-xdrive_dump vdd stage_out drive_tail vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; matched to the pull device
+* 64 % of its current.
+xdrive_tail drive_tail bias vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 ad=13.9 as=13.9 pd=96.6 ps=96.6 ; 30 uA
+xdrive_pull gate drive_ref drive_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; narrow, for little capacitance on the gate
+xdrive_dump vdd stage_out drive_tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; matched to the pull device
 xcopy copy_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; 1/257 of the pass device
 xcopy_cascode copy pass_cascode_gate copy_mid vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xcopy_diode copy copy vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xcopy_filter copy copy_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=28 ; 200 kohm
-xcopy_cap vss copy_slow vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 3 pF
-xcopy_bypass_n copy bypass copy_slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopy_bypass_p copy bypass_b copy_slow vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopy_tail drive_tail copy_slow vss vss sky130_fd_pr__nfet_01v8 w=67.2 l=1 ad=19.5 as=19.5 pd=136 ps=136 ; positive loop gain 0.78 at most
+xcopy_tail drive_tail copy vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=1 ad=6.5 as=6.5 pd=45.4 ps=45.4 ; positive loop gain 0.78 at most
 
 * GATE DIODE
-* The pass device mirrors this diode at 24, and the diode's cascode gives both the same
+* The pass device mirrors this diode at 72, and the diode's cascode gives both the same
 * drain voltage. The gate then follows vdd through 1/gm and not through a capacitive divider.
-* The ratio is set by the gate pole at light load, where the diode carries 13 uA.
-xgate_diode gate_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=8.7 pd=42.6 ps=64 ; 1/24 of the pass device
-xgate_cascode gate pass_cascode_gate gate_mid vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 nf=6 ad=4.35 as=5.8 pd=31.8 ps=42.4
+xgate_diode gate_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; 1/72 of the pass device
+xgate_cascode gate pass_cascode_gate gate_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 xgate_off gate enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPENSATION
-xmiller vreg miller_mid sky130_fd_pr__cap_mim_m3_1 w=122 l=122 ; 30 pF, for 45 degrees at light load at ff and -40 C
-xmiller_zero miller_mid stage_out vss sky130_fd_pr__res_high_po w=2 l=1 ; 160 ohm
-cwire_miller miller_mid vss 15f ; wire estimate, along the capacitor's edge
+xmiller vreg miller_mid sky130_fd_pr__cap_mim_m3_1 w=64 l=64 ; 8.2 pF, for 45 degrees at light load at ff and 105 C
+xmiller_zero miller_mid stage_out vss sky130_fd_pr__res_high_po w=1 l=7 ; 2.3 kohm
 
 * PASS DEVICE
 * The cascode gate follows vdd, so the upper device keeps its drain voltage, and neither its
 * gds nor its gate-drain capacitance carries the supply to the output. A copy of the gate
 * current lowers the cascode gate at high load, which keeps the upper device out of the
 * triode region at the top of the window at ss and -40 C.
-xpass pass_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=72 ad=104 as=107 pd=741 ps=761 ; 4.7 mA at 0.27 V of dropout at tt
+xpass pass_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=72 ad=104 as=107 pd=741 ps=761 ; 4.1 mA at 0.23 V of dropout at tt
 xpass_cascode vreg pass_cascode_gate pass_mid vdd sky130_fd_pr__pfet_01v8 w=720 l=0.3 nf=144 ad=104 as=106 pd=762 ps=772 ; same width as the pass device at twice its length
 xpass_cascode_resistor vdd pass_cascode_top vss sky130_fd_pr__res_high_po w=1 l=75 ; 0.25 V for the upper device
 xpass_cascode_diode pass_cascode_gate pass_cascode_gate pass_cascode_top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -196,7 +172,7 @@ xpass_cascode_cap pass_cascode_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * DECOUPLING ON VREG
 xdecap_mos vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 m=30 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; 6 pF
-xdecap_mim vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12 ; 21.6 pF, for gain margin at light load
+xdecap_mim vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 ; 7.2 pF
 cwire_vreg vreg vss 20f ; wire estimate
 cwire_gate gate vss 5f ; wire estimate, 50 um to the pass device
 

@@ -213,3 +213,80 @@ With CP2 made the same cell as CP1, the model bench at ss gave 2.74 dB of peakin
 - Tried, on the model fitted at ss in that CI run: the trimmed loop gain scaled by 0.75 to 1.3 (2.55 to 3.62 dB, never below the limit); α = 12/16 (3.5 dB); α = 14/16 (1.55 dB at ss and 1.78 dB at ff).
 - α = 14/16 was then taken as the nominal ratio for a CI run (commit c7e2427). Peaking came out 1.57 to 1.82 dB at every corner, but the model's lock after the N step took 5.08 and 5.64 µs at tt and ff against 5 µs, and its agreement with the settling run fell to 121 to 180 %: the settling run locked in 0.66 to 0.96 µs, while the model's error crept to a static phase 60 ps from the settling run's for about 100 cycles. With (1 − α) a third smaller, the 0.15 to 0.4 fC a cycle by which the held-node charge table misses the loop's pumps ("Model's tail slower than the settling run's") moves the model's static phase half as far again and slows its approach. The nominal ratio stays at 13/16.
 - Open: `peaking` at ss (2.75 dB in the CI run on commit 83641fb), with these three attempts. The model's charge near lock, taken from held nodes, is the suspect, and a charge table taken on the floating filter is the next step.
+
+## Regulator noise above 12 nV/√Hz
+
+The plan's revision after the model and the corners holds the regulator to 12 nV/√Hz at VREG from 300 kHz to 25 MHz. The regulator gave 33.8 and 29.9 nV/√Hz at 1 and 10 MHz at tt (CI run on commit 83641fb).
+
+- Cause: the noise was spread over some 30 devices of 3 to 11 nV/√Hz. The 6 kΩ source resistors of the input pairs added their own noise and cut each pair's transconductance to about 0.13 mS, which multiplied every folding, mirror and driver source referred to the input. At 10 MHz, above the loop's 3 MHz crossover, the gate driver and its copy loop dominated.
+- Tried: input pairs without degeneration at 320 µA a pair and 0.28 V of overdrive (about 1 mS each), and a first stage whose other sources are quiet against that: folding sources of 410 µA with 0.2 V of degeneration, a mirror of 80/3 with 1.1 kΩ, and filtered bias lines for the cascode gates, the driver's reference and the gate-current copy (commit 187c22a). It gives 9.76, 11.09 and 8.35 nV/√Hz at 1 MHz and 9.14, 10.64 and 7.95 at 10 MHz at tt, ss and ff, and meets every other row of the LDO deck there. The slope of VREG against B stays one half without the resistors, because the two pairs are matched and sit off balance by equal and opposite amounts. The records are "LDO noise: input pairs without degeneration", "LDO noise: folding nodes held to vss", "LDO noise: common-source gate driver", "LDO noise: gate diode at 1/24 and 25 pF of Miller capacitance" and "LDO noise: filtered driver reference". The failures met on the way follow.
+- Open: `ldo_noise_1mhz` and `ldo_noise_10mhz`. The design of commit 187c22a was not kept, because its window at ss begins above the low preset tap, which stops the ring bench, and because it fails at X1 ("Regulator window above the low tap at ss", "Regulator at the crossings"). The regulator is that of commit 4d95bcd.
+
+## Cascode gate below its sink's saturation
+
+With 0.3 V of degeneration on the folding sources and a longer cascode resistor to keep them saturated, the cascode gate sat at 0.19 V at tt, the sink under it left saturation, and the gate followed only 0.6 of the supply. The rejection at 1 MHz with the delay network on a clean supply fell to 40.7 dB.
+
+- Cause: the pfet's threshold near 1 V at L = 0.25 µm leaves little room between the cascode gate and vss once the folding nodes sit 0.5 V below vdd.
+- Fix: 0.2 V of degeneration, folding sources of 1008/1 for 0.12 V of saturation voltage, and cascodes of 160/0.25 at a lower density than their diode. The cascode gate sits at 0.42 V at tt.
+
+## Supply onto B through the larger input devices
+
+The input devices grew from 56/11 to 128/10, and their gate-drain capacitance put −48.7 dB of the supply onto B at tt with the delay network on a clean supply, against −54 dB before.
+
+- Cause: the folding nodes followed the supply through the cascode gates.
+- Fix: the cascode gates are filtered to vss (1 MΩ and 5 pF, shorted by the start-up timer), so the folding nodes stay still. The supply reaches B at −66 dB in the same bench.
+
+## Miller capacitor around a non-inverting driver
+
+A common-source nfet in place of the driver's pair gave a loop phase of +94° at 1 MHz, a positive loop.
+
+- Cause: from the first stage's output to VREG the common-source driver does not invert, so the Miller capacitor from VREG closed a positive local loop. Moving the capacitor to the mirror's folding node gave crossovers of 69 to 280 MHz.
+- Fix: the driver's pair was kept. The record is "LDO noise: common-source gate driver".
+
+## Loop resonance at light load
+
+With the pairs' transconductance eight times higher, the loop at 0.3 mA of load crossed near 30 MHz with no margin, and at ff the gain margin was under 1 dB at 32 MHz once the crossover was brought below 10 MHz.
+
+- Cause: at 0.3 mA the gate diode carried 4 µA, and its pole sat next to the output's near 20 to 30 MHz.
+- Fix: a gate diode of 1/24 of the pass device (13 µA at light load), 30 pF of Miller capacitance with 160 Ω, and 21.6 pF of MIM decoupling in place of 7.2 pF. A ratio of 1/12 gave 0.51 V of dropout at ff.
+- Open: the gain margin at light load at ff is about 3 to 4 dB (double injection at the feedback gates, on a scratch copy), which the deck does not print.
+
+## Regulator rejection through the driver's reference
+
+With the folding nodes held still, the rejection at 1 MHz at ss with the delay network on a clean supply was 50.9 to 52.5 dB, against the 54 dB that the 51 dB row needs once the delay network is fixed.
+
+- Cause: the driver's reference is a copy of the folding sources' current. Separating the supply paths on a scratch copy showed the folding sources and their bias alone at −21.7 dB at VREG, cancelled to −54.4 dB by the reference, and the remainder was what the loop had to reject.
+- Fix: the pull device's gate is filtered near 50 kHz to vss. The rejection at 1 MHz at ss became 62.2 dB on the same bench.
+
+## Regulator start-up past the wait at ss and ff
+
+The first complete version failed the start-up measure at ss (VREG had not settled by 2.9 µs), and a later one at ff.
+
+- Cause: the folding gate carried 30 pF to vdd for rejection, and the tails' 9200 µm² of gate loaded the nfet bias line, which the start-up boost charges. At ff the timer's bypass ended at 1.35 µs, before the driver's reference and the copy filter had settled, and the driver's tail could not carry the gate current at lock without the copy.
+- Fix: the folding gate's capacitor was dropped (the driver reference's filter made it unnecessary), the tails went to 60/5, the bias boost to ten times the diode, the folding gate's boost to 120 µA, the driver's tail to 120 µA, and the copy filter to 200 kΩ.
+- Open: the shift node holds about 7 pF of input-device gate against its 40 pF filter, so the tail's movement reaches it. At ss the shift moved 5 mV between 1.5 and 3 µs of the start-up run, and it recovers with the filter's 2 ms.
+
+## Regulator at the crossings
+
+The low-noise regulator of commit 02f4f45 met every row of the LDO deck at tt, ss and ff but lost regulation at three crossings (runs of `scripts/deck.sh ldo` at X1, X2 and X3 of "Crossings of the corners"; X4 was not run on it).
+
+| Figure | X1 | X2 | X3 |
+|---|---|---|---|
+| shift_tap_mv (mV) | 281 | −115 | 78 |
+| slope_tap | 0.444 | 1.198 | 0.858 |
+| top_above_tap_mv (mV) | 69 | 69 | 69 |
+| Noise at 10 k / 100 k / 1 M / 10 MHz (nV/√Hz) | 76.3 / 40.4 / 25.6 / 10.2 | 183 / 111 / 51.7 / 14.3 | 116 / 72.6 / 39.4 / 11.0 |
+| psrr_1mhz_db (dB) | 39.5 | 20.8 | 17.3 |
+| amp_uw (µW) | 1250 | 2426 | 2803 |
+
+- Cause at X2 and X3: the bias block gives 58 to 71 % more current there, and at 105 °C the input devices need about 0.9 V of gate-source voltage, so the tails sat at 0.11 V and left saturation. The folding sources kept their full current, and the excess of about 200 µA through a 40/3 mirror with 2.2 kΩ lifted the mirror node to 1.47 V, which pushed a cascode and a folding source into the triode region.
+- Fix: a mirror of 80/3 with 1.1 kΩ, which takes that current without lifting its node. On the quick scratch bench the regulator then settles at X2 and X3 with slopes of 0.525 and 0.445 and 25.5 and 22.0 nV/√Hz at 10 kHz (commit 187c22a; the deck's figures are in "LDO noise: filtered driver reference").
+- Cause at X1: the shift is 0.28 V at the tap at ss and −40 °C, and the bias block gives 37 % less current, so each pair's linear range (about √2 times its 0.22 V of overdrive there) is nearly used up at the tap and exceeded below it. The pairs' transconductance falls, the noise rises, and the slope leaves its 10 % band 69 mV above the tap.
+- Open: X1. On commit 187c22a the window's top lies 59 mV above the tap there, the noise is 77.0, 40.9, 26.1 and 10.3 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and VREG has not settled to 2 mV by the end of the start-up run. At X2 the noise is 25.5 nV/√Hz at 10 kHz and 12.1 at 1 MHz, just above the corners' limits. Pairs that sit balanced at the tap, with the shift moved to the B side by a level shift, or tails whose current does not follow the bias block's spread, are the next steps.
+
+## Regulator window above the low tap at ss
+
+The ring bench at ss stopped on the low-noise regulator of commit 187c22a: the preset tap at 0.53 of VDD (0.906 V) lies below its window, 0.920 to 1.480 V.
+
+- Cause, likely but not confirmed by an operating point there: without source resistors the pairs carry 320 µA each, and the input devices need about 0.83 V of gate-source voltage at tt. At the bottom of the window the tail of the B pair leaves saturation before the shift pair's, the two pairs no longer match, and the slope leaves its 10 % band. The LDO deck's window begins at 0.93 V at tt and 0.91 V at ss, against 0.87 V at tt before the change.
+- Open: wider input devices or tails at a lower density would lower the window's bottom, at the cost of linear range at X1 and of more capacitance on B. Not tried.
