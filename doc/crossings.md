@@ -88,19 +88,19 @@ Figures are from the schematic with the kit's models, junction areas and estimat
 | | dn_late_delay_ns (ns) | > 20.2, a 20 ns DN pulse must not set dn_late | 33.3 | 47.7 | 23.1 | 43.7 | 26.0 | 27.8 | |
 | | power_uw (µW) | ≤ 100 | 75 | 70 | 81 | 66 | 74 | 70 | |
 
-The LDO rows above come from the deck that held B on a copy of C1 and one Cs. With the deck that floats B on the core's own filter and delay network, the regulator of commit d6445a4 gives the figures below at X1 to X3, from `scripts/deck.sh ldo` on the schematic. X4 was not run with this deck.
+The LDO rows above come from the deck that held B on a copy of C1 and one Cs. With the deck that floats B on the core's own filter and delay network, the regulator of commit d6445a4 gives the figures below at the four crossings, from `scripts/deck.sh ldo` on the schematic. The ring bench at ss (`signoff sim signoff/arlet.toml ring --corner ss`) met every ring row on it, with 0.634 and 0.891 GHz/V at 500 and 700 MHz.
 
-| Figure (unit) | X1 | X2 | X3 |
-|---|---|---|---|
-| shift_tap_mv (mV) | 279 | 16 | 132 |
-| slope_tap | 0.489 | 0.500 | 0.476 |
-| top_above_tap_mv (mV) | 259 | 689 | 609 |
-| psrr at 1, 5, 20 MHz (dB) | 41.3, 33.2, 29.5 | 38.9, 35.0, 28.9 | 34.3, 23.6, 20.1 |
-| noise at 10 k, 100 k, 1 M, 10 MHz (nV/√Hz) | 33.9, 28.6, 41.9, 37.0 | 39.2, 33.0, 35.9, 29.7 | 38.5, 32.0, 34.8, 30.3 |
-| pm light, lock, top (°) | 74.9, 78.3, 78.6 | 68.3, 79.2, 79.6 | 67.4, 79.7, 78.9 |
-| dropout_v at dropout_ma (V at mA) | 0.276 at 3.78 | 0.322 at 3.36 | 0.213 at 4.37 |
-| start_settle_ns (ns) | 1852 | 1422 | 1116 |
-| amp_uw (µW) | 327 | 665 | 726 |
+| Figure (unit) | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| shift_tap_mv (mV) | 279 | 16 | 132 | 111 |
+| slope_tap | 0.489 | 0.500 | 0.476 | 0.497 |
+| top_above_tap_mv (mV) | 259 | 689 | 609 | 422 |
+| psrr at 1, 5, 20 MHz (dB) | 41.3, 33.2, 29.5 | 38.9, 35.0, 28.9 | 34.3, 23.6, 20.1 | 46.5, 38.5, 32.6 |
+| noise at 10 k, 100 k, 1 M, 10 MHz (nV/√Hz) | 33.9, 28.6, 41.9, 37.0 | 39.2, 33.0, 35.9, 29.7 | 38.5, 32.0, 34.8, 30.3 | 31.0, 26.4, 36.7, 32.9 |
+| pm light, lock, top (°) | 74.9, 78.3, 78.6 | 68.3, 79.2, 79.6 | 67.4, 79.7, 78.9 | 77.4, 80.3, 80.2 |
+| dropout_v at dropout_ma (V at mA) | 0.276 at 3.78 | 0.322 at 3.36 | 0.213 at 4.37 | 0.435 at 3.97 |
+| start_settle_ns (ns) | 1852 | 1422 | 1116 | 1920 |
+| amp_uw (µW) | 327 | 665 | 726 | 345 |
 
 The corner columns of the charge pump, the LDO and the PFD come from runs/BLOCK-CORNER (for example runs/ldo-ss), and the divider's tt column from runs/divider-tt. These were made by `scripts/deck.sh BLOCK CORNER` on the same circuit files as the crossings. The delay-network deck voided its runs at X1 and X3 (below) and printed no figure there. The X1 and X3 figures of that block are computed from the measures in those runs' run.log with the deck's own formulas, and the rise error is the one that the deck printed in its error line.
 
