@@ -293,7 +293,7 @@ A third round read the model, the calibration logic and the loop at every corner
 equations, drove the logic through stop, write and no-lock sequences in Icarus,
 and planted 45 slips in the figure code one at a time. W1 and W10, the
 regulator's noise and its rejection budget taken from the ring's gain from VREG,
-belong with the jitter budget and are not in this table yet. Unless another run
+came with the jitter budget and close the table. Unless another run
 is named, a figure in the ``Covered by`` column below comes from the CI run of 21 December 2026 on commit 83641fb.
 
 .. list-table::
@@ -404,3 +404,34 @@ is named, a figure in the ``Covered by`` column below comes from the CI run of 2
        automatic restart follows cal_fail.
      - Logic bench case ``pumps_off_auto_restart``, which fails on a variant of
        the logic whose time-out also follows cal_fail.
+   * - W1
+     - The LDO's slope of one half makes the ring's gain from VREG twice the
+       loop gain from B, and the regulator's noise had been budgeted against
+       the gain from B. Its 34 to 37 nV/√Hz at tt would give 16 to 19 ps
+       against the 12 ps row.
+     - fatal
+     - A budget bench estimates random jitter from the ring's impulse
+       sensitivity, .noise at its bias points, each block's noise and the
+       model's closed-loop transfer. The regulator's noise rows at 1 and
+       10 MHz tighten to 12 nV/√Hz. A low-noise error amplifier without
+       source resistors is designed but not yet in the tree.
+     - Budget bench ``random_jitter`` at tt: 23.9 ps (an estimate), 23.4 ps
+       of it from the regulator, not met and listed in ``signoff/pending``
+       (bench budget on commit bfc12c0). LDO deck ``ldo_noise_*``: 33.8,
+       41.4 and 26.9 nV/√Hz at 1 MHz at tt, ss and ff, listed. The low-noise
+       amplifier gave 8 to 12.5 nV/√Hz and 7.6 ps, but failed the whole CI
+       run (doc/failures.md, "Quiet regulator in the whole CI run").
+   * - W10
+     - Supply ripple reaches the ring at VREG as well. A regulator that just
+       meets 48, 34 and 22 dB at ss, with 1.78 GHz/V from VREG, gives 54 ps at
+       5 and 20 MHz with the buffers' and divider's shares.
+     - serious
+     - The rejection rows at ss become 51, 37 and 25 dB. A filtered rail for
+       the sampling switches' gates takes the supply off B.
+     - LDO deck ``ldo_rejection_*`` at ss: 47.7, 42.6 and 34.5 dB, the first
+       not met and listed. The filtered rail gave 54.3 dB at 1 MHz (LDO deck
+       at ss on commit 703e299) and is not yet in the tree. With it, the
+       model's supply jitter at 1 MHz rose from 23.0 to 42.5 ps at ss,
+       because the ring's own sensitivity to VDD at a fixed VREG
+       (−11.5 MHz/V) no longer cancels against the ripple at VREG, a term
+       that the budget of W10 does not count.

@@ -15,7 +15,7 @@ The calibration and lock logic (rtl/, top arlet_cal), clocked by the reference, 
 
 ## Results
 
-Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner, 200 cycles after the step), or its ten-cycle run on the whole transistor deck started in lock. Every row comes from the CI run of 21 December 2026 on commit 83641fb (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER). A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing. Rows marked (own) are the project's, not the specification's.
+Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner, 200 cycles after the step), or its ten-cycle run on the whole transistor deck started in lock. Every row comes from the CI run of 22 December 2026 on commit 0a60fad (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER), which gave the same figures as the run of 21 December 2026 on commit 83641fb for every row that both judged. A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing. Rows marked (own) are the project's, not the specification's.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -37,19 +37,20 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 | 50 MHz spur (dBc) | −85.1 | −61.3 | −61.1 | ≤ −35 | ten-cycle run |
 | Static phase error, last 8 periods (ps) | −48.5 | **−162.3** | 53.4 | ≤ 100 (stretch) | ten-cycle run |
 | Power at 700 MHz (mW) | 7.07 | 6.17 | 9.10 | ≤ 14 at tt | ten-cycle run |
-| LDO rejection at 1 / 5 / 20 MHz, B on the core's filter (dB) | 47.8 / 40.8 / 33.5 | **47.7** / 42.6 / 34.5 | 46.3 / 42.3 / 34.3 | 48 / 34 / 22 at ss | LDO deck |
-| LDO noise at 10 kHz / 10 MHz (nV/√Hz) | **33.8 / 29.9** | **40.0 / 33.3** | **29.5 / 27.0** | ≤ 24 | LDO deck |
+| LDO rejection at 1 / 5 / 20 MHz, B on the core's filter (dB) | 47.8 / 40.8 / 33.5 | **47.7** / 42.6 / 34.5 | 46.3 / 42.3 / 34.3 | 51 / 37 / 25 at ss | LDO deck |
+| LDO noise at 10 kHz / 1 MHz / 10 MHz (nV/√Hz) | **33.8 / 33.8 / 29.9** | **40.0 / 41.4 / 33.3** | **29.5 / 26.9 / 27.0** | ≤ 24 / 12 / 12 | LDO deck |
 | LDO window top above the search tap (mV) | 695 | 689 | 702 | ≥ 150 | LDO deck |
 | DN time-out of the PFD (ns) | 33.3 | 47.7 | 23.1 | ≥ 20 | PFD deck |
 | CP1 up/down mismatch at 1.1 V (%) | 0.12 | 0.27 | −0.12 | ±2 | charge-pump deck |
 | Largest pulse-current excess of CP1 / CP2 over steady (µA) | 0.06 / 0.05 | 0.08 / 0.07 | 0.04 / 0.04 | small against 20 µA (own) | charge-pump deck |
 | Calibration cases / failures, reset unknowns | 40 / **1**, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
 | Net fixed charge of both pumps (fC a cycle) | +0.39 | +0.37 | deck void | ≤ 0.5 in size (plan) | delay-network deck, commit 7e1b94e |
-| Random jitter, 25 MHz spur, quadrature, flow | | | | | not built yet |
+| Random jitter, 10 kHz to 25 MHz, at 700 / 500 MHz (ps rms) | **23.9 / 23.0** | | | ≤ 12 at tt | budget bench, an estimate |
+| 25 MHz spur, quadrature, flow | | | | | not built yet |
 
 CP1 and CP2 are two instances of one pump cell; CP2 exchanges up and dn and sets its ratio mirror to α, which is 13/16. Each pump's current during a pulse lies within 0.08 µA of its steady current, and the sampling switches finish 99.88 % or more of each exchange by the next rising edge at every corner. The model's fit books only the sampling nodes' own capacitance as Cs. The ring, its six buffers and their loads are one subcircuit that the core, the ring bench, the model's fit and the stand-in share (doc/failures.md).
 
-Four rows miss. The model peaks 2.75 dB at ss: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model agrees with the settling run within 3.4 and 9.4 % at tt and ss but 28.2 % at ff, where its tail decays about 1.8 times slower and settles at a static phase about 45 ps from the settling run's. Both misses point at the model's charge per cycle near lock, taken from held nodes, which gives 0.15 to 0.4 fC a cycle more than the loop's pumps. The logic bench fails one of its 40 cases: on the model fitted at ff, 1.70 of the nominal pump current stacked on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7. The LDO deck, which now floats B on the core's own filter and delay network, rejects the supply by 47.7 dB at 1 MHz at ss against 48, because the supply reaches B through the sampling switches' gates and drivers. The LDO's noise is out of reach within its power (three attempts in doc/attempts/). The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
+Nine rows miss. The model peaks 2.75 dB at ss: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model agrees with the settling run within 3.4 and 9.4 % at tt and ss but 28.2 % at ff, where its tail decays about 1.8 times slower and settles at a static phase about 45 ps from the settling run's. Both misses point at the model's charge per cycle near lock, taken from held nodes, which gives 0.15 to 0.4 fC a cycle more than the loop's pumps. The logic bench fails one of its 40 cases: on the model fitted at ff, 1.70 of the nominal pump current stacked on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7. The LDO deck, which now floats B on the core's own filter and delay network, rejects the supply by 47.7 dB at 1 MHz at ss against 48, because the supply reaches B through the sampling switches' gates and drivers. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and it sets the random jitter at 23.9 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree yet (doc/failures.md, "Quiet regulator in the whole CI run"). The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
 
 The whole transistor loop (`make loop` on fresh clones of commit 009ab77) exits 0 at tt and ss. It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles:
 
@@ -68,6 +69,28 @@ The first error exceeds the 0.5 ns step by the ring's own slide over the 30 cycl
 
 ![Settling run and ten-cycle run at tt](doc/plots/lock_tt.png)
 
+## Random jitter
+
+The budget bench (`make budget`) estimates random jitter from 10 kHz to 25 MHz at tt, at 700 MHz (N = 14) and 500 MHz (N = 10), and reports the larger as rj_ps. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The bench fits the model at tt, calibrates it through the logic and takes the closed-loop transfer H from the model's step response. The ring runs with the core's own loads at the locked band and VREG, and 3 fC charge kicks spread over the cycle give its impulse sensitivity. With the ring's nodes held at 16 points of one cycle, .noise gives the noise current that the devices put into each node, and the white and flicker parts are weighted by the sensitivity. The regulator's noise at VREG comes from .noise on the LDO deck's circuit, times the ring's gain from VREG. The pumps, the sampling capacitors' kT/C, the PFD's and the divider's edges and the reference are referred to the PFD input and shaped by N²|H|², the ring and the regulator by |1 − H|², and the output buffer's edges are added unshaped. The reference is assumed to be a crystal source with a white floor of −150 dBc/Hz at 50 MHz, which is not simulated.
+
+| Source | 700 MHz (ps rms) | Share (%) | 500 MHz (ps rms) |
+|---|---|---|---|
+| regulator | 23.44 | 96.3 | 22.61 |
+| ring | 3.20 | 1.8 | 2.93 |
+| sampling capacitors, kT/C | 2.66 | 1.2 | 2.58 |
+| pumps | 1.85 | 0.6 | 1.82 |
+| reference (assumed) | 0.24 | 0.0 | 0.24 |
+| PFD edges | 0.18 | 0.0 | 0.18 |
+| divider edges | 0.15 | 0.0 | 0.19 |
+| output buffer | 0.07 | 0.0 | 0.10 |
+| total, against 12 ps | **23.88** | | 23.02 |
+
+These are schematic figures from the bench budget at tt on commit bfc12c0. The regulator sets the total. With the low-noise regulator that is not in the tree yet, the same bench gave 7.6 ps at 700 MHz, 6.3 ps of it from the regulator (commit 583ecae).
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
 ## Commands
 
 On a fresh machine with the tools below:
@@ -77,9 +100,9 @@ make loop CORNER=tt      # the whole transistor loop at the typical corner, with
 make test                # unit tests, then signoff run on every row at every corner
 ```
 
-`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves at tt and the settling and ten-cycle runs at tt) from the last `make test`.
+`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make budget` runs the jitter budget at tt and prints its table by source. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves, the settling and ten-cycle runs and the phase noise by source, all at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 23.8 minutes (1430 s) in the CI run of 21 December 2026 on commit 83641fb, with an empty HOME on a clean clone, and used 119.9 minutes of CPU (user and system time of `.ci/run`): 13 s of unit tests, 18.7 minutes for the benches, bounded by the loop bench at ff, and 4.9 minutes for the faults. A second run on commit b5dd2e1, after changes to documents and the pending list's text only, gave the same figures in 26.4 minutes and 129.3 minutes of CPU. On 2 cores that CPU time alone comes to about an hour. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 29.2 minutes (1752 s) in the CI run of 22 December 2026 on commit 0a60fad, with an empty HOME on a clean clone, and used 147.1 minutes of CPU (user and system time of `.ci/run`), of which the budget bench at tt, new in that run, took 9.1 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 75 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
 
 ## Tools
 

@@ -298,3 +298,12 @@ The ring bench at ss stopped on the low-noise regulator of commit 187c22a: the p
 
 - Cause, likely but not confirmed by an operating point there: without source resistors the pairs carry 320 µA each, and the input devices need about 0.83 V of gate-source voltage at tt. At the bottom of the window the tail of the B pair leaves saturation before the shift pair's, the two pairs no longer match, and the slope leaves its 10 % band. The LDO deck's window begins at 0.93 V at tt and 0.91 V at ss, against 0.87 V at tt before the change.
 - Open: wider input devices or tails at a lower density would lower the window's bottom, at the cost of linear range at X1 and of more capacitance on B. Not tried.
+
+## Quiet regulator in the whole CI run
+
+The low-noise regulator with its window mended at ss (commit 508f778), together with the delay network's quiet rail for the switch gates (commit 17ded78), met every LDO deck row at tt, ss and ff, and the budget bench gave 7.6 ps with it (commit 583ecae). The model bench then gave 1.28, 1.76 and 2.04 dB of peaking at tt, ss and ff and the ring bench met its rows at ss and ff (runs of `signoff sim` on commit ed86121 and its merge). The whole CI run on commit 286025b failed.
+
+- The loop bench at ss stopped: "VREG of 1.0870 V lies outside the regulator's sweep 1.1251 to 1.1450 V". The model's map of the regulator comes from a deck loaded with a resistor that draws 3 mA, while the settling run's map uses the ring's own current law (1.25 mA at lock). With the quiet regulator the two maps lie 40 to 50 mV apart at ss, about 27 Ω of load regulation, and the settling run's sweep of ±20 mV in B did not reach the lock point. The old regulator's maps agree within that span.
+- The run took 32.9 minutes and 189.5 minutes of CPU, against 180. The ring bench took 400 to 550 s of ngspice CPU a corner, against 170 to 270 s on the old regulator, and the LDO deck needed ngspice's transient fallback for an operating point.
+- The logic bench failed 3 of its 40 cases, against 1 on the old regulator.
+- Open: the regulator's load regulation at ss, its operating-point cost, and its crossings (doc/crossings.md lists them for the old regulator). Until these are mended the tree keeps the old regulator and the old delay network. The quiet rail, which holds the switch gates' high level on a filtered supply, took the supply on B from −43 to −55 dB at 1 MHz at ss and the rejection there to 54.3 dB (LDO deck on commit 703e299), and waits for a CI run of its own.
