@@ -457,11 +457,10 @@ xprescaler ring_clk 0 prescaled vdd 0 prescaler
 xspine clk0 clk90 clk180 clk270 0 clock_spine
 """
 
-KICK_DECK = """ring impulse sensitivity at {corner}, {name}
+# Saved transient of the ring and its neighbours
+TRANSIENT_DECK = """{title}
 {includes}
-{ring}
-ikick0 0 xclocks.p0 pwl({kicks0})
-ikick1 0 xclocks.p1 pwl({kicks1})
+{circuit}
 .ic v(xclocks.p0)=0
 .options method=trap klu
 .control
@@ -601,9 +600,11 @@ def pulse_points(plan, node):
 
 def ring_run(bench, lock, name, plan, step, stop):
     saved = " ".join(RING_NODES)
-    deck = KICK_DECK.format(corner=bench.corner, name=name, includes=bench.includes(core=True),
-                            ring=ring_text(bench, lock), kicks0=pulse_points(plan, 0), kicks1=pulse_points(plan, 1),
-                            saved=saved, step=step, stop=stop)
+    circuit = (f"{ring_text(bench, lock)}\nikick0 0 xclocks.p0 pwl({pulse_points(plan, 0)})\n"
+               f"ikick1 0 xclocks.p1 pwl({pulse_points(plan, 1)})")
+    deck = TRANSIENT_DECK.format(title=f"ring impulse sensitivity at {bench.corner}, {name}",
+                                 includes=bench.includes(core=True), circuit=circuit, name=name, saved=saved,
+                                 step=step, stop=stop)
     bench.run(name, deck)
     return measure.read_wrdata(os.path.join(bench.folder, f"{name}.txt"), RING_NODES)
 
@@ -763,23 +764,6 @@ xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 
 xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
 """
 
-EDGE_DECK = """edges of the PFD, divider and clk0 buffer at {corner}, {megahertz} MHz
-{includes}
-{circuit}
-{pumps}
-.ic v(xclocks.p0)=0
-.options method=trap klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {saved}
-tran {step:.5g} {stop:.5g} 0 {step:.5g}
-wrdata edges_{megahertz}.txt {saved}
-.endc
-.end
-"""
-
 EDGE_HOLD_DECK = """edge noise at held points at {corner}, {megahertz} MHz
 {includes}
 {circuit}
@@ -866,9 +850,12 @@ def run_edges(bench, lock, period, names):
     reference = (f"pulse(0 {bench.vdd} {start:.6e} 200p 200p {reference_period / 2 - 200e-12:.6e} "
                  f"{reference_period:.6e})")
     stop = start + EDGE_DIVISIONS * reference_period
-    deck = EDGE_DECK.format(corner=bench.corner, megahertz=lock.megahertz, includes=bench.includes(core=True),
-                            circuit=edge_circuit(bench, lock, reference), pumps=EDGE_PUMPS, saved=" ".join(voltages),
-                            step=period / EDGE_STEPS_PER_CYCLE, stop=stop)
+    deck = TRANSIENT_DECK.format(title=f"edges of the PFD, divider and clk0 buffer at {bench.corner}, "
+                                       f"{lock.megahertz} MHz",
+                                 includes=bench.includes(core=True),
+                                 circuit=f"{edge_circuit(bench, lock, reference)}\n{EDGE_PUMPS}",
+                                 name=f"edges_{lock.megahertz}", saved=" ".join(voltages),
+                                 step=period / EDGE_STEPS_PER_CYCLE, stop=stop)
     bench.run(f"edges_{lock.megahertz}", deck)
     time, columns = measure.read_wrdata(os.path.join(bench.folder, f"edges_{lock.megahertz}.txt"), voltages)
     columns = {node: columns[f"v({node})"] for node in nodes}
