@@ -24,19 +24,28 @@ xtoggle half toggle vdd vss delay_network_inverter
 * NON-OVERLAPPING PHASES
 * Each phase waits for the other one to have fallen through its own driver and a delay line.
 xphase1_nor half late2 phase1_n vdd vss delay_network_nor
-xphase1_buffer0 phase1_n p1b vdd vss delay_network_phase_driver  $ two pfet switch gates and the next driver
-xphase1_buffer1 p1b p1 vdd vss delay_network_phase_driver  $ two nfet switch gates and the delay line
+xphase1_buffer0 phase1_n p1b quiet vdd vss delay_network_phase_driver  $ two pfet switch gates and the next driver
+xphase1_buffer1 p1b p1 quiet vdd vss delay_network_phase_driver  $ two nfet switch gates and the delay line
 xphase1_delay0 p1 phase1_d0 vdd vss delay_network_slow_inverter  $ l = 0.5 sets the non-overlap
 xphase1_delay1 phase1_d0 late1 vdd vss delay_network_slow_inverter
 xphase2_nor toggle late1 phase2_n vdd vss delay_network_nor
-xphase2_buffer0 phase2_n p2b vdd vss delay_network_phase_driver  $ as phase 1
-xphase2_buffer1 p2b p2 vdd vss delay_network_phase_driver  $ as phase 1
+xphase2_buffer0 phase2_n p2b quiet vdd vss delay_network_phase_driver  $ as phase 1
+xphase2_buffer1 p2b p2 quiet vdd vss delay_network_phase_driver  $ as phase 1
 xphase2_delay0 p2 phase2_d0 vdd vss delay_network_slow_inverter  $ l = 0.5 sets the non-overlap
 xphase2_delay1 phase2_d0 late2 vdd vss delay_network_slow_inverter
 cwire_p1 p1 vss 5f $ wire estimate
 cwire_p1b p1b vss 5f $ wire estimate
 cwire_p2 p2 vss 5f $ wire estimate
 cwire_p2b p2b vss 5f $ wire estimate
+
+* QUIET RAIL FOR THE SWITCH GATES
+* The high level of every switch gate couples into A and B through the gate's channel and overlap,
+* which took the supply into B at -43 dB at 1 MHz at ss. Each phase driver raises its output on
+* vdd for a short pulse and then holds it high from this rail. The rail carries only the
+* feedthrough of the pulse device's turn-off, which lifts each edge by some 30 mV and about
+* 0.3 uA in all, so that its level stays within a few mV of vdd.
+xquiet_r vdd quiet vss sky130_fd_pr__res_high_po w=1 l=30  $ about 10 kohm, 3 mV at 0.3 uA, a pole near 320 kHz with the capacitor
+xquiet_c vss quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=15 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ about 50 pF of gate oxide
 
 * SAMPLING CAPACITORS
 * Two 27.24 um squares each, 3.001 pF with the kit's edge correction
@@ -77,8 +86,20 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends delay_network_driver
 
-.subckt delay_network_phase_driver in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 120 fF of switch gates and wire within 100 ps
+.subckt delay_network_phase_driver in out quiet vdd vss
+* The output rises through xp while inb and ind are both high, the two slow inverters' delay
+* after in falls, and is then held from the quiet rail through xhold, which conducts only while
+* in and ind are both low: from the end of the pulse, when xp has finished the edge, to the
+* next rise of in, so that the rail neither charges the edge nor fights the pull-down. Every
+* node is driven in both states, so the operating point has no floating node here.
+xinb in inb vdd vss delay_network_inverter
+xind0 in ind0 vdd vss delay_network_slow_inverter
+xind1 ind0 ind vdd vss delay_network_slow_inverter
+xindb ind indb vdd vss delay_network_inverter
+xpulse inb ind pulse vdd vss delay_network_nand
+xhold_gate inb indb hold vdd vss delay_network_nand
+xp out pulse vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 120 fF of switch gates and wire within 100 ps
+xhold out hold quiet quiet sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the level, a few kohm on 120 fF
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends delay_network_phase_driver
 
@@ -93,6 +114,13 @@ xp1 out in1 mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xn0 out in0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn1 out in1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends delay_network_nor
+
+.subckt delay_network_nand in0 in1 out vdd vss
+xp0 out in0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 out in1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn0 out in0 mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ twice the inverter's nfet, as it sits in series
+xn1 mid in1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends delay_network_nand
 
 .subckt delay_network_tgate a b gn gp vdd vss
 xn a gn b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

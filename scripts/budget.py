@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import loop  # noqa: E402
 import measure  # noqa: E402
 import model_fit  # noqa: E402
 import model_run  # noqa: E402
@@ -461,7 +462,7 @@ xspine clk0 clk90 clk180 clk270 0 clock_spine
 TRANSIENT_DECK = """{title}
 {includes}
 {circuit}
-.ic v(xclocks.p0)=0
+.ic v({ring_start})=0
 .options method=trap klu
 .control
 set num_threads=1
@@ -603,8 +604,8 @@ def ring_run(bench, lock, name, plan, step, stop):
     circuit = (f"{ring_text(bench, lock)}\nikick0 0 xclocks.p0 pwl({pulse_points(plan, 0)})\n"
                f"ikick1 0 xclocks.p1 pwl({pulse_points(plan, 1)})")
     deck = TRANSIENT_DECK.format(title=f"ring impulse sensitivity at {bench.corner}, {name}",
-                                 includes=bench.includes(core=True), circuit=circuit, name=name, saved=saved,
-                                 step=step, stop=stop)
+                                 includes=bench.includes(core=True), circuit=circuit, ring_start="xclocks.p0",
+                                 name=name, saved=saved, step=step, stop=stop)
     bench.run(name, deck)
     return measure.read_wrdata(os.path.join(bench.folder, f"{name}.txt"), RING_NODES)
 
@@ -738,30 +739,27 @@ def run_pumps(bench, locks):
 
 # PFD, DIVIDER AND OUTPUT BUFFER EDGES
 
+# The edge decks place pll_core itself, without the blocks that hold A, B and VREG, so the
+# PFD, the pumps, the clocks and the dividers carry the loop's own wiring and loads. The held
+# decks leave out the pumps and the bias too, which meet the held nodes only at their gates.
+EDGE_LEFT_OUT = ("ldo", "delay_network", "filter_caps", "preset")
+HELD_LEFT_OUT = EDGE_LEFT_OUT + ("bias", "charge_pump")
+CORE = "xcore"
+
 EDGE_CIRCUIT = """vsupply vdd 0 {vdd} ac 1
 vreg_source vreg 0 {vreg:.5f}
-vband0 band0 0 {b0}
-vband1 band1 0 {b1}
-vband2 band2 0 {b2}
-{codes}
-ven en 0 {vdd}
-* filter nodes held at the lock point's B
-vfilter_a a 0 {vb:.5f}
-vfilter_b b 0 {vb:.5f}
-vref_source ref_source 0 {reference}
+{pump_inputs}vref_source ref_source 0 {reference}
 rref ref_source ref 50
 cref ref 0 2f
-xpfd ref div_clk 0 up upb dn dnb dn_late vdd 0 pfd
-xclocks vreg band0 band1 band2 clk0 clk90 clk180 clk270 ring_clk vdd 0 pll_clocks
+{core}
+{instance}
 xspine clk0 clk90 clk180 clk270 0 clock_spine
-xprescaler ring_clk mc prescaled vdd 0 prescaler
-xcounter prescaled s0 s1 s2 mc div_clk vdd 0 program_counter
 """
 
-# The pumps meet the held nodes only at their gates, so the held decks leave them out.
-EDGE_PUMPS = """xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
-xcp1 up upb dn dnb b ib_cp ip0 ip1 ip2 ip3 ip4 ip5 vdd vdd vdd vdd vdd en vdd 0 charge_pump
-xcp2 dn dnb up upb a ib_dn ip0 ip1 ip2 ip3 ip4 ip5 alpha0 alpha1 alpha2 alpha3 0 en vdd 0 charge_pump
+# the pumps' enable, and the filter nodes held at the lock point's B
+EDGE_PUMP_INPUTS = """ven en 0 {vdd}
+vfilter_a a 0 {vb:.5f}
+vfilter_b b 0 {vb:.5f}
 """
 
 EDGE_HOLD_DECK = """edge noise at held points at {corner}, {megahertz} MHz
@@ -829,14 +827,36 @@ def held_nodes():
     return list(dict.fromkeys(nodes))
 
 
-def edge_circuit(bench, lock, reference):
+def core_node(node, ports):
+    """Name in the deck of a node of pll_core: a pin keeps its net's name, and an inner node
+    takes the instance's prefix."""
+    return node if node in ports else f"{CORE}.{node}"
+
+
+def edge_core(lock, held):
+    """pll_core without the blocks that the edge decks hold, its ports and its instance line."""
     if not 10 <= lock.n <= 17:
         raise BudgetError(f"the divider has no setting for N = {lock.n}")
-    swallow = lock.n - 10
-    codes = model_fit.CODES.format(**model_fit.code_levels(bench.vdd, lock.ip))
-    codes += "\n".join(f"vs{bit} s{bit} 0 {bench.vdd * ((swallow >> bit) & 1)}" for bit in range(3))
-    return EDGE_CIRCUIT.format(vdd=bench.vdd, vreg=lock.vreg, vb=lock.vb, codes=codes, reference=reference,
-                               **band_levels(lock.band, bench.vdd))
+    name = "pll_core_held" if held else "pll_core_edges"
+    exposed = ("vreg",) if held else ("a", "b", "vreg")
+    try:
+        with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BudgetError(f"cannot read pll_core: {error}") from error
+    try:
+        core, ports = loop.core_without(text, HELD_LEFT_OUT if held else EDGE_LEFT_OUT, exposed=exposed, name=name)
+        nets = loop.core_nets(ports, lock.band, lock.ip, lock.n, exposed=exposed)
+    except SimulationError as error:
+        raise BudgetError(f"pll_core for the edge decks: {error}") from error
+    return core, ports, f"{CORE} {' '.join(nets)} {name}"
+
+
+def edge_circuit(bench, lock, reference, held):
+    core, ports, instance = edge_core(lock, held)
+    pump_inputs = "" if held else EDGE_PUMP_INPUTS.format(vdd=bench.vdd, vb=lock.vb)
+    return EDGE_CIRCUIT.format(vdd=bench.vdd, vreg=lock.vreg, pump_inputs=pump_inputs, reference=reference, core=core,
+                               instance=instance), ports
 
 
 def run_edges(bench, lock, period, names):
@@ -844,24 +864,26 @@ def run_edges(bench, lock, period, names):
     # The reference runs at N ring periods, so the PFD sees one edge of each input a cycle
     # whatever the ring's offset from the model's tuning.
     nodes = held_nodes()
-    voltages = [f"v({node})" for node in nodes]
     reference_period = lock.n * period
     start = EDGE_SETTLE_CYCLES * period
     reference = (f"pulse(0 {bench.vdd} {start:.6e} 200p 200p {reference_period / 2 - 200e-12:.6e} "
                  f"{reference_period:.6e})")
     stop = start + EDGE_DIVISIONS * reference_period
+    circuit, ports = edge_circuit(bench, lock, reference, held=False)
+    voltages = [f"v({core_node(node, ports)})" for node in nodes]
     deck = TRANSIENT_DECK.format(title=f"edges of the PFD, divider and clk0 buffer at {bench.corner}, "
                                        f"{lock.megahertz} MHz",
-                                 includes=bench.includes(core=True),
-                                 circuit=f"{edge_circuit(bench, lock, reference)}\n{EDGE_PUMPS}",
+                                 includes=bench.includes(core=True), circuit=circuit,
+                                 ring_start=core_node("xclocks.p0", ports),
                                  name=f"edges_{lock.megahertz}", saved=" ".join(voltages),
                                  step=period / EDGE_STEPS_PER_CYCLE, stop=stop)
     bench.run(f"edges_{lock.megahertz}", deck)
     time, columns = measure.read_wrdata(os.path.join(bench.folder, f"edges_{lock.megahertz}.txt"), voltages)
-    columns = {node: columns[f"v({node})"] for node in nodes}
+    columns = {node: columns[voltage] for node, voltage in zip(nodes, voltages)}
     windows = {name: chain_edges(time, columns, EDGES[name][0], EDGES[name][1], start) for name in names}
 
-    holds = "\n".join(f"vhold{index} {node} 0 0" for index, node in enumerate(nodes))
+    circuit, ports = edge_circuit(bench, lock, "0", held=True)
+    holds = "\n".join(f"vhold{index} {core_node(node, ports)} 0 0" for index, node in enumerate(nodes))
     sensed = list(dict.fromkeys(node for chain, _, _ in EDGES.values() for node, _ in chain))
     senses = "\n".join(f"hsense{index} sense{index} 0 vhold{nodes.index(node)} 1" for index, node in enumerate(sensed))
     points = []
@@ -875,7 +897,7 @@ def run_edges(bench, lock, period, names):
                 points.append(noise_lines(f"sense{sensed.index(node)}", "vsupply",
                                           f"edge_{lock.megahertz}_{label}.txt", EDGE_NOISE_PER_DECADE, "10k", "1g"))
     deck = EDGE_HOLD_DECK.format(corner=bench.corner, megahertz=lock.megahertz, includes=bench.includes(core=True),
-                                 circuit=edge_circuit(bench, lock, "0"), holds=holds, senses=senses,
+                                 circuit=circuit, holds=holds, senses=senses,
                                  points="\n".join(points))
     output, _ = bench.run(f"edge_holds_{lock.megahertz}", deck)
     try:

@@ -274,13 +274,15 @@ def element_nets(line):
     raise SimulationError(f"pll_core holds an element that the settling core does not know: {line!r}")
 
 
-def settling_core(text, name="pll_core_settling"):
-    """pll_core without the ring, the level buffers and the dividers.
+def core_without(text, removed, exposed=(), required=(), name="pll_core_part", extra=()):
+    """pll_core with the instances of the removed cells left out.
 
-    Every other line is kept as pll_core has it, so the settling run wires the blocks that
-    stay on transistors exactly as the loop does. A wire capacitor is dropped with the
-    blocks when no kept block touches its net. The stand-in settling_ring takes vreg and
-    drives div_clk. Returns the subcircuit's text and its ports.
+    Every other line is kept as pll_core has it, so a deck that places the result wires the
+    blocks that it keeps exactly as the loop does. A wire capacitor is dropped with the blocks
+    when no kept block touches its net. The exposed internal nets become ports after the
+    core's own ports that a kept block uses, and the extra lines (with their nets) are added
+    at the end. Every removed cell must be in pll_core, and a kept block must use every
+    exposed and every required net. Returns the text and the ports.
     """
     lines = logical_lines(text)
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt pll_core ")]
@@ -293,21 +295,21 @@ def settling_core(text, name="pll_core_settling"):
     ports = lines[head].split()[2:]
     kept = []
     used = set()
-    removed = []
+    found = []
     for line in lines[head + 1:ends]:
         if line.startswith("."):
             raise SimulationError(f"pll_core holds a control line: {line!r}")
         nets, cell = element_nets(line)
-        if cell in STAND_IN_CELLS:
-            removed.append(cell)
+        if cell in removed:
+            found.append(cell)
             continue
         kept.append((line, nets, cell))
         if cell is not None:
             used.update(nets)
-    missing = [cell for cell in STAND_IN_CELLS if cell not in removed]
+    missing = [cell for cell in removed if cell not in found]
     if missing:
-        raise SimulationError(f"pll_core has no {', '.join(missing)} to stand in for")
-    for net in ("vreg", "div_clk"):
+        raise SimulationError(f"pll_core has no {', '.join(missing)} to leave out")
+    for net in list(exposed) + list(required):
         if net not in used:
             raise SimulationError(f"no kept block of pll_core uses {net}")
     body = []
@@ -315,11 +317,19 @@ def settling_core(text, name="pll_core_settling"):
         if cell is None and not all(net in used or net.lower() in GROUND_NETS for net in nets):
             continue
         body.append(line)
-    body.append("xring_model vreg div_clk vdd vss settling_ring")
-    used.update(("vreg", "div_clk", "vdd", "vss"))
-    ports = [port for port in ports if port in used]
+    for line in extra:
+        body.append(line)
+        used.update(element_nets(line)[0])
+    ports = [port for port in ports if port in used] + [net for net in exposed if net not in ports]
     subckt = "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}"])
     return subckt, ports
+
+
+def settling_core(text, name="pll_core_settling"):
+    """pll_core without the ring, the level buffers and the dividers, whose place the
+    stand-in settling_ring takes: it takes vreg and drives div_clk."""
+    return core_without(text, STAND_IN_CELLS, required=("vreg", "div_clk"), name=name,
+                        extra=("xring_model vreg div_clk vdd vss settling_ring",))
 
 
 # REFERENCE
@@ -356,8 +366,9 @@ def pwl_text(points):
 
 # CORE PINS
 
-def core_nets(ports, band, ip, n):
-    """Net of each pll_core pin: codes on the rails, the reference, en and the outputs."""
+def core_nets(ports, band, ip, n, exposed=()):
+    """Net of each pll_core pin: codes on the rails, the reference, en and the outputs, and
+    each exposed internal net on a net of its own name."""
     codes = {}
     for prefix, code, width in (("ip", ip, 6), ("alpha", ALPHA_CODE, 4), ("band", band, 3), ("s", n - 10, 3)):
         for bit, value in enumerate(measure.code_bits(code, width)):
@@ -370,7 +381,7 @@ def core_nets(ports, band, ip, n):
             nets.append(codes[port])
         elif port in fixed:
             nets.append(fixed[port])
-        elif port in ("ref", "div_clk", "dn_late") or port.startswith("clk"):
+        elif port in ("ref", "div_clk", "dn_late") or port.startswith("clk") or port in exposed:
             nets.append(port)
         else:
             raise SimulationError(f"pll_core has a pin {port} that the loop decks do not drive")

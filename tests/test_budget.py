@@ -382,3 +382,42 @@ def test_chain_refuses_a_missing_node():
     columns = {"a": ramp(time, 1.0e-9, 100e-12, False)}
     with pytest.raises(KeyError):
         budget.chain_edges(time, columns, budget.serial_chain(("a", "b")), "rise", 0.5e-9)
+
+
+# EDGE DECKS
+
+class Lock:
+    n, band, ip, vreg, vb, megahertz = 14, 3, 24, 1.2, 1.0, 700
+
+
+class Supply:
+    vdd = 1.8
+
+
+def test_edge_decks_place_pll_core_itself():
+    with open(os.path.join(os.path.dirname(__file__), "..", "circuits", "pll_core.spice")) as handle:
+        core = handle.read()
+    circuit, ports = budget.edge_circuit(Supply(), Lock(), "0", held=False)
+    for line in ("xpfd ref div_clk force_up up upb dn dnb dn_late vdd vss pfd",
+                 "xprescaler ring_clk mc prescaled vdd vss prescaler",
+                 "xcounter prescaled s0 s1 s2 mc div_clk vdd vss program_counter"):
+        assert line in core and line in circuit
+    assert "charge_pump" in circuit and " ldo" not in circuit and "delay_network" not in circuit
+    assert ports[-3:] == ["a", "b", "vreg"] and "vfilter_b b 0 1.00000" in circuit
+    held, held_ports = budget.edge_circuit(Supply(), Lock(), "0", held=True)
+    assert "charge_pump" not in held and " bias" not in held and "vfilter" not in held
+    assert held_ports[-1] == "vreg"
+
+
+def test_core_node_prefixes_inner_nodes_only():
+    _, ports = budget.edge_circuit(Supply(), Lock(), "0", held=True)
+    assert budget.core_node("div_clk", ports) == "div_clk"
+    assert budget.core_node("xpfd.r1", ports) == "xcore.xpfd.r1"
+    assert budget.core_node("up", ports) == "xcore.up"
+
+
+def test_edge_decks_refuse_a_divider_without_a_setting():
+    lock = Lock()
+    lock.n = 18
+    with pytest.raises(budget.BudgetError):
+        budget.edge_circuit(Supply(), lock, "0", held=False)

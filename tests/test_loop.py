@@ -142,6 +142,29 @@ def test_settling_core_refuses_garbled_text():
         loop.settling_core("xbias pd ib vdd vss bias\n")
 
 
+def test_core_without_exposes_inner_nets_after_the_pins():
+    text, ports = loop.core_without(CORE, ("ldo", "bias"), exposed=("vreg",), name="part")
+    kept = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert kept == ["xpfd", "xclocks", "xprescaler", "xcounter", "cw_up", "cw_ring_clk", "cw_div"]
+    assert ports == ["ref", "clk0", "clk90", "div_clk", "dn_late", "band0", "s0", "en", "vdd", "vss", "vreg"]
+    assert text.splitlines()[0] == ".subckt part " + " ".join(ports)
+
+
+def test_core_without_drops_a_wire_with_its_blocks():
+    text, _ = loop.core_without(CORE, ("pfd",))
+    assert "cw_up" not in text and "cw_div" in text
+
+
+def test_core_without_refuses_a_cell_that_is_not_there():
+    with pytest.raises(SimulationError):
+        loop.core_without(CORE, ("charge_pump",))
+
+
+def test_core_without_refuses_to_expose_a_net_that_no_kept_block_uses():
+    with pytest.raises(SimulationError):
+        loop.core_without(CORE, ("ldo", "pll_clocks"), exposed=("vreg",))
+
+
 def test_subckt_nets_skips_ports_and_nested_cells():
     text = """.subckt ldo ref vreg vdd vss
 xa x ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=1
@@ -196,6 +219,12 @@ def test_core_nets_put_the_codes_on_the_rails():
     assert [nets[f"s{bit}"] for bit in range(3)] == ["0", "0", "vdd"]
     assert [nets[f"alpha{bit}"] for bit in range(4)] == ["vdd", "0", "vdd", "vdd"]
     assert nets["vss"] == "0" and nets["en"] == "en" and nets["pd"] == "0"
+
+
+def test_core_nets_put_an_exposed_net_on_its_own_name():
+    assert loop.core_nets(["ref", "vreg", "vss"], 0, 24, 14, exposed=("vreg",)) == ["ref", "vreg", "0"]
+    with pytest.raises(SimulationError):
+        loop.core_nets(["ref", "vreg"], 0, 24, 14)
 
 
 def test_core_nets_refuse_an_unknown_pin():

@@ -307,3 +307,13 @@ The low-noise regulator with its window mended at ss (commit 508f778), together 
 - The run took 32.9 minutes and 189.5 minutes of CPU, against 180. The ring bench took 400 to 550 s of ngspice CPU a corner, against 170 to 270 s on the old regulator, and the LDO deck needed ngspice's transient fallback for an operating point.
 - The logic bench failed 3 of its 40 cases, against 1 on the old regulator.
 - Open: the regulator's load regulation at ss, its operating-point cost, and its crossings (doc/crossings.md lists them for the old regulator). Until these are mended the tree keeps the old regulator and the old delay network. The quiet rail, which holds the switch gates' high level on a filtered supply, took the supply on B from −43 to −55 dB at 1 MHz at ss and the rejection there to 54.3 dB (LDO deck on commit 703e299), and waits for a CI run of its own.
+
+## Supply onto B through the switch gates' high level
+
+The LDO deck, which floats B on the core's filter and delay network, gave 47.7 dB of rejection at 1 MHz at ss against 51, with the supply on B at −43.1 dB (`scripts/deck.sh ldo ss` on commit 5c94e05). In an AC run of that deck with the delay network on a supply of its own, B fell to −55.3 dB and the rejection rose to 54.1 dB. With the reference held, one phase is high, and its switch gates sit on vdd through the phase drivers' pfets.
+
+- Attempt 1: the four phase drivers on a rail filtered by 2 kΩ and 150 pF of gate oxide, a pole near 530 kHz. The AC run gave B at −49.7 dB and 54.2 dB of rejection. The drivers draw about 25 µA while switching, so the rail sinks some 50 mV below vdd over about 1 µs from the operating point, and the delay-network deck, whose runs last 80 to 420 ns from it, read the switches' charge at a different rail in its held and its free-running runs: its free-running rise came out 5.7 % above the held charge at ff against its 3 % check (`scripts/deck.sh delay_network ff`). The first netlist of this attempt had the oxide capacitor's gate and drain exchanged, which filtered nothing; an AC probe of the rail showed it at 0 dB.
+- Attempt 2: each driver raises its output through its pfet on vdd during a pulse, two slow inverters long, and then holds it from a rail of 100 kΩ and 10 pF through a pfet driven by the input. The hold conducted as soon as the input fell, before the pulse, and charged the edge from the rail, which fell 52 mV in 300 ns (a 1 µs run of the delay network alone with the reference running, at tt). The delay-network deck failed its check at ss and ff (3.2 and 4.7 %).
+- Attempt 3: the hold as two pfets in series, driven by the input and its delayed copy. The rail now rose, 20 mV in 1 µs and still moving, because the pulse device's turn-off lifts each edge by about 30 mV and the hold returns that charge to the rail. With the rail at 10 kΩ and 50 pF (a pole near 320 kHz) it stayed within 3.6 mV, and the deck passed at every corner, but the loop bench at ss stopped: source stepping failed on the settling run's operating point, the transient's operating point ended with VREG at −71 V, and the settling run lost 16 divider edges (`signoff sim signoff/arlet.toml loop --corner ss`). The node between the two hold pfets floats whenever the output is low.
+- Fix: one hold pfet, driven by a NAND of the inverted input and the inverted delayed input, so that every node of the driver is driven in both states; the rail of 10 kΩ and 50 pF stays within 4.4 mV of vdd over 1 µs. Source stepping completes on the settling run's operating point (VREG 0.932 V, as before). The LDO deck at ss gives 54.9, 42.1 and 34.5 dB at 1, 5 and 20 MHz against 51, 37 and 25, with the supply on B at −52.0 dB (`scripts/deck.sh ldo ss`; the AC part of the deck gave the same 54.8 dB on the final driver). The delay-network deck's free-running rise lies −1.73, −0.97 and −3.30 % from the held charge at tt, ss and ff, where it was −2.05, −1.26 and +3.04 %, so the deck still voids its run at ff against its 3 % check, now from the other side (listed in `signoff/pending`), and the switches' charge a swap falls from 0.12 to 0.27 fC to 0.02 to 0.04 fC at tt.
+- Side effects, from the loop bench at ss on the final driver: the settling run locks in 0.72 µs after the step against 1.28 µs before, while the model, whose waveform agrees within 2.1 % rms, locks later, so agree_pct rose from 9.4 to 61.1 % there (the lock-time part; the row was already missed at ff and stays in `signoff/pending`). The ten-cycle run kept its ten divider edges and the right sign of correction in band 1.
