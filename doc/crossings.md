@@ -142,6 +142,17 @@ The deck compares the free-running rise of A and B over cycles 8 to 20 with the 
 
 After the freeze the deck was changed to read the capacitance with both pumps off, because the operating point at ss can settle with UP asserted and CP1 then takes about 1.7 pF off B. With that reading (runs/crossings/dn_cap, the deck's operating point and AC analysis alone) C_total at X3 is 26.85 pF instead of 25.60 pF, the held charge gives 0.3761 mV a cycle, and the X3 rise falls 2.4% short, inside the 3% check. This is computed from the X3 run, not a rerun of the deck. At X1 the reading does not change (33.95 pF), so the X1 failure stands and its cause has not been found. The held figures themselves stay inside their budgets at every crossing (fixed charge at most 0.37 fC, α within 1.22%). At X3 the trim would run the pumps near code 14, about 36 µA, but the deck fixes code 24 and no run at the trimmed code was made.
 
+With the switch gates held high from the delay network's filtered rail (commit 45a3c29), the same deck gives the figures below at the four crossings (`scripts/deck.sh ldo CORNER VDD TEMP RESCAP` on the schematic). Every other figure of the table above is unchanged to its last digit shown: the rail changes only what reaches B from the supply.
+
+| Figure (unit) | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| psrr at 1, 5, 20 MHz (dB) | 42.2, 33.0, 29.4 | 41.1, 35.4, 29.1 | 34.6, 23.7, 20.2 | 51.2, 38.0, 32.4 |
+| supply on B at 1 MHz (dB) | −54.2 | −49.4 | −50.6 | −50.7 |
+
+At ss the same deck gives 54.9 dB at 1 MHz, with B at −52.0 dB. At the crossings the rest of the loss is the regulator's own path from the supply, which the deck does not part further here, and the rows at ss do not reach it; X1 to X3 stay listed.
+
+The delay-network deck, rerun at X1 and X3 on the same commit, passes its checks: the free-running rise lies 0.67 and 1.70 % below the held charge, the share of each swap on B is 0.432 and 0.433 against the kit's 0.429 at X1, α's error is 0.44 and 1.56 %, and the two pumps leave +0.66 and +0.63 fC of fixed charge a cycle, for a static offset of −197 and −51 ps.
+
 ### Charge pump at the top of the window
 
 The pump's up/down mismatch at B = VDD − 0.36 V is 9.6 to 16.0% at the corners and 11.2 to 17.3% at the crossings, against a 2% budget. At 0.80 V and 1.10 V it stays within 1%. The crossings add little to a miss that the corners already show. With the regulator's shift, B no longer reaches VDD − 0.36 V in the locked loop, so the deck's top point should move to the new top of B's window. At X2 and X3 the pump draws 340 and 363 µW against 300 µW, because its bias current is 59% and 71% high.
@@ -159,15 +170,15 @@ The LDO's noise misses its 24 nV/√Hz budget at every corner and crossing that 
 No crossing can be a row of its own in CI, because the locked corners tie the passives to the process. The cases below stand in signoff/pending until they are mended or shown harmless.
 
 - Bias current at the crossings, −39% to +71% of 10 µA, against the ±30% that the trim was first sized for. With the passives' corner the codes would reach about 6.4 to 65.
-- Delay network at X1: the sampling switches complete 82 and 84 % of each exchange by the next edge. The deck has not been rerun at X1 and X3 since the switches changed.
+- Delay network at X1: the model fit's share shows the sampling switches completing 82 and 84 % of each exchange by the next edge (commit 7e1b94e). The delay-network deck at X1 on commit 45a3c29 passes its checks with a share on B of 0.432 against the kit's 0.429, and its two pumps leave +0.66 fC of fixed charge a cycle there, above the plan's 0.5 fC; the model fit has not been rerun at X1.
 - The model's agreement with the settling run at X1 (56.4 %) and X4 (35.6 %).
-- LDO rejection, 45.8 dB at X1 and 40.4 dB at X2 at 1 MHz against 48 dB, and 35.2, 22.9 and 18.0 dB at X3 against 48, 34 and 22 dB.
+- LDO rejection at 1 MHz with B floating and the filtered rail: 42.2, 41.1, 34.6 and 51.2 dB at X1 to X4 against the 51 dB held at ss, and 29.4, 29.1, 20.2 and 32.4 dB at 20 MHz (commit 45a3c29).
 - Ring gain at X2 on the final regulator, and the ring bench at X1, which stops because its regulation map loads the LDO with 240 Ω (4 to 5.4 mA), beyond what the pass device gives at ss and −40 °C (its dropout is reached at 3.79 mA there). The short ring deck at X1 covers the bands (800 and 309 MHz at the tap).
 - Charge-pump mismatch at B = VDD − 0.36 V, 11.2 to 17.3% at the crossings, already missed at the corners.
 
 ## Not run
 
 - The delay network and the ring at the three corners on the final circuits. Their circuits changed until the freeze, and the CPU time after it went to the crossings.
-- The LDO and the PFD at X4, which did not fit before the deadline.
-- The delay-network deck as changed after the freeze, at X1 and X3, and a run at the code that the trim would choose at X3.
+- The PFD at X4, and the LDO at X4 on the deck that held B on a copy of C1 and one Cs (the deck that floats B ran there, above).
+- A delay-network run at the code that the trim would choose at X3.
 - Every block's deck at the crossings with mismatch. These are single runs at the models' corners.
