@@ -415,9 +415,10 @@ is named, a figure in the ``Covered by`` column below comes from the CI run of 2
        model's closed-loop transfer. The regulator's noise rows at 1 and
        10 MHz tighten to 12 nV/√Hz. A low-noise error amplifier without
        source resistors is designed but not yet in the tree.
-     - Budget bench ``random_jitter`` at tt: 23.9 ps (an estimate), 23.4 ps
-       of it from the regulator, not met and listed in ``signoff/pending``
-       (bench budget on commit bfc12c0). LDO deck ``ldo_noise_*``: 33.8,
+     - Budget bench ``random_jitter`` at tt: 23.85 ps (an estimate), 23.41
+       ps of it from the regulator, not met and listed in ``signoff/pending``
+       (bench budget in the CI run on commit 45a3c29; 23.9 ps on commit
+       bfc12c0). LDO deck ``ldo_noise_*``: 33.8,
        41.4 and 26.9 nV/√Hz at 1 MHz at tt, ss and ff, listed. The low-noise
        amplifier gave 8 to 12.5 nV/√Hz and 7.6 ps, but failed the whole CI
        run (doc/failures.md, "Quiet regulator in the whole CI run").
@@ -428,10 +429,12 @@ is named, a figure in the ``Covered by`` column below comes from the CI run of 2
      - serious
      - The rejection rows at ss become 51, 37 and 25 dB. A filtered rail for
        the sampling switches' gates takes the supply off B.
-     - LDO deck ``ldo_rejection_*`` at ss: 47.7, 42.6 and 34.5 dB, the first
-       not met and listed. The filtered rail gave 54.3 dB at 1 MHz (LDO deck
-       at ss on commit 703e299) and is not yet in the tree. With it, the
-       model's supply jitter at 1 MHz rose from 23.0 to 42.5 ps at ss,
-       because the ring's own sensitivity to VDD at a fixed VREG
-       (−11.5 MHz/V) no longer cancels against the ripple at VREG, a term
-       that the budget of W10 does not count.
+     - LDO deck ``ldo_rejection_*`` at ss: 54.9, 42.1 and 34.5 dB, met (CI
+       run on commit 45a3c29; 47.7 dB at 1 MHz before the rail). Each phase
+       driver raises the switch gates on vdd for a short pulse and holds
+       them from a rail filtered by 10 kΩ and 50 pF, which took the supply
+       on B from −43 to −52 dB at 1 MHz. With it, the model's supply jitter
+       at 1 MHz rose from 23.0 to 37.4 ps at ss (50.6 and 57.6 ps at tt and
+       ff, where the row is not judged), because the ring's own sensitivity
+       to VDD at a fixed VREG (−11.5 MHz/V at ss) no longer cancels against
+       the ripple at VREG, a term that the budget of W10 does not count.

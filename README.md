@@ -15,7 +15,7 @@ The calibration and lock logic (rtl/, top arlet_cal), clocked by the reference, 
 
 ## Results
 
-Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner, 200 cycles after the step), or its ten-cycle run on the whole transistor deck started in lock. Every row comes from the CI run of 22 December 2026 on commit 0a60fad (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER), which gave the same figures as the run of 21 December 2026 on commit 83641fb for every row that both judged. A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing. Rows marked (own) are the project's, not the specification's.
+Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner, 200 cycles after the step), or its ten-cycle run on the whole transistor deck started in lock. Every row comes from the CI run of 22 December 2026 on commit 45a3c29 (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER), the first with the delay network's filtered rail for the switch gates. A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing. Rows marked (own) are the project's, not the specification's.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -25,34 +25,34 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 | Band 0 / band 7 at the search tap (MHz) | 965 / 395 | 754 / 333 | 1217 / 471 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
 | Largest band step at the search tap (%) | 13.8 | 12.9 | 14.8 | ≤ 15 | ring bench |
 | Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.671 / 0.874 | 0.634 / 0.890 | 0.657 / 0.976 | 0.6 to 1.25 | ring bench |
-| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.10 to 2.22 | 2.24 to 2.32 | 2.41 to 2.52 | 1 to 3 | model |
-| Peaking over N = 10 to 14 (dB) | 1.64 | **2.75** | 2.39 | ≤ 2.5 | model |
-| Lock time, N = 12 to 13 (µs) | 2.20 | 2.28 | 1.72 | ≤ 5 | model |
-| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 27.1 / 25.7 / 12.9 | 23.0 / 24.7 / 10.4 | 31.4 / 21.8 / 10.6 | ≤ 50 at ss | model |
-| Swap done by the next rising edge, A / B (%) | 100.00 / 99.93 | 99.99 / 99.88 | 100.00 / 99.98 | ≥ 99.5 at ss (own) | model's fit |
-| Lock after the 0.5 ns reference step (µs) | 1.18 | 1.28 | 1.42 | ≤ 5 | settling run |
-| First PFD error after the step (ps) | −543 | −543 | −487 | 500 intended | settling run |
-| Model against the settling run, agree_pct (%) | 3.4 | 9.4 | **28.2** | ≤ 20 | model and settling run |
+| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.16 to 2.22 | 2.26 to 2.36 | 2.50 to 2.55 | 1 to 3 | model |
+| Peaking over N = 10 to 14 (dB) | 1.62 | **2.77** | **2.52** | ≤ 2.5 | model |
+| Lock time, N = 12 to 13 (µs) | 2.22 | 2.46 | 1.72 | ≤ 5 | model |
+| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 50.6 / 28.9 / 13.3 | 37.4 / 26.3 / 10.6 | 57.6 / 27.3 / 11.1 | ≤ 50 at ss | model |
+| Swap done by the next rising edge, A / B (%) | 100.00 / 99.93 | 99.99 / 99.87 | 100.00 / 99.98 | ≥ 99.5 at ss (own) | model's fit |
+| Lock after the 0.5 ns reference step (µs) | 0.90 | 0.72 | 1.36 | ≤ 5 | settling run |
+| First PFD error after the step (ps) | −548 | −542 | −478 | 500 intended | settling run |
+| Model against the settling run, agree_pct (%) | **33.3** | **61.1** | **36.8** | ≤ 20 | model and settling run |
 | Divider edges in ten cycles, sign of the correction | 10, right | 10, right | 10, right | 10, right | ten-cycle run |
-| 50 MHz spur (dBc) | −85.1 | −61.3 | −61.1 | ≤ −35 | ten-cycle run |
-| Static phase error, last 8 periods (ps) | −48.5 | **−162.3** | 53.4 | ≤ 100 (stretch) | ten-cycle run |
-| Power at 700 MHz (mW) | 7.07 | 6.17 | 9.10 | ≤ 14 at tt | ten-cycle run |
-| LDO rejection at 1 / 5 / 20 MHz, B on the core's filter (dB) | 47.8 / 40.8 / 33.5 | **47.7** / 42.6 / 34.5 | 46.3 / 42.3 / 34.3 | 51 / 37 / 25 at ss | LDO deck |
+| 50 MHz spur (dBc) | −90.7 | −62.3 | −65.5 | ≤ −35 | ten-cycle run |
+| Static phase error, last 8 periods (ps) | −40.3 | **−160.6** | 53.6 | ≤ 100 (stretch) | ten-cycle run |
+| Power at 700 MHz (mW) | 7.09 | 6.18 | 9.13 | ≤ 14 at tt | ten-cycle run |
+| LDO rejection at 1 / 5 / 20 MHz, B on the core's filter (dB) | 58.1 / 40.1 / 33.3 | 54.9 / 42.1 / 34.5 | 56.5 / 40.9 / 34.0 | 51 / 37 / 25 at ss | LDO deck |
 | LDO noise at 10 kHz / 1 MHz / 10 MHz (nV/√Hz) | **33.8 / 33.8 / 29.9** | **40.0 / 41.4 / 33.3** | **29.5 / 26.9 / 27.0** | ≤ 24 / 12 / 12 | LDO deck |
 | LDO window top above the search tap (mV) | 695 | 689 | 702 | ≥ 150 | LDO deck |
 | DN time-out of the PFD (ns) | 33.3 | 47.7 | 23.1 | ≥ 20 | PFD deck |
 | CP1 up/down mismatch at 1.1 V (%) | 0.12 | 0.27 | −0.12 | ±2 | charge-pump deck |
 | Largest pulse-current excess of CP1 / CP2 over steady (µA) | 0.06 / 0.05 | 0.08 / 0.07 | 0.04 / 0.04 | small against 20 µA (own) | charge-pump deck |
-| Calibration cases / failures, reset unknowns | 40 / **1**, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
-| Net fixed charge of both pumps (fC a cycle) | +0.39 | +0.37 | deck void | ≤ 0.5 in size (plan) | delay-network deck, commit 7e1b94e |
-| Random jitter, 10 kHz to 25 MHz, at 700 / 500 MHz (ps rms) | **23.9 / 23.0** | | | ≤ 12 at tt | budget bench, an estimate |
+| Calibration cases / failures, reset unknowns | 40 / **2**, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
+| Net fixed charge of both pumps (fC a cycle) | +0.39 | +0.37 | deck void | ≤ 0.5 in size (plan) | delay-network deck, commit 45a3c29 |
+| Random jitter, 10 kHz to 25 MHz, at 700 / 500 MHz (ps rms) | **23.85 / 22.99** | | | ≤ 12 at tt | budget bench, an estimate |
 | 25 MHz spur, quadrature, flow | | | | | not built yet |
 
-CP1 and CP2 are two instances of one pump cell; CP2 exchanges up and dn and sets its ratio mirror to α, which is 13/16. Each pump's current during a pulse lies within 0.08 µA of its steady current, and the sampling switches finish 99.88 % or more of each exchange by the next rising edge at every corner. The model's fit books only the sampling nodes' own capacitance as Cs. The ring, its six buffers and their loads are one subcircuit that the core, the ring bench, the model's fit and the stand-in share (doc/failures.md).
+CP1 and CP2 are two instances of one pump cell; CP2 exchanges up and dn and sets its ratio mirror to α, which is 13/16. Each pump's current during a pulse lies within 0.08 µA of its steady current, and the sampling switches finish 99.87 % or more of each exchange by the next rising edge at every corner. The model's fit books only the sampling nodes' own capacitance as Cs. The ring, its six buffers and their loads are one subcircuit that the core, the ring bench, the model's fit and the stand-in share (doc/failures.md).
 
-Nine rows miss. The model peaks 2.75 dB at ss: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model agrees with the settling run within 3.4 and 9.4 % at tt and ss but 28.2 % at ff, where its tail decays about 1.8 times slower and settles at a static phase about 45 ps from the settling run's. Both misses point at the model's charge per cycle near lock, taken from held nodes, which gives 0.15 to 0.4 fC a cycle more than the loop's pumps. The logic bench fails one of its 40 cases: on the model fitted at ff, 1.70 of the nominal pump current stacked on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7. The LDO deck, which now floats B on the core's own filter and delay network, rejects the supply by 47.7 dB at 1 MHz at ss against 48, because the supply reaches B through the sampling switches' gates and drivers. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and it sets the random jitter at 23.9 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree yet (doc/failures.md, "Quiet regulator in the whole CI run"). The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
+Eight rows miss. The model peaks 2.77 dB at ss and 2.52 dB at ff: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model's error agrees with the settling run's within 2.2 % rms and its fitted gain within 2 % at every corner, but agree_pct, which also compares the lock times, is 33.3, 61.1 and 36.8 % at tt, ss and ff: the settling run now enters its 1 % lock band 0.72 to 1.36 µs after the step, and the model's tail, decaying slowly near the band's edge, moves its lock time by a third or more (before the filtered rail below the figure was 3.4, 9.4 and 28.2 %). The logic bench fails two of its 40 stacked cases: on the model fitted at ff, 1.70 of the nominal pump current on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7, and on the model fitted at ss, 0.62 of the current on N = 14 with the gain at 0.66 GHz/V asks for code 64, above the top code 63. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and 24 nV/√Hz at 10 and 100 kHz, and it sets the random jitter at 23.85 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree (doc/failures.md, "Quiet regulator in the whole CI run"). The LDO deck, which floats B on the core's own filter and delay network, meets its rejection rows at ss, 54.9 dB at 1 MHz against 51: each phase driver of the delay network raises the switch gates on vdd for a short pulse and then holds them from a rail filtered by 10 kΩ and 50 pF, which took the supply on B from −43 to −52 dB at 1 MHz (doc/failures.md, "Supply onto B through the switch gates' high level"). With it the model's jitter for supply ripple at 1 MHz rose from 27.1, 23.0 and 31.4 ps to 50.6, 37.4 and 57.6 ps at tt, ss and ff, because the ring's own sensitivity to VDD at a fixed VREG no longer cancels against ripple arriving through B; the specification judges that row at ss alone, where it meets 50 ps, and the figures at tt and ff are printed, not judged. The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
 
-The whole transistor loop (`make loop` on fresh clones of commit 009ab77) exits 0 at tt and ss. It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles:
+The whole transistor loop (`make loop` on fresh clones of commit 009ab77) exits 0 at tt and ss. These runs predate the filtered rail of the switch gates (commit 45a3c29) and were not repeated on it. It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles:
 
 | Figure | tt | ss |
 |---|---|---|
@@ -77,17 +77,17 @@ The bench fits the model at tt, calibrates it through the logic and takes the cl
 
 | Source | 700 MHz (ps rms) | Share (%) | 500 MHz (ps rms) |
 |---|---|---|---|
-| regulator | 23.44 | 96.3 | 22.61 |
-| ring | 3.20 | 1.8 | 2.93 |
+| regulator | 23.41 | 96.3 | 22.58 |
+| ring | 3.20 | 1.8 | 2.92 |
 | sampling capacitors, kT/C | 2.66 | 1.2 | 2.58 |
 | pumps | 1.85 | 0.6 | 1.82 |
 | reference (assumed) | 0.24 | 0.0 | 0.24 |
 | PFD edges | 0.18 | 0.0 | 0.18 |
-| divider edges | 0.15 | 0.0 | 0.19 |
+| divider edges | 0.16 | 0.0 | 0.19 |
 | output buffer | 0.07 | 0.0 | 0.10 |
-| total, against 12 ps | **23.88** | | 23.02 |
+| total, against 12 ps | **23.85** | | 22.99 |
 
-These are schematic figures from the bench budget at tt on commit bfc12c0. The regulator sets the total. With the low-noise regulator that is not in the tree yet, the same bench gave 7.6 ps at 700 MHz, 6.3 ps of it from the regulator (commit 583ecae).
+These are schematic figures from the bench budget at tt in the CI run on commit 45a3c29, whose decks for the PFD's, the divider's and the buffer's edges place pll_core itself, without the blocks whose nodes they hold. The bench gave 23.88 ps on commit bfc12c0 with copies of the core's wiring and before the filtered rail. The regulator sets the total. With the low-noise regulator that is not in the tree yet, the same bench gave 7.6 ps at 700 MHz, 6.3 ps of it from the regulator (commit 583ecae).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -102,7 +102,7 @@ make test                # unit tests, then signoff run on every row at every co
 
 `make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make budget` runs the jitter budget at tt and prints its table by source. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves, the settling and ten-cycle runs and the phase noise by source, all at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 29.2 minutes (1752 s) in the CI run of 22 December 2026 on commit 0a60fad, with an empty HOME on a clean clone, and used 147.1 minutes of CPU (user and system time of `.ci/run`), of which the budget bench at tt, new in that run, took 9.1 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 75 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 32.0 minutes (1919 s) in the CI run of 22 December 2026 on commit 09e38ea, with an empty HOME on a clean clone, and used 170.5 minutes of CPU (user and system time of `.ci/run`), of which the budget bench at tt took 10.9 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 85 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`. Commit 09e38ea changes only `signoff/pending` and the crossings note against commit 45a3c29, whose run gave the figures above, the same to the last digit printed as the run on 09e38ea, and took 36.9 minutes and 172.3 minutes of CPU with other simulations beside it for its first ten minutes.
 
 ## Tools
 
