@@ -3,7 +3,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 CONFIG = signoff/arlet.toml
 
-.PHONY: loop model logic bench budget test unit signoff plots clean
+.PHONY: loop model logic bench budget layout test unit signoff plots clean
 
 # MAIN JOB
 # The whole transistor loop at one corner, outside signoff: 50 to 140 minutes of CPU.
@@ -41,6 +41,16 @@ budget:
 	rm -rf build/budget
 	-signoff sim $(CONFIG) budget --corner tt --out build/budget
 	$(PYTHON) scripts/budget_table.py build/budget
+
+# DELAY NETWORK LAYOUT
+# Draws the block into build/layout and its plot into doc/plots. Its DRC, LVS, extraction and
+# the loop with the extracted block are not in this target yet.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_network.tcl
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/delay_network.gds doc/plots/delay_network_layout.png
 
 # TESTS AND SIGN-OFF
 test: unit signoff

@@ -91,6 +91,12 @@ These are schematic figures from the bench budget at tt in the CI run on commit 
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
+## Delay network layout
+
+The delay network's sample-and-hold block is drawn in Magic from the kit's device generators by layout/delay_network.tcl (`make layout`), in 241 × 167 µm. The two sampling capacitors sit in a common-centroid array of MIM squares with a ring of dummies, over the quiet rail's gate-oxide capacitor. The switches of the two branches are mirrored about the array's axis, with the phase drivers beside them, and each phase line joins its switch gates at the axis, so both branches see the same length of line. Magic's full rules and the kit's KLayout deck find no error, and netgen matches the drawing to the schematic once the quiet rail's resistor is the kit's drawable 0.69 µm device. Magic's extraction gives 21 to 29 fF on the phase lines, 221 and 222 fF on cs1 and cs2, and 13.15 fF from A to cs1 and from B to cs2. The block is not yet signed off, extracted into the loop or joined by CP2, which the specification puts in it (`signoff/pending`). Every figure in the results above is from the schematic.
+
+![Delay network layout](doc/plots/delay_network_layout.png)
+
 ## Commands
 
 On a fresh machine with the tools below:
@@ -100,7 +106,7 @@ make loop CORNER=tt      # the whole transistor loop at the typical corner, with
 make test                # unit tests, then signoff run on every row at every corner
 ```
 
-`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make budget` runs the jitter budget at tt and prints its table by source. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves, the settling and ten-cycle runs and the phase noise by source, all at tt) from the last `make test`.
+`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make budget` runs the jitter budget at tt and prints its table by source. `make layout` draws the delay network into build/layout and its plot. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves, the settling and ten-cycle runs and the phase noise by source, all at tt) from the last `make test`.
 
 `make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 32.0 minutes (1919 s) in the CI run of 22 December 2026 on commit 09e38ea, with an empty HOME on a clean clone, and used 170.5 minutes of CPU (user and system time of `.ci/run`), of which the budget bench at tt took 10.9 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 85 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`. Commit 09e38ea changes only `signoff/pending` and the crossings note against commit 45a3c29, whose run gave the figures above, the same to the last digit printed as the run on 09e38ea, and took 36.9 minutes and 172.3 minutes of CPU with other simulations beside it for its first ten minutes.
 
