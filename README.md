@@ -108,7 +108,7 @@ make test                # unit tests, then signoff run on every row at every co
 
 `make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make budget` runs the jitter budget at tt and prints its table by source. `make layout` draws the delay network into build/layout and its plot. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves, the settling and ten-cycle runs and the phase noise by source, all at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 32.0 minutes (1919 s) in the CI run of 22 December 2026 on commit 09e38ea, with an empty HOME on a clean clone, and used 170.5 minutes of CPU (user and system time of `.ci/run`), of which the budget bench at tt took 10.9 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 85 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`. Commit 09e38ea changes only `signoff/pending` and the crossings note against commit 45a3c29, whose run gave the figures above, the same to the last digit printed as the run on 09e38ea, and took 36.9 minutes and 172.3 minutes of CPU with other simulations beside it for its first ten minutes.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 29.0 minutes (1739 s) in the CI run of 22 December 2026 on commit c6aa2fe, alone on the machine, with an empty HOME on a clean clone, and used 157.6 minutes of CPU (user and system time of `.ci/run`), of which the budget bench at tt took 10.4 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 79 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`. The runs on commits 45a3c29, 09e38ea and 2bdde56, which gave the same figures to the last digit printed, took 32.0 to 36.9 minutes and 170.5 to 172.3 minutes of CPU with other simulations or layout runs beside them.
 
 ## Tools
 
