@@ -41,10 +41,10 @@ cwire_p2b p2b vss 5f $ wire estimate
 * QUIET RAIL FOR THE SWITCH GATES
 * The high level of every switch gate couples into A and B through the gate's channel and overlap,
 * which took the supply into B at -43 dB at 1 MHz at ss. Each phase driver raises its output on
-* vdd for a short pulse and then holds it high from this rail. The rail carries only the
-* feedthrough of the pulse device's turn-off, which lifts each edge by some 30 mV and about
-* 0.3 uA in all, so that its level stays within a few mV of vdd.
-xquiet_r vdd quiet vss sky130_fd_pr__res_high_po w=1 l=30  $ about 10 kohm, 3 mV at 0.3 uA, a pole near 320 kHz with the capacitor
+* vdd for a short pulse and then holds it high from this rail. The rail carries only what is
+* left of each edge after the pulse and the pulse device's turn-off feedthrough, and it sat
+* 4.4 mV below vdd, still settling, after 1 us of switching at tt.
+xquiet_r vdd quiet vss sky130_fd_pr__res_high_po w=1 l=30  $ about 10 kohm, a pole near 320 kHz with the capacitor
 xquiet_c vss quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=15 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ about 50 pF of gate oxide
 
 * SAMPLING CAPACITORS
