@@ -93,7 +93,7 @@ These are schematic figures from the bench budget at tt in the CI run on commit 
 
 ## Delay network layout
 
-The delay network's sample-and-hold block is drawn in Magic from the kit's device generators by layout/delay_network.tcl (`make layout`), in 241 × 167 µm. The two sampling capacitors sit in a common-centroid array of MIM squares with a ring of dummies, over the quiet rail's gate-oxide capacitor. The switches of the two branches are mirrored about the array's axis, with the phase drivers beside them, and each phase line joins its switch gates at the axis, so both branches see the same length of line. Magic's full rules and the kit's KLayout deck find no error, and netgen matches the drawing to the schematic once the quiet rail's resistor is the kit's drawable 0.69 µm device. Magic's extraction gives 21 to 29 fF on the phase lines, 221 and 222 fF on cs1 and cs2, and 13.15 fF from A to cs1 and from B to cs2. The block is not yet signed off, extracted into the loop or joined by CP2, which the specification puts in it (`signoff/pending`). Every figure in the results above is from the schematic.
+The delay network's sample-and-hold block is drawn in Magic from the kit's device generators by layout/delay_network.tcl (`make layout`), in 241 × 167 µm. The two sampling capacitors sit in a common-centroid array of MIM squares with a ring of dummies, over the quiet rail's gate-oxide capacitor. The switches of the two branches are mirrored about the array's axis, with the phase drivers beside them, and each phase line joins its switch gates at the axis, so both branches see the same length of line. Magic's full rules and the kit's KLayout deck find no error, and netgen matches the drawing to the schematic once the quiet rail's resistor is the kit's drawable 0.69 µm device. Magic's capacitance extraction of the drawing of commit c6aa2fe, outside the loop, gives 21 to 29 fF on the phase lines, 221 and 222 fF on cs1 and cs2, and 13.15 fF from A to cs1 and from B to cs2. The block is not yet signed off, extracted into the loop or joined by CP2, which the specification puts in it (`signoff/pending`). Every figure in the results above is from the schematic.
 
 ![Delay network layout](doc/plots/delay_network_layout.png)
 

@@ -36,7 +36,7 @@ Every figure here is from schematic simulation in ngspice with the kit's models,
 | bias | beta multiplier with start-up, high-poly resistor, 10 µA outputs for the two pumps and the LDO |
 | pfd | reference buffer, NAND tri-state PFD with reset delay, force_up, and the DN time-out (dn_late, 23 to 48 ns over the corners) |
 | charge_pump | one pump cell, instantiated as CP1 on B and as CP2 on A (up and dn exchanged): current steering with cross-coupled switch drivers, a replica-biased unity-gain buffer on the dump node, a 6-bit DAC and a ratio mirror of five segments, all on in CP1 and set to α in CP2 |
-| delay_network | Cs1 = Cs2 = 3 pF, complementary switches of about 0.5 kΩ with their pfet wells on the sampling nodes, ÷2 and two non-overlapping phases switching at the reference's falling edge |
+| delay_network | Cs1 = Cs2 = 3 pF, complementary switches of about 0.5 kΩ with their pfet wells on the sampling nodes, ÷2 and two non-overlapping phases switching at the reference's falling edge, whose drivers raise the switch gates from vdd for a short pulse and then hold them from a rail filtered by 10 kΩ and 50 pF |
 | filter_caps | C1 = 4 pF on B, C2 = 20 pF on A (MIM) |
 | preset | high-poly ladder with four taps and transmission gates onto A and B |
 | ldo | PMOS pass device and an error amplifier of two matched NMOS pairs, so that VREG = (V(B) + w)/2, with w an nfet and a pfet diode that follow the ring's thresholds; 8.2 pF Miller capacitor |
