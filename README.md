@@ -52,7 +52,7 @@ CP1 and CP2 are two instances of one pump cell; CP2 exchanges up and dn and sets
 
 Eight rows miss. The model peaks 2.77 dB at ss and 2.52 dB at ff: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model's error agrees with the settling run's within 2.2 % rms and its fitted gain within 2 % at every corner, but agree_pct, which also compares the lock times, is 33.3, 61.1 and 36.8 % at tt, ss and ff: the settling run now enters its 1 % lock band 0.72 to 1.36 µs after the step, and the model's tail, decaying slowly near the band's edge, moves its lock time by a third or more (before the filtered rail below the figure was 3.4, 9.4 and 28.2 %). The logic bench fails two of its 40 stacked cases: on the model fitted at ff, 1.70 of the nominal pump current on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7, and on the model fitted at ss, 0.62 of the current on N = 14 with the gain at 0.66 GHz/V asks for code 64, above the top code 63. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and 24 nV/√Hz at 10 and 100 kHz, and it sets the random jitter at 23.85 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree (doc/failures.md, "Quiet regulator in the whole CI run"). The LDO deck, which floats B on the core's own filter and delay network, meets its rejection rows at ss, 54.9 dB at 1 MHz against 51: each phase driver of the delay network raises the switch gates on vdd for a short pulse and then holds them from a rail filtered by 10 kΩ and 50 pF, which took the supply on B from −43 to −52 dB at 1 MHz (doc/failures.md, "Supply onto B through the switch gates' high level"). With it the model's jitter for supply ripple at 1 MHz rose from 27.1, 23.0 and 31.4 ps to 50.6, 37.4 and 57.6 ps at tt, ss and ff, because the ring's own sensitivity to VDD at a fixed VREG no longer cancels against ripple arriving through B; the specification judges that row at ss alone, where it meets 50 ps, and the figures at tt and ff are printed, not judged. The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
 
-The whole transistor loop (`make loop` on fresh clones of commit 009ab77) exits 0 at tt and ss. These runs predate the filtered rail of the switch gates (commit 45a3c29) and were not repeated on it. It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles:
+The whole transistor loop (`make loop` on fresh clones of commit 009ab77) exits 0 at tt and ss. These runs predate the filtered rail of the switch gates (commit 45a3c29). At tt the run was repeated with the rail on a fresh clone of commit d8aed20 and exits 0: band 2 and ip 23, one whole run of 60 cycles after the step, a first PFD error of −750 ps, lock 0.72 µs after the step, a static phase of 92.7 ps, a 50 MHz spur of −61.9 dBc and 7.07 mW, in 28.6 minutes of CPU. The run at ss was not repeated. It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles:
 
 | Figure | tt | ss |
 |---|---|---|
