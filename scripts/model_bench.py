@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: fit the model at the corner, calibrate it through the logic, and take the loop's figures."""
+import math
 import os
 import sys
 
@@ -18,24 +19,34 @@ STEP_S = 20e-12
 RESPONSE_CYCLES = 600
 LOCK_FROM, LOCK_TO = 12, 13
 LOCK_CYCLES = 400
-SUPPLY_N = 14
 RIPPLE_MV = 20.0
 RIPPLE_MHZ = (1, 5, 20)
 RIPPLE_SETTLE_US = 5.0
 RIPPLE_WINDOW_US = {1: 3.0, 5: 1.0, 20: 1.0}
 
 
-def supply_jitter(model, params_path, params, band, ip, megahertz):
+def supply_jitter(model, params_path, params, band, ip, n, megahertz):
     """Peak-to-peak time interval error of the output clock under supply ripple, in lock."""
     stop = RIPPLE_SETTLE_US + RIPPLE_WINDOW_US[megahertz]
-    edges_path = os.path.join(model.folder, f"ripple_{megahertz}mhz.edges")
-    model.run("model_tb", f"ripple_{megahertz}mhz", params_path,
-              model_run.start_arguments(params, band, SUPPLY_N)
+    edges_path = os.path.join(model.folder, f"ripple_{megahertz}mhz_n{n}.edges")
+    model.run("model_tb", f"ripple_{megahertz}mhz_n{n}", params_path,
+              model_run.start_arguments(params, band, n)
               + [f"ip={ip}", f"stop_us={stop}", f"ripple_mv={RIPPLE_MV}", f"ripple_mhz={megahertz}",
                  "clock_edges", f"edges_from={RIPPLE_SETTLE_US * 1e-6}", f"edges={edges_path}"])
     edges = model_run.read_edges(edges_path)["o"]
     window = edges[edges >= RIPPLE_SETTLE_US * 1e-6]
-    return model_run.time_interval_error(window, PERIOD / SUPPLY_N)
+    return model_run.time_interval_error(window, PERIOD / n)
+
+
+def worst_divider(jitters):
+    """Divide ratio with the largest jitter, and that jitter, from a dict of N to jitter."""
+    if not jitters:
+        raise ModelError("no supply-ripple figure to take the worst of")
+    for n, jitter in jitters.items():
+        if jitter is None or not math.isfinite(jitter) or jitter < 0:
+            raise ModelError(f"the supply-ripple figure at N = {n} is {jitter}")
+    n = max(jitters, key=lambda key: jitters[key])
+    return n, jitters[n]
 
 
 def main():
@@ -104,11 +115,17 @@ def model_figures(model, params_path):
     for name, value in lock_figures(times, errors, tag):
         print(f"{name} = {value:.4f}")
 
-    # SUPPLY RIPPLE AT N = 14
-    band, ip = codes[SUPPLY_N]
+    # SUPPLY RIPPLE
+    # A fixed frequency deviation gives a time error in proportion to the output period, so
+    # every N runs and the worst is the figure.
     for megahertz in RIPPLE_MHZ:
-        jitter = supply_jitter(model, params_path, params, band, ip, megahertz)
+        jitters = {}
+        for n, (band, ip) in codes.items():
+            jitters[n] = supply_jitter(model, params_path, params, band, ip, n, megahertz)
+            print(f"supply_pj_{megahertz}mhz_n{n}{tag}_ps = {jitters[n] * 1e12:.3f}")
+        n, jitter = worst_divider(jitters)
         print(f"supply_pj_{megahertz}mhz{tag}_ps = {jitter * 1e12:.3f}")
+        print(f"supply_worst_n_{megahertz}mhz{tag} = {n}")
 
     # FITTED PARAMETERS
     for name, value, digits in parameter_figures(params):

@@ -477,6 +477,38 @@ def test_model_bench_parameter_figures_in_their_units():
     for (name, value, _), (_, known, _) in zip(figures, expected):
         assert value == pytest.approx(known, abs=1e-9), name
 
+@pytest.mark.parametrize("jitters, expected", [
+    ({10: 56.2e-12, 11: 50.3e-12, 14: 37.4e-12}, (10, 56.2e-12)),
+    ({14: 37.4e-12, 11: 50.3e-12, 10: 56.2e-12}, (10, 56.2e-12)),
+    ({10: 28.5e-12, 12: 27.2e-12, 14: 30.1e-12}, (14, 30.1e-12)),
+    ({14: 30.1e-12, 12: 27.2e-12, 10: 28.5e-12}, (14, 30.1e-12))])
+def test_the_supply_figure_is_the_worst_divide_ratio_in_either_order(jitters, expected):
+    import model_bench
+
+    n, jitter = model_bench.worst_divider(jitters)
+    assert n == expected[0]
+    assert jitter == pytest.approx(expected[1], abs=1e-15)
+
+
+@pytest.mark.parametrize("jitters", [{}, {10: 56e-12, 14: float("nan")}, {10: None, 14: 37e-12}, {12: -1e-12}])
+def test_the_worst_divide_ratio_refuses_a_missing_or_bad_figure(jitters):
+    import model_bench
+
+    with pytest.raises(ModelError):
+        model_bench.worst_divider(jitters)
+
+
+def test_a_supply_run_at_n_10_is_judged_against_its_own_period(model):
+    # Ripple of 20 mV at 20 MHz on the plan's file: band 4 runs at 500 MHz at N = 10. Judged
+    # against the 700 MHz period of N = 14 the edges would not follow one clock and the figure
+    # would fail; against their own period they move by some 22 ps.
+    import model_bench
+
+    params = model_run.read_params(PLAN)
+    jitter = model_bench.supply_jitter(model, PLAN, params, 4, 24, 10, 20)
+    assert 5e-12 < jitter < 50e-12
+
+
 def test_the_fixed_charge_comes_from_the_table_at_zero_error():
     import model_bench
 

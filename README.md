@@ -28,7 +28,7 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 | Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.16 to 2.22 | 2.26 to 2.36 | 2.50 to 2.55 | 1 to 3 | model |
 | Peaking over N = 10 to 14 (dB) | 1.62 | **2.77** | **2.52** | ≤ 2.5 | model |
 | Lock time, N = 12 to 13 (µs) | 2.22 | 2.46 | 1.72 | ≤ 5 | model |
-| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz (ps) | 50.6 / 28.9 / 13.3 | 37.4 / 26.3 / 10.6 | 57.6 / 27.3 / 11.1 | ≤ 50 at ss | model |
+| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz, N = 14 (ps) | 50.6 / 28.9 / 13.3 | 37.4 / 26.3 / 10.6 | 57.6 / 27.3 / 11.1 | ≤ 50 at ss | model |
 | Swap done by the next rising edge, A / B (%) | 100.00 / 99.93 | 99.99 / 99.87 | 100.00 / 99.98 | ≥ 99.5 at ss (own) | model's fit |
 | Lock after the 0.5 ns reference step (µs) | 0.90 | 0.72 | 1.36 | ≤ 5 | settling run |
 | First PFD error after the step (ps) | −548 | −542 | −478 | 500 intended | settling run |
@@ -50,7 +50,7 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 
 CP1 and CP2 are two instances of one pump cell; CP2 exchanges up and dn and sets its ratio mirror to α, which is 13/16. Each pump's current during a pulse lies within 0.08 µA of its steady current, and the sampling switches finish 99.87 % or more of each exchange by the next rising edge at every corner. The model's fit books only the sampling nodes' own capacitance as Cs. The ring, its six buffers and their loads are one subcircuit that the core, the ring bench, the model's fit and the stand-in share (doc/failures.md).
 
-Eight rows miss. The model peaks 2.77 dB at ss and 2.52 dB at ff: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model's error agrees with the settling run's within 2.2 % rms and its fitted gain within 2 % at every corner, but agree_pct, which also compares the lock times, is 33.3, 61.1 and 36.8 % at tt, ss and ff: the settling run now enters its 1 % lock band 0.72 to 1.36 µs after the step, and the model's tail, decaying slowly near the band's edge, moves its lock time by a third or more (before the filtered rail below the figure was 3.4, 9.4 and 28.2 %). The logic bench fails two of its 40 stacked cases: on the model fitted at ff, 1.70 of the nominal pump current on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7, and on the model fitted at ss, 0.62 of the current on N = 14 with the gain at 0.66 GHz/V asks for code 64, above the top code 63. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and 24 nV/√Hz at 10 and 100 kHz, and it sets the random jitter at 23.85 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree (doc/failures.md, "Quiet regulator in the whole CI run"). The LDO deck, which floats B on the core's own filter and delay network, meets its rejection rows at ss, 54.9 dB at 1 MHz against 51: each phase driver of the delay network raises the switch gates on vdd for a short pulse and then holds them from a rail filtered by 10 kΩ and 50 pF, which took the supply on B from −43 to −52 dB at 1 MHz (doc/failures.md, "Supply onto B through the switch gates' high level"). With it the model's jitter for supply ripple at 1 MHz rose from 27.1, 23.0 and 31.4 ps to 50.6, 37.4 and 57.6 ps at tt, ss and ff, because the ring's own sensitivity to VDD at a fixed VREG no longer cancels against ripple arriving through B; the specification judges that row at ss alone, where it meets 50 ps, and the figures at tt and ff are printed, not judged. The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
+Nine rows miss. The model peaks 2.77 dB at ss and 2.52 dB at ff: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model's error agrees with the settling run's within 2.2 % rms and its fitted gain within 2 % at every corner, but agree_pct, which also compares the lock times, is 33.3, 61.1 and 36.8 % at tt, ss and ff: the settling run now enters its 1 % lock band 0.72 to 1.36 µs after the step, and the model's tail, decaying slowly near the band's edge, moves its lock time by a third or more (before the filtered rail below the figure was 3.4, 9.4 and 28.2 %). The logic bench fails two of its 40 stacked cases: on the model fitted at ff, 1.70 of the nominal pump current on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7, and on the model fitted at ss, 0.62 of the current on N = 14 with the gain at 0.66 GHz/V asks for code 64, above the top code 63. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and 24 nV/√Hz at 10 and 100 kHz, and it sets the random jitter at 23.85 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree (doc/failures.md, "Quiet regulator in the whole CI run"). The LDO deck, which floats B on the core's own filter and delay network, meets its rejection rows at ss, 54.9 dB at 1 MHz against 51: each phase driver of the delay network raises the switch gates on vdd for a short pulse and then holds them from a rail filtered by 10 kΩ and 50 pF, which took the supply on B from −43 to −52 dB at 1 MHz (doc/failures.md, "Supply onto B through the switch gates' high level"). With it the model's jitter for supply ripple at 1 MHz rose from 27.1, 23.0 and 31.4 ps to 50.6, 37.4 and 57.6 ps at tt, ss and ff, because the ring's own sensitivity to VDD at a fixed VREG no longer cancels against ripple arriving through B; the specification judges that row at ss alone, for every N from 10 to 14. At ss it is met at N = 14 and fails at N = 10 and 11: the model bench, which now runs every N, gives 56.2, 50.3, 43.7, 40.1 and 37.4 ps at 1 MHz for N = 10 to 14 (bench model at ss on the schematic of commit 92fbef2, with the bench that runs every N), because a fixed frequency deviation gives a time error in proportion to the output period. The figures at tt and ff are printed, not judged. The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
 
 The whole transistor loop (`make loop` on fresh clones of commit 009ab77) exits 0 at tt and ss. These runs predate the filtered rail of the switch gates (commit 45a3c29). At tt the run was repeated with the rail on a fresh clone of commit d8aed20 and exits 0: band 2 and ip 23, one whole run of 60 cycles after the step, a first PFD error of −750 ps, lock 0.72 µs after the step, a static phase of 92.7 ps, a 50 MHz spur of −61.9 dBc and 7.07 mW, in 28.6 minutes of CPU. The run at ss was not repeated. It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles:
 

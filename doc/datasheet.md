@@ -2,7 +2,7 @@
 
 arlet-clock multiplies a 50 MHz reference by N = 10 to 14 and gives four quadrature clocks of 500 to 700 MHz. It is an integer-N charge-pump PLL on SKY130 (1.8 V ±5%, −40 to 105 °C) with a resistorless loop filter: the stabilising zero comes from a discrete-time delay cell, after "A Stabilization Technique for Phase-Locked Frequency Synthesizers" (Lee and Razavi), Section II. The ring runs from its own LDO, whose reference is the filter voltage B, so the ring is tuned through its supply.
 
-Every figure here is from schematic simulation in ngspice with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it, and the README's table names the run of each. The layout is not drawn yet. What is not met stands in `signoff/pending`.
+Every figure here is from schematic simulation in ngspice with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it, and the README's table names the run of each. The delay network's sample-and-hold block is drawn but not signed off, and no figure here comes from its layout. What is not met stands in `signoff/pending`.
 
 ## Pins of pll_core
 
