@@ -1,10 +1,20 @@
-.subckt level_buffer inp inn out vdd vss
+.subckt level_buffer inp inn out vreg vdd vss
+
+* INPUT INVERTERS ON VREG
+* The ring nodes see only these gates. A 1.8 V gate on a ring node would load it by a charge
+* that follows vdd, about -8 MHz/V of supply at a fixed VREG at ss. Each side crosses over, so
+* the buffer keeps its polarity.
+xinput_np drive_n inp vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; about the ring load of a coupled 1.8 V inverter
+xinput_pp drive_n inp vreg vreg sky130_fd_pr__pfet_01v8 w=2.42 l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42 ; 2.2 times the nfet, as in the ring's stages
+xinput_nn drive_p inn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xinput_pn drive_p inn vreg vreg sky130_fd_pr__pfet_01v8 w=2.42 l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
 
 * INPUT COUPLING
-* the ring phases swing 0 to vreg around vreg/2, far below the trip point of a 1.8 V inverter, so they
-* are coupled in through MIM capacitors and each first inverter is held at its trip point by a poly resistor
-xcouple_p inp gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 53 fF, about six times the gate it drives
-xcouple_n inn gate_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* the input inverters swing 0 to vreg around vreg/2, far below the trip point of a 1.8 V inverter, so
+* they are coupled in through MIM capacitors and each first inverter is held at its trip point by a
+* poly resistor
+xcouple_p drive_p gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 53 fF, about six times the gate it drives
+xcouple_n drive_n gate_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbias_p gate_p first_p vss sky130_fd_pr__res_high_po w=0.35 l=60 ; about 56 kOhm, 3 ns against the coupling capacitor
 xbias_n gate_n first_n vss sky130_fd_pr__res_high_po w=0.35 l=60
 

@@ -42,12 +42,12 @@ cw_div div_clk vss 10f
 * divider feed and stage 3 a dummy with the same input.
 .subckt pll_clocks vreg band0 band1 band2 clk0 clk90 clk180 clk270 ring_clk vdd vss
 xring vreg band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
-xbuf0 p0 p4 clk0 vdd vss level_buffer
-xbuf180 p4 p0 clk180 vdd vss level_buffer
-xbuf90 p2 p6 clk90 vdd vss level_buffer
-xbuf270 p6 p2 clk270 vdd vss level_buffer
-xbufdiv p1 p5 ring_clk vdd vss level_buffer
-xbufdummy p3 p7 dummy vdd vss level_buffer
+xbuf0 p0 p4 clk0 vreg vdd vss level_buffer
+xbuf180 p4 p0 clk180 vreg vdd vss level_buffer
+xbuf90 p2 p6 clk90 vreg vdd vss level_buffer
+xbuf270 p6 p2 clk270 vreg vdd vss level_buffer
+xbufdiv p1 p5 ring_clk vreg vdd vss level_buffer
+xbufdummy p3 p7 dummy vreg vdd vss level_buffer
 * divider feed to the prescaler and the dummy's output, about 100 um each
 cw_ring_clk ring_clk vss 8f
 cw_dummy dummy vss 10f

@@ -23,6 +23,9 @@ xlatch_pb yb ya vreg vreg sky130_fd_pr__pfet_01v8 w=14.025 l=0.15 nf=10 ad=2.034
 * well. Their oxide is thin at ff and thick at ss, so the load follows the devices' speed instead of
 * adding to its spread. The switches hide part of each segment when hot, so the steps are about
 * 14.7 % at -40 C and 12 % at 105 C; the widths were set so that the cold steps are even.
+* Segments 6 and 7 lie 2.2 and 3.4 % above the series. They hold band 7 at ff below 475 MHz
+* without slowing band 0 at ss, because the level buffers' inputs sit on VREG and load the ring
+* no more at ff's higher supply.
 .subckt ring_load node t1 t2 t3 t4 t5 t6 t7 vss
 xfixed vss node vss vss sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; fixed load, keeps band 7 at ff below 475 MHz
 xcap1 bot1 node bot1 bot1 sky130_fd_pr__pfet_01v8 w=3.720 l=1 ad=1.079 as=1.079 pd=8.02 ps=8.02 ; segments in steps of 1.128, about 14.7 % a band at -40 C
@@ -40,12 +43,12 @@ xsw4 bot4 t4 vss vss sky130_fd_pr__nfet_01v8 w=2.136 l=0.15 ad=0.619 as=0.619 pd
 xcap5 bot5 node bot5 bot5 sky130_fd_pr__pfet_01v8 w=6.023 l=1 ad=1.747 as=1.747 pd=12.63 ps=12.63
 cwell5 bot5 vss 1.51f
 xsw5 bot5 t5 vss vss sky130_fd_pr__nfet_01v8 w=2.409 l=0.15 ad=0.699 as=0.699 pd=5.40 ps=5.40
-xcap6 bot6 node bot6 bot6 sky130_fd_pr__pfet_01v8 w=6.793 l=1 ad=1.970 as=1.970 pd=14.17 ps=14.17
-cwell6 bot6 vss 1.70f
-xsw6 bot6 t6 vss vss sky130_fd_pr__nfet_01v8 w=2.717 l=0.15 ad=0.788 as=0.788 pd=6.01 ps=6.01
-xcap7 bot7 node bot7 bot7 sky130_fd_pr__pfet_01v8 w=7.663 l=1 ad=2.222 as=2.222 pd=15.91 ps=15.91
-cwell7 bot7 vss 1.92f
-xsw7 bot7 t7 vss vss sky130_fd_pr__nfet_01v8 w=3.065 l=0.15 ad=0.889 as=0.889 pd=6.71 ps=6.71
+xcap6 bot6 node bot6 bot6 sky130_fd_pr__pfet_01v8 w=6.94 l=1 ad=2.013 as=2.013 pd=14.46 ps=14.46 ; 2.2 % above the series, see above
+cwell6 bot6 vss 1.74f
+xsw6 bot6 t6 vss vss sky130_fd_pr__nfet_01v8 w=2.777 l=0.15 ad=0.805 as=0.805 pd=6.13 ps=6.13
+xcap7 bot7 node bot7 bot7 sky130_fd_pr__pfet_01v8 w=7.92 l=1 ad=2.297 as=2.297 pd=16.42 ps=16.42 ; 3.4 % above the series, see above
+cwell7 bot7 vss 1.99f
+xsw7 bot7 t7 vss vss sky130_fd_pr__nfet_01v8 w=3.17 l=0.15 ad=0.919 as=0.919 pd=6.92 ps=6.92
 cwire node vss 10f ; wire estimate, ring node
 .ends ring_load
 
@@ -70,23 +73,30 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ring_inv
 
-xnor01 band0 band1 nor01 vdd vss ring_nor2
-xt1 or01 band2 t1n vdd vss ring_nor2
-xt1_inv t1n t1 vdd vss ring_inv
-xt2 band1 band2 t2n vdd vss ring_nor2
-xt2_inv t2n t2 vdd vss ring_inv
-xnand01 band0 band1 nand01 vdd vss ring_nand2
-xband2_inv band2 band2n vdd vss ring_inv
-xt3 nand01 band2n t3 vdd vss ring_nand2
-xt4 band2n t4 vdd vss ring_inv
-xor01 nor01 or01 vdd vss ring_inv
-xt5 band2 or01 t5n vdd vss ring_nand2
-xt5_inv t5n t5 vdd vss ring_inv
-xt6 band2 band1 t6n vdd vss ring_nand2
-xt6_inv t6n t6 vdd vss ring_inv
-xt7 nand01 band2n t7n vdd vss ring_nor2
-xt7_inv t7n t7b vdd vss ring_inv
-xt7_buf t7b t7 vdd vss ring_inv
+* SWITCH GATE RAIL
+* The decoder drives the switch gates from a filtered rail, because each switch's resistance sets
+* how much of its segment the ring sees, and on vdd it would move the ring by up to -5.6 MHz/V of
+* supply at ss. The rail carries only leakage and the gate charge of a band change.
+xgate_rail_r vdd gate_rail vss sky130_fd_pr__res_xhigh_po w=0.35 l=14 ; about 100 kohm, a pole near 140 kHz, settled long before the band search starts 12.8 us after start-up
+xgate_rail_c vss gate_rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; about 10 pF of gate oxide
+
+xnor01 band0 band1 nor01 gate_rail vss ring_nor2
+xt1 or01 band2 t1n gate_rail vss ring_nor2
+xt1_inv t1n t1 gate_rail vss ring_inv
+xt2 band1 band2 t2n gate_rail vss ring_nor2
+xt2_inv t2n t2 gate_rail vss ring_inv
+xnand01 band0 band1 nand01 gate_rail vss ring_nand2
+xband2_inv band2 band2n gate_rail vss ring_inv
+xt3 nand01 band2n t3 gate_rail vss ring_nand2
+xt4 band2n t4 gate_rail vss ring_inv
+xor01 nor01 or01 gate_rail vss ring_inv
+xt5 band2 or01 t5n gate_rail vss ring_nand2
+xt5_inv t5n t5 gate_rail vss ring_inv
+xt6 band2 band1 t6n gate_rail vss ring_nand2
+xt6_inv t6n t6 gate_rail vss ring_inv
+xt7 nand01 band2n t7n gate_rail vss ring_nor2
+xt7_inv t7n t7b gate_rail vss ring_inv
+xt7_buf t7b t7 gate_rail vss ring_inv
 
 * RING
 * each output is the inverse of the node three places on, so stage 0 takes p3 and p7 straight

@@ -11,7 +11,9 @@ module model_params;
   real vreg_grid_v [0:MAX_POINTS-1];
   real ring_hz [0:BANDS*MAX_POINTS-1];        // band * MAX_POINTS + point
   real ring_current_a [0:BANDS*MAX_POINTS-1];
-  real ring_vdd_hz_per_v;
+  real ring_vdd_hz_per_v;                     // at once, with VREG held
+  real ring_vdd_slow_hz_per_v;                // through the band switches' gate rail
+  real ring_gate_pole_hz;                     // of that rail
 
   // REGULATOR
   int  ldo_points;
@@ -147,6 +149,8 @@ module model_params;
       for (int i = 0; i < count; i++) vreg_grid_v[i] = values[i];
     end
     else if (name == "ring_vdd_hz_per_v") ring_vdd_hz_per_v = scalar(name, count);
+    else if (name == "ring_vdd_slow_hz_per_v") ring_vdd_slow_hz_per_v = scalar(name, count);
+    else if (name == "ring_gate_pole_hz") ring_gate_pole_hz = scalar(name, count);
     else if (name == "ldo_ref_grid_v") begin
       row(name, count, ldo_points);
       for (int i = 0; i < count; i++) ldo_ref_grid_v[i] = values[i];
@@ -226,7 +230,8 @@ module model_params;
     int handle, count, got;
     string line, name;
     string required [$];
-    required = '{"vdd_v", "vreg_grid_v", "ring_vdd_hz_per_v", "ldo_ref_grid_v", "ldo_out_grid_v",
+    required = '{"vdd_v", "vreg_grid_v", "ring_vdd_hz_per_v", "ring_vdd_slow_hz_per_v", "ring_gate_pole_hz",
+                 "ldo_ref_grid_v", "ldo_out_grid_v",
                  "ldo_pole_hz", "ldo_dropout_v", "ldo_psrr_hz", "ldo_psrr_db", "ldo_psrr_deg",
                  "buffer_delay_s", "buffer_vdd_s_per_v", "buffer_vreg_s_per_v", "divider_delay_s",
                  "pfd_reset_s", "pfd_dn_timeout_s", "ip1_step_a", "ip1_offset_a", "pump_grid_v",
@@ -298,6 +303,7 @@ module model_params;
       $fatal(1, "%s: every filter capacitance must be positive", file_name);
     if (!(vdd_v > 0 && ldo_pole_hz > 0 && ldo_dropout_v >= 0 && pfd_reset_s > 0 && pfd_dn_timeout_s > 0))
       $fatal(1, "%s: supply, LDO pole, dropout, reset width and time-out must be positive", file_name);
+    if (!(ring_gate_pole_hz > 0)) $fatal(1, "%s: ring_gate_pole_hz must be positive", file_name);
     if (!(preset_source_ohm > 0 && preset_gate_ohm > 0 && swap_delay_s >= 0))
       $fatal(1, "%s: preset resistances must be positive and the swap delay not negative", file_name);
     if (!(ip_scale > 0 && kvco_scale > 0 && ripple_v >= 0 && ripple_hz > 0))
@@ -395,6 +401,15 @@ module model_params;
   function automatic real supply_at(input real t);
     if (ripple_v == 0) return vdd_v;
     return vdd_v + ripple_v / 2 * $sin(2.0 * 3.141592653589793 * ripple_hz * t);
+  endfunction
+
+  // Ripple on the band switches' gate rail, a supply filter of one pole.
+  function automatic real gate_rail_ripple_at(input real t);
+    real ratio;
+    if (ripple_v == 0) return 0.0;
+    ratio = ripple_hz / ring_gate_pole_hz;
+    return ripple_v / 2 / $sqrt(1.0 + ratio * ratio)
+           * $sin(2.0 * 3.141592653589793 * ripple_hz * t - $atan(ratio));
   endfunction
 
   // Ripple that reaches VREG through the LDO's rejection.

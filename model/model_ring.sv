@@ -9,7 +9,8 @@ module model_ring;
     real value;
     if (pll_model.ldo.off) return 0.0;
     value = pll_model.params.ring_frequency(band_now, vreg)
-            + pll_model.params.ring_vdd_hz_per_v * (pll_model.params.supply_at(t) - pll_model.params.vdd_v);
+            + pll_model.params.ring_vdd_hz_per_v * (pll_model.params.supply_at(t) - pll_model.params.vdd_v)
+            + pll_model.params.ring_vdd_slow_hz_per_v * pll_model.params.gate_rail_ripple_at(t);
     return value > 0 ? value : 0.0;
   endfunction
 

@@ -153,6 +153,8 @@ def parameter_figures(params):
                 ("ldo_dropout_v", params["ldo_dropout_v"], 4),
                 ("buffer_vdd_ps_per_mv", params["buffer_vdd_s_per_v"] * 1e9, 4),
                 ("ring_vdd_mhz_per_v", params["ring_vdd_hz_per_v"] / 1e6, 3),
+                ("ring_vdd_slow_mhz_per_v", params["ring_vdd_slow_hz_per_v"] / 1e6, 3),
+                ("ring_gate_pole_khz", params["ring_gate_pole_hz"] / 1e3, 2),
                 ("fixed_charge_fc", fixed_charge(params) * 1e15, 4)]
     return figures
 

@@ -28,6 +28,10 @@ RAMP_MARGIN_V = 0.035
 FLAT_NS = 12
 RING_STEP_PS = 25
 SUPPLY_STEP = 0.05
+SUPPLY_STEP_AT_NS = 0.5
+SUPPLY_EDGE_NS = 0.5
+GATE_RAIL_HZ = 1e6
+GATE_RAIL_PHASE_DEG = 5
 LDO_LOW = 0.40
 LDO_MAP_POINTS = 22
 LDO_RAMP_START_US = 4
@@ -65,7 +69,7 @@ def code_levels(vdd, ip=IP_NOMINAL, alpha=ALPHA_NOMINAL):
 # needs no regulator start-up and runs for 16 ns.
 RING_DECK = """ring on its regulated supply at {corner}
 {includes}
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
 vreg_source vreg 0 pwl(0 1.2 1 1.2)
 vband0 band0 0 0
 vband1 band1 0 0
@@ -88,7 +92,7 @@ set wr_vecnames
 """
 
 RING_RUN = """alter vreg_source pwl=[ 0 {start:.5f} {settle}n {start:.5f} {stop}n {end:.5f} ]
-alter vsupply dc={vdd:.4f}
+alter vsupply pwl=[ 0 {supply_start:.4f} {step_at}n {supply_start:.4f} {step_end}n {vdd:.4f} ]
 alter vband0 dc={b0}
 alter vband1 dc={b1}
 alter vband2 dc={b2}
@@ -137,19 +141,22 @@ def on_grid(vreg, values_, grid, what):
 
 
 def ring_runs(bench, runs, name="fit_ring", first=0):
-    """One transient per (band, vreg_start, vreg_end, vdd). A ramp gives every period along it,
-    a flat run its mean; returns (vreg, frequency, current) arrays for each run. Waveform files
-    are numbered from first."""
+    """One transient per (band, vreg_start, vreg_end, vdd, vdd_start). The supply starts at
+    vdd_start, where the operating point is taken, and steps to vdd early in the settling time.
+    A ramp gives every period along it, a flat run its mean; returns (vreg, frequency, current)
+    arrays for each run. Waveform files are numbered from first."""
     text = []
-    for index, (band, start, end, vdd) in enumerate(runs, first):
+    for index, (band, start, end, vdd, vdd_start) in enumerate(runs, first):
         stop = RAMP_SETTLE_NS + (RAMP_NS[band] if end != start else FLAT_NS)
         text.append(RING_RUN.format(start=start, end=end, settle=RAMP_SETTLE_NS, stop=stop, vdd=vdd,
+                                    supply_start=vdd_start, step_at=SUPPLY_STEP_AT_NS,
+                                    step_end=SUPPLY_STEP_AT_NS + SUPPLY_EDGE_NS,
                                     b0=vdd * (band & 1), b1=vdd * ((band >> 1) & 1), b2=vdd * ((band >> 2) & 1),
                                     step=RING_STEP_PS, index=index))
     deck = RING_DECK.format(corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd, points="".join(text))
     bench.run(name, deck)
     results = []
-    for index, (band, start, end, vdd) in enumerate(runs, first):
+    for index, (band, start, end, vdd, _) in enumerate(runs, first):
         time, columns = measure.read_wrdata(os.path.join(bench.folder, f"ring{index}.txt"),
                                             ["v(clk0)", "i(vreg_source)"])
         stop = RAMP_SETTLE_NS + (RAMP_NS[band] if end != start else FLAT_NS)
@@ -163,6 +170,56 @@ def ring_runs(bench, runs, name="fit_ring", first=0):
         bench.note(f"{name}: band {band} vreg {start:.4f} to {end:.4f} V vdd {vdd:.3f} V: "
                    f"{frequencies[0] / 1e6:.2f} to {frequencies[-1] / 1e6:.2f} MHz over {frequencies.size} periods")
     return results
+
+
+def supply_sensitivities(stepped_up, stepped_down, static_up, static_down, step=SUPPLY_STEP):
+    """The ring's frequency against the supply at a held VREG: the part that follows a step at
+    once, and the part that comes later through the band switches' filtered gate rail."""
+    fast = (stepped_up - stepped_down) / (2 * step)
+    static = (static_up - static_down) / (2 * step)
+    return {"ring_vdd_hz_per_v": fast, "ring_vdd_slow_hz_per_v": static - fast}
+
+
+GATE_RAIL_DECK = """gate rail of the band switches at {corner}
+{includes}
+vsupply vdd 0 {vdd} ac 1
+vreg_source vreg 0 {vreg:.5f}
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 {vdd}
+xring vreg band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
+.control
+set num_threads=1
+ac lin 1 {hz} {hz}
+let gain = vm(xring.gate_rail)
+let phase = vp(xring.gate_rail)
+echo fit rail $&gain $&phase
+.endc
+.end
+"""
+
+
+def fit_gate_rail(bench, vreg):
+    deck = GATE_RAIL_DECK.format(corner=bench.corner, includes=bench.includes(), vdd=bench.vdd, vreg=vreg,
+                                 hz=GATE_RAIL_HZ)
+    output, _ = bench.run("fit_gate_rail", deck)
+    return gate_rail_pole(values(output, "fit"))
+
+
+def gate_rail_pole(found, hz=GATE_RAIL_HZ, tolerance_deg=GATE_RAIL_PHASE_DEG):
+    """Pole of the gate rail from its response to the supply at hz (magnitude, phase in
+    radians). The model takes the rail as one pole, so a phase that does not fit one fails."""
+    if len(found.get("rail", [])) != 2:
+        raise SimulationError("fit_gate_rail printed no rail response")
+    magnitude, phase = found["rail"]
+    if not 0 < magnitude < 1:
+        raise SimulationError(f"fit_gate_rail: the rail passes {magnitude:.4g} of the supply at {hz:.3g} Hz")
+    pole = hz * magnitude / math.sqrt(1 - magnitude * magnitude)
+    expected = -math.degrees(math.atan(hz / pole))
+    if abs(math.degrees(phase) - expected) > tolerance_deg:
+        raise SimulationError(f"fit_gate_rail: phase {math.degrees(phase):.1f} deg where one pole at "
+                              f"{pole:.4g} Hz gives {expected:.1f} deg")
+    return pole
 
 
 # REGULATOR
@@ -872,6 +929,7 @@ def measure_charge(time, current, start, stop):
 BUFFER_DECK = """level buffer delay at {corner}
 {includes}
 vsupply vdd 0 {vdd}
+vreg_source vreg 0 {vreg:.4f}
 xbias 0 ib_cp ib_dn ib_ldo vdd 0 bias
 * ring phases at 700 MHz, 0 to VREG with 100 ps edges, through a ring stage's output resistance
 vphase_p src_p 0 pulse(0 {vreg:.4f} 0 100p 100p 614p 1.4286n)
@@ -881,10 +939,10 @@ rsource_n src_n inn 400
 rsource_p2 src_p inp2 400
 rsource_n2 src_n inn2 400
 * the four output buffers on the clock spine, two on each pair of phases as in pll_core
-xbuffer0 inp inn clk0 vdd 0 level_buffer
-xbuffer180 inn inp clk180 vdd 0 level_buffer
-xbuffer90 inp2 inn2 clk90 vdd 0 level_buffer
-xbuffer270 inn2 inp2 clk270 vdd 0 level_buffer
+xbuffer0 inp inn clk0 vreg vdd 0 level_buffer
+xbuffer180 inn inp clk180 vreg vdd 0 level_buffer
+xbuffer90 inp2 inn2 clk90 vreg vdd 0 level_buffer
+xbuffer270 inn2 inp2 clk270 vreg vdd 0 level_buffer
 xspine clk0 clk90 clk180 clk270 0 clock_spine
 .options method=trap
 .control
@@ -895,6 +953,7 @@ set num_threads=1
 """
 
 BUFFER_POINT = """alter vsupply dc={vdd:.4f}
+alter vreg_source dc={vreg:.4f}
 alter @vphase_p[pulse] = [ 0 {vreg:.4f} 0 100p 100p 614p 1.4286n ]
 alter @vphase_n[pulse] = [ {vreg:.4f} 0 0 100p 100p 614p 1.4286n ]
 tran 5p 12n 0 5p
@@ -1011,14 +1070,19 @@ def fit_corner(bench):
         raise SimulationError(f"the regulator's map leaves only {len(grid)} distinct VREG points in the window")
     tap_vreg = round(interpolate(ldo["ldo_ref_grid_v"], ldo["ldo_out_grid_v"], SEARCH_FRACTION * vdd), 5)
 
-    # Ring: every band along a ramp across the table, one band flat at the tap against the supply.
-    runs = [(band, grid[0] - RAMP_MARGIN_V, grid[-1] + RAMP_MARGIN_V, vdd) for band in range(BANDS)]
+    # Ring: every band along a ramp across the table, and one band flat at the tap against the
+    # supply, first stepped early in the run, where the band switches' gate rail has not moved,
+    # then from the operating point, where it has.
+    runs = [(band, grid[0] - RAMP_MARGIN_V, grid[-1] + RAMP_MARGIN_V, vdd, vdd) for band in range(BANDS)]
     middle = BANDS // 2
-    runs += [(middle, tap_vreg, tap_vreg, vdd + SUPPLY_STEP), (middle, tap_vreg, tap_vreg, vdd - SUPPLY_STEP)]
+    for start in ("stepped", "static"):
+        for supply in (vdd + SUPPLY_STEP, vdd - SUPPLY_STEP):
+            runs.append((middle, tap_vreg, tap_vreg, supply, vdd if start == "stepped" else supply))
     # The ring's decks and the other blocks' decks run side by side, because none reads another.
     # The charge deck's figures need the pumps' currents, so only its run goes alongside.
-    with ThreadPoolExecutor(max_workers=RING_DECKS + 2) as pool:
+    with ThreadPoolExecutor(max_workers=RING_DECKS + 3) as pool:
         charge_job = pool.submit(run_charge, bench, SEARCH_FRACTION * vdd)
+        gate_rail_job = pool.submit(fit_gate_rail, bench, tap_vreg)
         blocks_job = pool.submit(fit_blocks, bench, tap_vreg)
         ring_jobs = [pool.submit(ring_runs, bench, group, f"fit_ring{first}", first)
                      for first, group in split_runs(runs, RING_DECKS)]
@@ -1033,8 +1097,9 @@ def fit_corner(bench):
         vreg, frequencies, currents = results[band]
         params[f"ring_band{band}_hz"] = on_grid(vreg, frequencies, grid, f"band {band}")
         params[f"ring_current_band{band}_a"] = on_grid(vreg, currents, grid, f"band {band}")
-    up, down = (float(np.mean(results[index][1])) for index in (BANDS, BANDS + 1))
-    params["ring_vdd_hz_per_v"] = (up - down) / (2 * SUPPLY_STEP)
+    flat = [float(np.mean(results[index][1])) for index in range(BANDS, BANDS + 4)]
+    params.update(supply_sensitivities(*flat))
+    params["ring_gate_pole_hz"] = gate_rail_job.result()
     params.update({key: value for key, value in ldo.items() if key != "line_regulation"})
     bench.note(f"regulator line regulation {ldo['line_regulation']:.4f} V/V with B held")
     params.update(block_params)
@@ -1045,8 +1110,8 @@ def fit_corner(bench):
 # PARAMETER FILE
 ORDER = ["vdd_v", "vreg_grid_v"] + [f"ring_band{band}_hz" for band in range(BANDS)] + \
     [f"ring_current_band{band}_a" for band in range(BANDS)] + \
-    ["ring_vdd_hz_per_v", "ldo_ref_grid_v", "ldo_out_grid_v", "ldo_pole_hz", "ldo_dropout_v", "ldo_psrr_hz",
-     "ldo_psrr_db", "ldo_psrr_deg", "buffer_delay_s", "buffer_vdd_s_per_v", "buffer_vreg_s_per_v",
+    ["ring_vdd_hz_per_v", "ring_vdd_slow_hz_per_v", "ring_gate_pole_hz", "ldo_ref_grid_v", "ldo_out_grid_v",
+     "ldo_pole_hz", "ldo_dropout_v", "ldo_psrr_hz", "ldo_psrr_db", "ldo_psrr_deg", "buffer_delay_s", "buffer_vdd_s_per_v", "buffer_vreg_s_per_v",
      "divider_delay_s", "pfd_reset_s", "pfd_dn_timeout_s", "ip1_step_a", "ip1_offset_a", "pump_grid_v",
      "pump_mismatch", "alpha_error", "cp1_fixed_c", "cp2_fixed_c", "cp1_pulse_up_a", "cp1_pulse_dn_a",
      "cp2_pulse_up_a", "cp2_pulse_dn_a", "charge_error_grid_s", "cp1_extra_c", "cp2_extra_c", "c1_f", "c2_f",

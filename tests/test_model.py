@@ -465,14 +465,15 @@ def test_model_bench_parameter_figures_in_their_units():
     params = {"alpha_error": 0.02, "ip1_step_a": 1.52e-6, "c1_f": 4.1e-12, "c2_f": 20.3e-12, "cs1_f": 3.05e-12,
               "cs2_f": 3.15e-12, "ldo_psrr_hz": [1e6, 5e6, 20e6], "ldo_psrr_db": [55.7, 38.6, 30.7],
               "ldo_pole_hz": 41e6, "ldo_dropout_v": 0.25, "buffer_vdd_s_per_v": -45e-12,
-              "ring_vdd_hz_per_v": 120e6, "cp1_fixed_c": -0.4e-15, "cp2_fixed_c": 0.1e-15}
+              "ring_vdd_hz_per_v": 120e6, "ring_vdd_slow_hz_per_v": -5.6e6, "ring_gate_pole_hz": 162e3,
+              "cp1_fixed_c": -0.4e-15, "cp2_fixed_c": 0.1e-15}
     figures = model_bench.parameter_figures(params)
     # -45 ps/V is -0.045 ps/mV; 13/16 x 1.02 = 0.82875
     expected = [("alpha_ratio", 0.82875, 5), ("ip1_step_ua", 1.52, 4), ("c1_pf", 4.1, 4), ("c2_pf", 20.3, 4),
                 ("cs1_pf", 3.05, 4), ("cs2_pf", 3.15, 4), ("ldo_psrr_1mhz_db", 55.7, 3),
                 ("ldo_psrr_5mhz_db", 38.6, 3), ("ldo_psrr_20mhz_db", 30.7, 3), ("ldo_pole_mhz", 41.0, 3),
                 ("ldo_dropout_v", 0.25, 4), ("buffer_vdd_ps_per_mv", -0.045, 4), ("ring_vdd_mhz_per_v", 120.0, 3),
-                ("fixed_charge_fc", -0.3, 4)]
+                ("ring_vdd_slow_mhz_per_v", -5.6, 3), ("ring_gate_pole_khz", 162.0, 2), ("fixed_charge_fc", -0.3, 4)]
     assert [(name, digits) for name, _, digits in figures] == [(name, digits) for name, _, digits in expected]
     for (name, value, _), (_, known, _) in zip(figures, expected):
         assert value == pytest.approx(known, abs=1e-9), name
@@ -496,6 +497,40 @@ def test_the_worst_divide_ratio_refuses_a_missing_or_bad_figure(jitters):
 
     with pytest.raises(ModelError):
         model_bench.worst_divider(jitters)
+
+
+def ripple_params(tmp_path, name, fast, slow, pole):
+    """The plan's file with the ripple reaching the ring only through its two supply terms."""
+    changes = {"ring_vdd_hz_per_v": fast, "ring_vdd_slow_hz_per_v": slow, "ring_gate_pole_hz": pole,
+               "ldo_psrr_db": "300 300 300", "buffer_vdd_s_per_v": 0}
+
+    def change(lines):
+        return [f"{line.split()[0]} {changes[line.split()[0]]}" if line.split() and line.split()[0] in changes
+                else line for line in lines]
+    return edited(tmp_path, name, change)
+
+
+def ripple_jitter(model, path):
+    import model_bench
+
+    return model_bench.supply_jitter(model, path, model_run.read_params(path), 4, 24, 10, 5)
+
+
+def test_the_gate_rail_term_passes_the_ripple_through_one_pole(model, tmp_path):
+    # 5 MHz ripple: -10 MHz/V at once gives 15.8 ps over a floor of 0.8 ps that the plan's file
+    # has without ripple. Through a pole at 5 MHz the same sensitivity arrives at 1/sqrt(2),
+    # through one at 5 GHz whole, and through one at 5 kHz hardly at all; against an equal
+    # term of the other sign at once it cancels.
+    floor = ripple_jitter(model, ripple_params(tmp_path, "none.txt", 0, 0, 1e5))
+    at_once = ripple_jitter(model, ripple_params(tmp_path, "fast.txt", -10e6, 0, 1e5))
+    assert floor < 1.5e-12 and at_once > 10 * floor
+    cases = [(5e6, at_once / math.sqrt(2), 0.05 * at_once), (5e9, at_once, 0.01 * at_once),
+             (5e3, floor, 0.1e-12)]
+    for pole, expected, tolerance in cases:
+        jitter = ripple_jitter(model, ripple_params(tmp_path, f"slow_{pole:g}.txt", 0, -10e6, pole))
+        assert jitter == pytest.approx(expected, abs=tolerance), pole
+    cancelled = ripple_jitter(model, ripple_params(tmp_path, "cancel.txt", -10e6, 10e6, 5e9))
+    assert cancelled == pytest.approx(floor, abs=0.1e-12)
 
 
 def test_a_supply_run_at_n_10_is_judged_against_its_own_period(model):

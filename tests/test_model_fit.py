@@ -101,6 +101,35 @@ def test_ldo_figures_refuse_a_missing_line_or_no_ripple(key, value):
         model_fit.ldo_figures(found, *rest)
 
 
+# RING AGAINST THE SUPPLY
+
+def test_the_supply_sensitivity_parts_with_their_signs():
+    # 600.0 and 599.2 MHz a step of 50 mV up and down within the run, so -8 MHz/V at once;
+    # 599.7 and 599.5 MHz from the operating point, so +2 MHz/V in all and +10 MHz/V later
+    parts = model_fit.supply_sensitivities(600.0e6 - 0.2e6, 600.0e6 + 0.2e6, 599.7e6, 599.5e6)
+    assert parts["ring_vdd_hz_per_v"] == pytest.approx(-4e6, abs=1.0)
+    assert parts["ring_vdd_slow_hz_per_v"] == pytest.approx(6e6, abs=1.0)
+    parts = model_fit.supply_sensitivities(599.5e6, 599.7e6, 600.2e6, 599.8e6)
+    assert parts["ring_vdd_hz_per_v"] == pytest.approx(-2e6, abs=1.0)
+    assert parts["ring_vdd_slow_hz_per_v"] == pytest.approx(6e6, abs=1.0)
+
+
+@pytest.mark.parametrize("pole", [30e3, 160e3, 1e6, 3e6])
+def test_the_gate_rail_pole_from_its_response_at_1_mhz(pole):
+    ratio = 1e6 / pole
+    found = {"rail": [1 / math.sqrt(1 + ratio * ratio), -math.atan(ratio)]}
+    assert model_fit.gate_rail_pole(found) == pytest.approx(pole, rel=1e-6)
+
+
+@pytest.mark.parametrize("found", [{}, {"rail": [0.16]}, {"rail": [0.0, -1.4]}, {"rail": [1.2, -0.1]},
+                                   {"rail": [0.16, -0.7]}, {"rail": [0.16, 1.41]}])
+def test_a_gate_rail_without_one_pole_fails(found):
+    # 0.16 of the supply at 1 MHz is a pole at 162 kHz with -80.8 degrees; -40 degrees, or
+    # the right angle with its sign turned, is not one pole
+    with pytest.raises(SimulationError):
+        model_fit.gate_rail_pole(found)
+
+
 # LEVEL BUFFER
 
 BUFFER_CASES = [(1.8, 1.1), (1.85, 1.1), (1.75, 1.1), (1.8, 1.15), (1.8, 1.05)]

@@ -40,8 +40,8 @@ Every figure here is from schematic simulation in ngspice with the kit's models,
 | filter_caps | C1 = 4 pF on B, C2 = 20 pF on A (MIM) |
 | preset | high-poly ladder with four taps and transmission gates onto A and B |
 | ldo | PMOS pass device and an error amplifier of two matched NMOS pairs, so that VREG = (V(B) + w)/2, with w an nfet and a pfet diode that follow the ring's thresholds; 8.2 pF Miller capacitor |
-| ring | four pseudo-differential stages with latches, eight phases, bands as pfet accumulation loads (a fixed one and seven thermometer segments) |
-| level_buffer | differential to CMOS, six instances with the ring in pll_clocks (four outputs, divider feed, dummy), each biased at its own trip point |
+| ring | four pseudo-differential stages with latches, eight phases, bands as pfet accumulation loads (a fixed one and seven thermometer segments), whose switch gates the decoder drives from a rail filtered by 100 kΩ and 10 pF |
+| level_buffer | differential to CMOS, six instances with the ring in pll_clocks (four outputs, divider feed, dummy): an input inverter on VREG for each phase, so that no 1.8 V gate loads the ring, then a coupled 1.8 V inverter biased at its own trip point |
 | prescaler | TSPC ÷2/3 |
 | program_counter | static pulse-swallow counters, P = 5, S latched at terminal count |
 
