@@ -3,12 +3,21 @@ BLOCK ?= ring
 PYTHON ?= python3
 CONFIG = signoff/arlet.toml
 
-.PHONY: loop model logic bench budget layout test unit signoff plots clean
+.PHONY: loop ripple model logic bench budget layout test unit signoff plots clean
 
 # MAIN JOB
 # The whole transistor loop at one corner, outside signoff: 50 to 140 minutes of CPU.
 loop:
 	$(PYTHON) scripts/loop.py whole $(CORNER)
+
+# SUPPLY RIPPLE ON THE WHOLE LOOP
+# The locked loop on transistors at one N with a sine on the supply, against the same run
+# without it: two runs of 150 reference cycles side by side after the model's calibration and
+# the settling run, about 60 minutes of CPU at ss.
+N ?= 10
+RIPPLE_MHZ ?= 1
+ripple:
+	N=$(N) RIPPLE_MHZ=$(RIPPLE_MHZ) $(PYTHON) scripts/loop.py ripple $(CORNER)
 
 # MODEL AGAINST TRANSISTORS
 model:

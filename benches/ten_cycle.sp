@@ -4,7 +4,7 @@ arlet-clock closed loop on transistors at {corner}, started in lock
 * found, and the ring from one low node. A run that continues another starts from every node
 * of the run before it.
 {includes}
-vsupply vdd 0 {vdd}
+vsupply vdd 0 {supply}
 
 * REFERENCE
 vref_source ref_source 0 pwl(

@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -661,19 +662,21 @@ def ic_lines(state, per_line=6):
     return "\n".join(".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line))
 
 
-def ten_cycle_deck(bench, band, ip, state, reference, release, stop, wave, keep_state=None):
+def ten_cycle_deck(bench, band, ip, state, reference, release, stop, wave, keep_state=None, n=N_LOCK,
+                   supply=None):
     """The whole deck from a start state. release is the time at which the pumps are enabled,
     or None where they run from the start. keep_state names the file that takes every node's
-    voltage at the end of the run."""
+    voltage at the end of the run. supply is the value of the supply source, the bench's vdd
+    unless given."""
     with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
         ports = logical_lines(handle.read())[0].split()[2:]
-    nets = core_nets(ports, band, ip, N_LOCK)
+    nets = core_nets(ports, band, ip, n)
     if release is None:
         enable = f"pwl(0 {bench.vdd} 1 {bench.vdd})"
     else:
         enable = f"pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {bench.vdd})"
     return template("ten_cycle.sp").format(
-        corner=bench.corner, includes=bench.includes(core=True), vdd=bench.vdd,
+        corner=bench.corner, includes=bench.includes(core=True), supply=supply or f"{bench.vdd}",
         reference=pwl_text(reference), enable=enable,
         instance="xcore " + " ".join(nets) + " pll_core", initial=ic_lines(state), options=TEN_CYCLE_OPTIONS,
         saves=" ".join(TEN_CYCLE_SAVES), stop=f"{stop:.6e}", tmax=f"{TEN_CYCLE_TMAX:.4e}", wave=wave,
@@ -724,12 +727,12 @@ def divider_state(nodes):
     return state
 
 
-def trial_pass(bench, band, ip, state, label):
+def trial_pass(bench, band, ip, state, label, n=N_LOCK):
     """First divider edge and the counters' starting state of the whole deck with the pumps
     held off and the reference low."""
     reference = [(0.0, 0.0), (TRIAL_STOP, 0.0)]
     output, cpu = bench.run(label, ten_cycle_deck(bench, band, ip, state, reference, TRIAL_STOP + PERIOD,
-                                                  TRIAL_STOP, f"{label}.txt"))
+                                                  TRIAL_STOP, f"{label}.txt", n=n))
     time, columns, _, divider = ten_cycle_edges(bench, f"{label}.txt")
     edge = first_edge(divider, FIRST_EDGE_AFTER)
     bench.note(f"{label}: divider edges at {', '.join(f'{value * 1e9:.4f}' for value in divider)} ns, "
@@ -928,14 +931,14 @@ def settle_after_step(reference, divider, settle_cycles=WHOLE_SETTLE_CYCLES):
 
 # BENCH
 
-def calibration(bench):
+def calibration(bench, n=N_LOCK):
     """Band and ip from the calibration logic on the model fitted at this corner."""
     params = model_fit.fit_corner(bench)
     path = os.path.join(bench.folder, "model_params.txt")
     model_fit.write_params(params, path)
-    band, ip, failed = model_run.calibrate(path, N_LOCK)
+    band, ip, failed = model_run.calibrate(path, n)
     if failed:
-        raise SimulationError(f"the calibration on the model failed at N = {N_LOCK} (band {band}, ip {ip})")
+        raise SimulationError(f"the calibration on the model failed at N = {n} (band {band}, ip {ip})")
     bench.note(f"model calibration: band {band}, ip {ip}")
     return params, path, band, ip
 
@@ -1059,13 +1062,94 @@ def whole(bench):
     print(f"lock_us = {result['lock_us']:.3f}")
 
 
+# SUPPLY RIPPLE ON THE WHOLE DECK
+# Two runs of the whole deck from the same locked state, one with a sine on the supply and one
+# without, so that the ring's own slide after its start is common to both. The ripple starts
+# with the run, and the loop's response to it has settled after RIPPLE_SETTLE.
+
+RIPPLE_CYCLES = 150
+RIPPLE_SETTLE = 1e-6
+RIPPLE_AFTER_CYCLES = 100
+
+
+def clock_displacement(clean, rippled, start):
+    """Peak-to-peak difference of the rippled run's clock edges from the clean run's, over the
+    edges after start. The two runs must give the same edges, each within a quarter period of
+    its partner."""
+    clean = np.asarray(clean, dtype=float)
+    rippled = np.asarray(rippled, dtype=float)
+    if clean.size < 3 or rippled.size < 3:
+        raise SimulationError("the ripple runs gave too few clock edges")
+    period = float(np.median(np.diff(clean)))
+    first = int(np.searchsorted(clean, start))
+    clean = clean[first:]
+    if clean.size < 10:
+        raise SimulationError(f"{clean.size} clean clock edges after {start * 1e6:.3f} us are too few")
+    partner = int(np.argmin(np.abs(rippled - clean[0])))
+    rippled = rippled[partner:partner + clean.size]
+    if rippled.size != clean.size:
+        raise SimulationError(f"the rippled run gave {rippled.size} clock edges against {clean.size} clean ones")
+    difference = rippled - clean
+    if np.max(np.abs(difference)) > period / 4:
+        raise SimulationError("a clock edge of the rippled run lies more than a quarter period from its partner")
+    return float(np.ptp(difference))
+
+
+def ripple(bench, n, megahertz, millivolts):
+    """make ripple: the locked loop on transistors at N = n with supply ripple, against the same
+    run without it."""
+    params, _, band, ip = calibration(bench, n)
+    stand_in = fit_stand_in(bench, params, band, n * F_REF)
+    settled = settling_run(bench, stand_in, ip, n_before=n, after_cycles=RIPPLE_AFTER_CYCLES,
+                           name="ripple_settling")
+    if settled["lock_us"] is None:
+        raise SimulationError("the settling run did not hold lock before it ended")
+    target = settled["static_phase_ps"] * 1e-12 + START_OFFSET
+    state = dict(settled["state"], **RING_START)
+    edge, counters, _ = trial_pass(bench, band, ip, state, "ripple_trial", n)
+    state = dict(state, **counters)
+    start = edge - target
+    release = start + max(target, 0.0) + RELEASE_AFTER
+    reference = reference_pwl(bench.vdd, start - EDGE / 2, RIPPLE_CYCLES + 1)
+    stop = start + (RIPPLE_CYCLES + 0.6) * PERIOD
+    supplies = {"clean": None,
+                "rippled": f"sin({bench.vdd} {millivolts / 2e3:.6f} {megahertz * 1e6:.6e})"}
+
+    def run(label):
+        bench.run(f"ripple_{label}", ten_cycle_deck(bench, band, ip, state, reference, release, stop,
+                                                    f"ripple_{label}.txt", n=n, supply=supplies[label]))
+        time, columns, seen, divided = ten_cycle_edges(bench, f"ripple_{label}.txt")
+        check_edges(seen[seen < stop - PERIOD / 2], divided, PERIOD, RIPPLE_CYCLES + 1)
+        return measure.crossings(time, columns["v(clk0)"], bench.vdd / 2, "rise")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {label: pool.submit(run, label) for label in supplies}
+        edges = {label: job.result() for label, job in jobs.items()}
+    jitter = clock_displacement(edges["clean"], edges["rippled"], start + RIPPLE_SETTLE)
+    print(f"n = {n}")
+    print(f"lock_band = {band}")
+    print(f"ip_code = {ip}")
+    print(f"ripple_mhz = {megahertz:g}")
+    print(f"ripple_mv = {millivolts:g}")
+    print(f"clk0_mhz = {(edges['clean'].size - 1) / (edges['clean'][-1] - edges['clean'][0]) / 1e6:.3f}")
+    print(f"supply_pj_ps = {jitter * 1e12:.2f}")
+    print(f"cpu_total_min = {bench.cpu_seconds / 60:.1f}")
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("LOOP_MODE", "bench")
-    if mode not in ("bench", "whole"):
-        raise SimulationError(f"unknown mode {mode!r}; the modes are bench and whole")
+    if mode not in ("bench", "whole", "ripple"):
+        raise SimulationError(f"unknown mode {mode!r}; the modes are bench, whole and ripple")
     if mode == "whole":
         corner = sys.argv[2] if len(sys.argv) > 2 else os.environ.get("CORNER", "tt")
         whole(Bench("loop", corner))
+    elif mode == "ripple":
+        corner = sys.argv[2] if len(sys.argv) > 2 else os.environ.get("CORNER", "ss")
+        n = int(os.environ.get("N", "10"))
+        if not 10 <= n <= 14:
+            raise SimulationError(f"N = {n} lies outside 10 to 14")
+        ripple(Bench(f"ripple-n{n}", corner), n, float(os.environ.get("RIPPLE_MHZ", "1")),
+               float(os.environ.get("RIPPLE_MV", "20")))
     else:
         two_runs(Bench("loop"))
 

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -602,3 +603,45 @@ def test_loop_figures_refuse_a_vreg_without_ripple():
     inputs[5]["vreg_ripple_v"] = 0.0
     with pytest.raises(measure.MeasureError):
         loop.loop_figures(*inputs)
+
+
+# SUPPLY RIPPLE ON THE WHOLE DECK
+
+def ripple_edges(amplitude, count=500, period=2e-9, megahertz=1.0):
+    edges = np.arange(count) * period
+    return edges, edges + amplitude * np.sin(2 * math.pi * megahertz * 1e6 * edges)
+
+
+def test_clock_displacement_of_a_known_ripple_in_either_order():
+    # 20 ps of amplitude at 1 MHz on a 500 MHz clock moves the edges 40 ps peak to peak
+    clean, rippled = ripple_edges(20e-12)
+    assert loop.clock_displacement(clean, rippled, 0.2e-6) == pytest.approx(40e-12, rel=0.01)
+    assert loop.clock_displacement(rippled, clean, 0.2e-6) == pytest.approx(40e-12, rel=0.01)
+
+
+def test_clock_displacement_counts_only_the_edges_after_the_start():
+    # a large disturbance before 0.5 us is not counted, the 10 ps one after it is
+    clean, rippled = ripple_edges(10e-12, count=1000)
+    rippled[clean < 0.5e-6] += 200e-12
+    assert loop.clock_displacement(clean, rippled, 0.5e-6) == pytest.approx(20e-12, rel=0.02)
+
+
+def test_clock_displacement_pairs_the_runs_by_time():
+    # the rippled run's record starts three edges earlier, which changes nothing
+    clean, rippled = ripple_edges(15e-12)
+    earlier = np.concatenate((clean[:3] - 3 * 2e-9, rippled))
+    assert loop.clock_displacement(clean, earlier, 0.2e-6) == pytest.approx(30e-12, rel=0.01)
+
+
+def test_clock_displacement_refuses_missing_or_slipped_edges():
+    clean, rippled = ripple_edges(20e-12)
+    with pytest.raises(SimulationError):
+        loop.clock_displacement(clean, rippled[:-5], 0.2e-6)
+    slipped = rippled.copy()
+    slipped[300:] += 0.8e-9
+    with pytest.raises(SimulationError):
+        loop.clock_displacement(clean, slipped, 0.2e-6)
+    with pytest.raises(SimulationError):
+        loop.clock_displacement(clean, rippled, 2e-6)
+    with pytest.raises(SimulationError):
+        loop.clock_displacement([], rippled, 0.2e-6)
