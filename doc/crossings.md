@@ -4,6 +4,8 @@ The three corners tie each process corner to one supply, one temperature and one
 
 These runs were made before CP1's switches got their cross-coupled drivers, before the PFD's DN-complement pull-down was widened and before the pumps' DAC reference went from 20 to 28 units (1.5 to 1.07 µA a code). The charge-pump, PFD and delay-network decks have not been run at the crossings since, so the pump currents quoted below are those of the old DAC.
 
+The level buffer's and the ring's rows come from runs on commit e9c5e75, with the buffers' input inverters on VREG and the band decoder on its filtered rail. The buffer's deck drives its inputs at 0.9, 1.1 and 1.44 V, the lowest just under the least VREG that the regulator gives at ss (0.92 V with B at 0.4 V). At X1 the buffer's output does not toggle at 0.9 V, but the regulator there gives no less than 1.16 V (an operating point of the bias and regulator with B at 0.4 V), and the buffer toggles at 1.1 and 1.44 V.
+
 | Point | Transistors | Resistors and capacitors | VDD (V) | Temperature (°C) |
 |---|---|---|---|---|
 | X1 | ss | high | 1.71 | −40 |
@@ -44,10 +46,11 @@ Figures are from the schematic with the kit's models, junction areas and estimat
 | | tap11_frac | 0.67 | 0.6701 | 0.6698 | 0.6704 | 0.6698 | 0.6693 | 0.6673 | 0.6722 |
 | | settle_ns (ns) | ≤ 2560 (128 reference cycles) | 1654 | 1790 | 1375 | 1769 | 1239 | 1582 | 1677 |
 | | power_uw (µW) | ≤ 100 while enabled | 94 | 72 | **124** | 78 | 95 | 96 | 93 |
-| level_buffer | delay_rise_ps_v0p80 (ps) | | 231 | 301 | 176 | 321 | 219 | 287 | 188 |
-| | duty_pct, worst of three levels (%) | | 50.7 | 50.5 | 50.3 | 49.6 | 50.3 | 50.4 | 50.4 |
-| | rise_ps_v1p10 (ps) | | 89 | 117 | 69 | 128 | 97 | 117 | 69 |
-| | power_mw_v0p80 (mW) | ≤ 0.9 | 0.57 | 0.52 | 0.64 | 0.50 | 0.56 | 0.52 | 0.63 |
+| level_buffer | delay_rise_ps_v0p90 (ps) | | 336 | 419 | 288 | **no output** | 291 | 388 | 301 |
+| | delay_rise_ps_v1p10 (ps) | | 296 | 365 | 238 | 440 | 267 | 347 | 253 |
+| | duty_pct, worst of the levels that toggle (%) | | 50.5 | 50.6 | 49.5 | 49.0 | 50.5 | 50.6 | 49.7 |
+| | rise_ps_v1p10 (ps) | | 89 | 116 | 69 | 128 | 97 | 117 | 69 |
+| | power_mw_v1p10 (mW), vdd and VREG | ≤ 0.9 | 0.60 | 0.54 | 0.66 | 0.51 | 0.58 | 0.55 | 0.64 |
 | prescaler | ratio_1ghz_mc0, ratio_1ghz_mc1 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 |
 | | ratio_700mhz_mc0, ratio_700mhz_mc1 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 | 2, 3 |
 | | power_mw_1ghz_mc1 (mW) | ≤ 0.5 | 0.055 | 0.052 | 0.059 | 0.048 | 0.052 | 0.052 | 0.059 |
@@ -68,10 +71,10 @@ Figures are from the schematic with the kit's models, junction areas and estimat
 | | alpha_error_pct, codes 12 to 14 (%) | ≤ 2 | | | | 1.22 | 1.07 | 0.28 | 1.17 |
 | | static_offset_ps (ps) | ≤ 100 (stretch row) | | | | 72 | −21 | −10 | 57 |
 | | nonoverlap_1to2_ps (ps) | > 0 | | | | 626 | 505 | 648 | 386 |
-| ring | f_band0_tap_mhz (MHz) | ≥ 735 | not run | not run | not run | 800 | 927 | 839 | 1136 |
-| | f_band7_tap_mhz (MHz) | ≤ 475 | | | | 309 | 410 | 365 | 442 |
-| | vreg_band0_tap_v (V) | | | | | 1.298 | 1.034 | 1.152 | 1.238 |
-| | ring_band0_tap_ma (mA) | | | | | 1.75 | 1.57 | 1.61 | 2.34 |
+| ring | f_band0_tap_mhz (MHz) | ≥ 735 | not run | not run | not run | 795 | 926 | 834 | 1136 |
+| | f_band7_tap_mhz (MHz) | ≤ 475 | | | | 308 | 412 | 367 | 440 |
+| | vreg_band0_tap_v (V) | | | | | 1.298 | 1.035 | 1.152 | 1.238 |
+| | ring_band0_tap_ma (mA) | | | | | 1.84 | 1.66 | 1.69 | 2.47 |
 | ldo | shift_tap_mv (mV) | tracks the ring's threshold | 127 | 93 | 132 | 279 | 16 | 132 | not run |
 | | top_above_tap_mv (mV) | ≥ 150 | 695 | 689 | 752 | 319 | 689 | 609 | |
 | | psrr_1mhz_db (dB) | ≥ 48 | 55.7 | 52.0 | 57.9 | **45.8** | **40.4** | **35.2** | |
