@@ -610,7 +610,7 @@ FIRST_EDGE_AFTER = 4e-9
 TRIAL_STOP = FIRST_EDGE_AFTER + 1.25 * N_LOCK / F_OUT
 START_OFFSET = 100e-12
 LEAST_OFFSET = 30e-12
-JUDGED_CYCLES = 5
+LEAST_B_MOVE = 20e-6
 TEN_CYCLE_SAVES = ["v(ref)", "v(div_clk)", "v(clk0)", "v(xcore.a)", "v(xcore.b)", "v(xcore.vreg)", "i(vsupply)"]
 TEN_CYCLE_OPTIONS = ""
 TEN_CYCLE_TMAX = 1 / (50 * F_OUT)  # 50 steps a VCO cycle
@@ -633,27 +633,37 @@ def check_edges(reference, divider, period, expected):
     return sum(counts)
 
 
-def check_correction(errors, static, b_start, b_end, least=LEAST_OFFSET):
-    """The error moves towards the static phase, and B moves the way its sign asks for.
+def check_correction(errors, free_errors, static, b_moved, b_free, least=LEAST_OFFSET, least_b=LEAST_B_MOVE):
+    """The loop corrects the errors that its detector saw, against the same run with the pumps held off.
 
-    A divider that lags (positive error against the static phase) needs the ring faster,
-    so B must rise. An offset smaller than least decides nothing and fails.
+    errors and free_errors are the PFD errors of the two runs from the first comparison after
+    the pumps' release on, and b_moved and b_free how far B moved in each over the same cycles. A lagging divider (errors
+    above the static phase) needs the ring faster, so the pumps raise B and bring the divided
+    edges earlier than in the free run; the errors summed over the run give the sign that the
+    correction must take. A correction smaller than least or least_b decides nothing and fails.
+    Returns the summed error, the phase correction at the last cycle and B's correction.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 2:
-        raise SimulationError("the correction needs two errors or more")
-    first = errors[0] - static
-    last = errors[-1] - static
-    if abs(first) < least:
-        raise SimulationError(f"the first error is {first * 1e12:.1f} ps from the static phase, too small "
-                              f"to show a sign")
-    if not abs(last) < abs(first):
-        raise SimulationError(f"the error grew from {first * 1e12:.1f} to {last * 1e12:.1f} ps about the "
-                              f"static phase")
-    if np.sign(b_end - b_start) != np.sign(first):
-        raise SimulationError(f"B moved by {(b_end - b_start) * 1e3:.3f} mV for an error of "
-                              f"{first * 1e12:.1f} ps")
-    return first, last
+    free_errors = np.asarray(free_errors, dtype=float)
+    if errors.size < 2 or free_errors.size != errors.size:
+        raise SimulationError(f"the correction needs two errors or more in each run, not {errors.size} "
+                              f"and {free_errors.size}")
+    seen = float(np.sum(errors[:-1] - static))
+    phase = float((errors[-1] - free_errors[-1]) - (errors[0] - free_errors[0]))
+    b_correction = float(b_moved - b_free)
+    if abs(phase) < least:
+        raise SimulationError(f"the pumps moved the last divided edge by {phase * 1e12:.1f} ps against the "
+                              f"free run, too little to show a sign")
+    if abs(b_correction) < least_b:
+        raise SimulationError(f"the pumps moved B by {b_correction * 1e3:.4f} mV against the free run, too "
+                              f"little to show a sign")
+    if np.sign(phase) != -np.sign(seen):
+        raise SimulationError(f"the pumps moved the divided edge by {phase * 1e12:.1f} ps for errors "
+                              f"summing to {seen * 1e12:.1f} ps about the static phase")
+    if np.sign(b_correction) != np.sign(seen):
+        raise SimulationError(f"the pumps moved B by {b_correction * 1e3:.4f} mV for errors summing to "
+                              f"{seen * 1e12:.1f} ps about the static phase")
+    return seen, phase, b_correction
 
 
 def ic_lines(state, per_line=6):
@@ -663,15 +673,17 @@ def ic_lines(state, per_line=6):
 
 
 def ten_cycle_deck(bench, band, ip, state, reference, release, stop, wave, keep_state=None, n=N_LOCK,
-                   supply=None):
+                   supply=None, pumps=True):
     """The whole deck from a start state. release is the time at which the pumps are enabled,
-    or None where they run from the start. keep_state names the file that takes every node's
-    voltage at the end of the run. supply is the value of the supply source, the bench's vdd
-    unless given."""
+    or None where they run from the start; with pumps False they stay off. keep_state names the
+    file that takes every node's voltage at the end of the run. supply is the value of the
+    supply source, the bench's vdd unless given."""
     with open(os.path.join(ROOT, "circuits", "pll_core.spice")) as handle:
         ports = logical_lines(handle.read())[0].split()[2:]
     nets = core_nets(ports, band, ip, n)
-    if release is None:
+    if not pumps:
+        enable = "0"
+    elif release is None:
         enable = f"pwl(0 {bench.vdd} 1 {bench.vdd})"
     else:
         enable = f"pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {bench.vdd})"
@@ -755,7 +767,8 @@ def ten_cycle_run(bench, stand_in, ip, state, static_ps, name="ten_cycle"):
     held off and no reference edge gives the time of the first divider edge. The run repeats
     that pass, with the counters started where the trial's operating point put them, so its
     first divider edge comes at the same time. Its reference leads that edge by the static
-    phase and START_OFFSET, and the pumps are released after the first pair of edges.
+    phase and START_OFFSET, and the pumps are released after the first pair of edges. A second
+    run, side by side, holds the pumps off, and the correction is what the pumps changed.
     """
     band = stand_in["band"]
     target = static_ps * 1e-12 + START_OFFSET
@@ -764,43 +777,61 @@ def ten_cycle_run(bench, stand_in, ip, state, static_ps, name="ten_cycle"):
     state = dict(state, **RING_START)
     edge, counters, trial_cpu = trial_pass(bench, band, ip, state, f"{name}_trial")
 
-    # RUN
+    # RUN, AND THE SAME RUN WITH THE PUMPS HELD OFF
+    # A freshly started ring drifts for microseconds (at ss in band 0 it moved the divided edge by
+    # -536 ps in ten cycles with the pumps held off), far more than the loop corrects in ten
+    # cycles, so the correction is judged against the free run.
     state = dict(state, **counters)
     start = edge - target
     delay = start - EDGE / 2
     release = start + max(target, 0.0) + RELEASE_AFTER
     stop = start + (TEN_CYCLES + 0.6) * PERIOD
     reference = reference_pwl(bench.vdd, delay, TEN_CYCLES + 1)
-    output, cpu = bench.run(name, ten_cycle_deck(bench, band, ip, state, reference, release, stop, f"{name}.txt"))
-    bench.note(f"{name}: {step_counts(output)}")
-    time, columns, reference, divider = ten_cycle_edges(bench, f"{name}.txt")
-    reference = reference[reference < stop - PERIOD / 2]
-    if reference.size != TEN_CYCLES + 1:
-        raise SimulationError(f"{name}: {reference.size} reference edges, not {TEN_CYCLES + 1}")
-    count = check_edges(reference[1:], divider, PERIOD, TEN_CYCLES)
-    errors = measure.pair_in_turn(reference, divider, PERIOD)
-    bench.note(f"{name}: start error {errors[0] * 1e12:.2f} ps, aimed at {target * 1e12:.2f} ps; errors "
-               f"{', '.join(f'{value * 1e12:.1f}' for value in errors)} ps")
 
-    # The sign is judged over the first cycles after the release. A freshly started ring keeps
-    # drifting for hundreds of nanoseconds (the floating plates of its unused band segments),
-    # which moves the later cycles by itself.
-    b_start = float(np.interp(reference[1] - SAMPLE_LEAD, time, columns["v(xcore.b)"]))
-    b_end = float(np.interp(reference[JUDGED_CYCLES] - SAMPLE_LEAD, time, columns["v(xcore.b)"]))
-    first_offset, last_offset = check_correction(errors[1:JUDGED_CYCLES + 1], static_ps * 1e-12, b_start, b_end)
+    def run(label, pumps):
+        output, run_cpu = bench.run(label, ten_cycle_deck(bench, band, ip, state, reference, release, stop,
+                                                          f"{label}.txt", pumps=pumps))
+        bench.note(f"{label}: {step_counts(output)}")
+        time, columns, seen, divided = ten_cycle_edges(bench, f"{label}.txt")
+        seen = seen[seen < stop - PERIOD / 2]
+        if seen.size != TEN_CYCLES + 1:
+            raise SimulationError(f"{label}: {seen.size} reference edges, not {TEN_CYCLES + 1}")
+        return time, columns, seen, divided, run_cpu
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run, name, True), pool.submit(run, f"{name}_free", False)]
+        (time, columns, reference, divider, cpu), (free_time, free_columns, _, free_divider, free_cpu) = \
+            [job.result() for job in jobs]
+    count = check_edges(reference[1:], divider, PERIOD, TEN_CYCLES)
+    check_edges(reference[1:], free_divider, PERIOD, TEN_CYCLES)
+    errors = measure.pair_in_turn(reference, divider, PERIOD)
+    free_errors = measure.pair_in_turn(reference, free_divider, PERIOD)
+    bench.note(f"{name}: start error {errors[0] * 1e12:.2f} ps, aimed at {target * 1e12:.2f} ps; errors "
+               f"{', '.join(f'{value * 1e12:.1f}' for value in errors)} ps; with the pumps held off "
+               f"{', '.join(f'{value * 1e12:.1f}' for value in free_errors)} ps")
+
+    # B is read before the first comparison after the release, so the release itself, which
+    # moves B in the one run only, is not counted.
+    def b_move(at_time, at_columns):
+        return (float(np.interp(reference[-1] - SAMPLE_LEAD, at_time, at_columns["v(xcore.b)"]))
+                - float(np.interp(reference[1] - SAMPLE_LEAD, at_time, at_columns["v(xcore.b)"])))
+
+    b_moved, b_free = b_move(time, columns), b_move(free_time, free_columns)
+    seen, phase, b_correction = check_correction(errors[1:], free_errors[1:], static_ps * 1e-12, b_moved, b_free)
 
     # FIGURES OF THE LAST PERIODS
     window = measure.final_window(reference, FIGURE_CYCLES, PERIOD)
     return {
-        "edges": count, "errors": errors, "reference": reference, "b_start": b_start, "b_end": b_end,
+        "edges": count, "errors": errors, "free_errors": free_errors, "reference": reference,
         "start_error_ps": errors[0] * 1e12, "target_ps": target * 1e12,
-        "first_offset_ps": first_offset * 1e12, "judged_offset_ps": last_offset * 1e12,
+        "seen_error_ps": seen * 1e12, "phase_correction_ps": phase * 1e12, "b_correction_mv": b_correction * 1e3,
+        "free_drift_ps": (free_errors[-1] - free_errors[1]) * 1e12,
         "last_offset_ps": (errors[-1] - static_ps * 1e-12) * 1e12,
         "ring_mhz": measure.clock_frequency(time, columns["v(clk0)"], bench.vdd / 2, window[0], 10) / 1e6,
         "static_phase_ps": measure.static_phase_ps(errors, FIGURE_CYCLES),
         "vreg_ripple_v": measure.fourier_amplitude(time, columns["v(xcore.vreg)"], F_REF, *window),
         "power_mw": measure.power_mw(time, columns["i(vsupply)"], bench.vdd, *window),
-        "trial_cpu": trial_cpu, "cpu": cpu, "time": time, "columns": columns,
+        "trial_cpu": trial_cpu, "cpu": cpu + free_cpu, "time": time, "columns": columns,
     }
 
 
@@ -976,10 +1007,11 @@ def loop_figures(band, ip, stand_in, settled, parts, ten, cpu):
         ("agree_pct", parts["agree_pct"]),
         ("ten_cycle_edges", ten["edges"]),
         ("ten_cycle_start_error_ps", ten["start_error_ps"]),
-        ("ten_cycle_first_error_ps", ten["first_offset_ps"]),
-        ("ten_cycle_judged_error_ps", ten["judged_offset_ps"]),
+        ("ten_cycle_seen_error_ps", ten["seen_error_ps"]),
+        ("ten_cycle_phase_correction_ps", ten["phase_correction_ps"]),
+        ("ten_cycle_b_correction_mv", ten["b_correction_mv"]),
+        ("ten_cycle_free_drift_ps", ten["free_drift_ps"]),
         ("ten_cycle_last_error_ps", ten["last_offset_ps"]),
-        ("ten_cycle_b_move_mv", (ten["b_end"] - ten["b_start"]) * 1e3),
         ("ten_cycle_ring_mhz", ten["ring_mhz"]),
         ("spur50_dbc", measure.spur_dbc(ten["vreg_ripple_v"], stand_in["kv_vreg"], F_REF)),
         ("static_phase_ps", abs(ten["static_phase_ps"])),
@@ -1021,9 +1053,10 @@ def two_runs(bench):
     ten = ten_cycle_run(bench, stand_in, ip, settled["state"], settled["static_phase_ps"])
     np.savetxt(os.path.join(bench.folder, "ten_cycle_errors.txt"),
                np.column_stack((ten["reference"], ten["errors"])), header="reference_edge_s pfd_error_s")
-    bench.note(f"ten-cycle run: {ten['edges']} divider edges in ten cycles, error from "
-               f"{ten['first_offset_ps']:.2f} to {ten['last_offset_ps']:.2f} ps about the static phase, "
-               f"B from {ten['b_start'] * 1e3:.3f} to {ten['b_end'] * 1e3:.3f} mV, ring at {ten['ring_mhz']:.3f} MHz")
+    bench.note(f"ten-cycle run: {ten['edges']} divider edges in ten cycles, "
+               f"errors summing to {ten['seen_error_ps']:.1f} ps about the static phase, corrected by "
+               f"{ten['phase_correction_ps']:.2f} ps and {ten['b_correction_mv']:.4f} mV of B against the free "
+               f"run, which drifted by {ten['free_drift_ps']:.1f} ps, ring at {ten['ring_mhz']:.3f} MHz")
 
     for name, value in loop_figures(band, ip, stand_in, settled, parts, ten,
                                     (fit_cpu, stand_in_cpu, bench.cpu_seconds)):

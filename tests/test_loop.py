@@ -260,33 +260,55 @@ def test_a_missing_reference_cycle_fails():
         loop.check_edges(REFERENCE[:9], REFERENCE[:9] + 50e-12, 20e-9, 10)
 
 
+# Errors after the release: the free ring drifts 30 ps a cycle earlier. With the pumps, the
+# divided edge comes 40 ps further forward by the last cycle and B rises 0.3 mV more than in
+# the free run, which a lagging divider asks for.
+FREE = np.array([160, 130, 100, 70, 40, 10, -20, -50, -80, -110]) * 1e-12
+LAGGING = FREE - np.array([0, 3, 7, 11, 16, 21, 26, 31, 35, 40]) * 1e-12
+
+
 def test_a_lagging_divider_corrected_by_a_rising_b_passes():
-    errors = np.array([160, 150, 138, 126, 117, 109, 102, 96, 91, 87]) * 1e-12
-    first, last = loop.check_correction(errors, 60e-12, 1.0750, 1.0753)
-    assert first == pytest.approx(100e-12) and last == pytest.approx(27e-12)
+    # about a static phase of -100 ps the first nine errors sum to +1110 ps
+    seen, phase, b = loop.check_correction(LAGGING, FREE, -100e-12, 0.5e-3, 0.2e-3)
+    assert seen == pytest.approx(1110e-12, abs=1e-15)
+    assert phase == pytest.approx(-40e-12, abs=1e-15)
+    assert b == pytest.approx(0.3e-3, abs=1e-9)
+
+
+def test_the_summed_error_sets_the_sign_of_the_correction():
+    # About a static phase of 60 ps the same errors sum to -330 ps: the divider leads on the
+    # whole, and an edge brought forward is the wrong correction. Exchanged, the runs give the
+    # right one, 40 ps later and 0.3 mV lower.
+    with pytest.raises(SimulationError, match="divided edge"):
+        loop.check_correction(LAGGING, FREE, 60e-12, 0.5e-3, 0.2e-3)
+    seen, phase, b = loop.check_correction(FREE, LAGGING, 60e-12, 0.2e-3, 0.5e-3)
+    assert seen < 0 and phase == pytest.approx(40e-12, abs=1e-15) and b == pytest.approx(-0.3e-3, abs=1e-9)
 
 
 def test_a_leading_divider_corrected_by_a_falling_b_passes():
-    errors = np.array([-40, -30, -22, -15, -10, -6, -3, -1, 0, 1]) * 1e-12
-    loop.check_correction(errors, 60e-12, 1.0750, 1.0747)
+    # the errors about 60 ps sum to -494 ps; the pumps hold the edge back 38 ps and B 0.3 mV lower
+    free = -FREE[::-1]
+    leading = free + np.array([0, 2, 5, 9, 14, 19, 24, 29, 34, 38]) * 1e-12
+    seen, phase, b = loop.check_correction(leading, free, 60e-12, -0.4e-3, -0.1e-3)
+    assert seen == pytest.approx(-494e-12, abs=1e-15)
+    assert phase == pytest.approx(38e-12, abs=1e-15) and b == pytest.approx(-0.3e-3, abs=1e-9)
 
 
 def test_b_moving_the_wrong_way_fails():
-    errors = np.array([160, 150, 138, 126, 117, 109, 102, 96, 91, 87]) * 1e-12
+    with pytest.raises(SimulationError, match="moved B"):
+        loop.check_correction(LAGGING, FREE, -100e-12, 0.2e-3, 0.5e-3)
+
+
+def test_a_correction_too_small_decides_nothing():
+    with pytest.raises(SimulationError, match="too little"):
+        loop.check_correction(FREE - 10e-12, FREE, -100e-12, 0.5e-3, 0.2e-3)
+    with pytest.raises(SimulationError, match="too little"):
+        loop.check_correction(LAGGING, FREE, -100e-12, 0.205e-3, 0.2e-3)
+
+
+def test_runs_of_different_lengths_fail():
     with pytest.raises(SimulationError):
-        loop.check_correction(errors, 60e-12, 1.0753, 1.0750)
-
-
-def test_a_growing_error_fails():
-    errors = np.array([100, 120, 140, 160, 180, 200, 220, 240, 260, 280]) * 1e-12
-    with pytest.raises(SimulationError):
-        loop.check_correction(errors, 60e-12, 1.0750, 1.0753)
-
-
-def test_an_error_too_close_to_the_static_phase_decides_nothing():
-    errors = np.array([70, 68, 66, 65, 64, 63, 62, 62, 61, 61]) * 1e-12
-    with pytest.raises(SimulationError):
-        loop.check_correction(errors, 60e-12, 1.0750, 1.0751)
+        loop.check_correction(LAGGING, FREE[:-1], -100e-12, 0.5e-3, 0.2e-3)
 
 
 # FIT
@@ -527,7 +549,8 @@ def test_lock_refuses_missing_or_garbled_errors():
 FIGURE_NAMES = [
     "lock_band", "ip_code", "kv_vreg_ghz_per_v", "kv_filter_ghz_per_v", "lock_us", "initial_error_ps",
     "settling_static_phase_ps", "agree_pct", "ten_cycle_edges", "ten_cycle_start_error_ps",
-    "ten_cycle_first_error_ps", "ten_cycle_judged_error_ps", "ten_cycle_last_error_ps", "ten_cycle_b_move_mv",
+    "ten_cycle_seen_error_ps", "ten_cycle_phase_correction_ps", "ten_cycle_b_correction_mv",
+    "ten_cycle_free_drift_ps", "ten_cycle_last_error_ps",
     "ten_cycle_ring_mhz", "spur50_dbc", "static_phase_ps", "static_phase_signed_ps", "power_mw",
     "cpu_model_fit_s", "cpu_stand_in_s", "cpu_settling_s", "cpu_ten_cycle_trial_s", "cpu_ten_cycle_s",
     "cpu_total_s"]
@@ -537,8 +560,8 @@ def loop_inputs():
     stand_in = {"kv_vreg": 2.66e9, "kv_filter": 1.33e9}
     settled = {"lock_us": 0.96, "initial_error_ps": -532.0, "static_phase_ps": 12.5, "cpu": 300.0}
     parts = {"lock_pct": 12.0, "rms_pct": 3.0, "gain_pct": 38.2, "agree_pct": 38.2}
-    ten = {"edges": 10, "start_error_ps": 110.0, "first_offset_ps": 95.0, "judged_offset_ps": 40.0,
-           "last_offset_ps": -20.0, "b_start": 1.0753, "b_end": 1.0750, "ring_mhz": 700.7,
+    ten = {"edges": 10, "start_error_ps": 110.0, "seen_error_ps": -923.0, "phase_correction_ps": 45.0,
+           "b_correction_mv": -0.3, "free_drift_ps": -536.0, "last_offset_ps": -20.0, "ring_mhz": 700.7,
            "vreg_ripple_v": 1e-3, "static_phase_ps": -161.1, "power_mw": 7.07, "trial_cpu": 50.0, "cpu": 400.0}
     return [2, 23, stand_in, settled, parts, ten, (60.0, 20.0, 900.0)]
 
@@ -554,7 +577,8 @@ def test_loop_figures_in_their_printed_order():
     assert values["kv_filter_ghz_per_v"] == pytest.approx(1.33, abs=1e-9)
     assert values["lock_us"] == pytest.approx(0.96, abs=1e-9)
     assert values["initial_error_ps"] == pytest.approx(-532.0, abs=1e-9)
-    assert values["ten_cycle_b_move_mv"] == pytest.approx(-0.3, abs=1e-6)
+    assert values["ten_cycle_b_correction_mv"] == pytest.approx(-0.3, abs=1e-6)
+    assert values["ten_cycle_phase_correction_ps"] == pytest.approx(45.0, abs=1e-9)
     assert values["power_mw"] == pytest.approx(7.07, abs=1e-9)
     assert [values[name] for name in FIGURE_NAMES[-6:]] == pytest.approx([60.0, 20.0, 300.0, 50.0, 400.0, 900.0])
 
