@@ -293,8 +293,11 @@ A third round read the model, the calibration logic and the loop at every corner
 equations, drove the logic through stop, write and no-lock sequences in Icarus,
 and planted 45 slips in the figure code one at a time. W1 and W10, the
 regulator's noise and its rejection budget taken from the ring's gain from VREG,
-came with the jitter budget and close the table. Unless another run
+came with the jitter budget, and W13 with the supply rows' worst divide ratio. Unless another run
 is named, a figure in the ``Covered by`` column below comes from the CI run of 21 December 2026 on commit 83641fb.
+W13's figures are the model bench at ss in the CI run of 23 December 2026 on commit c9b0de9 and
+``make ripple CORNER=ss N=10`` with the script of commit 8cdee7e, on the circuit of commit e9c5e75
+before its segments 6 and 7 grew (band 3, which leaves both switched off).
 
 .. list-table::
    :header-rows: 1
@@ -433,8 +436,10 @@ is named, a figure in the ``Covered by`` column below comes from the CI run of 2
        run on commit 45a3c29; 47.7 dB at 1 MHz before the rail). Each phase
        driver raises the switch gates on vdd for a short pulse and holds
        them from a rail filtered by 10 kΩ and 50 pF, which took the supply
-       on B from −43 to −52 dB at 1 MHz. With it, the model's supply jitter
-       at 1 MHz rose from 23.0 to 37.4 ps at ss (50.6 and 57.6 ps at tt and
-       ff, where the row is not judged), because the ring's own sensitivity
-       to VDD at a fixed VREG (−11.5 MHz/V at ss) no longer cancels against
-       the ripple at VREG, a term that the budget of W10 does not count.
+       on B from −43 to −52 dB at 1 MHz.
+   * - W13
+     - 20 mV at 1 MHz, ss, N = 10: 56.2 ps against 50; buffer inputs and
+       band decoder reach the ring outside the regulator.
+     - serious
+     - Buffer inputs on VREG; decoder on filtered rail.
+     - Model bench: 36.5 ps; ``make ripple``: 32.8 ps.

@@ -317,3 +317,19 @@ The LDO deck, which floats B on the core's filter and delay network, gave 47.7 d
 - Attempt 3: the hold as two pfets in series, driven by the input and its delayed copy. The rail now rose, 20 mV in 1 µs and still moving, because the pulse device's turn-off lifts each edge by about 30 mV and the hold returns that charge to the rail. With the rail at 10 kΩ and 50 pF (a pole near 320 kHz) it stayed within 3.6 mV, and the deck passed at every corner, but the loop bench at ss stopped: source stepping failed on the settling run's operating point, the transient's operating point ended with VREG at −71 V, and the settling run lost 16 divider edges (`signoff sim signoff/arlet.toml loop --corner ss`). The node between the two hold pfets floats whenever the output is low.
 - Fix: one hold pfet, driven by a NAND of the inverted input and the inverted delayed input, so that every node of the driver is driven in both states; the rail of 10 kΩ and 50 pF stays within 4.4 mV of vdd over 1 µs. Source stepping completes on the settling run's operating point (VREG 0.932 V, as before). The LDO deck at ss gives 54.9, 42.1 and 34.5 dB at 1, 5 and 20 MHz against 51, 37 and 25, with the supply on B at −52.0 dB (`scripts/deck.sh ldo ss`; the AC part of the deck gave the same 54.8 dB on the final driver). The delay-network deck's free-running rise lies −1.73, −0.97 and −3.30 % from the held charge at tt, ss and ff, where it was −2.05, −1.26 and +3.04 %, so the deck still voids its run at ff against its 3 % check, now from the other side (listed in `signoff/pending`), and the switches' charge a swap falls from 0.12 to 0.27 fC to 0.02 to 0.04 fC at tt.
 - Side effects, from the loop bench at ss on the final driver: the settling run locks in 0.72 µs after the step against 1.28 µs before, while the model, whose waveform agrees within 2.1 % rms, locks later, so agree_pct rose from 9.4 to 61.1 % there (the lock-time part; the row was already missed at ff and stays in `signoff/pending`). The ten-cycle run kept its ten divider edges and the right sign of correction in band 1.
+
+## Supply onto the ring's frequency outside the regulator
+
+Judged at every N from 10 to 14 instead of at N = 14 alone, the model bench at ss gave 56.2 and 50.3 ps of jitter for 20 mV of ripple at 1 MHz at N = 10 and 11 against 50 (bench model on the circuit of commit 92fbef2). A fixed frequency deviation gives a time error in proportion to the output period, so N = 10 is the worst case, and near 1 MHz the loop does not remove it. On transistors the whole loop at N = 10 gave 104.0 ps (`make ripple CORNER=ss N=10` with the script of commit 8cdee7e on the circuit of commit 92fbef2, its fit's gate-rail and buffer decks set back to suit that circuit).
+
+- Cause: at a held VREG the ring moved by −11.8 and −13.9 MHz/V of supply at ss in bands 3 and 2 (flat runs of pll_clocks at VREG 1.06 and 1.13 V, vdd ±50 mV). With the level buffers on a held supply it moved by −3.0 and −5.6 MHz/V, and with the band decoder on a held supply by −8.8 and −8.2 MHz/V. The buffers' coupled 1.8 V input inverters load each ring node with a gate charge that follows vdd. The decoder drove the segment switches' gates from vdd, so each switch's resistance, which sets how much of its segment the ring sees, followed the supply.
+- Fix: each level buffer takes its phases through an inverter on VREG, and the decoder runs from a rail of 100 kΩ and 10 pF of gate oxide, a pole near 140 kHz. At ss the ring now moves by −0.4 MHz/V at once and by −5.0 MHz/V through the rail (model fit). The fit measures the two parts, and the model passes the slow one through the rail's pole. The model bench then gives 36.5 ps at 1 MHz at N = 10 at ss (CI run on commit c9b0de9, with segments 6 and 7 grown), and the whole loop on transistors 32.8 ps (`make ripple CORNER=ss N=10`, circuit of commit e9c5e75 before segments 6 and 7 grew, band 3, which leaves both switched off).
+- Side effect: the input inverters load the ring no more at ff's higher supply, as the coupled inverters did, and band 7 at ff rose to 474.2 MHz at the search tap against 475 (ring bench). Segments 6 and 7 grew by 2.2 and 3.4 %, which gives 470.3 MHz there with band 0 at ss at 752.8 MHz.
+- Side effect: with its inputs on VREG the buffer needs more than 0.8 V there. The level buffer's deck, whose lowest input level was 0.8 V, gave no output at ss, 1.71 V and −40 °C. The deck now starts at 0.9 V, under the least VREG of the regulator at ss, and at that crossing the buffer still gives no output at 0.9 V, where the regulator gives no less than 1.16 V (doc/crossings.md).
+
+## Ten-cycle check read the ring's own drift
+
+With the level buffers' inputs on VREG, the model's calibration at ss and N = 14 found bands 0 and 1 equally far from the target, 14 counts each, and took band 0. The loop bench's ten-cycle run in band 0 then stopped: "the error grew from 86.1 to -88.7 ps about the static phase" (CI run on commit c9b0de9). The same deck with the pumps held off gave 77, 63, 34, −7, −57 and −112 ps at the first six comparisons, within 1.5 ps of the run with the pumps, and −459 ps at the tenth.
+
+- Cause: a freshly started ring speeds up by about 0.3 % over its first few hundred nanoseconds, with trap or gear and with 10 or 25 ps steps (pll_clocks alone at a held VREG of 1.0876 V at ss, 260 ns). The check compared the error at the first and the fifth comparison of the one run, and over five cycles the drift, up to 536 ps in ten cycles at ss, is far larger than what the pumps correct there. The band-segment wells that the off switches leave floating rise from 0.12 to 0.28 V over 2 µs, but with them started at 0.45 V the ring still sped up by 0.31 % in 560 ns, so the drifting node was not found.
+- Fix: the bench runs the ten cycles twice side by side, once with the pumps released and once with them held off, and judges the correction against the free run. Over the run, the divided edge and B must move against the errors that the detector saw, summed about the static phase, by at least 30 ps and 20 µV. On the decks of that CI run, with the free runs made alone, ss gives errors summing to −923 ps, corrected by +45.0 ps and −0.634 mV of B, tt errors summing to +313 ps, corrected by −66.9 ps and +0.280 mV, and ff, where the free ring drifts the other way (+89 ps in ten cycles), errors summing to +789 ps, corrected by −192 ps and +1.09 mV. The free run doubles the ten-cycle run's CPU.
