@@ -13,7 +13,7 @@ loop:
 # SUPPLY RIPPLE ON THE WHOLE LOOP
 # The locked loop on transistors at one N with a sine on the supply, against the same run
 # without it: two runs of 150 reference cycles side by side after the model's calibration and
-# the settling run, about 150 minutes of CPU and 85 minutes of wall time at ss.
+# the settling run, 62 minutes of CPU and 36 minutes of wall time at ss on commit 8251a92.
 N ?= 10
 RIPPLE_MHZ ?= 1
 ripple:

@@ -295,9 +295,8 @@ and planted 45 slips in the figure code one at a time. W1 and W10, the
 regulator's noise and its rejection budget taken from the ring's gain from VREG,
 came with the jitter budget, and W13 with the supply rows' worst divide ratio. Unless another run
 is named, a figure in the ``Covered by`` column below comes from the CI run of 21 December 2026 on commit 83641fb.
-W13's figures are the model bench at ss in the CI run of 23 December 2026 on commit c9b0de9 and
-``make ripple CORNER=ss N=10`` with the script of commit 8cdee7e, on the circuit of commit e9c5e75
-before its segments 6 and 7 grew (band 3, which leaves both switched off).
+W13's figures are the model bench at ss in the CI run of 23 December 2026 on commit 8251a92 and
+``make ripple CORNER=ss N=10`` on commit 8251a92.
 
 .. list-table::
    :header-rows: 1
@@ -442,4 +441,4 @@ before its segments 6 and 7 grew (band 3, which leaves both switched off).
        band decoder reach the ring outside the regulator.
      - serious
      - Buffer inputs on VREG; decoder on filtered rail.
-     - Model bench: 36.5 ps; ``make ripple``: 32.8 ps.
+     - Model bench: 36.5 ps; ``make ripple``: 35.2 ps.

@@ -15,28 +15,29 @@ The calibration and lock logic (rtl/, top arlet_cal), clocked by the reference, 
 
 ## Results
 
-Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner, 200 cycles after the step), or its ten-cycle run on the whole transistor deck started in lock. Every row comes from the CI run of 22 December 2026 on commit 45a3c29 (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER), the first with the delay network's filtered rail for the switch gates. A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing. Rows marked (own) are the project's, not the specification's.
+Every figure is from simulation on the schematic (ngspice 45, the kit's models, junction areas and estimated wire loads); no layout is extracted yet. The source column names the run: a schematic bench of the blocks, the real-number model fitted to the blocks at that corner, the loop bench's settling run (transistor PFD, pumps, delay network and LDO around a phase-domain ring and dividers fitted at the corner, 200 cycles after the step), or its ten-cycle run on the whole transistor deck started in lock. Every row comes from the CI run of 23 December 2026 on commit 8251a92 (`make test` on a clean clone, build/signoff/arlet/spec/BENCH/CORNER), the first with the level buffers' inputs on VREG and the band decoder on its filtered rail. A bold figure misses its limit; every miss of a row stands in `signoff/pending`, and the static phase row is a stretch row, which gates nothing. Rows marked (own) are the project's, not the specification's.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 7 at the window's bottom (MHz) | 296 | 256 | 321 | ≤ 500 | ring bench |
-| Highest frequency, band 0 at the window's top (MHz) | 1496 | 1220 | 1911 | ≥ 700 | ring bench |
-| Least overlap of adjacent bands (%) | 82 | 88 | 97 | ≥ 5 | ring bench |
-| Band 0 / band 7 at the search tap (MHz) | 965 / 395 | 754 / 333 | 1217 / 471 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
-| Largest band step at the search tap (%) | 13.8 | 12.9 | 14.8 | ≤ 15 | ring bench |
-| Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.671 / 0.874 | 0.634 / 0.890 | 0.657 / 0.976 | 0.6 to 1.25 | ring bench |
-| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.16 to 2.22 | 2.26 to 2.36 | 2.50 to 2.55 | 1 to 3 | model |
-| Peaking over N = 10 to 14 (dB) | 1.62 | **2.77** | **2.52** | ≤ 2.5 | model |
-| Lock time, N = 12 to 13 (µs) | 2.22 | 2.46 | 1.72 | ≤ 5 | model |
-| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz, N = 14 (ps) | 50.6 / 28.9 / 13.3 | 37.4 / 26.3 / 10.6 | 57.6 / 27.3 / 11.1 | ≤ 50 at ss | model |
+| Lowest frequency, band 7 at the window's bottom (MHz) | 300 | 259 | 327 | ≤ 500 | ring bench |
+| Highest frequency, band 0 at the window's top (MHz) | 1486 | 1214 | 1897 | ≥ 700 | ring bench |
+| Least overlap of adjacent bands (%) | 81 | 85 | 96 | ≥ 5 | ring bench |
+| Band 0 / band 7 at the search tap (MHz) | 960 / 394 | 753 / 333 | 1211 / 470 | band 0 ≥ 735 at ss, band 7 ≤ 475 at ff | ring bench |
+| Largest band step at the search tap (%) | 14.0 | 13.1 | 14.6 | ≤ 15 | ring bench |
+| Loop gain d f/d V(B) at 500 / 700 MHz (GHz/V) | 0.657 / 0.856 | 0.623 / 0.876 | 0.636 / 0.952 | 0.6 to 1.25 | ring bench |
+| Closed-loop bandwidth over N = 10 to 14, after trim (MHz) | 2.12 to 2.21 | 2.30 to 2.32 | 2.46 to 2.61 | 1 to 3 | model |
+| Peaking over N = 10 to 14 (dB) | 1.62 | **2.73** | **2.51** | ≤ 2.5 | model |
+| Lock time, N = 12 to 13 (µs) | 2.30 | 2.40 | 2.16 | ≤ 5 | model |
+| Jitter for 20 mV of supply ripple at 1 / 5 / 20 MHz, the worst of N = 10 to 14 (ps) | 22.0 / 31.5 / 15.2 | 36.5 / 33.9 / 14.1 | 19.3 / 27.9 / 13.6 | ≤ 50 at ss | model |
 | Swap done by the next rising edge, A / B (%) | 100.00 / 99.93 | 99.99 / 99.87 | 100.00 / 99.98 | ≥ 99.5 at ss (own) | model's fit |
-| Lock after the 0.5 ns reference step (µs) | 0.90 | 0.72 | 1.36 | ≤ 5 | settling run |
-| First PFD error after the step (ps) | −548 | −542 | −478 | 500 intended | settling run |
-| Model against the settling run, agree_pct (%) | **33.3** | **61.1** | **36.8** | ≤ 20 | model and settling run |
-| Divider edges in ten cycles, sign of the correction | 10, right | 10, right | 10, right | 10, right | ten-cycle run |
-| 50 MHz spur (dBc) | −90.7 | −62.3 | −65.5 | ≤ −35 | ten-cycle run |
-| Static phase error, last 8 periods (ps) | −40.3 | **−160.6** | 53.6 | ≤ 100 (stretch) | ten-cycle run |
-| Power at 700 MHz (mW) | 7.09 | 6.18 | 9.13 | ≤ 14 at tt | ten-cycle run |
+| Lock after the 0.5 ns reference step (µs) | 0.92 | 0.72 | 1.18 | ≤ 5 | settling run |
+| First PFD error after the step (ps) | −541 | −547 | −484 | 500 intended | settling run |
+| Model against the settling run, agree_pct (%) | **32.6** | **63.9** | **55.9** | ≤ 20 | model and settling run |
+| Divider edges in ten cycles | 10 | 10 | 10 | 10 | ten-cycle run |
+| Correction of the divided edge / of B against the pumps held off, for errors summing to (ps / mV, ps) | −66.9 / +0.280, +313 | +45.0 / −0.634, −923 | −192.3 / +1.090, +789 | edge against the errors' sign by ≥ 30 ps, B with it by ≥ 20 µV (own) | ten-cycle run |
+| 50 MHz spur (dBc) | −67.3 | −60.9 | −58.0 | ≤ −35 | ten-cycle run |
+| Static phase error, last 8 periods (ps) | −14.7 | **−204.8** | **115.6** | ≤ 100 (stretch) | ten-cycle run |
+| Power at 700 MHz (mW) | 7.26 | 5.92 | 9.43 | ≤ 14 at tt | ten-cycle run |
 | LDO rejection at 1 / 5 / 20 MHz, B on the core's filter (dB) | 58.1 / 40.1 / 33.3 | 54.9 / 42.1 / 34.5 | 56.5 / 40.9 / 34.0 | 51 / 37 / 25 at ss | LDO deck |
 | LDO noise at 10 kHz / 1 MHz / 10 MHz (nV/√Hz) | **33.8 / 33.8 / 29.9** | **40.0 / 41.4 / 33.3** | **29.5 / 26.9 / 27.0** | ≤ 24 / 12 / 12 | LDO deck |
 | LDO window top above the search tap (mV) | 695 | 689 | 702 | ≥ 150 | LDO deck |
@@ -45,25 +46,27 @@ Every figure is from simulation on the schematic (ngspice 45, the kit's models, 
 | Largest pulse-current excess of CP1 / CP2 over steady (µA) | 0.06 / 0.05 | 0.08 / 0.07 | 0.04 / 0.04 | small against 20 µA (own) | charge-pump deck |
 | Calibration cases / failures, reset unknowns | 40 / **2**, 0 | | | ≥ 6 / 0, 0 | logic bench (model fitted at ss and ff) |
 | Net fixed charge of both pumps (fC a cycle) | +0.39 | +0.37 | deck void | ≤ 0.5 in size (plan) | delay-network deck, commit 45a3c29 |
-| Random jitter, 10 kHz to 25 MHz, at 700 / 500 MHz (ps rms) | **23.85 / 22.99** | | | ≤ 12 at tt | budget bench, an estimate |
+| Random jitter, 10 kHz to 25 MHz, at 700 / 500 MHz (ps rms) | **23.41 / 22.59** | | | ≤ 12 at tt | budget bench, an estimate |
 | 25 MHz spur, quadrature, flow | | | | | not built yet |
 
 CP1 and CP2 are two instances of one pump cell; CP2 exchanges up and dn and sets its ratio mirror to α, which is 13/16. Each pump's current during a pulse lies within 0.08 µA of its steady current, and the sampling switches finish 99.87 % or more of each exchange by the next rising edge at every corner. The model's fit books only the sampling nodes' own capacitance as Cs. The ring, its six buffers and their loads are one subcircuit that the core, the ring bench, the model's fit and the stand-in share (doc/failures.md).
 
-Nine rows miss. The model peaks 2.77 dB at ss and 2.52 dB at ff: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model's error agrees with the settling run's within 2.2 % rms and its fitted gain within 2 % at every corner, but agree_pct, which also compares the lock times, is 33.3, 61.1 and 36.8 % at tt, ss and ff: the settling run now enters its 1 % lock band 0.72 to 1.36 µs after the step, and the model's tail, decaying slowly near the band's edge, moves its lock time by a third or more (before the filtered rail below the figure was 3.4, 9.4 and 28.2 %). The logic bench fails two of its 40 stacked cases: on the model fitted at ff, 1.70 of the nominal pump current on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7, and on the model fitted at ss, 0.62 of the current on N = 14 with the gain at 0.66 GHz/V asks for code 64, above the top code 63. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and 24 nV/√Hz at 10 and 100 kHz, and it sets the random jitter at 23.85 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree (doc/failures.md, "Quiet regulator in the whole CI run"). The LDO deck, which floats B on the core's own filter and delay network, meets its rejection rows at ss, 54.9 dB at 1 MHz against 51: each phase driver of the delay network raises the switch gates on vdd for a short pulse and then holds them from a rail filtered by 10 kΩ and 50 pF, which took the supply on B from −43 to −52 dB at 1 MHz (doc/failures.md, "Supply onto B through the switch gates' high level"). With it the model's jitter for supply ripple at 1 MHz rose from 27.1, 23.0 and 31.4 ps to 50.6, 37.4 and 57.6 ps at tt, ss and ff, because the ring's own sensitivity to VDD at a fixed VREG no longer cancels against ripple arriving through B; the specification judges that row at ss alone, for every N from 10 to 14. At ss it is met at N = 14 and fails at N = 10 and 11: the model bench, which now runs every N, gives 56.2, 50.3, 43.7, 40.1 and 37.4 ps at 1 MHz for N = 10 to 14 (bench model at ss on the schematic of commit 92fbef2, with the bench that runs every N), because a fixed frequency deviation gives a time error in proportion to the output period. The figures at tt and ff are printed, not judged. The ten-cycle run's static phase at ss carries the slide of a freshly started ring, whose unused band segments float and settle over microseconds.
+Eight rows miss. The model peaks 2.73 dB at ss and 2.51 dB at ff: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model's error agrees with the settling run's within 2.8 % rms and its fitted gain within 2 % at every corner, but agree_pct, which also compares the lock times, is 32.6, 63.9 and 55.9 % at tt, ss and ff: the settling run enters its 1 % lock band 0.72 to 1.18 µs after the step, and the model's tail, decaying slowly near the band's edge, moves its lock time by a third or more (before the delay network's filtered rail it was 3.4, 9.4 and 28.2 %). The logic bench fails two of its 40 stacked cases: on the model fitted at ff, 1.70 of the nominal pump current on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7, and on the model fitted at ss, 0.62 of the current on N = 14 with the gain at 0.66 GHz/V asks for code 70, above the top code 63. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and 24 nV/√Hz at 10 and 100 kHz, and it sets the random jitter at 23.41 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree (doc/failures.md, "Quiet regulator in the whole CI run"). The LDO deck, which floats B on the core's own filter and delay network, meets its rejection rows at ss, 54.9 dB at 1 MHz against 51: each phase driver of the delay network raises the switch gates on vdd for a short pulse and then holds them from a rail filtered by 10 kΩ and 50 pF, which took the supply on B from −43 to −52 dB at 1 MHz (doc/failures.md, "Supply onto B through the switch gates' high level").
 
-The whole transistor loop (`make loop` on fresh clones of commit 009ab77) exits 0 at tt and ss. These runs predate the filtered rail of the switch gates (commit 45a3c29). At tt the run was repeated with the rail on a fresh clone of commit d8aed20 and exits 0: band 2 and ip 23, one whole run of 60 cycles after the step, a first PFD error of −750 ps, lock 0.72 µs after the step, a static phase of 92.7 ps, a 50 MHz spur of −61.9 dBc and 7.07 mW, in 28.6 minutes of CPU. The run at ss was not repeated. It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles:
+The row for 20 mV of supply ripple, which the specification judges at ss for every N from 10 to 14, is met: the model bench gives 36.5, 33.9 and 14.1 ps at 1, 5 and 20 MHz, each the worst of N = 10 to 14 and each at N = 10, where a fixed frequency deviation gives the largest time error. Before the repair it gave 56.2 and 50.3 ps at 1 MHz at N = 10 and 11 (model bench at ss on the schematic of commit 92fbef2), because vdd reached the ring's frequency outside the regulator: the level buffers' 1.8 V input inverters loaded each ring node with a gate charge that followed vdd, and the band decoder drove the segment switches' gates from vdd. Each level buffer now takes its phases through an inverter on VREG, and the decoder runs from a rail filtered by 100 kΩ and 10 pF; at a held VREG the model's fit at ss finds the ring moving by −0.06 MHz/V of supply at once and by −5.3 MHz/V more through the rail's pole at 142 kHz, where it moved by −12 to −14 MHz/V before. On transistors, `make ripple CORNER=ss N=10` runs the whole loop locked at N = 10 (band 3, clk0 at 500.04 MHz) with 20 mV p-p at 1 MHz on vdd, against the same run without the ripple, and moves clk0's edges by 35.2 ps p-p against 50 (schematic, commit 8251a92, 62 minutes of CPU); the same bench gave 104.0 ps on the circuit of commit 92fbef2, before the repair (doc/failures.md, "Supply onto the ring's frequency outside the regulator"). The figures at tt and ff are printed, not judged. A freshly started ring speeds up by about 0.3 % over its first few hundred nanoseconds, so the ten-cycle run's static phase at ss and ff carries that slide, and the ten-cycle check judges the pumps' correction against the same run with the pumps held off, in which the divided edge drifts by −522, −134 and +79 ps over ten cycles at ss, tt and ff (doc/failures.md, "Ten-cycle check read the ring's own drift").
 
-| Figure | tt | ss |
+The whole transistor loop, `make loop CORNER=tt` on a fresh clone of commit 8251a92, exits 0: band 2 and ip 23 on the model, one whole run of 60 cycles after the step, a first PFD error of −732 ps, lock 0.70 µs after the step, a static phase of 74.0 ps over the last 8 periods, a 50 MHz spur of −65.4 dBc and 7.25 mW, in 24.8 minutes of CPU for the whole run and 33.6 for everything (31.5 minutes of wall time). It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles. At ss it was last run on commit 009ab77, before the delay network's filtered rail and the repair of the supply paths, and was not repeated:
+
+| Figure | tt, commit 8251a92 | ss, commit 009ab77 |
 |---|---|---|
 | band, ip on the model | 2, 23 | 1, 29 |
 | whole runs, cycles after the step | 1, 60 | 3, 120 |
-| first PFD error after the step (ps) | −752 | −1085 |
-| lock after the step (µs) | 0.74 | 1.58 |
-| static phase, last 8 periods (ps) | 92.0 | 87.1 |
-| 50 MHz spur (dBc) | −61.6 | −62.5 |
-| power (mW) | 7.05 | 6.13 |
-| CPU of the whole runs, of everything (min) | 17.7, 25.3 | 23.4, 30.6 |
+| first PFD error after the step (ps) | −732 | −1085 |
+| lock after the step (µs) | 0.70 | 1.58 |
+| static phase, last 8 periods (ps) | 74.0 | 87.1 |
+| 50 MHz spur (dBc) | −65.4 | −62.5 |
+| power (mW) | 7.25 | 6.13 |
+| CPU of the whole runs, of everything (min) | 24.8, 33.6 | 23.4, 30.6 |
 
 The first error exceeds the 0.5 ns step by the ring's own slide over the 30 cycles before it. The loop bench also ran once at the four crossings of the specification's ranges (doc/crossings.md): it locks at each, and its model agrees within 7.3 and 19.5 % at the hot crossings but 56.4 and 35.6 % at the cold ones.
 
@@ -77,17 +80,17 @@ The bench fits the model at tt, calibrates it through the logic and takes the cl
 
 | Source | 700 MHz (ps rms) | Share (%) | 500 MHz (ps rms) |
 |---|---|---|---|
-| regulator | 23.41 | 96.3 | 22.58 |
-| ring | 3.20 | 1.8 | 2.92 |
-| sampling capacitors, kT/C | 2.66 | 1.2 | 2.58 |
-| pumps | 1.85 | 0.6 | 1.82 |
+| regulator | 22.96 | 96.2 | 22.18 |
+| ring | 3.25 | 1.9 | 2.93 |
+| sampling capacitors, kT/C | 2.62 | 1.3 | 2.52 |
+| pumps | 1.85 | 0.6 | 1.81 |
 | reference (assumed) | 0.24 | 0.0 | 0.24 |
 | PFD edges | 0.18 | 0.0 | 0.18 |
-| divider edges | 0.16 | 0.0 | 0.19 |
-| output buffer | 0.07 | 0.0 | 0.10 |
-| total, against 12 ps | **23.85** | | 22.99 |
+| divider edges | 0.14 | 0.0 | 0.16 |
+| output buffer | 0.04 | 0.0 | 0.06 |
+| total, against 12 ps | **23.41** | | 22.59 |
 
-These are schematic figures from the bench budget at tt in the CI run on commit 45a3c29, whose decks for the PFD's, the divider's and the buffer's edges place pll_core itself, without the blocks whose nodes they hold. The bench gave 23.88 ps on commit bfc12c0 with copies of the core's wiring and before the filtered rail. The regulator sets the total. With the low-noise regulator that is not in the tree yet, the same bench gave 7.6 ps at 700 MHz, 6.3 ps of it from the regulator (commit 583ecae).
+These are schematic figures from the bench budget at tt in the CI run on commit 8251a92, whose decks for the PFD's, the divider's and the buffer's edges place pll_core itself, without the blocks whose nodes they hold. The bench gave 23.85 ps on commit 45a3c29, before the level buffers' inputs moved to VREG. The regulator sets the total. With the low-noise regulator that is not in the tree yet, the same bench gave 7.6 ps at 700 MHz, 6.3 ps of it from the regulator (commit 583ecae).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -106,9 +109,9 @@ make loop CORNER=tt      # the whole transistor loop at the typical corner, with
 make test                # unit tests, then signoff run on every row at every corner
 ```
 
-`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 25 to 31 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make budget` runs the jitter budget at tt and prints its table by source. `make layout` draws the delay network into build/layout and its plot. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves, the settling and ten-cycle runs and the phase noise by source, all at tt) from the last `make test`.
+`make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 31 to 34 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make ripple CORNER=ss N=10` runs the whole loop on transistors, locked at one N, with a sine on vdd (RIPPLE_MHZ, default 1, and RIPPLE_MV, default 20 mV p-p) beside the same run without it, and prints the peak-to-peak movement of clk0's edges, in about an hour of CPU at ss. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make budget` runs the jitter budget at tt and prints its table by source. `make layout` draws the delay network into build/layout and its plot. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves, the settling and ten-cycle runs and the phase noise by source, all at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 29.0 minutes (1739 s) in the CI run of 22 December 2026 on commit c6aa2fe, alone on the machine, with an empty HOME on a clean clone, and used 157.6 minutes of CPU (user and system time of `.ci/run`), of which the budget bench at tt took 10.4 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 79 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`. The runs on commits 45a3c29, 09e38ea and 2bdde56, which gave the same figures to the last digit printed, took 32.0 to 36.9 minutes and 170.5 to 172.3 minutes of CPU with other simulations or layout runs beside them.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 34.4 minutes (2063 s) in the CI run of 23 December 2026 on commit 8251a92, with an empty HOME on a clean clone and `make ripple` running beside it on two threads, and used 178.4 minutes of CPU (user and system time of `.ci/run`), of which the loop bench took 14.6 to 32.2 minutes a corner and the budget bench at tt 10.5 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 89 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`. The ten-cycle run's second run with the pumps held off, added in commit 3eaefb6, costs about 3 minutes of CPU at tt and ss and 9 at ff; the run of 22 December 2026 on commit c6aa2fe took 29.0 minutes and 157.6 minutes of CPU.
 
 ## Tools
 

@@ -323,7 +323,7 @@ The LDO deck, which floats B on the core's filter and delay network, gave 47.7 d
 Judged at every N from 10 to 14 instead of at N = 14 alone, the model bench at ss gave 56.2 and 50.3 ps of jitter for 20 mV of ripple at 1 MHz at N = 10 and 11 against 50 (bench model on the circuit of commit 92fbef2). A fixed frequency deviation gives a time error in proportion to the output period, so N = 10 is the worst case, and near 1 MHz the loop does not remove it. On transistors the whole loop at N = 10 gave 104.0 ps (`make ripple CORNER=ss N=10` with the script of commit 8cdee7e on the circuit of commit 92fbef2, its fit's gate-rail and buffer decks set back to suit that circuit).
 
 - Cause: at a held VREG the ring moved by −11.8 and −13.9 MHz/V of supply at ss in bands 3 and 2 (flat runs of pll_clocks at VREG 1.06 and 1.13 V, vdd ±50 mV). With the level buffers on a held supply it moved by −3.0 and −5.6 MHz/V, and with the band decoder on a held supply by −8.8 and −8.2 MHz/V. The buffers' coupled 1.8 V input inverters load each ring node with a gate charge that follows vdd. The decoder drove the segment switches' gates from vdd, so each switch's resistance, which sets how much of its segment the ring sees, followed the supply.
-- Fix: each level buffer takes its phases through an inverter on VREG, and the decoder runs from a rail of 100 kΩ and 10 pF of gate oxide, a pole near 140 kHz. At ss the ring now moves by −0.4 MHz/V at once and by −5.0 MHz/V through the rail (model fit). The fit measures the two parts, and the model passes the slow one through the rail's pole. The model bench then gives 36.5 ps at 1 MHz at N = 10 at ss (CI run on commit c9b0de9, with segments 6 and 7 grown), and the whole loop on transistors 32.8 ps (`make ripple CORNER=ss N=10`, circuit of commit e9c5e75 before segments 6 and 7 grew, band 3, which leaves both switched off).
+- Fix: each level buffer takes its phases through an inverter on VREG, and the decoder runs from a rail of 100 kΩ and 10 pF of gate oxide, a pole near 140 kHz. At ss the ring now moves by −0.4 MHz/V at once and by −5.0 MHz/V through the rail (model fit). The fit measures the two parts, and the model passes the slow one through the rail's pole. The model bench then gives 36.5 ps at 1 MHz at N = 10 at ss (CI run on commit c9b0de9, with segments 6 and 7 grown), and the whole loop on transistors 35.2 ps (`make ripple CORNER=ss N=10` on commit 8251a92, band 3).
 - Side effect: the input inverters load the ring no more at ff's higher supply, as the coupled inverters did, and band 7 at ff rose to 474.2 MHz at the search tap against 475 (ring bench). Segments 6 and 7 grew by 2.2 and 3.4 %, which gives 470.3 MHz there with band 0 at ss at 752.8 MHz.
 - Side effect: with its inputs on VREG the buffer needs more than 0.8 V there. The level buffer's deck, whose lowest input level was 0.8 V, gave no output at ss, 1.71 V and −40 °C. The deck now starts at 0.9 V, under the least VREG of the regulator at ss, and at that crossing the buffer still gives no output at 0.9 V, where the regulator gives no less than 1.16 V (doc/crossings.md).
 
