@@ -333,3 +333,4 @@ With the level buffers' inputs on VREG, the model's calibration at ss and N = 14
 
 - Cause: a freshly started ring speeds up by about 0.3 % over its first few hundred nanoseconds, with trap or gear and with 10 or 25 ps steps (pll_clocks alone at a held VREG of 1.0876 V at ss, 260 ns). The check compared the error at the first and the fifth comparison of the one run, and over five cycles the drift, up to 536 ps in ten cycles at ss, is far larger than what the pumps correct there. The band-segment wells that the off switches leave floating rise from 0.12 to 0.28 V over 2 µs, but with them started at 0.45 V the ring still sped up by 0.31 % in 560 ns, so the drifting node was not found.
 - Fix: the bench runs the ten cycles twice side by side, once with the pumps released and once with them held off, and judges the correction against the free run. Over the run, the divided edge and B must move against the errors that the detector saw, summed about the static phase, by at least 30 ps and 20 µV. On the decks of that CI run, with the free runs made alone, ss gives errors summing to −923 ps, corrected by +45.0 ps and −0.634 mV of B, tt errors summing to +313 ps, corrected by −66.9 ps and +0.280 mV, and ff, where the free ring drifts the other way (+89 ps in ten cycles), errors summing to +789 ps, corrected by −192 ps and +1.09 mV. The free run doubles the ten-cycle run's CPU.
+- Side effect, not mended: the static phase stretch row, which averages the ten-cycle run's last 8 errors, reads 115.6 ps at ff against 100 (53.6 ps on commit 45a3c29) and −204.8 ps at ss (CI run on commit 8251a92). The run starts about 100 ps from the settling run's static phase, 46.3 ps at ff, so that a correction can be seen, and at ff the free ring drifts the same way by +79 ps in ten cycles, so the last 8 errors (165.6 down to 43.9 ps) are still closing on it. The whole transistor loop at tt, 60 cycles after the step, gives 74.0 ps (`make loop CORNER=tt` on commit 8251a92). The row gates nothing.
