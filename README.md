@@ -111,7 +111,7 @@ make test                # unit tests, then signoff run on every row at every co
 
 `make loop` runs the whole deck, every block on transistors, outside signoff: it calibrates on the model, settles, starts the whole deck from the settled state, steps the reference by 0.5 ns within the run, and goes on in further runs from the saved node state until lock has held 20 cycles, up to 240 cycles after the step. It prints the lock time, the PFD errors, the runs and cycles it took and the CPU time, 31 to 34 minutes of CPU at tt and ss, so CI takes the specification's two runs instead. `make ripple CORNER=ss N=10` runs the whole loop on transistors, locked at one N, with a sine on vdd (RIPPLE_MHZ, default 1, and RIPPLE_MV, default 20 mV p-p) beside the same run without it, and prints the peak-to-peak movement of clk0's edges, in about an hour of CPU at ss. `make model CORNER=ss` fits the model at a corner and compares it with the settling run on a phase step and a frequency step. `make logic` runs the self-checking logic bench at ss and ff, the reset test and a Yosys synthesis check on sky130_fd_sc_hd. `make budget` runs the jitter budget at tt and prints its table by source. `make layout` draws the delay network into build/layout and its plot. `make bench BLOCK=NAME CORNER=…` runs one block's short deck (benches/NAME.sp, with the counters in divider.sp; `BLOCK=ring` runs the ring bench). The loop bench runs at a crossing with `CORNER=ss CORNER_VDD=1.71 CORNER_TEMP=-40 CORNER_RESCAP=high python3 scripts/loop.py bench`. `make plots` redraws doc/plots/ (the ring's tuning curves, the settling and ten-cycle runs and the phase noise by source, all at tt) from the last `make test`.
 
-`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 34.4 minutes (2063 s) in the CI run of 23 December 2026 on commit 8251a92, with an empty HOME on a clean clone and `make ripple` running beside it on two threads, and used 178.4 minutes of CPU (user and system time of `.ci/run`), of which the loop bench took 14.6 to 32.2 minutes a corner and the budget bench at tt 10.5 minutes in its ngspice runs. On 2 cores that CPU time alone comes to about 89 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`. The ten-cycle run's second run with the pumps held off, added in commit 3eaefb6, costs about 3 minutes of CPU at tt and ss and 9 at ff; the run of 22 December 2026 on commit c6aa2fe took 29.0 minutes and 157.6 minutes of CPU.
+`make test` runs every bench at tt, ss and ff side by side on all cores, then the three planted faults. On 8 cores `.ci/run` took 34.4 minutes (2063 s) in the CI run of 23 December 2026 on commit 8251a92, with an empty HOME on a clean clone and `make ripple` running beside it on two threads, and used 178.4 minutes of CPU (user and system time of `.ci/run`), of which the loop bench took 14.6 to 32.2 minutes a corner and the budget bench at tt 10.5 minutes in its ngspice runs. Alone on the machine, the run on commit e94d80b, which changes only documents after 8251a92, gave the same figures to the last digit in 38.6 minutes (2314 s) and 208.8 minutes of CPU, about a fifth more CPU in every bench, so on this machine CI runs above its bound of 180 minutes of CPU; on 2 cores that CPU time alone comes to about 104 minutes. It ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending`. The ten-cycle run's second run with the pumps held off, added in commit 3eaefb6, costs about 3 minutes of CPU at tt and ss and 9 at ff; the run of 22 December 2026 on commit c6aa2fe took 29.0 minutes and 157.6 minutes of CPU.
 
 ## Tools
 
