@@ -53,7 +53,7 @@ CP1 and CP2 are two instances of one pump cell; CP2 exchanges up and dn and sets
 
 Eight rows miss. The model peaks 2.73 dB at ss and 2.51 dB at ff: with CP2 on the same cell as CP1 the loop has less damping there, and neither the trimmed gain nor α = 12/16 or 14/16 brings it inside without breaking the lock time or the model's agreement (three attempts in doc/failures.md). The model's error agrees with the settling run's within 2.8 % rms and its fitted gain within 2 % at every corner, but agree_pct, which also compares the lock times, is 32.6, 63.9 and 55.9 % at tt, ss and ff: the settling run enters its 1 % lock band 0.72 to 1.18 µs after the step, and the model's tail, decaying slowly near the band's edge, moves its lock time by a third or more (before the delay network's filtered rail it was 3.4, 9.4 and 28.2 %). The logic bench fails two of its 40 stacked cases: on the model fitted at ff, 1.70 of the nominal pump current on N = 10 with the gain at 1.25 GHz/V asks the trim for code 6, below the floor of 7, and on the model fitted at ss, 0.62 of the current on N = 14 with the gain at 0.66 GHz/V asks for code 70, above the top code 63. The regulator's noise at VREG, 34 to 41 nV/√Hz at 1 MHz, misses the 12 nV/√Hz that the ring's gain from VREG asks for, and 24 nV/√Hz at 10 and 100 kHz, and it sets the random jitter at 23.41 ps against 12. A low-noise error amplifier without source resistors reached 8 to 12.5 nV/√Hz at the corners and 7.6 ps in the budget bench, but its window at ss began above the low preset tap. With that mended, the loop bench at ss found the regulator 40 to 50 mV off the model's map, and the CI run took 188 minutes of CPU, so it is not in the tree (doc/failures.md, "Quiet regulator in the whole CI run"). The LDO deck, which floats B on the core's own filter and delay network, meets its rejection rows at ss, 54.9 dB at 1 MHz against 51: each phase driver of the delay network raises the switch gates on vdd for a short pulse and then holds them from a rail filtered by 10 kΩ and 50 pF, which took the supply on B from −43 to −52 dB at 1 MHz (doc/failures.md, "Supply onto B through the switch gates' high level").
 
-The row for 20 mV of supply ripple, which the specification judges at ss for every N from 10 to 14, is met: the model bench gives 36.5, 33.9 and 14.1 ps at 1, 5 and 20 MHz, each the worst of N = 10 to 14 and each at N = 10, where a fixed frequency deviation gives the largest time error. Before the repair it gave 56.2 and 50.3 ps at 1 MHz at N = 10 and 11 (model bench at ss on the schematic of commit 92fbef2), because vdd reached the ring's frequency outside the regulator: the level buffers' 1.8 V input inverters loaded each ring node with a gate charge that followed vdd, and the band decoder drove the segment switches' gates from vdd. Each level buffer now takes its phases through an inverter on VREG, and the decoder runs from a rail filtered by 100 kΩ and 10 pF; at a held VREG the model's fit at ss finds the ring moving by −0.06 MHz/V of supply at once and by −5.3 MHz/V more through the rail's pole at 142 kHz, where it moved by −12 to −14 MHz/V before. On transistors, `make ripple CORNER=ss N=10` runs the whole loop locked at N = 10 (band 3, clk0 at 500.04 MHz) with 20 mV p-p at 1 MHz on vdd, against the same run without the ripple, and moves clk0's edges by 35.2 ps p-p against 50 (schematic, commit 8251a92, 62 minutes of CPU); the same bench gave 104.0 ps on the circuit of commit 92fbef2, before the repair (doc/failures.md, "Supply onto the ring's frequency outside the regulator"). The figures at tt and ff are printed, not judged. A freshly started ring speeds up by about 0.3 % over its first few hundred nanoseconds, so the ten-cycle run's static phase at ss and ff carries that slide, and the ten-cycle check judges the pumps' correction against the same run with the pumps held off, in which the divided edge drifts by −522, −134 and +79 ps over ten cycles at ss, tt and ff (doc/failures.md, "Ten-cycle check read the ring's own drift").
+The row for 20 mV of supply ripple, which the specification judges at ss for every N from 10 to 14, is met: the model bench gives 36.5, 33.9 and 14.1 ps at 1, 5 and 20 MHz (CI run on commit 8251a92), each the worst of N = 10 to 14 and each at N = 10, where a fixed frequency deviation gives the largest time error. Before the repair it gave 56.2 and 50.3 ps at 1 MHz at N = 10 and 11 (model bench at ss on the schematic of commit 92fbef2), because vdd reached the ring's frequency outside the regulator: the level buffers' 1.8 V input inverters loaded each ring node with a gate charge that followed vdd, and the band decoder drove the segment switches' gates from vdd. Each level buffer now takes its phases through an inverter on VREG, and the decoder runs from a rail filtered by 100 kΩ and 10 pF; at a held VREG the model's fit at ss in the same run finds the ring moving by −0.06 MHz/V of supply at once and by −5.3 MHz/V more through the rail's pole at 142 kHz, where it moved by −12 to −14 MHz/V before. On transistors, `make ripple CORNER=ss N=10` runs the whole loop locked at N = 10 (band 3, clk0 at 500.04 MHz) with 20 mV p-p at 1 MHz on vdd, against the same run without the ripple, and moves clk0's edges by 35.2 ps p-p against 50 (schematic, commit 8251a92, 62 minutes of CPU); the same bench gave 104.0 ps on the circuit of commit 92fbef2, before the repair (doc/failures.md, "Supply onto the ring's frequency outside the regulator"). The figures at tt and ff are printed, not judged. A freshly started ring speeds up by about 0.3 % over its first few hundred nanoseconds, so the ten-cycle run's static phase at ss and ff carries that slide, and the ten-cycle check judges the pumps' correction against the same run with the pumps held off, in which the divided edge drifts by −522, −134 and +79 ps from the first comparison after the release to the tenth at ss, tt and ff (doc/failures.md, "Ten-cycle check read the ring's own drift").
 
 The whole transistor loop, `make loop CORNER=tt` on a fresh clone of commit 8251a92, exits 0: band 2 and ip 23 on the model, one whole run of 60 cycles after the step, a first PFD error of −732 ps, lock 0.70 µs after the step, a static phase of 74.0 ps over the last 8 periods, a 50 MHz spur of −65.4 dBc and 7.25 mW, in 24.8 minutes of CPU for the whole run and 33.6 for everything (31.5 minutes of wall time). It starts from the settling run's state and continues from each run's node state until lock has held 20 cycles. At ss it was last run on commit 009ab77, before the delay network's filtered rail and the repair of the supply paths, and was not repeated:
 

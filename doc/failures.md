@@ -323,7 +323,7 @@ The LDO deck, which floats B on the core's filter and delay network, gave 47.7 d
 Judged at every N from 10 to 14 instead of at N = 14 alone, the model bench at ss gave 56.2 and 50.3 ps of jitter for 20 mV of ripple at 1 MHz at N = 10 and 11 against 50 (bench model on the circuit of commit 92fbef2). A fixed frequency deviation gives a time error in proportion to the output period, so N = 10 is the worst case, and near 1 MHz the loop does not remove it. On transistors the whole loop at N = 10 gave 104.0 ps (`make ripple CORNER=ss N=10` with the script of commit 8cdee7e on the circuit of commit 92fbef2, its fit's gate-rail and buffer decks set back to suit that circuit).
 
 - Cause: at a held VREG the ring moved by −11.8 and −13.9 MHz/V of supply at ss in bands 3 and 2 (flat runs of pll_clocks at VREG 1.06 and 1.13 V, vdd ±50 mV). With the level buffers on a held supply it moved by −3.0 and −5.6 MHz/V, and with the band decoder on a held supply by −8.8 and −8.2 MHz/V. The buffers' coupled 1.8 V input inverters load each ring node with a gate charge that follows vdd. The decoder drove the segment switches' gates from vdd, so each switch's resistance, which sets how much of its segment the ring sees, followed the supply.
-- Fix: each level buffer takes its phases through an inverter on VREG, and the decoder runs from a rail of 100 kΩ and 10 pF of gate oxide, a pole near 140 kHz. At ss the ring now moves by −0.4 MHz/V at once and by −5.0 MHz/V through the rail (model fit). The fit measures the two parts, and the model passes the slow one through the rail's pole. The model bench then gives 36.5 ps at 1 MHz at N = 10 at ss (CI run on commit c9b0de9, with segments 6 and 7 grown), and the whole loop on transistors 35.2 ps (`make ripple CORNER=ss N=10` on commit 8251a92, band 3).
+- Fix: each level buffer takes its phases through an inverter on VREG, and the decoder runs from a rail of 100 kΩ and 10 pF of gate oxide, a pole near 140 kHz. At ss the ring now moves by −0.06 MHz/V at once and by −5.3 MHz/V through the rail, whose pole lies at 142 kHz (model fit at ss in the CI run on commit 8251a92; −0.4 and −5.0 MHz/V before segments 6 and 7 grew). The fit measures the two parts, and the model passes the slow one through the rail's pole. The model bench then gives 36.5 ps at 1 MHz at N = 10 at ss (CI run on commit c9b0de9, with segments 6 and 7 grown), and the whole loop on transistors 35.2 ps (`make ripple CORNER=ss N=10` on commit 8251a92, band 3).
 - Side effect: the input inverters load the ring no more at ff's higher supply, as the coupled inverters did, and band 7 at ff rose to 474.2 MHz at the search tap against 475 (ring bench). Segments 6 and 7 grew by 2.2 and 3.4 %, which gives 470.3 MHz there with band 0 at ss at 752.8 MHz.
 - Side effect: with its inputs on VREG the buffer needs more than 0.8 V there. The level buffer's deck, whose lowest input level was 0.8 V, gave no output at ss, 1.71 V and −40 °C. The deck now starts at 0.9 V, under the least VREG of the regulator at ss, and at that crossing the buffer still gives no output at 0.9 V, where the regulator gives no less than 1.16 V (doc/crossings.md).
 
@@ -333,4 +333,4 @@ With the level buffers' inputs on VREG, the model's calibration at ss and N = 14
 
 - Cause: a freshly started ring speeds up by about 0.3 % over its first few hundred nanoseconds, with trap or gear and with 10 or 25 ps steps (pll_clocks alone at a held VREG of 1.0876 V at ss, 260 ns). The check compared the error at the first and the fifth comparison of the one run, and over five cycles the drift, up to 536 ps in ten cycles at ss, is far larger than what the pumps correct there. The band-segment wells that the off switches leave floating rise from 0.12 to 0.28 V over 2 µs, but with them started at 0.45 V the ring still sped up by 0.31 % in 560 ns, so the drifting node was not found.
 - Fix: the bench runs the ten cycles twice side by side, once with the pumps released and once with them held off, and judges the correction against the free run. Over the run, the divided edge and B must move against the errors that the detector saw, summed about the static phase, by at least 30 ps and 20 µV. On the decks of that CI run, with the free runs made alone, ss gives errors summing to −923 ps, corrected by +45.0 ps and −0.634 mV of B, tt errors summing to +313 ps, corrected by −66.9 ps and +0.280 mV, and ff, where the free ring drifts the other way (+89 ps in ten cycles), errors summing to +789 ps, corrected by −192 ps and +1.09 mV. The free run doubles the ten-cycle run's CPU.
-- Side effect, not mended: the static phase stretch row, which averages the ten-cycle run's last 8 errors, reads 115.6 ps at ff against 100 (53.6 ps on commit 45a3c29) and −204.8 ps at ss (CI run on commit 8251a92). The run starts about 100 ps from the settling run's static phase, 46.3 ps at ff, so that a correction can be seen, and at ff the free ring drifts the same way by +79 ps in ten cycles, so the last 8 errors (165.6 down to 43.9 ps) are still closing on it. The whole transistor loop at tt, 60 cycles after the step, gives 74.0 ps (`make loop CORNER=tt` on commit 8251a92). The row gates nothing.
+- Side effect, not mended: the static phase stretch row, which averages the ten-cycle run's last 8 errors, reads 115.6 ps at ff against 100 (53.6 ps on commit 45a3c29) and −204.8 ps at ss (CI run on commit 8251a92). The run starts about 100 ps from the settling run's static phase, 46.3 ps at ff, so that a correction can be seen, and at ff the free ring drifts the same way, by +79 ps from the first comparison after the release to the tenth (+89 ps from the run's start), so the last 8 errors (165.6 down to 43.9 ps) are still closing on it. The whole transistor loop at tt, 60 cycles after the step, gives 74.0 ps (`make loop CORNER=tt` on commit 8251a92). The row gates nothing.
