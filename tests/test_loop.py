@@ -639,22 +639,22 @@ def ripple_edges(amplitude, count=500, period=2e-9, megahertz=1.0):
 def test_clock_displacement_of_a_known_ripple_in_either_order():
     # 20 ps of amplitude at 1 MHz on a 500 MHz clock moves the edges 40 ps peak to peak
     clean, rippled = ripple_edges(20e-12)
-    assert loop.clock_displacement(clean, rippled, 0.2e-6) == pytest.approx(40e-12, rel=0.01)
-    assert loop.clock_displacement(rippled, clean, 0.2e-6) == pytest.approx(40e-12, rel=0.01)
+    assert loop.clock_displacement(clean, rippled, 0.2e-6) == pytest.approx(40e-12, rel=0.01, abs=0)
+    assert loop.clock_displacement(rippled, clean, 0.2e-6) == pytest.approx(40e-12, rel=0.01, abs=0)
 
 
 def test_clock_displacement_counts_only_the_edges_after_the_start():
     # a large disturbance before 0.5 us is not counted, the 10 ps one after it is
     clean, rippled = ripple_edges(10e-12, count=1000)
     rippled[clean < 0.5e-6] += 200e-12
-    assert loop.clock_displacement(clean, rippled, 0.5e-6) == pytest.approx(20e-12, rel=0.02)
+    assert loop.clock_displacement(clean, rippled, 0.5e-6) == pytest.approx(20e-12, rel=0.02, abs=0)
 
 
 def test_clock_displacement_pairs_the_runs_by_time():
     # the rippled run's record starts three edges earlier, which changes nothing
     clean, rippled = ripple_edges(15e-12)
     earlier = np.concatenate((clean[:3] - 3 * 2e-9, rippled))
-    assert loop.clock_displacement(clean, earlier, 0.2e-6) == pytest.approx(30e-12, rel=0.01)
+    assert loop.clock_displacement(clean, earlier, 0.2e-6) == pytest.approx(30e-12, rel=0.01, abs=0)
 
 
 def test_clock_displacement_refuses_missing_or_slipped_edges():

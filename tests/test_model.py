@@ -266,7 +266,7 @@ def test_time_interval_error_of_a_modulated_clock():
     period = 1 / 700e6
     count = np.arange(7000)
     edges = count * period + 20e-12 * np.sin(2 * math.pi * 1e6 * count * period)
-    assert model_run.time_interval_error(edges, period) == pytest.approx(40e-12, rel=0.001)
+    assert model_run.time_interval_error(edges, period) == pytest.approx(40e-12, rel=0.001, abs=0)
 
 
 def test_time_interval_error_fails_on_a_missing_edge():
